@@ -1,0 +1,37 @@
+# Tacora: resistorless temperature sensor on IHP SG13G2.
+#   make          the main job: the whole circuit with its sequencer at the typical corner (0, 27, 70 C),
+#                 printing its periods, counts and reading (signoff sim ... convert --corner tt)
+#   make test     the tests: pytest, then `signoff run` on every configuration in signoff/
+#   make gmid     gm/ID tables of the kit's sg13_lv devices into build/gmid/
+#   make rtl      the sequencer for ngspice's d_cosim into build/rtl/
+#   make bench B=sense C=slow_cold   one bench at one corner while designing
+PYTHON ?= python3
+SIGNOFF ?= signoff
+B ?= core
+C ?= tt
+
+include mk/gmid.mk
+include mk/rtl.mk
+
+.PHONY: all main test pytest signoff bench clean
+.DEFAULT_GOAL := main
+
+main: rtl
+	$(SIGNOFF) sim signoff/tacora.toml convert --corner tt
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ but the locked limits files; the last line of each run is its verdict.
+signoff: rtl
+	@set -e; for f in signoff/*.toml; do \
+	  case $$f in *.limits.toml) ;; *) echo "== signoff run $$f"; $(SIGNOFF) run $$f ;; esac; \
+	done
+
+test: pytest signoff
+
+bench: rtl
+	$(SIGNOFF) sim signoff/tacora.toml $(B) --corner $(C)
+
+clean:
+	rm -rf build

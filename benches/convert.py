@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""convert: the whole circuit with its sequencer at 0, 27 and 70 C, one conversion each.
+
+Command bench, one corner a call (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
+Each run is the corner's header with its .temp line replaced; the reading comes from the TICK
+edge times over the periods the sequencer counted (review DR7), trimmed at two points on this
+corner's own 0 and 70 C readings. Prints `name = number` lines:
+  span_p_us_tT, span_n_us_tT, n_ptat_tT, n_ntc_tT, mu_tT   per temperature T (informational)
+  count_err_clk  largest |count - span x 4 MHz| over phases and temperatures
+  trim_err_c     |T(27) - 27| after the trim
+  idda_ua        mean VDDA current over the counted phases of the 27 C run
+  period_p_us, period_n_us   one PTAT and one NTC period at 27 C
+Exits 1 with no figures when a run fails, a count is more than one clock from its edge
+interval, or valid is low after the conversion.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tacora_run as tr  # noqa: E402
+
+TEMPS = (0, 27, 70)
+
+
+def main() -> str:
+    s = tr.setup()
+    conv = {}
+    for temp in TEMPS:
+        conv[temp] = tr.convert_once(s.run_dir, f"convert_t{temp}", tr.set_temp(s.header, temp),
+                                     s.netlist, s.vvp)
+    a, b = tr.trim(conv[0].mu, conv[70].mu, 0.0, 70.0)
+    out = []
+    for temp in TEMPS:
+        c = conv[temp]
+        out += [(f"span_p_us_t{temp}", c.span_p * 1e6), (f"span_n_us_t{temp}", c.span_n * 1e6),
+                (f"n_ptat_t{temp}", c.n_ptat), (f"n_ntc_t{temp}", c.n_ntc),
+                (f"mu_t{temp}", c.mu)]
+    out += [("count_err_clk", max(c.count_err for c in conv.values())),
+            ("trim_err_c", abs(a * conv[27].mu + b - 27.0)),
+            ("idda_ua", conv[27].idda * 1e6),
+            ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
+            ("period_n_us", conv[27].span_n / tr.PERIODS * 1e6)]
+    return tr.figures(out)
+
+
+if __name__ == "__main__":
+    tr.main_guard(main, "convert")

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""shift: reading shift of the whole circuit between VDDA = 1.08 and 1.32 V at 27 C.
+
+Command bench, one corner a call (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
+Runs one conversion at 27 C with the header's `.param vdd` line set to 1.08 and to 1.32 V
+(vddd stays the corner's), and at 0 and 70 C at the corner's own supply for the slope dmu/dT.
+The readings come from the TICK edge times over the counted periods, as in convert
+(shared code: tacora_run.py). Prints
+  mu_v1p08, mu_v1p32, dmu_dt_per_c   (informational)
+  shift_c = |mu(1.32) - mu(1.08)| / |dmu/dT|
+Exits 1 with no figures when any run fails (as convert).
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tacora_run as tr  # noqa: E402
+
+VDD_LO, VDD_HI = 1.08, 1.32
+T_LO, T_HI = 0, 70
+
+
+def main() -> str:
+    s = tr.setup()
+    at27 = tr.set_temp(s.header, 27)
+    mu = {}
+    for vdd in (VDD_LO, VDD_HI):
+        mu[vdd] = tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
+                                  tr.set_vdd(at27, vdd), s.netlist, s.vvp).mu
+    for temp in (T_LO, T_HI):
+        mu[temp] = tr.convert_once(s.run_dir, f"shift_t{temp}", tr.set_temp(s.header, temp),
+                                   s.netlist, s.vvp).mu
+    slope = (mu[T_HI] - mu[T_LO]) / (T_HI - T_LO)
+    if slope == 0:
+        raise tr.BenchError("dmu/dT is zero: no temperature slope to scale the shift")
+    return tr.figures([("mu_v1p08", mu[VDD_LO]), ("mu_v1p32", mu[VDD_HI]),
+                       ("dmu_dt_per_c", slope),
+                       ("shift_c", abs(mu[VDD_HI] - mu[VDD_LO]) / abs(slope))])
+
+
+if __name__ == "__main__":
+    tr.main_guard(main, "shift")

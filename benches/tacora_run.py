@@ -1,0 +1,513 @@
+"""Shared code of the convert and shift command benches: the whole circuit with its sequencer.
+
+One run is one ngspice deck: the corner's header (with its .temp or its VDDA line replaced),
+the analog leaf cells ($SIGNOFF_NETLIST), the analog top (spice/tacora_top.spice) and the
+sequencer tacora_seq inside d_cosim (Icarus, PERIODS = 4). The run stops when valid rises
+after the first conversion (settle + 4 PTAT periods, settle + 4 NTC periods).
+
+The reading is formed from the TICK edge times that ngspice records over exactly the periods
+the sequencer counted (design review DR7): span_P and span_N in seconds, and
+    mu = A_MU * span_P / (span_N + A_MU * span_P).
+The sequencer's own counts are checked against those spans: a count more than one clock
+from its edge interval, or valid low at the end, fails the run.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ---- constants of the reading and of the run ----
+A_MU = 1.0          # weight of the PTAT span in mu; set by the model (lead), 1.0 until then
+F_CLK = 4.0e6       # sequencer clock, Hz
+PERIODS = 4         # tick periods counted per phase (the vvp is built with this value)
+SETTLE = 1          # tick periods discarded after each SEL change and after reset
+COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
+T_RAMP = 10e-6      # VDDA ramp from 0, s
+T_RST = 30e-6       # rst_n released about 20 us after the supply is up, s
+T_STOP = 1.8e-3     # longest run: reset + 11 periods of up to ~150 us, s (the run stops at valid)
+T_STEP = 0.5e-6     # transient step hint (also the largest step), s
+LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
+
+TOP = ROOT / "spice" / "tacora_top.spice"
+STDCELL = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+VVP_NAME = f"tacora_seq_p{PERIODS}.vvp"
+
+# digital nodes of the cosim, in the order of tacora_seq_cosim's vectors (MSB first). They
+# carry a d_ prefix: SPICE names are case-blind, and a digital "tick" would be the analog TICK.
+NP_BITS = [f"d_np{b}" for b in range(15, -1, -1)]
+NN_BITS = [f"d_nn{b}" for b in range(15, -1, -1)]
+SEQ_OUT = ["d_sel_ntc", "d_valid", "d_stall", "d_ovf"] + NP_BITS + NN_BITS
+SEQ_IN = ["d_clk", "d_rst_n", "d_tick", "d_ten", "d_tsel1", "d_tsel0"]
+
+
+class BenchError(Exception):
+    """A run failed, or a figure could not be formed: the command exits non-zero."""
+
+
+# ---------------------------------------------------------------- environment and header
+
+def env_file(name: str) -> Path:
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"environment variable {name} is not set")
+    p = Path(val)
+    if not p.is_file():
+        raise BenchError(f"{name} = {val}: no such file")
+    return p
+
+
+def env_dir(name: str) -> Path:
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"environment variable {name} is not set")
+    p = Path(val)
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+_TEMP_RE = re.compile(r"^[ \t]*\.temp\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def _param_re(name: str) -> re.Pattern:
+    return re.compile(rf"^[ \t]*\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$",
+                      re.IGNORECASE | re.MULTILINE)
+
+
+def _replace_one(text: str, pattern: re.Pattern, line: str, what: str) -> str:
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"header: expected one {what} line, found {len(found)}")
+    return pattern.sub(line, text)
+
+
+def set_temp(header: str, temp_c: float) -> str:
+    """The header with its .temp line replaced."""
+    return _replace_one(header, _TEMP_RE, f".temp {temp_c:g}", ".temp")
+
+
+def set_vdd(header: str, vdd: float) -> str:
+    """The header with its `.param vdd=` line replaced (vddd is left as the corner's)."""
+    return _replace_one(header, _param_re("vdd"), f".param vdd={vdd:g}", ".param vdd")
+
+
+def header_param(header: str, name: str) -> float:
+    found = _param_re(name).findall(header)
+    if len(found) != 1:
+        raise BenchError(f"header: expected one .param {name} line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"header: .param {name}={found[0]} is not a plain number") from None
+
+
+# ---------------------------------------------------------------- deck
+
+DECK = """\
+* Tacora {name}: whole circuit with its sequencer (d_cosim, Icarus, PERIODS = {periods})
+* written by benches/tacora_run.py
+{header}
+.include {netlist}
+.include {top}
+{stdcell}
+.option method=gear reltol=1e-4
+
+* supplies through small series resistances; VDDA ramps up in {t_ramp_us:g} us
+Vdda vdda_s 0 PWL(0 0 {t_ramp} {{vdd}})
+Rdda vdda_s VDDA 1
+Vddd vddd_s 0 {{vddd}}
+Rddd vddd_s VDDD 1
+
+* 4 MHz clock: 2 ns edges, 100 ohm source, into a kit buffer on VDDD
+Vclk clk_s 0 PULSE(0 {{vddd}} 0 2n 2n 123n 250n)
+Rclk clk_s clk_a 100
+Xclkb clk_b clk_a VDDD 0 sg13g2_buf_1
+* rst_n released at {t_rst_us:g} us with a 2 ns edge, same path
+Vrst rst_s 0 PWL(0 0 {t_rst} 0 {t_rst_end} {{vddd}})
+Rrst rst_s rst_a 100
+Xrstb rst_b rst_a VDDD 0 sg13g2_buf_1
+
+* test pins: TEN, TSEL0, TSEL1 tied low; ATEST with the off-chip pin load
+Rten TEN 0 10k
+Rts0 TSEL0 0 10k
+Rts1 TSEL1 0 10k
+Cat ATEST 0 10p
+Rat ATEST 0 10G
+
+Xtop VDDA VDDD 0 TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
+
+* TICK loaded by a kit buffer input, whose output goes to the logic
+Xtickb tick_b TICK VDDD 0 sg13g2_buf_1
+
+* logic: bridges with explicit edges, sequencer in Icarus
+Ain [clk_b rst_b tick_b TEN TSEL1 TSEL0] [{seq_in}] tologic
+* one threshold at vddd/2: a bridge with in_low < in_high passes 'x' while its input is between
+* them, and 0->x->1 is two rising edges to the logic (the tick toggle would flip twice)
+.model tologic adc_bridge in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=10p fall_delay=10p
+Aseq [{seq_in}] [{seq_out}] seq
+.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]
+Asel [d_sel_ntc] [sel_a] tosel
+.model tosel dac_bridge out_low=0 out_high={{vddd}} t_rise=2n t_fall=2n
+Rsel sel_a SEL 100
+* valid as a 0/1 V node, only to stop the run
+Aval [d_valid] [valid_a] toval
+.model toval dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+Rval valid_a 0 1Meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
+stop when v(valid_a) > 0.5
+tran {t_step} {t_stop}
+wrdata {name}.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
+eprvcd {vcd_nodes} > {name}.vcd
+quit
+.endc
+.end
+"""
+
+
+def stdcell_include(*texts: str) -> str:
+    """Include the kit's standard cells unless the netlist or the top already does."""
+    for t in texts:
+        if re.search(r"sg13g2_stdcell\.spice|^\s*\.subckt\s+sg13g2_buf_1\b", t,
+                     re.IGNORECASE | re.MULTILINE):
+            return "* kit standard cells: included by the netlist or the top"
+    return f".include {STDCELL}"
+
+
+def write_deck(path: Path, name: str, header: str, netlist: Path, vvp: Path) -> Path:
+    if not TOP.is_file():
+        raise BenchError(f"{TOP}: no such file")
+    # ngspice lower-cases the deck, quoted strings too: name the image relative to the deck
+    vvp_rel = os.path.relpath(vvp.resolve(), path.parent.resolve())
+    if vvp_rel != vvp_rel.lower() or '"' in vvp_rel:
+        raise BenchError(f"{vvp_rel}: the sequencer image needs a lower-case path from {path.parent}")
+    stdcell = stdcell_include(netlist.read_text(errors="replace"),
+                              TOP.read_text(errors="replace"))
+    text = DECK.format(
+        name=name, periods=PERIODS, header=header.rstrip("\n"),
+        netlist=netlist.resolve(), top=TOP.resolve(), stdcell=stdcell,
+        t_ramp=f"{T_RAMP:g}", t_ramp_us=T_RAMP * 1e6,
+        t_rst=f"{T_RST:g}", t_rst_end=f"{T_RST + 2e-9:g}", t_rst_us=T_RST * 1e6,
+        seq_in=" ".join(SEQ_IN), seq_out=" ".join(SEQ_OUT), vvp=vvp_rel,
+        t_step=f"{T_STEP:g}", t_stop=f"{T_STOP:g}",
+        vcd_nodes=" ".join(SEQ_OUT))
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------- build and run
+
+def build_vvp(run_dir: Path) -> Path:
+    """Compile the sequencer into the run folder with mk/rtl.mk (no shared build state)."""
+    out = run_dir / "rtl"
+    vvp = out / VVP_NAME
+    cmd = ["make", "-s", "-C", str(ROOT), "-f", "mk/rtl.mk",
+           f"RTL_BUILD={out.resolve()}", f"RTL_PERIODS={PERIODS}", "rtl"]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"building {vvp} failed:\n{r.stdout}{r.stderr}")
+    return vvp
+
+
+_LOG_ERRORS = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+                         r"|unable to open|mismatched xspice/co-simulator|can't find",
+                         re.IGNORECASE)
+
+
+def run_ngspice(deck: Path) -> Path:
+    """ngspice -b in the deck's folder, one thread; log to NAME.log. Fails on rc or an error line."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                           stdout=f, stderr=subprocess.STDOUT)
+    bad = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
+           if _LOG_ERRORS.search(ln)]
+    if r.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exit code {r.returncode}, see {log}")
+    if bad:
+        raise BenchError(f"{deck.name}: ngspice reported: {bad[0]} (see {log})")
+    return log
+
+
+# ---------------------------------------------------------------- reading the outputs
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """A wrdata file written with wr_singlescale and wr_vecnames: one header, numeric rows."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if not parts:
+            continue
+        if len(parts) != len(names):
+            raise BenchError(f"{path}:{k}: {len(parts)} fields, expected {len(names)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise BenchError(f"{path}:{k}: not a number: {ln.strip()[:60]}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite values")
+    return {n.lower(): data[:, j] for j, n in enumerate(names)}
+
+
+def read_vcd(path: Path) -> dict[str, list[tuple[float, str]]]:
+    """Scalar value changes of a VCD file: node -> [(time in s, '0'|'1'|'x'|'z'), ...]."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    scale = None
+    ids: dict[str, str] = {}
+    changes: dict[str, list[tuple[float, str]]] = {}
+    t = 0.0
+    text = path.read_text(errors="replace")
+    m = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not m:
+        raise BenchError(f"{path}: no $timescale")
+    scale = int(m.group(1)) * units[m.group(2)]
+    for m in re.finditer(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", text):
+        ids[m.group(1)] = m.group(2).lower()
+        changes[m.group(2).lower()] = []
+    body = text.split("$enddefinitions", 1)
+    if len(body) != 2 or not ids:
+        raise BenchError(f"{path}: no variables")
+    for tok in body[1].split():
+        if tok.startswith("#"):
+            try:
+                t = int(tok[1:]) * scale
+            except ValueError:
+                raise BenchError(f"{path}: bad time {tok}") from None
+        elif tok[0] in "01xzXZ" and tok[1:] in ids:
+            changes[ids[tok[1:]]].append((t, tok[0].lower()))
+        elif tok.startswith("$") or tok == "$end":
+            continue
+        else:
+            raise BenchError(f"{path}: unexpected token {tok[:20]}")
+    return changes
+
+
+def bit_at(changes: list[tuple[float, str]], t: float) -> str:
+    """Value of one node after all its changes at or before t."""
+    v = "x"
+    for tc, val in changes:
+        if tc <= t:
+            v = val
+        else:
+            break
+    return v
+
+
+def bus_at(vcd: dict, names: list[str], t: float) -> int:
+    """Unsigned value of a bus (names MSB first) at t; an unknown bit fails."""
+    value = 0
+    for n in names:
+        if n not in vcd:
+            raise BenchError(f"VCD: no node {n}")
+        b = bit_at(vcd[n], t)
+        if b not in "01":
+            raise BenchError(f"VCD: {n} is {b} at {t * 1e6:.3f} us")
+        value = 2 * value + int(b)
+    return value
+
+
+def first_rise(changes: list[tuple[float, str]]) -> float | None:
+    prev = "x"
+    for t, v in changes:
+        if v == "1" and prev != "1":
+            return t
+        prev = v
+    return None
+
+
+def crossings(t: np.ndarray, x: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Times where x crosses level (rising or falling), linearly interpolated."""
+    above = x > level
+    if rising:
+        k = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        k = np.nonzero(above[:-1] & ~above[1:])[0]
+    x0, x1 = x[k], x[k + 1]
+    return t[k] + (level - x0) * (t[k + 1] - t[k]) / (x1 - x0)
+
+
+def mean_over(t: np.ndarray, y: np.ndarray, windows: list[tuple[float, float]]) -> float:
+    """Time average of y over the union of windows (trapezoidal, interpolated ends)."""
+    total, length = 0.0, 0.0
+    for a, b in windows:
+        if not (t[0] <= a < b <= t[-1]):
+            raise BenchError(f"window {a * 1e6:.3f}..{b * 1e6:.3f} us outside the data")
+        inside = (t > a) & (t < b)
+        tt = np.concatenate(([a], t[inside], [b]))
+        yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+        total += float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+        length += b - a
+    return total / length
+
+
+# ---------------------------------------------------------------- one conversion
+
+@dataclass
+class Waves:
+    """What one run recorded: analog time points and the sequencer's digital outputs."""
+    t: np.ndarray
+    tick: np.ndarray
+    sel: np.ndarray
+    rst: np.ndarray
+    idda: np.ndarray                   # VDDA supply current, A, positive when drawn
+    vcd: dict = field(default_factory=dict)
+
+
+@dataclass
+class Conversion:
+    span_p: float                      # s, TICK edge interval over the counted PTAT periods
+    span_n: float                      # s, same for NTC
+    n_ptat: int
+    n_ntc: int
+    idda: float                        # A, mean over the counted phases
+    edges_p: tuple[float, float]
+    edges_n: tuple[float, float]
+
+    @property
+    def err_p(self) -> float:
+        return abs(self.n_ptat - self.span_p * F_CLK)
+
+    @property
+    def err_n(self) -> float:
+        return abs(self.n_ntc - self.span_n * F_CLK)
+
+    @property
+    def count_err(self) -> float:
+        return max(self.err_p, self.err_n)
+
+    @property
+    def mu(self) -> float:
+        return reading(self.span_p, self.span_n)
+
+
+def read_waves(txt: Path, vcd: Path) -> Waves:
+    d = read_wrdata(txt)
+    for key in ("time", "v(tick)", "v(sel)", "v(rst_b)", "i(vdda)"):
+        if key not in d:
+            raise BenchError(f"{txt}: no column {key}")
+    return Waves(t=d["time"], tick=d["v(tick)"], sel=d["v(sel)"], rst=d["v(rst_b)"],
+                 idda=-d["i(vdda)"], vcd=read_vcd(vcd))
+
+
+def analyse(w: Waves, vddd: float, label: str = "run") -> Conversion:
+    """Find the periods the sequencer counted, form the spans and check the counts."""
+    half = 0.5 * vddd
+    ticks = crossings(w.t, w.tick, half, rising=True)
+    rst_up = crossings(w.t, w.rst, half, rising=True)
+    sel_up = crossings(w.t, w.sel, half, rising=True)
+    if len(rst_up) == 0:
+        raise BenchError(f"{label}: rst_n never released")
+    t_rst = rst_up[0]
+    if "d_valid" not in w.vcd:
+        raise BenchError(f"{label}: no valid in the logic's record")
+    t_valid = first_rise(w.vcd["d_valid"])
+    if t_valid is None:
+        raise BenchError(f"{label}: valid low after the run ({len(ticks)} TICK edges, "
+                         f"{len(sel_up)} SEL rises): no conversion")
+
+    def counted(after: float, phase: str) -> tuple[float, float]:
+        k = ticks[ticks > after]
+        if len(k) < SETTLE + PERIODS:
+            raise BenchError(f"{label}: {len(k)} TICK edges in the {phase} phase, "
+                             f"{SETTLE + PERIODS} needed")
+        return float(k[SETTLE - 1]), float(k[SETTLE - 1 + PERIODS])
+
+    p0, p1 = counted(t_rst, "PTAT")
+    sel_after = sel_up[sel_up > t_rst]
+    if len(sel_after) == 0:
+        raise BenchError(f"{label}: SEL never rose")
+    t_sel = float(sel_after[0])
+    if not (p1 < t_sel < p1 + LOGIC_TOL):
+        raise BenchError(f"{label}: SEL rose at {t_sel * 1e6:.3f} us, not just after the "
+                         f"last counted PTAT tick at {p1 * 1e6:.3f} us")
+    n0, n1 = counted(t_sel, "NTC")
+    if not (n1 < t_valid < n1 + LOGIC_TOL):
+        raise BenchError(f"{label}: valid rose at {t_valid * 1e6:.3f} us, not just after the "
+                         f"last counted NTC tick at {n1 * 1e6:.3f} us")
+    t_read = t_valid  # all bus bits change on the same clock as valid
+    n_ptat = bus_at(w.vcd, NP_BITS, t_read)
+    n_ntc = bus_at(w.vcd, NN_BITS, t_read)
+    c = Conversion(span_p=p1 - p0, span_n=n1 - n0, n_ptat=n_ptat, n_ntc=n_ntc,
+                   idda=mean_over(w.t, w.idda, [(p0, p1), (n0, n1)]),
+                   edges_p=(p0, p1), edges_n=(n0, n1))
+    for phase, n, span, err in (("PTAT", n_ptat, c.span_p, c.err_p),
+                                ("NTC", n_ntc, c.span_n, c.err_n)):
+        if err > COUNT_TOL:
+            raise BenchError(f"{label}: {phase} count {n} is {err:.2f} clocks from its edge "
+                             f"interval {span * 1e6:.4f} us x {F_CLK / 1e6:g} MHz "
+                             f"= {span * F_CLK:.2f}")
+    return c
+
+
+def reading(span_p: float, span_n: float, a: float = A_MU) -> float:
+    """mu = a*span_P / (span_N + a*span_P)."""
+    if span_p <= 0 or span_n <= 0:
+        raise BenchError(f"non-positive span ({span_p:g}, {span_n:g})")
+    return a * span_p / (span_n + a * span_p)
+
+
+def trim(mu_lo: float, mu_hi: float, t_lo: float = 0.0, t_hi: float = 70.0) -> tuple[float, float]:
+    """Two-point trim T = A*mu + B through (mu_lo, t_lo) and (mu_hi, t_hi)."""
+    if not math.isfinite(mu_lo) or not math.isfinite(mu_hi) or mu_hi == mu_lo:
+        raise BenchError(f"trim: readings {mu_lo:g} and {mu_hi:g} do not span temperature")
+    a = (t_hi - t_lo) / (mu_hi - mu_lo)
+    return a, t_lo - a * mu_lo
+
+
+def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
+    """Write the deck, run ngspice, read and check one conversion."""
+    deck = write_deck(run_dir / f"{name}.sp", name, header, netlist, vvp)
+    run_ngspice(deck)
+    w = read_waves(run_dir / f"{name}.txt", run_dir / f"{name}.vcd")
+    return analyse(w, header_param(header, "vddd"), label=name)
+
+
+@dataclass
+class Setup:
+    header: str
+    netlist: Path
+    run_dir: Path
+    vvp: Path
+
+
+def setup() -> Setup:
+    header = env_file("SIGNOFF_HEADER").read_text()
+    netlist = env_file("SIGNOFF_NETLIST")
+    run_dir = env_dir("SIGNOFF_DIR")
+    return Setup(header=header, netlist=netlist, run_dir=run_dir, vvp=build_vvp(run_dir))
+
+
+def figures(items: list[tuple[str, float]]) -> str:
+    return "\n".join(f"{k} = {v:.6g}" for k, v in items)
+
+
+def main_guard(fn, prog: str) -> None:
+    """Run fn(); on a BenchError print the reason, no figures, and exit 1."""
+    try:
+        out = fn()
+    except BenchError as e:
+        print(f"{prog}: FAIL: {e}", file=sys.stderr)
+        sys.exit(1)
+    print(out)

@@ -1,0 +1,53 @@
+* tacora_ramp: ramp capacitor, reset switch, pulse-stretching gate delay and TICK buffer (hand-written)
+* VRAMP: charged by IRAMP = I/2 = 25 nA (15 to 40 nA) from the core's cascoded PMOS; also the
+*        comparator's INP. Rises at about 12.5 mV/us; reset to below 5 mV once a period.
+* CMPO : comparator output (high when VRAMP > VTH), full swing on VDDA.
+* TICK : high during each reset pulse (0.35 to 0.95 us), full swing on VDDA, drives one
+*        standard-cell input (sg13g2_buf_1 on VDDD in the top).
+* Chain: CMPO -> I0 -> I0B (buffer, about 1 fF on CMPO) -> I1 (fast pull-down, slow PMOS-stack
+*   pull-up into CPB) -> PB -> I2 (weak, long-L) -> RST -> reset switch MS1/MS2
+*                                                       -> I3 -> I4 -> TICK.
+*   RST rises a few ns after CMPO and stays high until PB, recharged by the weak PMOS stack after
+*   CMPO falls, crosses I2's threshold: the stretch holds the switch well past VRAMP < 5 mV.
+* No bias input: the stretch is set by geometry (PMOS stack in strong inversion at VSG = VDDA).
+* Supply (gate delay, reset driver, TICK buffer): about 10 nA averaged over a period at tt, 38 nA at
+*   fast_hot (scratch loop runs); leakage at rest 1 nA (tt) to 13 nA (fast_hot). Budget 100 nA.
+* Sizing points: build/gmid/{nmos,pmos}_27.csv and summary.csv (tools/gmid.py, mos_tt, |VDS| 0.6 V).
+* Junction rule (as in the kit's standard cells): one finger, as=ad=W*0.34u, ps=pd=2*(W+0.34u).
+.subckt tacora_ramp VDDA VSS VRAMP CMPO TICK
+* ramp capacitor: 2 pF = 36.5 um x 36.5 um x cap_carea 1.5 fF/um^2 (+40 aF/um perimeter, 6 fF)
+XCR   VRAMP VSS cap_cmim w=36.5u l=36.5u
+* reset switch: two short NMOS in series (DR8); L=0.13u has the highest VT (0.46 V against 0.24 V
+* at L=4u, build/gmid/summary.csv), so the least off-current. W=0.3u each: the stack is about
+* 8 kohm at slow, 1.08 V, 70 C, so 2 pF falls from 0.8 V to 5 mV (5.1 tau) in 0.11 us, inside the
+* shortest pulse (0.35 us). Off at fast, 1.32 V, 70 C the stack leaks 64 pA at VRAMP 0.55 V and
+* 66 pA at 0.65 V (one device: 280 and 310 pA): 3 to 4x less, its middle node rises only 37 mV
+XMS1  VRAMP RST MID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS2  MID   RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* I0, I0B: minimum input buffer (P twice N), about 1 fF on CMPO; CMPO edges are tens of ns
+XMP0  CB  CMPO VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN0  CB  CMPO VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP0B C2  CB   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN0B C2  CB   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* I1: fast pull-down (PB low a few ns after CMPO rises); slow pull-up by three PMOS W=0.15u L=10u
+* in series: 2.9 uA at |VGS| 1.2 V for W=1u L=10u (build/gmid/pmos_27.csv), so about
+* 2.9u*0.15/3 = 150 nA into CPB; stretch = CPB * V_I2 / I_P = 155 fF * 0.55 V / 150 nA ~ 0.55 us
+XMN1  PB  C2   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1A PB  C2   P1   VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP1B P1  C2   P2   VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP1C P2  C2   VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* timing capacitor: MIM 10 um x 10 um, 150 fF (linear, +-10 % over cap corners)
+XCPB  PB VSS cap_cmim w=10u l=10u
+* I2: weak long-L inverter (W/L 0.075 P, 0.0375 N; P:N 2:1 puts its threshold near 0.45 VDDA):
+* PB's slow rising edge (about 2 V/us) keeps both on for a few hundred ns, so the crowbar is held
+* to about 0.5 uA peak (with L=1u it was 3 to 6 uA, 1.5 pC a period at fast_hot); it only drives
+* the switch gates (2 x 0.3u x 0.13u) and I3, a few fF
+XMP2  RST PB   VDDA VDDA sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN2  RST PB   VSS  VSS  sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* I3: L=1u limits the crowbar on RST's tens-of-ns edge; I4: drives TICK (one standard-cell input,
+* about 2 fF, plus wire) with ns edges
+XMP3  RB  RST  VDDA VDDA sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN3  RB  RST  VSS  VSS  sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP4  TICK RB  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN4  TICK RB  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends tacora_ramp

@@ -1,0 +1,173 @@
+* tacora_sense: resistorless quasi-constant-current core, cascoded PMOS mirror bank, PTAT MOS divider,
+* NTC strong-inversion diode stack, and the ramp, comparator-bias and test-current outputs.
+* Hand-written. Sizes from the gm/ID sweeps of tools/gmid.py (build/gmid/, tt, VDS 0.6 V): long NMOS
+* (L >= 0.5u) I_SQ ~ 187 nA per square and V_T ~ 0.22..0.29 V; long PMOS I_SQ ~ 57 nA per square,
+* |V_T| ~ 0.37 V. if = I / (I_SQ * W/L) is the inversion level (ACM).
+* Junctions: one finger each, as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
+*
+* Core (Oguey; triode MOS after Camacho-Galeano): M1 (diode) and M2 (K = 16 units, source at X) set
+* VX = UT*[F(if1) - F(if1/K)]; M4 (triode, gate at the M3 diode) is the resistor; M3, the auxiliary
+* saturated strong-inversion branch, biases M4's gate. With every device from the same I_SQ, the
+* current is I = alpha * I_SQ with alpha fixed by geometry: constant inversion level.
+* Design point (tt, 27 C): I ~ 48 nA, alpha ~ 0.26, if1 ~ 0.8, if2 ~ 0.05, if3 ~ 100, M4 if/ir ~ 100/50.
+*
+* Nodes: VPG mirror gate, VCP cascode gate, G1 pair gate, X pair source, G34 aux gate, VGD divider gate,
+* SN start-up sense, SNB its inverse, TENB inverse of TEN.
+* tacora_ntc8: eight short NTC units W=0.15 L=0.13 in series, one gate (a slice of the NTC stack)
+.subckt tacora_ntc8 D G S B
+XU1 D G u1 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU2 u1 G u2 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU3 u2 G u3 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU4 u3 G u4 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU5 u4 G u5 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU6 u5 G u6 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU7 u6 G u7 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XU8 u7 G S B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends tacora_ntc8
+*
+.subckt tacora_sense VDDA VSS TEN VPTAT VNTC VRAMP ICMP ITST
+*
+* ---- PMOS mirror bank: unit MP W=4 L=2 (S=2, if ~0.4 at 48 nA: weak inversion, V_SG ~0.29 V);
+* ---- cascode MC W=4 L=1 (weak inversion, V_SD of MP set by MCB below to >= 4 UT).
+* branch 1: into the M1 diode
+XMP1 a1 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC1 G1 VCP a1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* branch 2: the mirror's diode (low-voltage cascode: VPG taken at the cascode drain), fed by M2
+XMP2 a2 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2 VPG VCP a2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* branch 3: into the M3 auxiliary diode
+XMP3 a3 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC3 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+*
+* ---- Weak-inversion pair. M1: W=2 L=6 (S=1/3, if1 ~0.8, moderate inversion: with K = 16 this keeps the
+* ---- loop's solution on the strong-inversion side of M3/M4, where alpha barely moves with T; the
+* ---- nonlinearity of VPTAT fell from 2.9 C to 0.2 C against an M1 in deep weak inversion, docs/failures.md).
+XM1 G1 G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* M2: 16 units of M1 (K = 16, VX ~ 70 mV at 27 C), each its own instance for the common-centroid layout.
+* Their drain d2 is held by the NMOS cascode M2C (gate at the divider gate VGD, 0.66..0.82 V): without it
+* M2's drain followed VDDA and its DIBL moved the core current 7 % from 1.08 to 1.32 V (docs/failures.md).
+XM2_1 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_2 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_3 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_4 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_5 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_6 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_7 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_8 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_9 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_10 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_11 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_12 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_13 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_14 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_15 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2_16 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2C VPG VGD d2 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+*
+* ---- M4, the triode resistor: 3 units W=0.15 L=10 in series (S4 = 1/200, if ~100, ir ~50 at X ~70 mV)
+XM4_1 X G34 x4_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM4_2 x4_1 G34 x4_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM4_3 x4_2 G34 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ---- M3, auxiliary saturated diode: 6 of the same units in series (S3 = 1/400, if3 ~100, V_G34 ~0.37 V)
+XM3_1 G34 G34 x3_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM3_2 x3_1 G34 x3_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM3_3 x3_2 G34 x3_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM3_4 x3_3 G34 x3_4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM3_5 x3_4 G34 x3_5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XM3_6 x3_5 G34 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+*
+* ---- Cascode bias, I/5: MNB (gate G1, S1/5) sinks I/5 from MCB, a long PMOS diode (2 x W=0.5 L=10,
+* ---- S = 1/40, if ~7): V_SG(MCB) - V_SG(MC) ~0.15 V >= 4 UT at 70 C across MP.
+XMNB VCP G1 VSS VSS sg13_lv_nmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMCB_1 xcb VCP VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+*
+* ---- PTAT divider (Rossi, Galup-Montoro, Schneider): M5 on top in deep weak inversion (4 x W=10 L=3,
+* ---- S5 = 13.3, if5 ~0.02, which keeps the gate VGD low: 0.82 V at ss, 70 C, so VGD + 0.26 V <= 1.08 V),
+* ---- M6 below, 10 units W=0.2 L=10 in series (S6 = 1/500), fed I at VGD and N*I = I at VPTAT:
+* ---- G = 1 + (N+1)*S5/S6 ~ 13,000, VPTAT = UT*[F(G*if5) - F(if5)] ~ 0.55 V at 0 C, 0.69 V at 70 C.
+XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC5 VGD VCP a5 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP5N a5n VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC5N VPTAT VCP a5n VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5_1 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_2 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_3 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_4 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM6_1 VPTAT VGD x6_1 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_2 x6_1 VGD x6_2 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_3 x6_2 VGD x6_3 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_4 x6_3 VGD x6_4 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_5 x6_4 VGD x6_5 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_6 x6_5 VGD x6_6 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_7 x6_6 VGD x6_7 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_8 x6_7 VGD x6_8 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_9 x6_8 VGD x6_9 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_10 x6_9 VGD VSS VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+*
+* ---- NTC: a diode-connected stack of 64 short units W=0.15 L=0.13 in series, fed 2I. Each unit keeps the
+* ---- short channel's threshold (~0.45 V against ~0.22 V long), while the stack acts as one device of
+* ---- S = 1/55 in strong inversion (if ~10): VNTC ~0.66 V at 0 C to ~0.63 V at 70 C (tt), 0.56..0.73 V over
+* ---- the corners, inside 0.5..0.8 V. A single unit sits near 0.39 V, two stacked diodes spread 0.4..0.78 V.
+XMP6_1 a6_1 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC6_1 VNTC VCP a6_1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP6_2 a6_2 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC6_2 VNTC VCP a6_2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* eight groups of eight units (tacora_ntc8, above), all gates on VNTC
+XN7_1 VNTC VNTC x7_1 VSS tacora_ntc8
+XN7_2 x7_1 VNTC x7_2 VSS tacora_ntc8
+XN7_3 x7_2 VNTC x7_3 VSS tacora_ntc8
+XN7_4 x7_3 VNTC x7_4 VSS tacora_ntc8
+XN7_5 x7_4 VNTC x7_5 VSS tacora_ntc8
+XN7_6 x7_5 VNTC x7_6 VSS tacora_ntc8
+XN7_7 x7_6 VNTC x7_7 VSS tacora_ntc8
+XN7_8 x7_7 VNTC VSS VSS tacora_ntc8
+*
+* ---- Ramp current I/2: two unit MP in series (S/2), unit cascode; output reaches 0.8 V with 0.28 V of
+* ---- room at 1.08 V (V_SD ~0.1 V each in weak inversion).
+XMP8_1 a8_1 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP8_2 a8_2 VPG a8_1 VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC8 VRAMP VCP a8_2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+*
+* ---- Comparator bias ICMP = I, sourced into the comparator's bias diode.
+XMP9 a9 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC9 ICMP VCP a9 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+*
+* ---- Test current ITST = I, cut by the series PMOS MCUT while TEN is low (review DR4): its gate is TENB,
+* ---- high while TEN is low. MCUT is short and minimum-width (V_SG = 0 when off; the leg above it is
+* ---- then pulled to VDDA by the cascode and carries no current).
+XMP11 a11 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC11 c11 VCP a11 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCUT ITST TENB c11 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTI_N TENB TEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTI_P TENB TEN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+*
+* ---- Start-up (review DR2, DR3). At zero current nothing feeds SN, so the leakage sink MSK (W=0.15 L=10,
+* ---- V_GS = 0: ~1 pA at 27 C, more than the off MP10 leaks) holds SN low; then MSU1/MSU2 inject into
+* ---- G1, the weak-inversion pair's diode node (MSU4/MSU5 likewise into VGD, the gate of M2's cascode, and
+* ---- MSU6/MSU7 pull the mirror gate VPG down),
+* ---- and MSU3 pulls the cascode bias VCP low so the PMOS cascodes
+* ---- conduct. Once the core runs, the cascoded I/5 output MP10/MC10 lifts SN to VDDA and releases both.
+* ---- The injection path is a PMOS and an NMOS in series, both short and minimum-width: when off, the
+* ---- NMOS sees V_GS = -V(G1) < 0, so the residual into G1 stays in the pA range at fast, 70 C.
+XMP10 a10 VPG VDDA VDDA sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMC10 SN VCP a10 VDDA sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMSK SN VSS VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* CSN (about 0.1 pF, kit MIM) holds SN near VSS while VDDA ramps (SN's couplings to VDDA are ~3 fF), and
+* makes the release a timer: the I/5 sense needs C*V/(I/5), ~7 us at the nominal current, to lift SN
+XCSN SN VSS cap_cmim w=8u l=8u
+XMSI_N SNB SN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSI_P SNB SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+*XMSU1 su SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+*XMSU2 su SNB G1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU3 VCP SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the same injection into VGD, which biases M2's cascode M2C: at zero current VGD is at 0 and M2C would
+* block M2 from pulling the mirror gate down
+XMSU4 su2 SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MSU6/MSU7 pull the mirror gate VPG down: at zero current the triode M4 is off (its gate G34 at 0 V) and
+* leaves M2's source floating, so the injection into G1 alone moved nothing at slow, 0 C (t95 213 us,
+* docs/failures.md). Two short minimum NMOS in series: off, they leak picoamps from the mirror's diode node.
+XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends tacora_sense

@@ -1,0 +1,236 @@
+"""Tests of benches/tacora_run.py on signals with known answers (no ngspice)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tacora_run as tr  # noqa: E402
+
+VDDD = 1.2
+TP, TN = 47.3e-6, 52.1e-6        # PTAT and NTC periods of the synthetic runs
+T_RST = 30e-6
+EDGE = 1e-9                      # half rise time of the synthetic edges
+
+
+def pulse_points(times, width=0.3e-6, high=VDDD):
+    """Breakpoints of pulses whose rising edges cross high/2 exactly at `times`."""
+    pts = [(0.0, 0.0)]
+    for e in times:
+        pts += [(e - EDGE, 0.0), (e + EDGE, high), (e + width, high), (e + width + 2 * EDGE, 0.0)]
+    return pts
+
+
+def step_points(t_up, high=VDDD):
+    return [(0.0, 0.0), (t_up - EDGE, 0.0), (t_up + EDGE, high)]
+
+
+def bus_changes(names, value, t):
+    bits = format(value, f"0{len(names)}b")
+    return {n: [(0.0, "0"), (t, b)] for n, b in zip(names, bits)}
+
+
+def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=True,
+              t_end=None, idda=(1e-6, 1e-6)):
+    """A run as the bench would record it: ticks with period TP until SEL rises, then TN."""
+    first = 41.0e-6                                   # first tick after reset: the settle end
+    p_ticks = [first + k * TP for k in range(tr.PERIODS + 1)]
+    p1 = p_ticks[-1]
+    t_sel = p1 + 0.8e-6 if sel_after is None else sel_after
+    n_ticks = [p1 + k * TN for k in range(1, tr.PERIODS + 2)]
+    n0, n1 = n_ticks[0], n_ticks[-1]
+    t_valid = n1 + 0.9e-6
+    t_end = t_valid + 0.1e-6 if t_end is None else t_end
+    ticks = [first - 30e-6] + p_ticks + n_ticks       # one tick before reset, ignored
+    grid = np.linspace(0.0, t_end, 4001)
+    tick_pts = pulse_points(ticks)
+    sel_pts = step_points(t_sel)
+    rst_pts = step_points(T_RST)
+    t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts]) for pts in
+                                           (tick_pts, sel_pts, rst_pts)]))
+    t = t[t <= t_end]
+
+    def wave(pts):
+        return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+
+    span_p, span_n = p1 - p_ticks[0], n1 - n0
+    cur = np.where(t < t_sel, idda[0], idda[1])
+    vcd = {}
+    if valid:
+        vcd["d_valid"] = [(0.0, "0"), (t_valid, "1")]
+        np_val = round(span_p * tr.F_CLK) + count_off[0] if n_ptat is None else n_ptat
+        nn_val = round(span_n * tr.F_CLK) + count_off[1] if n_ntc is None else n_ntc
+        vcd.update(bus_changes(tr.NP_BITS, np_val, t_valid))
+        vcd.update(bus_changes(tr.NN_BITS, nn_val, t_valid))
+    else:
+        vcd["d_valid"] = [(0.0, "0")]
+    w = tr.Waves(t=t, tick=wave(tick_pts), sel=wave(sel_pts), rst=wave(rst_pts), idda=cur, vcd=vcd)
+    return w, span_p, span_n
+
+
+# ---------------------------------------------------------------- spans and counts
+
+def test_spans_are_the_counted_edge_intervals():
+    w, sp, sn = synthetic()
+    c = tr.analyse(w, VDDD)
+    assert c.span_p == pytest.approx(tr.PERIODS * TP, abs=1e-12)
+    assert c.span_n == pytest.approx(tr.PERIODS * TN, abs=1e-12)
+    assert c.n_ptat == round(tr.PERIODS * TP * tr.F_CLK)      # 757
+    assert c.n_ntc == round(tr.PERIODS * TN * tr.F_CLK)       # 834
+    assert c.count_err < 0.5
+    assert c.mu == pytest.approx(TP / (TP + TN), rel=1e-9)
+
+
+def test_count_off_by_three_clocks_fails():
+    w, _, _ = synthetic(count_off=(3, 0))
+    with pytest.raises(tr.BenchError, match="PTAT count"):
+        tr.analyse(w, VDDD)
+    w, _, _ = synthetic(count_off=(0, -3))
+    with pytest.raises(tr.BenchError, match="NTC count"):
+        tr.analyse(w, VDDD)
+
+
+def test_swapped_counts_fail():
+    w, sp, sn = synthetic()
+    w2, _, _ = synthetic(n_ptat=round(sn * tr.F_CLK), n_ntc=round(sp * tr.F_CLK))
+    with pytest.raises(tr.BenchError, match="count"):
+        tr.analyse(w2, VDDD)
+
+
+def test_valid_low_fails():
+    w, _, _ = synthetic(valid=False)
+    with pytest.raises(tr.BenchError, match="valid low"):
+        tr.analyse(w, VDDD)
+
+
+def test_no_edges_fails():
+    w, _, _ = synthetic()
+    w.tick = np.zeros_like(w.tick)
+    with pytest.raises(tr.BenchError, match="TICK edges"):
+        tr.analyse(w, VDDD)
+
+
+def test_sel_one_tick_early_fails():
+    # SEL rising after the 4th counted tick instead of the 5th: the phases are not those counted
+    first = 41.0e-6
+    w, _, _ = synthetic(sel_after=first + (tr.PERIODS - 1) * TP + 0.8e-6)
+    with pytest.raises(tr.BenchError, match="SEL rose"):
+        tr.analyse(w, VDDD)
+
+
+def test_count_err_takes_the_worse_phase_in_both_orders():
+    a = tr.Conversion(span_p=100e-6, span_n=200e-6, n_ptat=401, n_ntc=800, idda=0,
+                      edges_p=(0, 0), edges_n=(0, 0))
+    b = tr.Conversion(span_p=100e-6, span_n=200e-6, n_ptat=400, n_ntc=801, idda=0,
+                      edges_p=(0, 0), edges_n=(0, 0))
+    assert a.count_err == pytest.approx(1.0)
+    assert b.count_err == pytest.approx(1.0)
+    c = tr.Conversion(span_p=100e-6, span_n=200e-6, n_ptat=400, n_ntc=800.5, idda=0,
+                      edges_p=(0, 0), edges_n=(0, 0))
+    assert c.count_err == pytest.approx(0.5)
+
+
+def test_idda_is_the_mean_over_the_counted_phases():
+    w, sp, sn = synthetic(idda=(1e-6, 3e-6))
+    c = tr.analyse(w, VDDD)
+    assert c.idda == pytest.approx((1e-6 * sp + 3e-6 * sn) / (sp + sn), rel=1e-6)
+
+
+# ---------------------------------------------------------------- reading and trim
+
+def test_reading_known_values_and_order():
+    assert tr.reading(1.0, 3.0, a=1.0) == pytest.approx(0.25)
+    assert tr.reading(3.0, 1.0, a=1.0) == pytest.approx(0.75)
+    assert tr.reading(1.0, 3.0, a=2.0) == pytest.approx(0.4)
+    with pytest.raises(tr.BenchError):
+        tr.reading(0.0, 1.0)
+
+
+def test_trim_known_line_both_slopes():
+    a, b = tr.trim(0.40, 0.47)
+    assert a == pytest.approx(1000.0)
+    assert b == pytest.approx(-400.0)
+    assert a * 0.427 + b == pytest.approx(27.0)
+    a, b = tr.trim(0.47, 0.40)                       # falling reading
+    assert a * 0.443 + b == pytest.approx(27.0)
+    assert a * 0.40 + b == pytest.approx(70.0)
+    with pytest.raises(tr.BenchError):
+        tr.trim(0.4, 0.4)
+
+
+def test_crossings_interpolate_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    x = np.array([0.0, 1.0, 1.0, 0.0])
+    assert tr.crossings(t, x, 0.25, rising=True) == pytest.approx([0.25])
+    assert tr.crossings(t, x, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def test_mean_over_windows():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([1.0, 1.0, 3.0, 3.0, 3.0])
+    # ramp from 1 to 3 between 1 and 2: mean over [1, 2] is 2; over [3, 4] it is 3
+    assert tr.mean_over(t, y, [(1.0, 2.0)]) == pytest.approx(2.0)
+    assert tr.mean_over(t, y, [(1.0, 2.0), (3.0, 4.0)]) == pytest.approx(2.5)
+    with pytest.raises(tr.BenchError):
+        tr.mean_over(t, y, [(3.0, 5.0)])
+
+
+# ---------------------------------------------------------------- files
+
+def test_read_wrdata_good_garbled_missing(tmp_path):
+    p = tmp_path / "a.txt"
+    p.write_text(" time v(tick) i(vdda)\n 0.0 0.1 -1e-6\n 1e-6 1.2 -2e-6\n")
+    d = tr.read_wrdata(p)
+    assert d["v(tick)"][1] == 1.2 and d["i(vdda)"][0] == -1e-6
+    p.write_text(" time v(tick) i(vdda)\n 0.0 0.1 -1e-6\n 1e-6 1.2x -2e-6\n")
+    with pytest.raises(tr.BenchError, match="not a number"):
+        tr.read_wrdata(p)
+    p.write_text(" time v(tick) i(vdda)\n 0.0 0.1 -1e-6\n 1e-6 1.2\n")
+    with pytest.raises(tr.BenchError, match="fields"):
+        tr.read_wrdata(p)
+    with pytest.raises(tr.BenchError, match="no such file"):
+        tr.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_read_vcd_bus_and_unknown(tmp_path):
+    p = tmp_path / "a.vcd"
+    p.write_text("$timescale 1 ps $end\n"
+                 "$var wire 1 ! valid $end\n$var wire 1 \" b1 $end\n$var wire 1 # b0 $end\n"
+                 "$enddefinitions $end\n$dumpvars\n0!\n0\"\nx#\n$end\n"
+                 "#2000000\n1!\n1\"\n0#\n")
+    v = tr.read_vcd(p)
+    assert tr.first_rise(v["valid"]) == pytest.approx(2e-6)
+    assert tr.bus_at(v, ["b1", "b0"], 2e-6) == 2
+    with pytest.raises(tr.BenchError, match="b0 is x"):
+        tr.bus_at(v, ["b1", "b0"], 1e-6)
+    p.write_text("$timescale 1 ps $end\n$var wire 1 ! valid $end\n$enddefinitions $end\n#12\n1?\n")
+    with pytest.raises(tr.BenchError, match="unexpected token"):
+        tr.read_vcd(p)
+
+
+HEADER = """.lib /x/cornerMOSlv.lib mos_tt
+.option seed=3
+.temp 27
+.param vdd=1.2
+.param vddd=1.2
+"""
+
+
+def test_header_edits():
+    h = tr.set_temp(HEADER, 70)
+    assert ".temp 70\n" in h and ".temp 27" not in h
+    h = tr.set_vdd(HEADER, 1.08)
+    assert ".param vdd=1.08\n" in h and ".param vddd=1.2" in h
+    assert tr.header_param(h, "vddd") == 1.2
+    with pytest.raises(tr.BenchError, match=".temp"):
+        tr.set_temp(HEADER.replace(".temp 27\n", ""), 0)
+    with pytest.raises(tr.BenchError, match="param vdd"):
+        tr.set_vdd(HEADER + ".param vdd=1.3\n", 1.08)
+
+
+def test_stdcell_included_once():
+    assert tr.stdcell_include("* nothing") .startswith(".include")
+    assert tr.stdcell_include(".subckt sg13g2_buf_1 X A VDD VSS\n.ends").startswith("*")
+    assert tr.stdcell_include(".include /pdk/sg13g2_stdcell.spice").startswith("*")

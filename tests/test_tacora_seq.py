@@ -1,0 +1,28 @@
+"""Short Icarus check of rtl/tacora_seq.sv on modelled ticks (tests/cases/tacora_seq_tb.sv)."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_counts_within_one_clock_of_modelled_periods(tmp_path):
+    vvp = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tacora_seq_tb", "-o", str(vvp),
+                    str(ROOT / "rtl" / "tacora_seq.sv"),
+                    str(ROOT / "tests" / "cases" / "tacora_seq_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
+    assert "FAIL" not in r.stdout, r.stdout
+    assert "PASS" in r.stdout, r.stdout
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
+def test_cosim_wrapper_builds(tmp_path):
+    subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "mk/rtl.mk",
+                    f"RTL_BUILD={tmp_path}", "rtl"], check=True, capture_output=True, text=True)
+    assert (tmp_path / "tacora_seq_p4.vvp").is_file()
