@@ -18,8 +18,9 @@ op
 let i_core_na = i(vicmp)*1e9
 print i_core_na
 set inom = $&i_core_na
-* the start-up injection's residual into G1, the pair's diode node (limit in the plan: 50 pA at fast, 70 C)
-let startup_res_pa = abs(@n.xs.xmsu2.nsg13_lv_nmos[ids])*1e12
+* the start-up's residual stray current into the core once released (plan: at most 50 pA at fast, 70 C):
+* the injections into G1 and VGD and the mirror-gate pull-down, added
+let startup_res_pa = (abs(@n.xs.xmsu2.nsg13_lv_nmos[ids]) + abs(@n.xs.xmsu5.nsg13_lv_nmos[ids]) + abs(@n.xs.xmsu6.nsg13_lv_nmos[ids]))*1e12
 print startup_res_pa
 * the core current's change between the supply ends, in percent (plan: under 0.13 %)
 alter vdda dc=1.08

@@ -29,7 +29,7 @@ ra2 atest2 0 10g
 .ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0
 .control
 save i(vic1) i(vic2)
-tran 0.2u 400u
+tran 0.2u 400u 0 20n
 meas tran i1_end avg i(vic1) from=350u to=400u
 meas tran i2_end avg i(vic2) from=350u to=400u
 * t95: the last time the current is 5 % or more away from its final value (settled into +-5 %)

@@ -27,7 +27,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 
 # ---- constants of the reading and of the run ----
-A_MU = 1.0          # weight of the PTAT span in mu; set by the model (lead), 1.0 until then
+A_MU = 0.13         # weight of the PTAT span in mu: -dVNTC/dT / dVPTAT/dT at tt, 0.258 / 2.011 mV/K from
+                    # the sense bench (signoff sim ... sense --corner tt), which makes VNTC + a*VPTAT
+                    # flattest; the model picks it in its own step
 F_CLK = 4.0e6       # sequencer clock, Hz
 PERIODS = 4         # tick periods counted per phase (the vvp is built with this value)
 SETTLE = 1          # tick periods discarded after each SEL change and after reset
@@ -35,11 +37,13 @@ COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
 T_RAMP = 10e-6      # VDDA ramp from 0, s
 T_RST = 30e-6       # rst_n released about 20 us after the supply is up, s
 T_STOP = 1.8e-3     # longest run: reset + 11 periods of up to ~150 us, s (the run stops at valid)
-T_STEP = 0.5e-6     # transient step hint (also the largest step), s
+T_STEP = 0.5e-6     # transient print step, s
+T_MAX = 20e-9       # largest time step: with longer steps ngspice stops with 'timestep too small' at
+                    # the comparator's trip and the ramp's reset on this top (docs/failures.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 
 TOP = ROOT / "spice" / "tacora_top.spice"
-STDCELL = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 VVP_NAME = f"tacora_seq_p{PERIODS}.vvp"
 
 # digital nodes of the cosim, in the order of tacora_seq_cosim's vectors (MSB first). They
@@ -127,10 +131,13 @@ Rdda vdda_s VDDA 1
 Vddd vddd_s 0 {{vddd}}
 Rddd vddd_s VDDD 1
 
-* 4 MHz clock: 2 ns edges, 100 ohm source, into a kit buffer on VDDD
-Vclk clk_s 0 PULSE(0 {{vddd}} 0 2n 2n 123n 250n)
-Rclk clk_s clk_a 100
-Xclkb clk_b clk_a VDDD 0 sg13g2_buf_1
+* 4 MHz clock with 2 ns edges, made in the logic domain (XSPICE d_osc, fixed control voltage): it enters
+* the logic only. As an analog pulse through a kit buffer it cost 2 s of simulation per microsecond on
+* this top (docs/failures.md), about 40 minutes a run.
+Vclkc clk_c 0 1
+Aclk clk_c d_clk clkosc
+.model clkosc d_osc(cntl_array=[0 2] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
++ rise_delay=2n fall_delay=2n)
 * rst_n released at {t_rst_us:g} us with a 2 ns edge, same path
 Vrst rst_s 0 PWL(0 0 {t_rst} 0 {t_rst_end} {{vddd}})
 Rrst rst_s rst_a 100
@@ -149,7 +156,7 @@ Xtop VDDA VDDD 0 TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
 Xtickb tick_b TICK VDDD 0 sg13g2_buf_1
 
 * logic: bridges with explicit edges, sequencer in Icarus
-Ain [clk_b rst_b tick_b TEN TSEL1 TSEL0] [{seq_in}] tologic
+Ain [rst_b tick_b TEN TSEL1 TSEL0] [{seq_in_analog}] tologic
 * one threshold at vddd/2: a bridge with in_low < in_high passes 'x' while its input is between
 * them, and 0->x->1 is two rising edges to the logic (the tick toggle would flip twice)
 .model tologic adc_bridge in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=10p fall_delay=10p
@@ -169,7 +176,7 @@ set wr_singlescale
 set wr_vecnames
 save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
 stop when v(valid_a) > 0.5
-tran {t_step} {t_stop}
+tran {t_step} {t_stop} 0 {t_max}
 wrdata {name}.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
 eprvcd {vcd_nodes} > {name}.vcd
 quit
@@ -202,7 +209,8 @@ def write_deck(path: Path, name: str, header: str, netlist: Path, vvp: Path) -> 
         t_ramp=f"{T_RAMP:g}", t_ramp_us=T_RAMP * 1e6,
         t_rst=f"{T_RST:g}", t_rst_end=f"{T_RST + 2e-9:g}", t_rst_us=T_RST * 1e6,
         seq_in=" ".join(SEQ_IN), seq_out=" ".join(SEQ_OUT), vvp=vvp_rel,
-        t_step=f"{T_STEP:g}", t_stop=f"{T_STOP:g}",
+        t_step=f"{T_STEP:g}", t_stop=f"{T_STOP:g}", t_max=f"{T_MAX:g}",
+        seq_in_analog=" ".join(SEQ_IN[1:]),
         vcd_nodes=" ".join(SEQ_OUT))
     path.write_text(text)
     return path
@@ -225,21 +233,28 @@ def build_vvp(run_dir: Path) -> Path:
 _LOG_ERRORS = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted"
                          r"|unable to open|mismatched xspice/co-simulator|can't find",
                          re.IGNORECASE)
+# ngspice's Icarus shim prints this when the analog solver rejects a step after the logic has run ahead
+# of it; the logic is not rolled back. It is counted, not fatal: what it could spoil, the sequencer's counts,
+# is checked against the TICK edge intervals in every run (one clock at most, or the run fails).
+_SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$")
 
 
-def run_ngspice(deck: Path) -> Path:
-    """ngspice -b in the deck's folder, one thread; log to NAME.log. Fails on rc or an error line."""
+def run_ngspice(deck: Path) -> int:
+    """ngspice -b in the deck's folder, one thread; log to NAME.log. Fails on rc or an error line.
+
+    Returns how many times the Icarus shim reported a time reversal."""
     log = deck.with_suffix(".log")
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                            stdout=f, stderr=subprocess.STDOUT)
-    bad = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
-           if _LOG_ERRORS.search(ln)]
+    lines = [ln.strip() for ln in log.read_text(errors="replace").splitlines()]
+    reversals = sum(bool(_SHIM_REVERSAL.match(ln)) for ln in lines)
+    bad = [ln for ln in lines if _LOG_ERRORS.search(ln) and not _SHIM_REVERSAL.match(ln)]
     if r.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exit code {r.returncode}, see {log}")
     if bad:
         raise BenchError(f"{deck.name}: ngspice reported: {bad[0]} (see {log})")
-    return log
+    return reversals
 
 
 # ---------------------------------------------------------------- reading the outputs
@@ -384,6 +399,7 @@ class Conversion:
     idda: float                        # A, mean over the counted phases
     edges_p: tuple[float, float]
     edges_n: tuple[float, float]
+    reversals: int = 0                 # time reversals the Icarus shim reported in the run
 
     @property
     def err_p(self) -> float:
@@ -479,9 +495,11 @@ def trim(mu_lo: float, mu_hi: float, t_lo: float = 0.0, t_hi: float = 70.0) -> t
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
     """Write the deck, run ngspice, read and check one conversion."""
     deck = write_deck(run_dir / f"{name}.sp", name, header, netlist, vvp)
-    run_ngspice(deck)
+    reversals = run_ngspice(deck)
     w = read_waves(run_dir / f"{name}.txt", run_dir / f"{name}.vcd")
-    return analyse(w, header_param(header, "vddd"), label=name)
+    conv = analyse(w, header_param(header, "vddd"), label=name)
+    conv.reversals = reversals
+    return conv
 
 
 @dataclass

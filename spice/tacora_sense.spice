@@ -143,13 +143,14 @@ XMTI_N TENB TEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XMTI_P TENB TEN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
 * ---- Start-up (review DR2, DR3). At zero current nothing feeds SN, so the leakage sink MSK (W=0.15 L=10,
-* ---- V_GS = 0: ~1 pA at 27 C, more than the off MP10 leaks) holds SN low; then MSU1/MSU2 inject into
-* ---- G1, the weak-inversion pair's diode node (MSU4/MSU5 likewise into VGD, the gate of M2's cascode, and
-* ---- MSU6/MSU7 pull the mirror gate VPG down),
-* ---- and MSU3 pulls the cascode bias VCP low so the PMOS cascodes
-* ---- conduct. Once the core runs, the cascoded I/5 output MP10/MC10 lifts SN to VDDA and releases both.
-* ---- The injection path is a PMOS and an NMOS in series, both short and minimum-width: when off, the
-* ---- NMOS sees V_GS = -V(G1) < 0, so the residual into G1 stays in the pA range at fast, 70 C.
+* ---- V_GS = 0: ~1 pA at 27 C, more than the off MP10 leaks) holds SN low, and SNB is high. Then:
+* ----   MSU1/MSU2 inject into G1, the weak-inversion pair's diode node (the NMOS side of the core);
+* ----   MSU4/MSU5 inject into VGD, the gate of M2's cascode M2C, which would otherwise block M2;
+* ----   MSU6/MSU7 pull the mirror gate VPG down, since M4 (gate G34 at 0 V) leaves M2's source open;
+* ----   MSU3 pulls the cascode bias VCP low, so that the PMOS cascodes conduct.
+* ---- Once the core runs, the cascoded I/5 output MP10/MC10 lifts SN to VDDA and releases all four.
+* ---- Every injection path is a PMOS and an NMOS in series, short and minimum-width: off, the NMOS sees
+* ---- V_GS = -V(node) < 0, so the residual into G1 is 13 pA at fast, 1.32 V, 70 C (core bench).
 XMP10 a10 VPG VDDA VDDA sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC10 SN VCP a10 VDDA sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMSK SN VSS VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -158,16 +159,12 @@ XMSK SN VSS VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0
 XCSN SN VSS cap_cmim w=8u l=8u
 XMSI_N SNB SN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSI_P SNB SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-*XMSU1 su SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-*XMSU2 su SNB G1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU1 su SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU2 su SNB G1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU3 VCP SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* the same injection into VGD, which biases M2's cascode M2C: at zero current VGD is at 0 and M2C would
-* block M2 from pulling the mirror gate down
 XMSU4 su2 SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* MSU6/MSU7 pull the mirror gate VPG down: at zero current the triode M4 is off (its gate G34 at 0 V) and
-* leaves M2's source floating, so the injection into G1 alone moved nothing at slow, 0 C (t95 213 us,
-* docs/failures.md). Two short minimum NMOS in series: off, they leak picoamps from the mirror's diode node.
+* the mirror-gate pull-down: two short minimum NMOS in series, so that off they leak picoamps from VPG
 XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_sense

@@ -80,7 +80,7 @@ def test_spans_are_the_counted_edge_intervals():
     assert c.n_ptat == round(tr.PERIODS * TP * tr.F_CLK)      # 757
     assert c.n_ntc == round(tr.PERIODS * TN * tr.F_CLK)       # 834
     assert c.count_err < 0.5
-    assert c.mu == pytest.approx(TP / (TP + TN), rel=1e-9)
+    assert c.mu == pytest.approx(tr.A_MU * TP / (TN + tr.A_MU * TP), rel=1e-9)
 
 
 def test_count_off_by_three_clocks_fails():
@@ -234,3 +234,14 @@ def test_stdcell_included_once():
     assert tr.stdcell_include("* nothing") .startswith(".include")
     assert tr.stdcell_include(".subckt sg13g2_buf_1 X A VDD VSS\n.ends").startswith("*")
     assert tr.stdcell_include(".include /pdk/sg13g2_stdcell.spice").startswith("*")
+
+
+def test_read_waves_supply_current_is_positive_when_drawn(tmp_path):
+    # ngspice gives a source delivering current a negative branch current
+    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) i(Vdda)\n"
+                                    " 0.0 0 0 0 -8e-7\n 1e-6 0 0 1.2 -9e-7\n")
+    (tmp_path / "r.vcd").write_text("$timescale 1 ps $end\n$var wire 1 ! d_valid $end\n"
+                                    "$enddefinitions $end\n#0\n0!\n")
+    w = tr.read_waves(tmp_path / "r.txt", tmp_path / "r.vcd")
+    assert w.idda == pytest.approx([8e-7, 9e-7])
+    assert w.rst[1] == 1.2
