@@ -1,8 +1,9 @@
 * tacora_sense: resistorless quasi-constant-current core, cascoded PMOS mirror bank, PTAT MOS divider,
 * NTC strong-inversion diode stack, and the ramp, comparator-bias and test-current outputs.
-* Hand-written. Sizes from the gm/ID sweeps of tools/gmid.py (build/gmid/, tt, VDS 0.6 V): long NMOS
-* (L >= 0.5u) I_SQ ~ 187 nA per square and V_T ~ 0.22..0.29 V; long PMOS I_SQ ~ 57 nA per square,
-* |V_T| ~ 0.37 V. if = I / (I_SQ * W/L) is the inversion level (ACM).
+* Hand-written. Sizes from the gm/ID sweeps of tools/gmid.py (make gmid; build/gmid/summary.csv and
+* nmos_27.csv / pmos_27.csv, mos_tt, |VDS| 0.6 V, 27 C): NMOS I_SQ 178 / 194 / 198 nA per square and V_T
+* 0.30 / 0.25 / 0.22 V at L = 0.5 / 2 / 10 um, 112 nA and 0.46 V at L = 0.13 um; PMOS I_SQ 59 / 56 nA per
+* square and |V_T| 0.37 / 0.36 V at L = 2 / 10 um. if = I / (I_SQ * W/L) is the inversion level (ACM).
 * Junctions: one finger each, as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
 *
 * Core (Oguey; triode MOS after Camacho-Galeano): M1 (diode) and M2 (K = 16 units, source at X) set
@@ -83,9 +84,11 @@ XMCB_1 xcb VCP VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd
 XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
 * ---- PTAT divider (Rossi, Galup-Montoro, Schneider): M5 on top in deep weak inversion (4 x W=10 L=3,
-* ---- S5 = 13.3, if5 ~0.02, which keeps the gate VGD low: 0.82 V at ss, 70 C, so VGD + 0.26 V <= 1.08 V),
-* ---- M6 below, 10 units W=0.2 L=10 in series (S6 = 1/500), fed I at VGD and N*I = I at VPTAT:
-* ---- G = 1 + (N+1)*S5/S6 ~ 13,000, VPTAT = UT*[F(G*if5) - F(if5)] ~ 0.55 V at 0 C, 0.69 V at 70 C.
+* ---- S5 = 13.3, if5 ~0.02, which keeps the gate VGD low: 0.83 V at ss, 1.08 V, 70 C, leaving 0.25 V for
+* ---- MP5 and MC5 (V_SD 0.12 and 0.14 V, both >= 4 UT; scratch operating point of this netlist)),
+* ---- M6 below, 11 units W=0.2 L=10 in series (S6 = 1/550), fed I at VGD and N*I = I at VPTAT:
+* ---- G = 1 + (N+1)*S5/S6 ~ 14,600, VPTAT = UT*[F(G*if5) - F(if5)] ~ 0.55 V at 0 C, 0.70 V at 70 C (tt);
+* ---- with 10 units VPTAT(0 C) was 0.503 V at fast, 2.8 mV inside the comparator's range.
 XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC5 VGD VCP a5 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP5N a5n VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -103,7 +106,8 @@ XM6_6 x6_5 VGD x6_6 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u p
 XM6_7 x6_6 VGD x6_7 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XM6_8 x6_7 VGD x6_8 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XM6_9 x6_8 VGD x6_9 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_10 x6_9 VGD VSS VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_10 x6_9 VGD x6_10 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XM6_11 x6_10 VGD VSS VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 *
 * ---- NTC: a diode-connected stack of 64 short units W=0.15 L=0.13 in series, fed 2I. Each unit keeps the
 * ---- short channel's threshold (~0.45 V against ~0.22 V long), while the stack acts as one device of
