@@ -20,7 +20,11 @@ print i_core_na
 set inom = $&i_core_na
 * the start-up's residual stray current into the core once released (plan: at most 50 pA at fast, 70 C):
 * the injections into G1 and VGD and the mirror-gate pull-down, added
-let startup_res_pa = (abs(@n.xs.xmsu2.nsg13_lv_nmos[ids]) + abs(@n.xs.xmsu5.nsg13_lv_nmos[ids]) + abs(@n.xs.xmsu6.nsg13_lv_nmos[ids]))*1e12
+let res_g1_pa = abs(@n.xs.xmsu2.nsg13_lv_nmos[ids])*1e12
+let res_vgd_pa = abs(@n.xs.xmsu5.nsg13_lv_nmos[ids])*1e12
+let res_vpg_pa = abs(@n.xs.xmsu6.nsg13_lv_nmos[ids])*1e12
+print res_g1_pa res_vgd_pa res_vpg_pa
+let startup_res_pa = res_g1_pa + res_vgd_pa + res_vpg_pa
 print startup_res_pa
 * the core current's change between the supply ends, in percent (plan: under 0.13 %)
 alter vdda dc=1.08

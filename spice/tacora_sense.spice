@@ -168,7 +168,10 @@ XMSU2 su SNB G1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd
 XMSU3 VCP SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU4 su2 SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* the mirror-gate pull-down: two short minimum NMOS in series, so that off they leak picoamps from VPG
+* the mirror-gate pull-down: two short minimum NMOS in series, whose middle node MSU8 holds at VDDA while
+* they are off, so MSU6 sees V_GS = -V(VPG) and the stack's leakage runs from VDDA, not from the mirror's
+* diode node (as a plain stack it drew 86 pA from VPG at fast, 1.32 V, 70 C; core bench)
 XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU8 su3 SNB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_sense

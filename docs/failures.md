@@ -37,8 +37,70 @@ the timer above is enough.
 **Start-up fought the core at fast, 70 C (12.8 uA drawn, SN at 0.64 V).** Scratch operating point. Cause:
 the leakage sink MSK (W=5 L=5, V_GS = 0) leaked more than the I/5 sense supplies. Fix: W=0.15 L=10.
 
+**Start-up did not start the core from its dead state at slow, 0 C (t95 213 us in the ramp run).**
+Startup bench, slow_cold, with the injection into G1 alone. Cause: with no current the triode M4 has its
+gate G34 at 0 V, so M2's source is open and the injected pair cannot pull the mirror gate down. Fix: the
+start-up also pulls the mirror gate VPG down (two short NMOS in series) and injects into VGD, the gate of
+M2's cascode. An injection into G34 was tried first and stopped ngspice ('timestep too small'); t95 is now
+13.8 us at worst over the corners (startup bench).
+
+**VPTAT at 0 C was 0.503 V at fast, 2.8 mV inside the level row.** `signoff run` on the first whole cut
+(sense bench, fast_hot). Cause: the divider's gain G (10 bottom units) put VPTAT low at the fast corner.
+Fix: 11 bottom units (G ~14,600): 0.524 V at fast, 0 C; the PTAT nonlinearity there went from 0.42 to
+0.45 C, and VGD at slow, 1.08 V, 70 C to 0.83 V, leaving 0.25 V for the cascoded source.
+
 **Operating point of the sense bench failed at slow_cold with a .nodeset hint near the running state.**
 Fix: no hint; the DC sweep converges from ngspice's own start.
+
+## Simulation
+
+**ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
+decks with the default largest step (tstop/50), deterministic at one event (66.6 us at tt, 0 C); no
+single cell, tolerance, solver (KLU or sparse), integration method or gmin made it go. With the largest
+step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us run finished (scratch runs).
+Cause not found. Fix: every transient bench of the whole circuit limits the step to 20 ns (benches
+startup, testmux, and the decks of convert and shift).
+
+**A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
+4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
+0.28 s per microsecond without it (scratch runs). The clock enters the logic only, so it is now an XSPICE
+d_osc with 2 ns edges in the logic domain; a conversion at tt takes about 3 minutes a temperature. This
+stays on the pending list (clock_analog) as a departure from an analog clock.
+
+**The sequencer's tick was the analog TICK node.** SPICE names ignore case, so the digital node 'tick' was
+the analog 'TICK' and no tick reached the logic. Fix: every digital node carries a d_ prefix.
+
+**The sequencer image was not found and the cosim ran with no ports, only warning.** ngspice lower-cases
+the quoted sim_args path. Fix: the path is given relative to the deck, and the log is checked for it.
+
+**A tick could toggle the sequencer twice.** An adc_bridge with in_low < in_high passes 'x' between its
+thresholds, and 0 -> x -> 1 is two rising edges to the logic. Fix: one threshold, vddd/2.
+
+**The run hung at the sequencer's first output change.** ngspice 45's Icarus shim passes one 32-bit word
+a port, and the single 36-bit output vector made it loop. Fix: the cosim wrapper has one 6-bit input and
+three output ports of 4, 16 and 16 bits.
+
+**ngspice's Icarus shim printed 'time reversal' and the first convert run failed on it.** It is printed
+when the analog solver rejects a step after the logic has run ahead (the logic is not rolled back). The
+benches now count these (shim_reversals) instead of failing on them; what they could spoil, the
+sequencer's counts, is held within one clock of the TICK edge intervals in every run, or the run fails.
+
+## tacora_mux and tacora_tmux (first cut by a helper, runs in its scratch benches)
+
+**Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
+after the other was off. Fix: three inverters, the first with a high switching threshold.
+
+**Test-mux paths overlapped by 0.2 to 0.3 ns (tt, 01 -> 10 and 00 -> 10).** The minimum driver took 1.5 ns
+to swing 25 fF of switch gates, and the feedback sensed it at mid-rail. Fix: a larger driver and the
+same high-threshold sensing: gaps of 1.1 to 4.4 ns over five corners.
+
+**The pin charged too slowly: PTAT 7 mV low after 1 ms (slow_cold).** 0.3 um wide PMOS switches pass about
+7 nA into a pin starting at 0 V. Fix: 4 um wide, L = 0.3 um: 1.3 mV in that scratch run.
+
+**Gate leakage of the mux's NMOS (40 pA at fast_hot, L = 0.5 um) into the selected level.** Fix: L = 0.13 um.
+
+**The test mux's hold device leaked 0.1 to 0.2 nA from the selected level.** A hold NMOS to VSS, even two
+stacked, sits at V_GS = 0. Fix: the hold returns to the path's enable line, so it is off at V_GS = -V(level).
 
 ## tacora_cmp and tacora_ramp (first cut by a helper, runs in its scratch benches)
 
