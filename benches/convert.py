@@ -7,6 +7,8 @@ edge times over the periods the sequencer counted (review DR7), trimmed at two p
 corner's own 0 and 70 C readings. Prints `name = number` lines:
   span_p_us_tT, span_n_us_tT, n_ptat_tT, n_ntc_tT, mu_tT   per temperature T (informational)
   count_err_clk  largest |count - span x 4 MHz| over phases and temperatures
+  shim_reversals, step_retries   time reversals of the Icarus shim, and runs repeated with half the
+                 largest step after ngspice stopped with 'timestep too small' (informational)
   trim_err_c     |T(27) - 27| after the trim
   idda_ua        mean VDDA current over the counted phases of the 27 C run
   period_p_us, period_n_us   one PTAT and one NTC period at 27 C
@@ -38,6 +40,7 @@ def main() -> str:
                 (f"mu_t{temp}", c.mu)]
     out += [("count_err_clk", max(c.count_err for c in conv.values())),
             ("shim_reversals", sum(c.reversals for c in conv.values())),
+            ("step_retries", sum(c.retries for c in conv.values())),
             ("trim_err_c", abs(a * conv[27].mu + b - 27.0)),
             ("idda_ua", conv[27].idda * 1e6),
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),

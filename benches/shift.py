@@ -6,7 +6,7 @@ Runs one conversion at 27 C with the header's `.param vdd` line set to 1.08 and 
 (vddd stays the corner's), and at 0 and 70 C at the corner's own supply for the slope dmu/dT.
 The readings come from the TICK edge times over the counted periods, as in convert
 (shared code: tacora_run.py). Prints
-  mu_v1p08, mu_v1p32, dmu_dt_per_c   (informational)
+  mu_v1p08, mu_v1p32, dmu_dt_per_c, count_err_clk, shim_reversals, step_retries   (informational)
   shift_c = |mu(1.32) - mu(1.08)| / |dmu/dT|
 Exits 1 with no figures when any run fails (as convert).
 """
@@ -24,18 +24,22 @@ T_LO, T_HI = 0, 70
 def main() -> str:
     s = tr.setup()
     at27 = tr.set_temp(s.header, 27)
-    mu = {}
+    conv = {}
     for vdd in (VDD_LO, VDD_HI):
-        mu[vdd] = tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
-                                  tr.set_vdd(at27, vdd), s.netlist, s.vvp).mu
+        conv[vdd] = tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
+                                    tr.set_vdd(at27, vdd), s.netlist, s.vvp)
     for temp in (T_LO, T_HI):
-        mu[temp] = tr.convert_once(s.run_dir, f"shift_t{temp}", tr.set_temp(s.header, temp),
-                                   s.netlist, s.vvp).mu
+        conv[temp] = tr.convert_once(s.run_dir, f"shift_t{temp}", tr.set_temp(s.header, temp),
+                                     s.netlist, s.vvp)
+    mu = {key: c.mu for key, c in conv.items()}
     slope = (mu[T_HI] - mu[T_LO]) / (T_HI - T_LO)
     if slope == 0:
         raise tr.BenchError("dmu/dT is zero: no temperature slope to scale the shift")
     return tr.figures([("mu_v1p08", mu[VDD_LO]), ("mu_v1p32", mu[VDD_HI]),
                        ("dmu_dt_per_c", slope),
+                       ("count_err_clk", max(c.count_err for c in conv.values())),
+                       ("shim_reversals", sum(c.reversals for c in conv.values())),
+                       ("step_retries", sum(c.retries for c in conv.values())),
                        ("shift_c", abs(mu[VDD_HI] - mu[VDD_LO]) / abs(slope))])
 
 

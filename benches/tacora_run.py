@@ -194,7 +194,8 @@ def stdcell_include(*texts: str) -> str:
     return f".include {STDCELL}"
 
 
-def write_deck(path: Path, name: str, header: str, netlist: Path, vvp: Path) -> Path:
+def write_deck(path: Path, name: str, header: str, netlist: Path, vvp: Path,
+               t_max: float = None) -> Path:
     if not TOP.is_file():
         raise BenchError(f"{TOP}: no such file")
     # ngspice lower-cases the deck, quoted strings too: name the image relative to the deck
@@ -209,7 +210,7 @@ def write_deck(path: Path, name: str, header: str, netlist: Path, vvp: Path) -> 
         t_ramp=f"{T_RAMP:g}", t_ramp_us=T_RAMP * 1e6,
         t_rst=f"{T_RST:g}", t_rst_end=f"{T_RST + 2e-9:g}", t_rst_us=T_RST * 1e6,
         seq_in=" ".join(SEQ_IN), seq_out=" ".join(SEQ_OUT), vvp=vvp_rel,
-        t_step=f"{T_STEP:g}", t_stop=f"{T_STOP:g}", t_max=f"{T_MAX:g}",
+        t_step=f"{T_STEP:g}", t_stop=f"{T_STOP:g}", t_max=f"{t_max or T_MAX:g}",
         seq_in_analog=" ".join(SEQ_IN[1:]),
         vcd_nodes=" ".join(SEQ_OUT))
     path.write_text(text)
@@ -239,6 +240,14 @@ _LOG_ERRORS = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(
 _SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$")
 
 
+def log_problems(text: str) -> tuple[int, list[str]]:
+    """(time reversals of the Icarus shim, lines that make the run worthless) in an ngspice log."""
+    lines = [ln.strip() for ln in text.splitlines()]
+    reversals = sum(bool(_SHIM_REVERSAL.match(ln)) for ln in lines)
+    bad = [ln for ln in lines if _LOG_ERRORS.search(ln) and not _SHIM_REVERSAL.match(ln)]
+    return reversals, bad
+
+
 def run_ngspice(deck: Path) -> int:
     """ngspice -b in the deck's folder, one thread; log to NAME.log. Fails on rc or an error line.
 
@@ -247,9 +256,7 @@ def run_ngspice(deck: Path) -> int:
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                            stdout=f, stderr=subprocess.STDOUT)
-    lines = [ln.strip() for ln in log.read_text(errors="replace").splitlines()]
-    reversals = sum(bool(_SHIM_REVERSAL.match(ln)) for ln in lines)
-    bad = [ln for ln in lines if _LOG_ERRORS.search(ln) and not _SHIM_REVERSAL.match(ln)]
+    reversals, bad = log_problems(log.read_text(errors="replace"))
     if r.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exit code {r.returncode}, see {log}")
     if bad:
@@ -400,6 +407,7 @@ class Conversion:
     edges_p: tuple[float, float]
     edges_n: tuple[float, float]
     reversals: int = 0                 # time reversals the Icarus shim reported in the run
+    retries: int = 0                   # runs repeated with a halved step after 'timestep too small'
 
     @property
     def err_p(self) -> float:
@@ -493,12 +501,24 @@ def trim(mu_lo: float, mu_hi: float, t_lo: float = 0.0, t_hi: float = 70.0) -> t
 
 
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
-    """Write the deck, run ngspice, read and check one conversion."""
-    deck = write_deck(run_dir / f"{name}.sp", name, header, netlist, vvp)
-    reversals = run_ngspice(deck)
+    """Write the deck, run ngspice, read and check one conversion.
+
+    Where ngspice stops with 'timestep too small' (docs/failures.md), the same deck is run once more with
+    the largest step halved; the conversion says so in retries. Any other failure, or a second stop, fails."""
+    retries = 0
+    for t_max in (T_MAX, T_MAX / 2):
+        deck = write_deck(run_dir / f"{name}.sp", name, header, netlist, vvp, t_max)
+        try:
+            reversals = run_ngspice(deck)
+            break
+        except BenchError as err:
+            if "timestep too small" not in str(err).lower() or t_max != T_MAX:
+                raise
+            retries += 1
     w = read_waves(run_dir / f"{name}.txt", run_dir / f"{name}.vcd")
     conv = analyse(w, header_param(header, "vddd"), label=name)
     conv.reversals = reversals
+    conv.retries = retries
     return conv
 
 

@@ -245,3 +245,51 @@ def test_read_waves_supply_current_is_positive_when_drawn(tmp_path):
     w = tr.read_waves(tmp_path / "r.txt", tmp_path / "r.vcd")
     assert w.idda == pytest.approx([8e-7, 9e-7])
     assert w.rst[1] == 1.2
+
+
+def test_log_counts_shim_reversals_and_keeps_other_errors():
+    rev = "Error: time reversal (0.000276624999->0.0002766142768) in Icarus Shim VPI!"
+    n, bad = tr.log_problems(f"ok\n{rev}\n{rev}\nngspice-45 done\n")
+    assert (n, bad) == (2, [])
+    n, bad = tr.log_problems(f"{rev}\ndoAnalyses: TRAN:  Timestep too small; time = 1e-05\n")
+    assert n == 1 and len(bad) == 1 and "Timestep too small" in bad[0]
+    n, bad = tr.log_problems("Error: time reversal in something else\n")
+    assert n == 0 and bad == ["Error: time reversal in something else"]
+
+
+def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, monkeypatch):
+    steps, runs = [], []
+
+    def fake_write(path, name, header, netlist, vvp, t_max=None):
+        steps.append(t_max)
+        return path
+
+    def fake_run(deck):
+        runs.append(deck)
+        if len(runs) == 1:
+            raise tr.BenchError("x.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        return 3
+
+    monkeypatch.setattr(tr, "write_deck", fake_write)
+    monkeypatch.setattr(tr, "run_ngspice", fake_run)
+    monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: None)
+    monkeypatch.setattr(tr, "analyse", lambda w, vddd, label: tr.Conversion(
+        1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4)))
+    c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
+    assert steps == [tr.T_MAX, tr.T_MAX / 2] and c.retries == 1 and c.reversals == 3
+
+    def always_stops(deck):
+        raise tr.BenchError("x.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(tr, "run_ngspice", always_stops)
+    with pytest.raises(tr.BenchError):
+        tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
+
+    def other_error(deck):
+        raise tr.BenchError("x.sp: ngspice exit code 1")
+
+    steps.clear()
+    monkeypatch.setattr(tr, "run_ngspice", other_error)
+    with pytest.raises(tr.BenchError):
+        tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
+    assert steps == [tr.T_MAX]

@@ -1,15 +1,13 @@
-"""Short Icarus check of rtl/tacora_seq.sv on modelled ticks (tests/cases/tacora_seq_tb.sv)."""
+"""Short Icarus check of rtl/tacora_seq.sv on modelled ticks (tests/cases/tacora_seq_tb.sv).
 
-import shutil
+Icarus is needed: without it these tests fail (no skip)."""
+
 import subprocess
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_counts_within_one_clock_of_modelled_periods(tmp_path):
     vvp = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tacora_seq_tb", "-o", str(vvp),
@@ -21,7 +19,6 @@ def test_counts_within_one_clock_of_modelled_periods(tmp_path):
     assert "PASS" in r.stdout, r.stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
 def test_cosim_wrapper_builds(tmp_path):
     subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "mk/rtl.mk",
                     f"RTL_BUILD={tmp_path}", "rtl"], check=True, capture_output=True, text=True)
