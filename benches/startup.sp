@@ -1,6 +1,6 @@
 * startup: the core's start-up (row startup, review DR2, and a case of the second review of the plan).
-* Two copies of tacora_sense with their loads (the muxes, the comparator on ICMP, the ramp cell held in
-* reset), each timed on ICMP until the core current stays within 5 % of its
+* Two copies of tacora_sense with their loads (the muxes, the comparator on ICMP, 2 pF on VRAMP, which then
+* charges freely), each timed on ICMP until the core current stays within 5 % of its
 * final value (t95):
 *  1. ramp: VDDA rises from 0 V in 10 us, every node from 0 V (the cascode bias then starts at VDDA);
 *  2. dead: VDDA steady, the core held in its dead state (mirror gate and cascode bias at VDDA, the NMOS
@@ -14,9 +14,7 @@ vic1 icmp1_s icmp1 0
 xc1 vdd1 0 vramp1 vth1 icmp1 cmpo1 tacora_cmp
 xm1 vdd1 0 vptat1 vntc1 0 vth1 tacora_mux
 xt1 vdd1 0 vptat1 vntc1 itst1 0 0 0 atest1 tacora_tmux
-* the ramp cell held in reset (CMPO pulled to VDDA): no ramp reset falls in the run, where ngspice can stop
-xr1 vdd1 0 vramp1 cmpo1_h tick1 tacora_ramp
-rh1 vdd1 cmpo1_h 1k
+cr1 vramp1 0 2p
 ra1 atest1 0 10g
 * 2: steady supply, dead state
 vdd2 vdd2 0 {vdd}
@@ -25,9 +23,7 @@ vic2 icmp2_s icmp2 0
 xc2 vdd2 0 vramp2 vth2 icmp2 cmpo2 tacora_cmp
 xm2 vdd2 0 vptat2 vntc2 0 vth2 tacora_mux
 xt2 vdd2 0 vptat2 vntc2 itst2 0 0 0 atest2 tacora_tmux
-* the ramp cell held in reset (CMPO pulled to VDDA): no ramp reset falls in the run, where ngspice can stop
-xr2 vdd2 0 vramp2 cmpo2_h tick2 tacora_ramp
-rh2 vdd2 cmpo2_h 1k
+cr2 vramp2 0 2p
 ra2 atest2 0 10g
 * the dead state, held through the initial operating point and released at t = 0 (the other nodes take their
 * DC values around it; the start-up's sense node SN is then low, as its leakage sink holds it with no current)

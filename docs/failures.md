@@ -61,6 +61,13 @@ step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us ru
 Cause not found. Fix: every transient bench of the whole circuit limits the step to 20 ns (benches
 startup, testmux, and the decks of convert and shift).
 
+**The same stop at random events of long runs, after the 20 ns limit.** The CI-clone run of 7e358ef: the
+testmux bench (2.3 ms of the free-running top) stopped at 258 us at slow_cold; the CI-clone run of 285ae10:
+the startup bench, with the ramp cell held in reset as its VRAMP load, stopped at 2 ns at fast_hot, 70 C.
+Fix, for now: the testmux bench holds the ramp in reset (no reset events in its 2.3 ms), the startup bench
+keeps 2 pF on VRAMP (it passed every corner in three full runs), and convert and shift repeat a run that
+stopped this way once with a 10 ns limit and print step_retries. The cause stays open.
+
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
 0.28 s per microsecond without it (scratch runs). The clock enters the logic only, so it is now an XSPICE
