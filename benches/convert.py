@@ -38,10 +38,8 @@ def main() -> str:
         out += [(f"span_p_us_t{temp}", c.span_p * 1e6), (f"span_n_us_t{temp}", c.span_n * 1e6),
                 (f"n_ptat_t{temp}", c.n_ptat), (f"n_ntc_t{temp}", c.n_ntc),
                 (f"mu_t{temp}", c.mu)]
-    out += [("count_err_clk", max(c.count_err for c in conv.values())),
-            ("shim_reversals", sum(c.reversals for c in conv.values())),
-            ("step_retries", sum(c.retries for c in conv.values())),
-            ("trim_err_c", abs(a * conv[27].mu + b - 27.0)),
+    out += tr.run_health(conv.values())
+    out += [("trim_err_c", abs(a * conv[27].mu + b - 27.0)),
             ("idda_ua", conv[27].idda * 1e6),
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
             ("period_n_us", conv[27].span_n / tr.PERIODS * 1e6)]

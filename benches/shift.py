@@ -36,10 +36,7 @@ def main() -> str:
     if slope == 0:
         raise tr.BenchError("dmu/dT is zero: no temperature slope to scale the shift")
     return tr.figures([("mu_v1p08", mu[VDD_LO]), ("mu_v1p32", mu[VDD_HI]),
-                       ("dmu_dt_per_c", slope),
-                       ("count_err_clk", max(c.count_err for c in conv.values())),
-                       ("shim_reversals", sum(c.reversals for c in conv.values())),
-                       ("step_retries", sum(c.retries for c in conv.values())),
+                       ("dmu_dt_per_c", slope), *tr.run_health(conv.values()),
                        ("shift_c", abs(mu[VDD_HI] - mu[VDD_LO]) / abs(slope))])
 
 

@@ -138,7 +138,7 @@ Vclkc clk_c 0 1
 Aclk clk_c d_clk clkosc
 .model clkosc d_osc(cntl_array=[0 2] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
 + rise_delay=2n fall_delay=2n)
-* rst_n released at {t_rst_us:g} us with a 2 ns edge, same path
+* rst_n released at {t_rst_us:g} us with a 2 ns edge, through 100 ohm into a kit buffer on VDDD
 Vrst rst_s 0 PWL(0 0 {t_rst} 0 {t_rst_end} {{vddd}})
 Rrst rst_s rst_a 100
 Xrstb rst_b rst_a VDDD 0 sg13g2_buf_1
@@ -535,6 +535,15 @@ def setup() -> Setup:
     netlist = env_file("SIGNOFF_NETLIST")
     run_dir = env_dir("SIGNOFF_DIR")
     return Setup(header=header, netlist=netlist, run_dir=run_dir, vvp=build_vvp(run_dir))
+
+
+def run_health(convs) -> list[tuple[str, float]]:
+    """Figures on the runs themselves, for convert and shift: the worst count error, the shim's time
+    reversals and the runs repeated with half the step."""
+    convs = list(convs)
+    return [("count_err_clk", max(c.count_err for c in convs)),
+            ("shim_reversals", sum(c.reversals for c in convs)),
+            ("step_retries", sum(c.retries for c in convs))]
 
 
 def figures(items: list[tuple[str, float]]) -> str:

@@ -293,3 +293,12 @@ def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, mo
     with pytest.raises(tr.BenchError):
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [tr.T_MAX]
+
+
+def test_run_health_takes_the_worst_count_error_in_either_order():
+    def conv(err, rev, ret):
+        c = tr.Conversion(1e-4, 2e-4, round(1e-4 * tr.F_CLK + err), 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4))
+        c.reversals, c.retries = rev, ret
+        return c
+    for pair in ((conv(0.0, 1, 0), conv(1.0, 2, 1)), (conv(1.0, 2, 1), conv(0.0, 1, 0))):
+        assert dict(tr.run_health(pair)) == {"count_err_clk": 1.0, "shim_reversals": 3, "step_retries": 1}
