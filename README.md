@@ -49,7 +49,7 @@ n_ntc[15:0], valid, stall, ovf out.
 | Row (specification) | Limit | Figure, worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
 | Core current | 25 to 100 nA | 37.2 to 48.3 nA | slow_cold 0 C 1.08 V / fast_hot | schematic (extracted in the layout step) | R1 |
-| Core start-up, t95 | at most 100 us | 14.0 us (ramp run); 5.6 to 7.9 us from the dead state | slow_cold 70 C | schematic | R2 |
+| Core start-up, t95 | at most 100 us | 14.0 us (ramp run); 5.6 to 7.9 us from the dead state | slow_cold 70 C | schematic | R1 |
 | PTAT linearity | within 0.5 C | 0.26 C | fast_hot | schematic | R1 |
 | Levels, PTAT and NTC | 0.5 to 0.8 V | 0.524 to 0.717 V | fast_hot / slow_cold | schematic | R1 |
 | Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.22 C | fast_hot | whole-circuit schematic | R1 |
@@ -63,13 +63,13 @@ n_ntc[15:0], valid, stall, ovf out.
 | Logic bench, reset test, flow, slack | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | | logic | pending |
 | Stretch: error after trim within 1.0 C, resolution 0.1 C | (gate nothing) | not built yet | | model | pending |
 
-Runs: **R1** is `bash .ci/run` with an empty HOME in a fresh clone of commit 285ae10 beside the shared
-folder, on the development machine, 2026-12-24 (16 min on 8 cores): pytest 21 passed, then
-`signoff run signoff/tacora.toml`. In R1 one startup run (fast_hot, 70 C) stopped with ngspice's 'timestep
-too small' at t = 2 ns; the startup deck went back to its earlier load (2 pF on VRAMP), and **R2** is
-`signoff sim signoff/tacora.toml startup --corner C` for C = tt, slow_cold, fast_hot on that deck. Every
+Runs: **R1** is `bash .ci/run` with an empty HOME in a fresh clone of commit bf9b70b beside the shared
+folder, on the development machine, 2026-12-24 (15 min on 8 cores): pytest 21 passed, then
+`signoff run signoff/tacora.toml`, verdict SIGNOFF OPEN with only the rows of parts not built yet open. Every
 figure is on the schematic netlists: nothing is drawn yet. The sequencer's counts lay within 0.78 clock of
-the TICK edge intervals in every conversion of R1 (count_err_clk).
+the TICK edge intervals in every conversion of R1 (count_err_clk), and no run needed a repeat with a smaller
+step (step_retries 0). The later commits change only the benches' Python around the same runs (checked by
+pytest and by `signoff sim signoff/tacora.toml convert --corner tt`, which gave the same figures).
 
 ## Tools and sign-off
 
