@@ -42,10 +42,11 @@ XMC3 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
 * ---- Weak-inversion pair. M1: W=2 L=6 (S=1/3, if1 ~0.8, moderate inversion: with K = 16 this keeps the
 * ---- loop's solution on the strong-inversion side of M3/M4, where alpha barely moves with T; the
-* ---- nonlinearity of VPTAT fell from 2.9 C to 0.2 C against an M1 in deep weak inversion, docs/failures.md).
+* ---- nonlinearity of VPTAT fell from 2.9 C to 0.24 C at tt and 0.26 C at fast against an M1 in deep weak
+* ---- inversion, docs/failures.md).
 XM1 G1 G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * M2: 16 units of M1 (K = 16, VX ~ 70 mV at 27 C), each its own instance for the common-centroid layout.
-* Their drain d2 is held by the NMOS cascode M2C (gate at the divider gate VGD, 0.66..0.82 V): without it
+* Their drain d2 is held by the NMOS cascode M2C (gate at the divider gate VGD, 0.66..0.83 V): without it
 * M2's drain followed VDDA and its DIBL moved the core current 7 % from 1.08 to 1.32 V (docs/failures.md).
 XM2_1 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2_2 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -12,7 +12,8 @@ solution sat near the weak-inversion asymptote of the M3/M4 pair, where the inve
 is set weakly; alpha rose about 15 % from 0 to 70 C while I_SQ stayed flat, and VPTAT moves about 0.2 V per
 unit of ln I (M6 in strong inversion), so VPTAT bowed. Fix: K = 16, M3/M4 deeper in strong inversion
 (S3 = 1/400, S4 = 1/200) and M1 in moderate inversion (W=2 L=6): the current's rise over 0..70 C fell to
-about 9 %, and the sense bench gives 0.27 C (tt), 0.07 C (slow_cold), 0.23 C (fast_hot).
+about 9 %, and the sense bench then gave 0.27 C (tt), 0.07 C (slow_cold), 0.23 C (fast_hot); after the
+later start-up and divider changes, 0.24, 0.07 and 0.26 C (run R1 of docs/review.md).
 
 **NTC level out of the comparator's range.** Scratch sweeps of diode options at 50 nA: one short NMOS diode
 sits near 0.39 V (tt); two stacked diodes reach 0.65 V but spread from 0.40 to 0.78 V over the corners, as
@@ -22,7 +23,8 @@ temperature, with one threshold's spread. Its slope is small (-0.2 to -0.26 mV/K
 
 **Core current moved 7 % between 1.08 and 1.32 V.** Core bench, tt (i_supply_pct = 7.7). Cause: M2's drain
 was the mirror's diode node, which follows VDDA; M2's DIBL then moved the core's current. Fix: the NMOS
-cascode M2C with its gate on the divider gate VGD; i_supply_pct is now 0.43 % (tt).
+cascode M2C with its gate on the divider gate VGD; i_supply_pct was then 0.43 % (tt), 0.38 to 0.53 % over
+the corners in R1 (docs/review.md).
 
 **Start-up released at picoamps and the core crept up: t95 = 366 us at tt, 0 C, and no start from the dead
 state.** Startup bench, tt. Cause: the start-up's sense node SN rode up with VDDA through ~3 fF of coupling
