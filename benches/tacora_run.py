@@ -39,7 +39,7 @@ T_RST = 30e-6       # rst_n released about 20 us after the supply is up, s
 T_STOP = 1.8e-3     # longest run: reset + 11 periods of up to ~150 us, s (the run stops at valid)
 T_STEP = 0.5e-6     # transient print step, s
 T_MAX = 20e-9       # largest time step: with longer steps ngspice stops with 'timestep too small' at
-                    # the comparator's trip and the ramp's reset on this top (docs/failures.md)
+                    # the comparator's trip and the ramp's reset on this top (doc/failures.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 
 TOP = ROOT / "spice" / "tacora_top.spice"
@@ -133,7 +133,7 @@ Rddd vddd_s VDDD 1
 
 * 4 MHz clock with 2 ns edges, made in the logic domain (XSPICE d_osc, fixed control voltage): it enters
 * the logic only. As an analog pulse through a kit buffer it cost 2 s of simulation per microsecond on
-* this top (docs/failures.md), about 40 minutes a run.
+* this top (doc/failures.md), about 40 minutes a run.
 Vclkc clk_c 0 1
 Aclk clk_c d_clk clkosc
 .model clkosc d_osc(cntl_array=[0 2] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
@@ -503,7 +503,7 @@ def trim(mu_lo: float, mu_hi: float, t_lo: float = 0.0, t_hi: float = 70.0) -> t
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
     """Write the deck, run ngspice, read and check one conversion.
 
-    Where ngspice stops with 'timestep too small' (docs/failures.md), the same deck is run once more with
+    Where ngspice stops with 'timestep too small' (doc/failures.md), the same deck is run once more with
     the largest step halved; the conversion says so in retries. Any other failure, or a second stop, fails."""
     retries = 0
     for t_max in (T_MAX, T_MAX / 2):

@@ -1,21 +1,4 @@
-// tacora_seq: phase sequencer and period counter of the Tacora temperature sensor.
-//
-// The analog top returns one TICK pulse at the end of each ramp; the period is set by
-// the threshold that SEL selects (0: PTAT, 1: NTC). The sequencer selects the phase,
-// discards the SETTLE period(s) that follow each SEL change (and reset), and counts the
-// 4 MHz clock over the next PERIODS tick periods. After the NTC phase the pair
-// (n_ptat, n_ntc) is updated together and valid rises; it stays high until the next
-// pair replaces it and is cleared only by reset. Conversions repeat.
-//
-// tick is asynchronous to clk: it toggles a flop, whose state is brought into the clk
-// domain by a two-flop synchronizer; a change of the synchronized state is one tick.
-//
-// Spans saturate at 16'hFFFF and set the sticky ovf. stall is high while 2^12 clocks or
-// more have passed with no tick.
-//
-// ten and tsel are ports only in this step: the test-mode abort (design review DR5) and
-// the tick-period window (DR6) are built in the logic step, which reads ten and tsel
-// through the same kind of synchronizer.
+// Phase sequencer and period counter of the Tacora temperature sensor.
 
 `timescale 1ns / 1ps
 
@@ -26,8 +9,8 @@ module tacora_seq #(
     input  logic        clk,     // 4 MHz
     input  logic        rst_n,   // asynchronous reset, active low
     input  logic        tick,    // from the analog top, asynchronous
-    input  logic        ten,     // test enable: read in the logic step (DR5)
-    input  logic [1:0]  tsel,    // test select: read in the logic step (DR5)
+    input  logic        ten,     // test enable, not read yet
+    input  logic [1:0]  tsel,    // test select, not read yet
     output logic        sel_ntc, // phase select to the analog top: 0 PTAT, 1 NTC
     output logic [15:0] n_ptat,  // clock count of PERIODS PTAT periods
     output logic [15:0] n_ntc,   // clock count of PERIODS NTC periods

@@ -1,12 +1,4 @@
-// tacora_seq_cosim: tacora_seq with vector ports for ngspice's d_cosim (Icarus, ivlng).
-// Benches only: the logic flow takes tacora_seq itself.
-//
-// d_cosim maps the instance's digital nodes onto the top module's port bits in port
-// declaration order, most significant bit first. Two limits of ngspice 45's Icarus shim
-// set the shape: each port is at most 32 bits wide (it passes one 32-bit VPI word a port),
-// and the ports are few and plain vectors. The deck lists its nodes as
-//   inputs : [clk rst_n tick ten tsel1 tsel0]
-//   outputs: [sel_ntc valid stall ovf  n_ptat15 .. n_ptat0  n_ntc15 .. n_ntc0]
+// tacora_seq with vector ports for ngspice's d_cosim, for the benches only.
 
 `timescale 1ns / 1ps
 
@@ -14,6 +6,8 @@ module tacora_seq_cosim #(
     parameter int PERIODS = 4,  // the transistor benches count 4 periods a phase
     parameter int SETTLE  = 1
 ) (
+    // ngspice 45's Icarus shim passes one 32-bit word a port and maps the deck's nodes onto the port
+    // bits in declaration order, most significant bit first: keep the ports few, plain and narrow
     input  logic [5:0]  din,    // {clk, rst_n, tick, ten, tsel[1:0]}
     output logic [3:0]  dflag,  // {sel_ntc, valid, stall, ovf}
     output logic [15:0] dnp,    // n_ptat

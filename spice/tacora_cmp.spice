@@ -1,28 +1,12 @@
-* tacora_cmp: continuous-time two-stage comparator (hand-written)
-* OUT goes high when INP > INN; full swing on VDDA; low while INP sits at 0 V.
-* Inputs 0.5 to 0.8 V at VDDA 1.08 to 1.32 V. INP is the ramp, INN the threshold (about 10 Mohm source).
-* IBIAS: current INPUT. The core sources ICMP = I = 50 nA nominal (30 to 80 nA) into the drain=gate of
-*   the unit NMOS bias diode XMB; every NMOS current source is a repeated copy of XMB (no m=).
-* Nominal supply at I = 50 nA: diode I + tail 2I while the ramp runs (150 nA); + second stage I
-*   once INP > INN (200 nA). The kit's long NMOS has a low output resistance (a copy at V_DS 0.5 V
-*   carries about 1.2x the diode's current), so measured: 160 to 180 nA running, 250 to 265 nA
-*   after the crossing, diode included (budget 400 nA).
-* Chain: M1 (INP) / M2 (INN) NMOS pair with PMOS mirror M3 (diode, INN's side) / M4 -> X
-*   -> CS PMOS M6 with sink M7 -> Y -> current-starved inverter M8/M9/M10 -> Z -> inverter M11/M12 -> OUT.
-* INN sits on the mirror's diode side: until the crossing M2 carries the whole tail in saturation,
-*   so TAIL stays at INN - VGS2 and does not follow the ramp. (With INN on the output side M2 sat in
-*   triode below the crossing, TAIL rose with the ramp and its gate capacitance pulled INN up by
-*   about 5 mV through the 10 Mohm source.)
-* Sizing points: build/gmid/{nmos,pmos}_27.csv and summary.csv (tools/gmid.py: mos_tt, |VDS| 0.6 V,
-*   rows at W = 1u scaled by W; if = ID/(I_SQ*W/L), I_SQ at if = 3).
-* Junction rule (as in the kit's standard cells): one finger, as=ad=W*0.34u, ps=pd=2*(W+0.34u).
+* tacora_cmp: continuous-time two-stage comparator, NMOS input (hand-written)
+* INN, the threshold from a 10 Mohm source, sits on the mirror's diode side: until the crossing M2 carries
+* the whole tail in saturation, so TAIL does not follow the ramp and kick INN through M2's gate.
 .subckt tacora_cmp VDDA VSS INP INN IBIAS OUT
 * bias diode, unit device: gm/ID 28.8 /V, if 0.51, VGS 0.17 V at 50 nA, L=4u, 27 C
 * (build/gmid/nmos_27.csv); L=4u rather than 2u for less DIBL in the copies (mirror error 1.2x
 * against 1.3x at V_DS 0.5 V); leaves the core's cascoded PMOS source about 0.9 V of room
 XMB   IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail = 2 unit copies (2I = 100 nA), if 0.5: saturated from V_DS about 0.1 V; TAIL is 0.28 V
-* with the inputs at 0.5 V at slow_cold (scratch run), well above the 0.1 V required
+* tail = 2 unit copies (2I = 100 nA), if 0.5: saturated from V_DS about 0.1 V
 XMT1  TAIL IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT2  TAIL IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair, I = 50 nA each at balance: gm/ID 31.2 /V (near the 31.5 /V weak-inversion maximum),

@@ -1,22 +1,11 @@
-* tacora_mux: threshold mux of Tacora (IHP SG13G2, sg13_lv devices only). Hand-written.
-* SEL = 0 puts VPTAT on VTH, SEL = 1 puts VNTC on VTH. VTH drives the comparator's INN (a gate, fF).
-* Two transmission gates and a local break-before-make decode: each gate's enable is released only
-* after the other gate's PMOS gate has gone back to VDDA, so VPTAT and VNTC are never shorted.
-* The level nodes are high-impedance (3 to 10 Mohm): every device on them is firmly off when off
-* (the off NMOS sees VGS = -V(level), the off PMOS VSG = V(level) - VDDA), so only junctions and
-* sub-pA channel current remain; a device at VGS = 0 on a level node leaks ~0.2 nA at fast-hot.
-* The switches are DC-only: SEL changes once a phase and VTH may settle over microseconds.
-* Junction rule (one finger, every device): as = ad = W*0.34u (W*0.34 um^2), ps = pd = 2*(W+0.34u).
+* tacora_mux: threshold mux, VPTAT (SEL = 0) or VNTC (SEL = 1) onto VTH (hand-written)
+* The level nodes are 3 to 10 Mohm sources. Every device on them must be firmly off when off (VGS < 0),
+* because one at VGS = 0 leaks ~0.2 nA at fast-hot.
 .subckt tacora_mux VDDA VSS VPTAT VNTC SEL VTH
 
-* ---- switches ------------------------------------------------------------------------------
-* PMOS 0.15/0.5 um: the longer L gives the lower long-channel |VT| (~0.36 V against ~0.47 V short),
-* so the PMOS alone passes the low end (0.5 V, VSG = 0.5 V) at slow, 1.08 V, 0 C (~4 Mohm, against
-* ~30 fF on VTH: tau ~0.1 us). NMOS 0.15/0.13 um: it only helps at the low end; it is kept short
-* because its gate, at VDDA over a channel at 0.5 V, tunnels into the selected level node: ~40 pA at
-* fast-hot with 0.15/0.5 um; with 0.15/0.13 um the mux's net current into the selected node stays
-* under 2 pA (scratch runs). The PMOS carries the high end (VSG 0.75 V).
-* Minimum W keeps the charge kicked into the level nodes at a SEL edge small.
+* ---- SWITCHES ------------------------------------------------------------------------------
+* PMOS 0.15/0.5 um: long-channel |VT| passes the 0.5 V low end at slow, 1.08 V, 0 C. NMOS 0.15/0.13 um:
+* short, because its on gate tunnels into the selected level in proportion to its area.
 * PTAT gate: on while enp = 1 (enpb = 0)
 XNP VPTAT enp VTH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPP VPTAT enpb VTH VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -24,10 +13,8 @@ XPP VPTAT enpb VTH VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=
 XNN VNTC enn VTH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPN VNTC ennb VTH VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ---- decode (static CMOS, no quiescent current but leakage) ----------------------------------
-* Logic devices are minimum size: speed is irrelevant here (edges of ~100 ps are plenty), and
-* short-L minimum NMOS leak least (halo-raised threshold). The PMOS use L = 0.5 um, which cuts
-* their VSG = 0 leakage about fourfold at fast-hot; they only need to drive fF nodes.
+* ---- BREAK-BEFORE-MAKE DECODE ---------------------------------------------------------------
+* Minimum static CMOS; PMOS at L = 0.5 um leak about four times less at VSG = 0 than short ones.
 * selb = not SEL
 XI0N selb SEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XI0P selb SEL VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -36,13 +23,10 @@ XR1N1 enp SEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 XR1N2 enp onn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XR1P1 r1 SEL VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XR1P2 enp onn r1 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* enpb = not enp (PTAT PMOS gate); onp = enpb inverted three times (dp1, dp2): onp stays high until
-* enpb is near VDDA and two more gate delays, so the PTAT gate is fully off (enp < 10%, enpb > 90%
-* of VDDA) before enn may rise; one plain inverter alone left a gap of only ~20 ps between those marks.
+* enpb = not enp (PTAT PMOS gate); onp = enpb inverted three times, high until enpb is near VDDA
 XI1N enpb enp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XI1P enpb enp VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* dp1 senses enpb with a high threshold (PMOS 0.15/0.13 um against two stacked NMOS 0.15/0.13 um),
-* so onp falls only once enpb is near VDDA
+* dp1: high threshold (a short PMOS against two stacked NMOS)
 XD1N1 dp1 enpb dps VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD1N2 dps enpb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD1P dp1 enpb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,27 +1,11 @@
-* tacora_ramp: ramp capacitor, reset switch, pulse-stretching gate delay and TICK buffer (hand-written)
-* VRAMP: charged by IRAMP = I/2 = 25 nA (15 to 40 nA) from the core's cascoded PMOS; also the
-*        comparator's INP. Rises at about 12.5 mV/us; reset to below 5 mV once a period.
-* CMPO : comparator output (high when VRAMP > VTH), full swing on VDDA.
-* TICK : high during each reset pulse (0.35 to 0.95 us), full swing on VDDA, drives one
-*        standard-cell input (sg13g2_buf_1 on VDDD in the top).
-* Chain: CMPO -> I0 -> I0B (buffer, about 1 fF on CMPO) -> I1 (fast pull-down, slow PMOS-stack
-*   pull-up into CPB) -> PB -> I2 (weak, long-L) -> RST -> reset switch MS1/MS2
-*                                                       -> I3 -> I4 -> TICK.
-*   RST rises a few ns after CMPO and stays high until PB, recharged by the weak PMOS stack after
-*   CMPO falls, crosses I2's threshold: the stretch holds the switch well past VRAMP < 5 mV.
-* No bias input: the stretch is set by geometry (PMOS stack in strong inversion at VSG = VDDA).
-* Supply (gate delay, reset driver, TICK buffer): about 10 nA averaged over a period at tt, 38 nA at
-*   fast_hot (scratch loop runs); leakage at rest 1 nA (tt) to 13 nA (fast_hot). Budget 100 nA.
-* Sizing points: build/gmid/{nmos,pmos}_27.csv and summary.csv (tools/gmid.py, mos_tt, |VDS| 0.6 V).
-* Junction rule (as in the kit's standard cells): one finger, as=ad=W*0.34u, ps=pd=2*(W+0.34u).
+* tacora_ramp: ramp capacitor, reset switch, gate delay and TICK buffer (hand-written)
+* The reset pulse is stretched by geometry alone: RST rises a few ns after CMPO and stays high until PB,
+* recharged by a weak PMOS stack after CMPO falls, crosses I2's threshold, well after VRAMP < 5 mV.
 .subckt tacora_ramp VDDA VSS VRAMP CMPO TICK
 * ramp capacitor: 2 pF = 36.5 um x 36.5 um x cap_carea 1.5 fF/um^2 (+40 aF/um perimeter, 6 fF)
 XCR   VRAMP VSS cap_cmim w=36.5u l=36.5u
-* reset switch: two short NMOS in series (DR8); L=0.13u has the highest VT (0.46 V against 0.24 V
-* at L=4u, build/gmid/summary.csv), so the least off-current. W=0.3u each: the stack is about
-* 8 kohm at slow, 1.08 V, 70 C, so 2 pF falls from 0.8 V to 5 mV (5.1 tau) in 0.11 us, inside the
-* shortest pulse (0.35 us). Off at fast, 1.32 V, 70 C the stack leaks 64 pA at VRAMP 0.55 V and
-* 66 pA at 0.65 V (one device: 280 and 310 pA): 3 to 4x less, its middle node rises only 37 mV
+* reset switch: two short NMOS in series, for the least off-current (L = 0.13 um has the highest VT);
+* W = 0.3 um each discharges 2 pF from 0.8 V to 5 mV in about 0.11 us at slow, 1.08 V, 70 C
 XMS1  VRAMP RST MID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS2  MID   RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * I0, I0B: minimum input buffer (P twice N), about 1 fF on CMPO; CMPO edges are tens of ns

@@ -1,21 +1,22 @@
 # Design failures met on the way
 
 Each entry: what failed, where it was seen (the run), the cause, and the fix. Runs named `signoff sim`
-are `signoff sim signoff/tacora.toml BENCH --corner C` on the files as they stood then; scratch runs were
-ngspice decks outside the project, on the same cells.
+are `signoff sim signoff/tacora.toml BENCH --corner C` on the files as they stood then. Entries marked
+*trial deck* were seen in ngspice decks on the same cells that the project does not keep; their figures are
+not shown by a project bench.
 
 ## tacora_sense
 
-**PTAT nonlinearity of 2.9 C (tt) and 4.7 C (fast), against a 0.5 C row.** Scratch DC temperature sweep of
+**PTAT nonlinearity of 2.9 C (tt) and 4.7 C (fast), against a 0.5 C row.** Trial deck, DC temperature sweep of
 the first core (M1 W=6 L=3 in deep weak inversion, K = 8, M3/M4 units W=0.375 L=5). Cause: the loop's
 solution sat near the weak-inversion asymptote of the M3/M4 pair, where the inversion level alpha = I/I_SQ
 is set weakly; alpha rose about 15 % from 0 to 70 C while I_SQ stayed flat, and VPTAT moves about 0.2 V per
 unit of ln I (M6 in strong inversion), so VPTAT bowed. Fix: K = 16, M3/M4 deeper in strong inversion
 (S3 = 1/400, S4 = 1/200) and M1 in moderate inversion (W=2 L=6): the current's rise over 0..70 C fell to
 about 9 %, and the sense bench then gave 0.27 C (tt), 0.07 C (slow_cold), 0.23 C (fast_hot); after the
-later start-up and divider changes, 0.24, 0.07 and 0.26 C (run R1 of docs/review.md).
+later start-up and divider changes, 0.24, 0.07 and 0.26 C (R1, `bash .ci/run` on commit bf9b70b).
 
-**NTC level out of the comparator's range.** Scratch sweeps of diode options at 50 nA: one short NMOS diode
+**NTC level out of the comparator's range.** Trial decks, sweeps of diode options at 50 nA: one short NMOS diode
 sits near 0.39 V (tt); two stacked diodes reach 0.65 V but spread from 0.40 to 0.78 V over the corners, as
 two thresholds add. Fix: one diode-connected stack of 64 short units (W=0.15 L=0.13, the short channel's
 higher threshold in every unit) fed 2I: strong inversion lifts it to 0.56..0.73 V over corners and
@@ -24,7 +25,7 @@ temperature, with one threshold's spread. Its slope is small (-0.2 to -0.26 mV/K
 **Core current moved 7 % between 1.08 and 1.32 V.** Core bench, tt (i_supply_pct = 7.7). Cause: M2's drain
 was the mirror's diode node, which follows VDDA; M2's DIBL then moved the core's current. Fix: the NMOS
 cascode M2C with its gate on the divider gate VGD; i_supply_pct was then 0.43 % (tt), 0.38 to 0.53 % over
-the corners in R1 (docs/review.md).
+the corners in R1 (`bash .ci/run` on commit bf9b70b).
 
 **Start-up released at picoamps and the core crept up: t95 = 366 us at tt, 0 C, and no start from the dead
 state.** Startup bench, tt. Cause: the start-up's sense node SN rode up with VDDA through ~3 fF of coupling
@@ -36,7 +37,7 @@ during the ramp and makes the release a timer (I/5 must lift it): t95 is 25.5 us
 mirrored from G1. Cause: the injection itself drove G1, so that sink kept the start-up on. Fix: removed;
 the timer above is enough.
 
-**Start-up fought the core at fast, 70 C (12.8 uA drawn, SN at 0.64 V).** Scratch operating point. Cause:
+**Start-up fought the core at fast, 70 C (12.8 uA drawn, SN at 0.64 V).** Trial deck, operating point. Cause:
 the leakage sink MSK (W=5 L=5, V_GS = 0) leaked more than the I/5 sense supplies. Fix: W=0.15 L=10.
 
 **Start-up did not start the core from its dead state at slow, 0 C (t95 213 us in the ramp run).**
@@ -59,7 +60,7 @@ Fix: no hint; the DC sweep converges from ngspice's own start.
 **ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
 decks with the default largest step (tstop/50), deterministic at one event (66.6 us at tt, 0 C); no
 single cell, tolerance, solver (KLU or sparse), integration method or gmin made it go. With the largest
-step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us run finished (scratch runs).
+step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us run finished (trial decks).
 Cause not found. Fix: every transient bench of the whole circuit limits the step to 20 ns (benches
 startup, testmux, and the decks of convert and shift).
 
@@ -72,7 +73,7 @@ stopped this way once with a 10 ns limit and print step_retries. The cause stays
 
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
-0.28 s per microsecond without it (scratch runs). The clock enters the logic only, so it is now an XSPICE
+0.28 s per microsecond without it (trial decks). The clock enters the logic only, so it is now an XSPICE
 d_osc with 2 ns edges in the logic domain; a conversion at tt takes about 3 minutes a temperature. This
 stays on the pending list (clock_analog) as a departure from an analog clock.
 
@@ -94,7 +95,7 @@ when the analog solver rejects a step after the logic has run ahead (the logic i
 benches now count these (shim_reversals) instead of failing on them; what they could spoil, the
 sequencer's counts, is held within one clock of the TICK edge intervals in every run, or the run fails.
 
-## tacora_mux and tacora_tmux (first cut by a helper, runs in its scratch benches)
+## tacora_mux and tacora_tmux (trial decks)
 
 **Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
 after the other was off. Fix: three inverters, the first with a high switching threshold.
@@ -104,14 +105,14 @@ to swing 25 fF of switch gates, and the feedback sensed it at mid-rail. Fix: a l
 same high-threshold sensing: gaps of 1.1 to 4.4 ns over five corners.
 
 **The pin charged too slowly: PTAT 7 mV low after 1 ms (slow_cold).** 0.3 um wide PMOS switches pass about
-7 nA into a pin starting at 0 V. Fix: 4 um wide, L = 0.3 um: 1.3 mV in that scratch run.
+7 nA into a pin starting at 0 V. Fix: 4 um wide, L = 0.3 um: 1.3 mV in that trial deck.
 
 **Gate leakage of the mux's NMOS (40 pA at fast_hot, L = 0.5 um) into the selected level.** Fix: L = 0.13 um.
 
 **The test mux's hold device leaked 0.1 to 0.2 nA from the selected level.** A hold NMOS to VSS, even two
 stacked, sits at V_GS = 0. Fix: the hold returns to the path's enable line, so it is off at V_GS = -V(level).
 
-## tacora_cmp and tacora_ramp (first cut by a helper, runs in its scratch benches)
+## tacora_cmp and tacora_ramp (trial decks)
 
 **Threshold disturbed by 5 mV at each crossing.** With INN on the mirror's output side the tail followed
 the ramp and pulled INN (a 10 Mohm source) through M2's gate capacitance. Fix: INN on the diode side, one
