@@ -1,13 +1,7 @@
-* startup: the core's start-up (row startup, review DR2, and a case of the second review of the plan).
-* Two copies of tacora_sense with their loads (the muxes, the comparator on ICMP, 2 pF on VRAMP, which then
-* charges freely), each timed on ICMP until the core current stays within 5 % of its
-* final value (t95):
-*  1. ramp: VDDA rises from 0 V in 10 us, every node from 0 V (the cascode bias then starts at VDDA);
-*  2. dead: VDDA steady, the core held in its dead state (mirror gate and cascode bias at VDDA, the NMOS
-*     gates at 0 V) by .ic and released at t = 0, so no lag of the mirror gate behind a ramp can help it.
-* t95_us is printed for both; the worse one is the row's figure.
+* startup
 .param vdd=1.2
-* 1: supply ramp
+
+* RAMP FROM 0 V
 vdd1 vdd1 0 pwl(0 0 10u {vdd})
 xs1 vdd1 0 0 vptat1 vntc1 vramp1 icmp1_s itst1 tacora_sense
 vic1 icmp1_s icmp1 0
@@ -16,7 +10,8 @@ xm1 vdd1 0 vptat1 vntc1 0 vth1 tacora_mux
 xt1 vdd1 0 vptat1 vntc1 itst1 0 0 0 atest1 tacora_tmux
 cr1 vramp1 0 2p
 ra1 atest1 0 10g
-* 2: steady supply, dead state
+
+* DEAD, SN LOW
 vdd2 vdd2 0 {vdd}
 xs2 vdd2 0 0 vptat2 vntc2 vramp2 icmp2_s itst2 tacora_sense
 vic2 icmp2_s icmp2 0
@@ -25,27 +20,89 @@ xm2 vdd2 0 vptat2 vntc2 0 vth2 tacora_mux
 xt2 vdd2 0 vptat2 vntc2 itst2 0 0 0 atest2 tacora_tmux
 cr2 vramp2 0 2p
 ra2 atest2 0 10g
-* the dead state, held through the initial operating point and released at t = 0 (the other nodes take their
-* DC values around it; the start-up's sense node SN is then low, as its leakage sink holds it with no current)
+
+* DEAD, SN HIGH
+vdd3 vdd3 0 {vdd}
+xs3 vdd3 0 0 vptat3 vntc3 vramp3 icmp3_s itst3 tacora_sense
+vic3 icmp3_s icmp3 0
+xc3 vdd3 0 vramp3 vth3 icmp3 cmpo3 tacora_cmp
+xm3 vdd3 0 vptat3 vntc3 0 vth3 tacora_mux
+xt3 vdd3 0 vptat3 vntc3 itst3 0 0 0 atest3 tacora_tmux
+cr3 vramp3 0 2p
+ra3 atest3 0 10g
+
+* SUPPLY DIP
+vdd4 vdd4 0 pwl(0 {vdd} 1u {vdd} 2u 0 12u 0 22u {vdd})
+xs4 vdd4 0 0 vptat4 vntc4 vramp4 icmp4_s itst4 tacora_sense
+vic4 icmp4_s icmp4 0
+xc4 vdd4 0 vramp4 vth4 icmp4 cmpo4 tacora_cmp
+xm4 vdd4 0 vptat4 vntc4 0 vth4 tacora_mux
+xt4 vdd4 0 vptat4 vntc4 itst4 0 0 0 atest4 tacora_tmux
+cr4 vramp4 0 2p
+ra4 atest4 0 10g
+
+* DEAD STATES
+* Held through the initial operating point and released at t = 0
 .ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0
+.ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd}
+
+* The core's turn-on grows about e-fold in 12 ns. With the default trtol, steps of 20 ns were accepted
+* through it and ngspice then stopped with 'timestep too small'; trtol=1 shortens the steps at the edge only.
+.option trtol=1
+
 .control
-save i(vic1) i(vic2)
-tran 0.2u 400u 0 20n
-meas tran i1_end avg i(vic1) from=350u to=400u
-meas tran i2_end avg i(vic2) from=350u to=400u
-* t95: the last time the current is 5 % or more away from its final value (settled into +-5 %)
+save i(vic1) i(vic2) i(vic3) i(vic4)
+tran 0.2u 50u 0 20n
+
+* FINAL CURRENT AND T95 OF EACH RUN
+meas tran i1_end avg i(vic1) from=45u to=50u
+meas tran i1_before avg i(vic1) from=40u to=45u
 let e1 = abs(i(vic1)/i1_end - 1)
-let e2 = abs(i(vic2)/i2_end - 1)
 meas tran t1 when e1=0.05 cross=LAST
+if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01
+  let t95_us = t1*1e6
+  print t95_us
+  let t95_ramp_us = t95_us
+  print t95_ramp_us
+else
+  echo "t95_us = failed"
+end
+meas tran i2_end avg i(vic2) from=45u to=50u
+meas tran i2_before avg i(vic2) from=40u to=45u
+let e2 = abs(i(vic2)/i2_end - 1)
 meas tran t2 when e2=0.05 cross=LAST
-let t95_us = t1*1e6
-print t95_us
-let t95_ramp_us = t1*1e6
-print t95_ramp_us
-let t95_us = t2*1e6
-print t95_us
-let t95_dead_us = t2*1e6
-print t95_dead_us
+if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01
+  let t95_us = t2*1e6
+  print t95_us
+  let t95_dead_us = t95_us
+  print t95_dead_us
+else
+  echo "t95_us = failed"
+end
+meas tran i3_end avg i(vic3) from=45u to=50u
+meas tran i3_before avg i(vic3) from=40u to=45u
+let e3 = abs(i(vic3)/i3_end - 1)
+meas tran t3 when e3=0.05 cross=LAST
+if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01
+  let t95_us = t3*1e6
+  print t95_us
+  let t95_dead_sn_us = t95_us
+  print t95_dead_sn_us
+else
+  echo "t95_us = failed"
+end
+meas tran i4_end avg i(vic4) from=45u to=50u
+meas tran i4_before avg i(vic4) from=40u to=45u
+let e4 = abs(i(vic4)/i4_end - 1)
+meas tran t4 when e4=0.05 cross=LAST
+if i4_end > 10e-9 & abs(i4_before/i4_end - 1) < 0.01
+  let t95_us = (t4 - 12u)*1e6
+  print t95_us
+  let t95_dip_us = t95_us
+  print t95_dip_us
+else
+  echo "t95_us = failed"
+end
 let i_final_na = i1_end*1e9
 print i_final_na
 .endc
