@@ -12,6 +12,7 @@ C ?= tt
 
 include mk/gmid.mk
 include mk/rtl.mk
+include mk/crossings.mk
 
 .PHONY: all main test pytest signoff bench clean
 .DEFAULT_GOAL := main

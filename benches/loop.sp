@@ -1,21 +1,13 @@
-* loop: stability of the core's self-biased loop (row core_loop).
-* The loop is opened at the mirror gate VPG by Blackman's impedance relation, since tacora_sense has no
-* break point of its own: an AC test current into VPG gives the closed-loop impedance Z_cl; a second run
-* with the loop's two return paths held at AC ground (1 F from G1 and from G34, which keeps every DC level)
-* gives the impedance with the loop dead, Z_dead. With VPG shorted no signal returns (T_sc = 0), so
-*   Z_cl = Z_dead / (1 + T_oc)   and the loop gain, positive feedback, is   L = -T_oc = 1 - Z_dead / Z_cl.
-* The loop would oscillate where L = +1. pm_deg is the angle of L from +1 where |L| crosses 1, or 180 where
-* |L| stays below 1 at every frequency (the row's own convention); loop_gain_dc is |L| at 1 Hz.
+* loop
 .param vdd=1.2
 vdda vdda 0 {vdd}
-vten ten 0 0
-xs vdda 0 ten vptat vntc vramp icmp itst tacora_sense
-xc vdda 0 vramp vth icmp cmpo tacora_cmp
-xm vdda 0 vptat vntc 0 vth tacora_mux
-xt vdda 0 vptat vntc itst ten 0 0 atest tacora_tmux
-cr vramp 0 2p
-ra atest 0 10g
-* the test current into the mirror gate, and the two AC grounds (open in the first run)
+xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
+.include loads.inc
+
+* TEST CURRENT INTO VPG
+* The core has no break point, so the loop is opened by Blackman's relation: with G1 and G34 held at AC
+* ground in the second run (1 F, same DC levels) the loop is dead, and L = 1 - Z_dead/Z_cl. pm_deg is the
+* angle of L from +1 where |L| crosses 1, or 180 where |L| stays below 1.
 iinj 0 xs.vpg dc 0 ac 1n
 cg1 xs.g1 0 1e-30
 cg34 xs.g34 0 1e-30

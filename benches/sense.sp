@@ -1,31 +1,24 @@
-* sense: PTAT and NTC levels over 0..70 C (rows ptat_linearity and levels), with the real loads on VPTAT and
-* VNTC: the threshold mux (each SEL) and the off test mux, its pin forced to 0 V and to VDDA (review DR4).
-* Also prints VPTAT at both supply ends at 27 C (review DR3) and the shift of VPTAT that the pin causes.
+* sense
 .param vdd=1.2
 vdda vdda 0 {vdd}
-vten ten 0 0
-xs vdda 0 ten vptat vntc vramp icmp itst tacora_sense
-xc vdda 0 vramp vth icmp cmpo tacora_cmp
-xm vdda 0 vptat vntc sel vth tacora_mux
-xt vdda 0 vptat vntc itst ten 0 0 atest tacora_tmux
-vramp vramp 0 0.4
-vsel sel 0 0
-* the tester forces the pin through 1 kohm
-vatest atest_f 0 0
-ratest atest_f atest 1k
+xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
+.include loads.inc
+
+* A sweep's first point is an operating point of its own, which in this self-biased core can settle on a
+* neighbouring solution. Each sweep starts at -5 C and only 0 to 70 C is read; its ends are then held
+* against a plain operating point at 0 and at 70 C, and the levels fail where they differ by over 100 uV.
 .control
 save v(vptat) v(vntc) v(vdda)
-* --- pin at 0 V, SEL = PTAT
-dc temp 0 70 1
-let vp = v(vptat)
-let vn = v(vntc)
+
+* PIN AT 0 V, SEL PTAT
+dc temp -5 70 1
+let vp = v(vptat)[5,75]
+let vn = v(vntc)[5,75]
 let idx = vector(71)
 let slope = (vp[70] - vp[0])/70
 let dev = (vp - (vp[0] + slope*idx))/slope
-let adev = abs(dev)
-let ptat_nonlin_c = vecmax(adev)
+let ptat_nonlin_c = vecmax(abs(dev))
 print ptat_nonlin_c
-* each extreme of each level is printed, and each is held to the row
 let level_v = vecmin(vp)
 print level_v
 let level_v = vecmax(vp)
@@ -38,34 +31,74 @@ let vptat_slope_mv_per_k = slope*1000
 print vptat_slope_mv_per_k
 let vntc_slope_mv_per_k = (vn[70] - vn[0])/70*1000
 print vntc_slope_mv_per_k
-let p27v = vp[27]
-set p27 = $&p27v
+let p27 = vp[27]
+set p27 = $&p27
 let vdv = v(vdda)[0]
 set vdv = $&vdv
-* --- pin at VDDA, SEL = NTC: the other state of every switch on the level nodes
+let p0 = vp[0]
+let n0 = vn[0]
+let p70 = vp[70]
+let n70 = vn[70]
+set p0 = $&p0
+set n0 = $&n0
+set p70 = $&p70
+set n70 = $&n70
+option temp=0
+op
+let d0 = (abs(v(vptat) - $p0) + abs(v(vntc) - $n0))*1e6
+set d0 = $&d0
+option temp=70
+op
+let d70 = (abs(v(vptat) - $p70) + abs(v(vntc) - $n70))*1e6
+let sweep_op_uv = max($d0, d70)
+print sweep_op_uv
+if sweep_op_uv > 100
+  echo "level_v = failed"
+end
+
+* PIN AT VDDA, SEL NTC
 alter vatest dc=$vdv
 alter vsel dc=$vdv
-dc temp 0 70 1
-let vp2 = v(vptat)
-let vn2 = v(vntc)
+dc temp -5 70 1
+let vp = v(vptat)[5,75]
+let vn = v(vntc)[5,75]
 let idx = vector(71)
-let slope2 = (vp2[70] - vp2[0])/70
-let dev2 = (vp2 - (vp2[0] + slope2*idx))/slope2
-let adev2 = abs(dev2)
-let ptat_nonlin_c = vecmax(adev2)
+let slope = (vp[70] - vp[0])/70
+let dev = (vp - (vp[0] + slope*idx))/slope
+let ptat_nonlin_c = vecmax(abs(dev))
 print ptat_nonlin_c
-* each extreme of each level is printed, and each is held to the row
-let level_v = vecmin(vp2)
+let level_v = vecmin(vp)
 print level_v
-let level_v = vecmax(vp2)
+let level_v = vecmax(vp)
 print level_v
-let level_v = vecmin(vn2)
+let level_v = vecmin(vn)
 print level_v
-let level_v = vecmax(vn2)
+let level_v = vecmax(vn)
 print level_v
-let vptat_pin_shift_uv = abs(vp2[27] - $p27)*1e6
+let vptat_pin_shift_uv = abs(vp[27] - $p27)*1e6
 print vptat_pin_shift_uv
-* --- VPTAT at both supply ends, 27 C (review DR3)
+let p0 = vp[0]
+let n0 = vn[0]
+let p70 = vp[70]
+let n70 = vn[70]
+set p0 = $&p0
+set n0 = $&n0
+set p70 = $&p70
+set n70 = $&n70
+option temp=0
+op
+let d0 = (abs(v(vptat) - $p0) + abs(v(vntc) - $n0))*1e6
+set d0 = $&d0
+option temp=70
+op
+let d70 = (abs(v(vptat) - $p70) + abs(v(vntc) - $n70))*1e6
+let sweep_op_uv = max($d0, d70)
+print sweep_op_uv
+if sweep_op_uv > 100
+  echo "level_v = failed"
+end
+
+* VPTAT AT THE SUPPLY ENDS, 27 C
 alter vatest dc=0
 alter vsel dc=0
 option temp=27

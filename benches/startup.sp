@@ -48,11 +48,13 @@ ra4 atest4 0 10g
 
 * The core's turn-on grows about e-fold in 12 ns. With the default trtol, steps of 20 ns were accepted
 * through it and ngspice then stopped with 'timestep too small'; trtol=1 shortens the steps at the edge only.
+* The 10 ns print step sets the first step to 1 ns: a first step of 20 ns stopped the same way at the release
+* of a dead copy (fast_hot, sample 1).
 .option trtol=1
 
 .control
 save i(vic1) i(vic2) i(vic3) i(vic4)
-tran 0.2u 50u 0 20n
+tran 10n 50u 0 20n
 
 * FINAL CURRENT AND T95 OF EACH RUN
 meas tran i1_end avg i(vic1) from=45u to=50u
