@@ -1,12 +1,12 @@
 # Design failures met on the way
 
 Each entry: what failed, where it was seen (the run), the cause, and the fix. Runs named `signoff sim`
-are `signoff sim signoff/tacora.toml BENCH --corner C` on the files as they stood then; scratch runs were
-ngspice decks outside the project, on the same cells.
+are `signoff sim signoff/tacora.toml BENCH --corner C` on the files as they stood then; runs by hand were
+ngspice decks outside the benches, on the same cells.
 
 ## tacora_sense
 
-**PTAT nonlinearity of 2.9 C (tt) and 4.7 C (fast), against a 0.5 C row.** Scratch DC temperature sweep of
+**PTAT nonlinearity of 2.9 C (tt) and 4.7 C (fast), against a 0.5 C row.** Hand-run DC temperature sweep of
 the first core (M1 W=6 L=3 in deep weak inversion, K = 8, M3/M4 units W=0.375 L=5). Cause: the loop's
 solution sat near the weak-inversion asymptote of the M3/M4 pair, where the inversion level alpha = I/I_SQ
 is set weakly; alpha rose about 15 % from 0 to 70 C while I_SQ stayed flat, and VPTAT moves about 0.2 V per
@@ -15,7 +15,7 @@ unit of ln I (M6 in strong inversion), so VPTAT bowed. Fix: K = 16, M3/M4 deeper
 about 9 %, and the sense bench then gave 0.27 C (tt), 0.07 C (slow_cold), 0.23 C (fast_hot); after the
 later start-up and divider changes, 0.24, 0.07 and 0.26 C (run R1 of docs/review.md).
 
-**NTC level out of the comparator's range.** Scratch sweeps of diode options at 50 nA: one short NMOS diode
+**NTC level out of the comparator's range.** Hand-run sweeps of diode options at 50 nA: one short NMOS diode
 sits near 0.39 V (tt); two stacked diodes reach 0.65 V but spread from 0.40 to 0.78 V over the corners, as
 two thresholds add. Fix: one diode-connected stack of 64 short units (W=0.15 L=0.13, the short channel's
 higher threshold in every unit) fed 2I: strong inversion lifts it to 0.56..0.73 V over corners and
@@ -36,7 +36,7 @@ during the ramp and makes the release a timer (I/5 must lift it): t95 is 25.5 us
 mirrored from G1. Cause: the injection itself drove G1, so that sink kept the start-up on. Fix: removed;
 the timer above is enough.
 
-**Start-up fought the core at fast, 70 C (12.8 uA drawn, SN at 0.64 V).** Scratch operating point. Cause:
+**Start-up fought the core at fast, 70 C (12.8 uA drawn, SN at 0.64 V).** Hand-run operating point. Cause:
 the leakage sink MSK (W=5 L=5, V_GS = 0) leaked more than the I/5 sense supplies. Fix: W=0.15 L=10.
 
 **Start-up did not start the core from its dead state at slow, 0 C (t95 213 us in the ramp run).**
@@ -54,12 +54,22 @@ Fix: 11 bottom units (G ~14,600): 0.524 V at fast, 0 C; the PTAT nonlinearity th
 **Operating point of the sense bench failed at slow_cold with a .nodeset hint near the running state.**
 Fix: no hint; the DC sweep converges from ngspice's own start.
 
+**A dead core whose start-up sense node SN was high stayed dead.** Startup bench with a dead copy whose SN is
+held at VDDA by .ic (tt, commit 2bb5425 cells): SN fell from 1.200 to 1.165 V in 100 us through the leakage
+sink, and the core stayed at 5 to 18 pA. Cause: with SN high the start-up is off, and only picoamps discharge
+CSN. Fix: MSU9 from SN into VGD, gate VCP, which conducts only while the core is dead (VCP at VDDA, VGD at
+0 V); the dead copy with SN high then starts in 5.3 to 8.3 us over the three corners and their samples
+(`signoff sim signoff/tacora.toml startup --corner tt,slow_cold,fast_hot -j 2` at 8271a0a and 642198d).
+This is not closed: running, MSU9 leaks 3.4 nA from SN into VGD at fast_hot
+(`signoff sim mk/crossings.toml residual --corner fast_hot --schematic -j 2` at 642198d), against 50 pA
+for every stray path into the core.
+
 ## Simulation
 
 **ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
 decks with the default largest step (tstop/50), deterministic at one event (66.6 us at tt, 0 C); no
 single cell, tolerance, solver (KLU or sparse), integration method or gmin made it go. With the largest
-step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us run finished (scratch runs).
+step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us run finished (runs by hand).
 Cause not found. Fix: every transient bench of the whole circuit limits the step to 20 ns (benches
 startup, testmux, and the decks of convert and shift).
 
@@ -72,7 +82,7 @@ stopped this way once with a 10 ns limit and print step_retries. The cause stays
 
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
-0.28 s per microsecond without it (scratch runs). The clock enters the logic only, so it is now an XSPICE
+0.28 s per microsecond without it (runs by hand). The clock enters the logic only, so it is now an XSPICE
 d_osc with 2 ns edges in the logic domain; a conversion at tt takes about 3 minutes a temperature. This
 stays on the pending list (clock_analog) as a departure from an analog clock.
 
@@ -94,7 +104,23 @@ when the analog solver rejects a step after the logic has run ahead (the logic i
 benches now count these (shim_reversals) instead of failing on them; what they could spoil, the
 sequencer's counts, is held within one clock of the TICK edge intervals in every run, or the run fails.
 
-## tacora_mux and tacora_tmux (first cut by a helper, runs in its scratch benches)
+**The startup bench stopped with 'timestep too small' at slow_cold under mismatch (3 of 8 samples).**
+Sample 2 of the first cut's ramp run, rerun by hand with the same header: the core starts, turning on at
+5.3 us as VDDA passes 0.57 V, and ngspice stopped at 5.40 us on node xs1.a1 while the current grew e-fold
+in about 12 ns. Every step up to the stop was the 20 ns limit. With trtol=1, or a 10 ns limit, the same run
+goes on and settles at 47 nA by 15 us. Fix: the startup bench sets trtol=1.
+
+**The same stop at 2 ns at the release of a dead copy.** Startup bench, fast_hot sample 1, at 8271a0a. The
+first step, a tenth of the 0.2 us print step, was 20 ns. Fix: a 10 ns print step, so the first step is 1 ns.
+
+**Sweep ends against plain operating points.** Sense bench at 820e94d, every corner and its samples: in 36 of
+64 sweeps the ends agree with a plain operating point within 3.3 uV, in 25 they differ by 108 to 372 uV, and
+in 3 by 3.2 to 12.8 mV (slow_cold samples 6 and 9 among them, first sweep). The two sweeps of those runs agree
+with each other to 0.4 uV, so the plain operating point is the one that moved. The deck prints sweep_op_uv
+and does not fail on it. The cause is open. A sweep from -5 C found no operating point at slow_cold sample 7
+(transient fallback failed); from -3 C and -1 C it converged, and the sweeps start at -3 C.
+
+## tacora_mux and tacora_tmux
 
 **Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
 after the other was off. Fix: three inverters, the first with a high switching threshold.
@@ -104,14 +130,14 @@ to swing 25 fF of switch gates, and the feedback sensed it at mid-rail. Fix: a l
 same high-threshold sensing: gaps of 1.1 to 4.4 ns over five corners.
 
 **The pin charged too slowly: PTAT 7 mV low after 1 ms (slow_cold).** 0.3 um wide PMOS switches pass about
-7 nA into a pin starting at 0 V. Fix: 4 um wide, L = 0.3 um: 1.3 mV in that scratch run.
+7 nA into a pin starting at 0 V. Fix: 4 um wide, L = 0.3 um: 1.3 mV in that run.
 
 **Gate leakage of the mux's NMOS (40 pA at fast_hot, L = 0.5 um) into the selected level.** Fix: L = 0.13 um.
 
 **The test mux's hold device leaked 0.1 to 0.2 nA from the selected level.** A hold NMOS to VSS, even two
 stacked, sits at V_GS = 0. Fix: the hold returns to the path's enable line, so it is off at V_GS = -V(level).
 
-## tacora_cmp and tacora_ramp (first cut by a helper, runs in its scratch benches)
+## tacora_cmp and tacora_ramp
 
 **Threshold disturbed by 5 mV at each crossing.** With INN on the mirror's output side the tail followed
 the ramp and pulled INN (a 10 Mohm source) through M2's gate capacitance. Fix: INN on the diode side, one
