@@ -55,6 +55,16 @@ Fix: 11 bottom units (G ~14,600): 0.524 V at fast, 0 C; the PTAT nonlinearity th
 **Operating point of the sense bench failed at slow_cold with a .nodeset hint near the running state.**
 Fix: no hint; the DC sweep converges from ngspice's own start.
 
+**A dead core whose start-up sense node SN was high stayed dead.** Startup bench with a dead copy whose SN is
+held at VDDA by .ic (tt, commit 2bb5425 cells): SN fell from 1.200 to 1.165 V in 100 us through the leakage
+sink, and the core stayed at 5 to 18 pA. Cause: with SN high the start-up is off, and only picoamps discharge
+CSN. Fix: MSU9 from SN into VGD, gate VCP, which conducts only while the core is dead (VCP at VDDA, VGD at
+0 V); the dead copy with SN high then starts in 5.3 to 8.3 us over the three corners and their samples
+(`signoff sim signoff/tacora.toml startup --corner tt,slow_cold,fast_hot -j 2` at 8271a0a and 642198d).
+This is not closed: running, MSU9 leaks 3.4 nA from SN into VGD at fast_hot
+(`signoff sim mk/crossings.toml residual --corner fast_hot --schematic -j 2` at 642198d), against 50 pA
+for every stray path into the core.
+
 ## Simulation
 
 **ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
@@ -94,6 +104,22 @@ three output ports of 4, 16 and 16 bits.
 when the analog solver rejects a step after the logic has run ahead (the logic is not rolled back). The
 benches now count these (shim_reversals) instead of failing on them; what they could spoil, the
 sequencer's counts, is held within one clock of the TICK edge intervals in every run, or the run fails.
+
+**The startup bench stopped with 'timestep too small' at slow_cold under mismatch (3 of 8 samples).**
+Sample 2 of the ramp run at b7144ac, rerun alone with the same header: the core starts, turning on at
+5.3 us as VDDA passes 0.57 V, and ngspice stopped at 5.40 us on node xs1.a1 while the current grew e-fold
+in about 12 ns. Every step up to the stop was the 20 ns limit. With trtol=1, or a 10 ns limit, the same run
+goes on and settles at 47 nA by 15 us. Fix: the startup bench sets trtol=1.
+
+**The same stop at 2 ns at the release of a dead copy.** Startup bench, fast_hot sample 1, at 8271a0a. The
+first step, a tenth of the 0.2 us print step, was 20 ns. Fix: a 10 ns print step, so the first step is 1 ns.
+
+**Sweep ends against plain operating points.** Sense bench at 820e94d, every corner and its samples: in 36 of
+64 sweeps the ends agree with a plain operating point within 3.3 uV, in 25 they differ by 108 to 372 uV, and
+in 3 by 3.2 to 12.8 mV (slow_cold samples 6 and 9 among them, first sweep). The two sweeps of those runs agree
+with each other to 0.4 uV, so the plain operating point is the one that moved. The deck prints sweep_op_uv
+and does not fail on it. The cause is open. A sweep from -5 C found no operating point at slow_cold sample 7
+(transient fallback failed); from -3 C and -1 C it converged, and the sweeps start at -3 C.
 
 ## tacora_mux and tacora_tmux (trial decks)
 
