@@ -4,6 +4,7 @@
 #   make test     the tests: pytest, then `signoff run` on every configuration in signoff/
 #   make gmid     gm/ID tables of the kit's sg13_lv devices into build/gmid/
 #   make rtl      the sequencer for ngspice's d_cosim into build/rtl/
+#   make layout   tacora_sense drawn into build/layout/tacora_sense.gds, with its rule measurements
 #   make bench B=sense C=slow_cold   one bench at one corner while designing
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -12,6 +13,7 @@ C ?= tt
 
 include mk/gmid.mk
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all main test pytest signoff bench clean
 .DEFAULT_GOAL := main
@@ -23,7 +25,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ but the locked limits files; the last line of each run is its verdict.
-signoff: rtl
+signoff: rtl layout
 	@set -e; for f in signoff/*.toml; do \
 	  case $$f in *.limits.toml) ;; *) echo "== signoff run $$f"; $(SIGNOFF) run $$f ;; esac; \
 	done
