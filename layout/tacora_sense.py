@@ -46,7 +46,7 @@ TRACK_PITCH = 0.5
 TRUNK_PITCH = 0.5
 VIA = 0.19
 PAD = 0.3             # Metal1 landing under a Via1
-GATE_RISE = 0.45      # gate contact centre above the active's top
+GATE_RISE = 0.6       # gate contact centre above the active's top
 RING = 1.0            # substrate ring and tie strip width
 EDGE = 1.2            # from a row's left end to its first device
 
@@ -330,6 +330,9 @@ for kind, elements in ROWS:
         drops += terminals
         row_top = max(row_top, element_top)
         x += width(element) + GAP
+    if kind == "pmos":
+        # one implant over the row: the units' own pSD would stand closer than pSD.b allows
+        rect("pSD", X0 + EDGE - 0.18, base - 0.3, x - GAP + 0.18, row_top)
     nets = []
     for _, _, net in drops:
         if net not in nets:
@@ -371,8 +374,8 @@ for row in rows:
         rect("Metal3", min(xs) - 0.15, yt - WIRE / 2, end + 0.15, yt + WIRE / 2)
 
 # SUBSTRATE RING, TIE STRIPS AND WELL
-width_total = max(trunk_x.values()) + 1.5 + RING
-height_total = y + 1.0 + RING
+width_total = math.ceil((max(trunk_x.values()) + 1.5 + RING) / 0.5) * 0.5
+height_total = math.ceil((y + 1.0 + RING) / 0.5) * 0.5
 contacts = set()
 tie(0, 0, width_total, RING, True, contacts)
 tie(0, height_total - RING, width_total, height_total, True, contacts)
