@@ -11,3 +11,8 @@ layout:
 	mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
 	  -rd out=$(LAYOUT_DIR)/tacora_sense.gds -r layout/tacora_sense.py
+
+layout-picture: layout
+	mkdir -p doc
+	$(KLAYOUT) -zz -rd gds=$(LAYOUT_DIR)/tacora_sense.gds -rd png=doc/tacora_sense_layout.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
