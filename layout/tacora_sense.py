@@ -224,6 +224,8 @@ def centred(outer, inner):
 
 def interleaved(many, few):
     """The few spread evenly among the many."""
+    if len(few) > len(many):
+        many, few = few, many
     total = len(many) + len(few)
     places = {round((i + 0.5) * total / len(few) - 0.5) for i in range(len(few))}
     result, a, b = [], iter(many), iter(few)
@@ -315,16 +317,27 @@ def tie(x0, y0, x1, y1, p_type, contacts):
             contacts.add((i, j))
 
 
+# TRUNKS on Metal4 at the left, one for each port and each net that leaves its channel
+seen = {}
+for kind, elements in ROWS:
+    nets = {net for element in elements for net in element["nets"]} | ({"VDDA"} if kind == "pmos" else set())
+    for net in nets:
+        seen[net] = seen.get(net, 0) + 1
+global_nets = PORTS + sorted(net for net, count in seen.items() if count > 1 and net not in PORTS)
 X0 = RING + 1.5
+trunk_x = {net: snap(X0 + k * TRUNK_PITCH) for k, net in enumerate(global_nets)}
+trunk_span = {net: [] for net in global_nets}
+XS = max(trunk_x.values()) + 1.5  # where the rows begin
+
 y = RING + 1.5
-rows = []  # kind, tie strip base, drops, channel base, track nets
+rows = []
 for kind, elements in ROWS:
     strip_y = math.ceil(y / 0.5) * 0.5
     base = strip_y + RING + 1.0
     drops = []
     if kind == "pmos":
-        drops.append((X0 + 0.5, strip_y + RING / 2, "VDDA"))
-    x, row_top = X0 + EDGE, base
+        drops.append((XS + 0.5, strip_y + RING / 2, "VDDA"))
+    x, row_top = XS + EDGE, base
     for element in elements:
         terminals, element_top = draw(element, x, base)
         drops += terminals
@@ -332,7 +345,7 @@ for kind, elements in ROWS:
         x += width(element) + GAP
     if kind == "pmos":
         # one implant over the row: the units' own pSD would stand closer than pSD.b allows
-        rect("pSD", X0 + EDGE - 0.18, base - 0.3, x - GAP + 0.18, row_top)
+        rect("pSD", XS + EDGE - 0.18, base - 0.3, x - GAP + 0.18, row_top)
     nets = []
     for _, _, net in drops:
         if net not in nets:
@@ -341,17 +354,7 @@ for kind, elements in ROWS:
     rows.append({"kind": kind, "strip": strip_y, "right": x, "drops": drops, "channel": channel,
                  "nets": nets, "top": row_top})
     y = channel + 0.3 + len(nets) * TRACK_PITCH + 0.6
-
-# TRUNKS on Metal4, one for each net that leaves its channel, and the ports
-seen = {}
-for row in rows:
-    for net in row["nets"]:
-        seen[net] = seen.get(net, 0) + 1
-global_nets = [net for net in PORTS] + sorted(net for net, count in seen.items()
-                                             if count > 1 and net not in PORTS)
 right = max(row["right"] for row in rows)
-trunk_x = {net: snap(right + 1.0 + k * TRUNK_PITCH) for k, net in enumerate(global_nets)}
-trunk_span = {net: [] for net in global_nets}
 
 # CHANNELS: drops on Metal2, tracks on Metal3
 for row in rows:
@@ -366,15 +369,14 @@ for row in rows:
             if yv < row["strip"] + RING:
                 square("Metal1", x, yv, PAD)
                 square("Via1", x, yv, VIA)
-        end = max(xs)
         if net in trunk_x:
-            end = trunk_x[net]
-            square("Via3", end, yt, VIA)
+            xs.append(trunk_x[net])
+            square("Via3", trunk_x[net], yt, VIA)
             trunk_span[net].append(yt)
-        rect("Metal3", min(xs) - 0.15, yt - WIRE / 2, end + 0.15, yt + WIRE / 2)
+        rect("Metal3", min(xs) - 0.15, yt - WIRE / 2, max(xs) + 0.15, yt + WIRE / 2)
 
 # SUBSTRATE RING, TIE STRIPS AND WELL
-width_total = math.ceil((max(trunk_x.values()) + 1.5 + RING) / 0.5) * 0.5
+width_total = math.ceil((right + 1.5 + RING) / 0.5) * 0.5
 height_total = math.ceil((y + 1.0 + RING) / 0.5) * 0.5
 contacts = set()
 tie(0, 0, width_total, RING, True, contacts)
@@ -386,10 +388,10 @@ for row in rows:
     if row["kind"] == "nmos":
         tie(RING, row["strip"], width_total - RING, row["strip"] + RING, True, contacts)
     else:
-        tie(X0, row["strip"], right, row["strip"] + RING, False, contacts)
+        tie(XS, row["strip"], right, row["strip"] + RING, False, contacts)
 for i, j in contacts:
     square("Cont", i * 0.5, j * 0.5, 0.16)
-rect("NWell", X0 - 0.6, pmos_rows[0]["strip"] - 0.6, right + 0.6, pmos_rows[-1]["top"] + 0.6)
+rect("NWell", XS - 0.6, pmos_rows[0]["strip"] - 0.6, right + 0.6, pmos_rows[-1]["top"] + 0.6)
 
 trunk_span["VSS"].append(RING / 2)
 via_stack(trunk_x["VSS"], RING / 2, "Metal1", "Metal4")
@@ -430,7 +432,7 @@ for rule, name, wide, run, least in WIDE_RULES:
     if space is None:
         print(text + "no such line drawn")
     elif space == math.inf:
-        print(text + f"{lines} lines, no neighbour within 3 um")
+        print(text + f"{lines} lines, none with a neighbour over such a run within 3 um")
     else:
         verdict = "met" if space >= least - 1e-9 else "NOT MET"
         print(text + f"{lines} lines, least space {space:.3f} um (at least {least:g} um, {verdict})")
