@@ -32,7 +32,8 @@ cr3 vramp3 0 2p
 ra3 atest3 0 10g
 
 * SUPPLY DIP
-vdd4 vdd4 0 pwl(0 {vdd} 1u {vdd} 2u 0 12u 0 22u {vdd})
+* The supply first ramps as in the first run, so the copy is running when the dip comes at 25 us
+vdd4 vdd4 0 pwl(0 0 10u {vdd} 25u {vdd} 26u 0 36u 0 46u {vdd})
 xs4 vdd4 0 0 vptat4 vntc4 vramp4 icmp4_s itst4 tacora_sense
 vic4 icmp4_s icmp4 0
 xc4 vdd4 0 vramp4 vth4 icmp4 cmpo4 tacora_cmp
@@ -43,8 +44,8 @@ ra4 atest4 0 10g
 
 * DEAD STATES
 * Held through the initial operating point and released at t = 0
-.ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0
-.ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd}
+.ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0 v(xs2.vdt)={vdd} v(xs2.xdt1)={vdd} v(xs2.xdt2)={vdd}
+.ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd} v(xs3.vdt)={vdd} v(xs3.xdt1)={vdd} v(xs3.xdt2)={vdd}
 
 * The core's turn-on grows about e-fold in 12 ns. With the default trtol, steps of 20 ns were accepted
 * through it and ngspice then stopped with 'timestep too small'; trtol=1 shortens the steps at the edge only.
@@ -54,11 +55,11 @@ ra4 atest4 0 10g
 
 .control
 save i(vic1) i(vic2) i(vic3) i(vic4)
-tran 10n 50u 0 20n
+tran 10n 70u 0 20n
 
 * FINAL CURRENT AND T95 OF EACH RUN
-meas tran i1_end avg i(vic1) from=45u to=50u
-meas tran i1_before avg i(vic1) from=40u to=45u
+meas tran i1_end avg i(vic1) from=65u to=70u
+meas tran i1_before avg i(vic1) from=60u to=65u
 let e1 = abs(i(vic1)/i1_end - 1)
 meas tran t1 when e1=0.05 cross=LAST
 if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01
@@ -69,8 +70,8 @@ if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01
 else
   echo "t95_us = failed"
 end
-meas tran i2_end avg i(vic2) from=45u to=50u
-meas tran i2_before avg i(vic2) from=40u to=45u
+meas tran i2_end avg i(vic2) from=65u to=70u
+meas tran i2_before avg i(vic2) from=60u to=65u
 let e2 = abs(i(vic2)/i2_end - 1)
 meas tran t2 when e2=0.05 cross=LAST
 if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01
@@ -81,8 +82,8 @@ if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01
 else
   echo "t95_us = failed"
 end
-meas tran i3_end avg i(vic3) from=45u to=50u
-meas tran i3_before avg i(vic3) from=40u to=45u
+meas tran i3_end avg i(vic3) from=65u to=70u
+meas tran i3_before avg i(vic3) from=60u to=65u
 let e3 = abs(i(vic3)/i3_end - 1)
 meas tran t3 when e3=0.05 cross=LAST
 if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01
@@ -93,12 +94,12 @@ if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01
 else
   echo "t95_us = failed"
 end
-meas tran i4_end avg i(vic4) from=45u to=50u
-meas tran i4_before avg i(vic4) from=40u to=45u
+meas tran i4_end avg i(vic4) from=65u to=70u
+meas tran i4_before avg i(vic4) from=60u to=65u
 let e4 = abs(i(vic4)/i4_end - 1)
 meas tran t4 when e4=0.05 cross=LAST
 if i4_end > 10e-9 & abs(i4_before/i4_end - 1) < 0.01
-  let t95_us = (t4 - 12u)*1e6
+  let t95_us = (t4 - 36u)*1e6
   print t95_us
   let t95_dip_us = t95_us
   print t95_dip_us
