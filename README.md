@@ -8,8 +8,11 @@ level into a period, and a SystemVerilog sequencer counts 4 MHz clocks over the 
 host computes mu = a*N_P/(N_N + a*N_P), in which current and capacitance cancel, and trims it at two points.
 Its analog blocks are meant to draw at most 1.2 uA while converting.
 
-This is the first cut (issue: whole circuit, first cut): every block is transistors at schematic level, the
-sequencer runs inside ngspice through d_cosim, and CI judges it with `signoff`. Nothing is drawn yet.
+Every block is transistors at schematic level, the sequencer runs inside ngspice through d_cosim, and CI
+judges it with `signoff`. tacora_sense is drawn by layout/tacora_sense.py (`make layout`) and signed off alone
+in signoff/sense.toml: drc, lvs and pex pass and core_current is met on its extracted netlist (19,946 um2,
+`signoff run signoff/sense.toml` on the development machine, 2026-12-24). The benches of signoff/tacora.toml
+still run its schematic.
 
 ## Block diagram
 
@@ -102,4 +105,5 @@ gm/ID tables that the sizing comments cite.
 | tools/ | gmid.py, the gm/ID sweeps |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the benches' Python and of the sequencer; tests/cases/ for inputs written here |
-| docs/ | failures.md (each design failure, its cause and fix) and review.md (the review's findings and what shows each) |
+| doc/ | failures.md (each design failure, its cause and fix), design_review.rst (the review table), crossings.md, the layout picture |
+| layout/ | tacora_sense.py, the layout script with its rule measurements (rules.py) |
