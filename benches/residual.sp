@@ -11,12 +11,9 @@ op
 let res_g1_pa = abs(@n.xs.xmsu2.nsg13_lv_nmos[ids])*1e12
 let res_vgd_pa = abs(@n.xs.xmsu5.nsg13_lv_nmos[ids])*1e12
 let res_vpg_pa = abs(@n.xs.xmsu6.nsg13_lv_nmos[ids])*1e12
-print res_g1_pa res_vgd_pa res_vpg_pa
-let startup_res_pa = res_g1_pa + res_vgd_pa + res_vpg_pa
+let res_sn_pa = abs(@n.xs.xmsu9.nsg13_lv_nmos[ids])*1e12
+print res_g1_pa res_vgd_pa res_vpg_pa res_sn_pa
+let startup_res_pa = res_g1_pa + res_vgd_pa + res_vpg_pa + res_sn_pa
 print startup_res_pa
-* the SN reset's draw from SN to VSS while running (MSU9 off, its gate VDT near 0 V)
-let sn_reset_pa = abs(@n.xs.xmsu9.nsg13_lv_nmos[ids])*1e12
-let vdt = v(xs.vdt)
-print sn_reset_pa vdt
 .endc
 .end

@@ -5,15 +5,15 @@ xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
 
 * A sweep's first point is an operating point of its own, which in this self-biased core can settle on a
-* neighbouring solution. Each sweep starts at -3 C and only 0 to 70 C is read; its ends are then held
+* neighbouring solution. Each sweep runs 0 to 70 C, and its ends are then held
 * against a plain operating point at 0 and at 70 C (sweep_op_uv, both levels added).
 .control
 save v(vptat) v(vntc) v(vdda)
 
 * PIN AT 0 V, SEL PTAT
-dc temp -3 70 1
-let vp = v(vptat)[3,73]
-let vn = v(vntc)[3,73]
+dc temp 0 70 1
+let vp = v(vptat)[0,70]
+let vn = v(vntc)[0,70]
 let idx = vector(71)
 let slope = (vp[70] - vp[0])/70
 let dev = (vp - (vp[0] + slope*idx))/slope
@@ -56,9 +56,9 @@ print sweep_op_uv
 * PIN AT VDDA, SEL NTC
 alter vatest dc=$vdv
 alter vsel dc=$vdv
-dc temp -3 70 1
-let vp = v(vptat)[3,73]
-let vn = v(vntc)[3,73]
+dc temp 0 70 1
+let vp = v(vptat)[0,70]
+let vn = v(vntc)[0,70]
 let idx = vector(71)
 let slope = (vp[70] - vp[0])/70
 let dev = (vp - (vp[0] + slope*idx))/slope

@@ -44,8 +44,8 @@ ra4 atest4 0 10g
 
 * DEAD STATES
 * Held through the initial operating point and released at t = 0
-.ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0 v(xs2.vdt)={vdd} v(xs2.xdt1)={vdd} v(xs2.xdt2)={vdd}
-.ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd} v(xs3.vdt)={vdd} v(xs3.xdt1)={vdd} v(xs3.xdt2)={vdd}
+.ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0
+.ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd}
 
 * The core's turn-on grows about e-fold in 12 ns. With the default trtol, steps of 20 ns were accepted
 * through it and ngspice then stopped with 'timestep too small'; trtol=1 shortens the steps at the edge only.

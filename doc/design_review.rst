@@ -23,8 +23,8 @@ of the plan"; M1 to M6 are cases seen in mismatch and start-up runs of the schem
      - startup bench, every corner, 0 and 70 C (row startup)
    * - DR3. The levels move with stray current into the core
      - serious
-     - Every start-up path off at V_GS < 0 or with its middle node held; the SN reset returns to VSS
-     - benches/residual.sp (make residual, schematic): 12.6 pA into G1 at fast_hot
+     - Every start-up path off at V_GS < 0 or with its middle node held. Open: the SN reset MSU9 leaks 3.4 nA into VGD at fast_hot
+     - benches/residual.sp (make residual, schematic), listed in signoff/pending (sn_reset_leak)
    * - DR4. Off switches and the test-current leg leak into VPTAT
      - serious
      - ITST cut by MCUT while TEN is low; T-switches with held middle nodes
@@ -63,7 +63,7 @@ of the plan"; M1 to M6 are cases seen in mismatch and start-up runs of the schem
      - core_current_mismatch
    * - M2. A dead core with SN high waits milliseconds for the leakage sink
      - serious
-     - MSU9 discharges SN while a dead-core detector (VDT) is high; it returns to VSS, not into the core
+     - MSU9 (gate VCP) discharges SN into VGD while the core is dead; its leakage while running is open (DR3)
      - startup bench, run t95_dead_sn_us
    * - M3. A supply dip can leave the core dead
      - serious

@@ -27,7 +27,6 @@ MP8_COUNT = 2                  # ramp source, units in series
 MP10_W, MP10_L = 0.8, 2.0      # I/5 start-up sense
 MC10_W, MC10_L = 0.8, 1.0
 MSK_W, MSK_L = 0.15, 10.0
-MDT_W, MDT_L = 0.15, 10.0      # dead-core detector diodes
 MCUT_W, MCUT_L = 0.5, 0.13
 MTI_NW, MTI_PW, MTI_L = 0.3, 0.5, 0.13
 SWITCH_W, SWITCH_L = 0.15, 0.13  # start-up switches and their inverter
@@ -268,8 +267,7 @@ control_n = [stack("NTC", "nmos", NTC_W, NTC_L, NTC_COUNT, "VSS", "VNTC", "VNTC"
              device("M2C", "nmos", M2C_W, M2C_L, "d2", "VGD", "VPG"),
              device("MNB", "nmos", MNB_W, MNB_L, "VSS", "G1", "VCP"),
              device("MSK", "nmos", MSK_W, MSK_L, "VSS", "VSS", "SN"),
-             device("MNB2", "nmos", MNB_W, MNB_L, "VSS", "G1", "VDT"),
-             device("MSU9", "nmos", SWITCH_W, SWITCH_L, "VSS", "VDT", "SN"),
+             device("MSU9", "nmos", SWITCH_W, SWITCH_L, "VGD", "VCP", "SN"),
              device("MTI_N", "nmos", MTI_NW, MTI_L, "VSS", "TEN", "TENB"),
              device("MSI_N", "nmos", SWITCH_W, SWITCH_L, "VSS", "SN", "SNB"),
              device("MSU2", "nmos", SWITCH_W, SWITCH_L, "G1", "SNB", "su"),
@@ -299,10 +297,7 @@ control_p = [stack("MCB", "pmos", MCB_W, MCB_L, MCB_COUNT, "VDDA", "VCP", "VCP")
              device("MSI_P", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "SNB"),
              device("MSU1", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "su"),
              device("MSU4", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "su2"),
-             device("MSU8", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SNB", "su3"),
-             device("MDT_1", "pmos", MDT_W, MDT_L, "VDDA", "xdt1", "xdt1"),
-             device("MDT_2", "pmos", MDT_W, MDT_L, "xdt1", "xdt2", "xdt2"),
-             device("MDT_3", "pmos", MDT_W, MDT_L, "xdt2", "VDT", "VDT")]
+             device("MSU8", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SNB", "su3")]
 
 ROWS = [("nmos", core), ("nmos", divider), ("nmos", resistor), ("nmos", control_n),
         ("pmos", mirror), ("pmos", cascodes), ("pmos", control_p)]

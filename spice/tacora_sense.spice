@@ -175,13 +175,8 @@ XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU8 su3 SNB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* SN reset: a dead core with SN high would wait milliseconds for the leakage sink. MSU9 discharges SN
-* while the core is dead, gated by VDT, the top of three long PMOS diodes fed I/5 by MNB2: running, the
-* diodes need more than VDDA, so VDT sits near 0 V and MSU9 is off; dead, VDT floats near VDDA.
-* MSU9 returns to VSS, so it puts no current into the core.
-XMNB2 VDT G1 VSS VSS sg13_lv_nmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMDT_1 xdt1 xdt1 VDDA VDDA sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDT_2 xdt2 xdt2 xdt1 VDDA sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDT_3 VDT VDT xdt2 VDDA sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU9 SN VDT VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* SN reset: with the core dead, VCP sits at VDDA and VGD at 0 V, so MSU9 discharges SN into VGD and the
+* start-up runs from any state of SN. Running, its gate VCP is up to 0.22 V above VGD at fast_hot, where it
+* leaks 3.4 nA into VGD (make residual), far over the stray budget: open.
+XMSU9 SN VCP VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_sense

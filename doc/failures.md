@@ -121,6 +121,12 @@ with each other to 0.4 uV, so the plain operating point is the one that moved. T
 and does not fail on it. The cause is open. A sweep from -5 C found no operating point at slow_cold sample 7
 (transient fallback failed); from -3 C and -1 C it converged, and the sweeps start at -3 C.
 
+**The SN reset leaks 3.4 nA into the divider gate at fast_hot.** make residual at 8234459. Cause: MSU9's
+gate VCP sits 0.22 V above its source VGD while running at fast_hot. Two to four stacked devices cut it only
+to 1.45 to 0.69 nA. A dead-core detector (three long PMOS diodes fed I/5 from G1, gating an MSU9 that returns
+to VSS) held the leak at 1.7 nA into VSS and started every dead state, but the plain operating points of the
+core and sense benches at slow_cold then failed (the CI clone of f5d2bd1). It was taken out; the leak is open.
+
 ## tacora_mux and tacora_tmux (trial decks)
 
 **Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
