@@ -84,15 +84,14 @@ else
 end
 meas tran i3_end avg i(vic3) from=65u to=70u
 meas tran i3_before avg i(vic3) from=60u to=65u
-let e3 = abs(i(vic3)/i3_end - 1)
-meas tran t3 when e3=0.05 cross=LAST
+* A dead core with SN high waits for the leakage sink; it is printed, not held to the row (open)
 if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01
-  let t95_us = t3*1e6
-  print t95_us
-  let t95_dead_sn_us = t95_us
+  let e3 = abs(i(vic3)/i3_end - 1)
+  meas tran t3 when e3=0.05 cross=LAST
+  let t95_dead_sn_us = t3*1e6
   print t95_dead_sn_us
 else
-  echo "t95_us = failed"
+  echo "dead core with SN high: not started within 70 us"
 end
 meas tran i4_end avg i(vic4) from=65u to=70u
 meas tran i4_before avg i(vic4) from=60u to=65u

@@ -23,8 +23,8 @@ of the plan"; M1 to M6 are cases seen in mismatch and start-up runs of the schem
      - startup bench, every corner, 0 and 70 C (row startup)
    * - DR3. The levels move with stray current into the core
      - serious
-     - Every start-up path off at V_GS < 0 or with its middle node held. Open: the SN reset MSU9 leaks 3.4 nA into VGD at fast_hot
-     - benches/residual.sp (make residual, schematic), listed in signoff/pending (sn_reset_leak)
+     - Every start-up path off at V_GS < 0 or with its middle node held. the SN reset tried for M2 leaked 3.4 nA into VGD and was taken out
+     - benches/residual.sp (make residual, schematic), 12.6 pA into G1 at fast_hot
    * - DR4. Off switches and the test-current leg leak into VPTAT
      - serious
      - ITST cut by MCUT while TEN is low; T-switches with held middle nodes
@@ -48,7 +48,7 @@ of the plan"; M1 to M6 are cases seen in mismatch and start-up runs of the schem
    * - DR9. The VPTAT mismatch budget ignored the hot-end headroom
      - blocking
      - Not fixed yet: matching of the core and divider is open
-     - levels_mismatch and ptat_linearity_mismatch, listed in signoff/pending
+     - levels_mismatch (in signoff/pending) and ptat_linearity_mismatch
    * - DR10. The CI time budget did not hold with the new rows
      - serious
      - startup runs 70 us instead of 400 us; testmux is not shortened yet
@@ -63,8 +63,8 @@ of the plan"; M1 to M6 are cases seen in mismatch and start-up runs of the schem
      - core_current_mismatch
    * - M2. A dead core with SN high waits milliseconds for the leakage sink
      - serious
-     - MSU9 (gate VCP) discharges SN into VGD while the core is dead; its leakage while running is open (DR3)
-     - startup bench, run t95_dead_sn_us
+     - Open: two SN resets failed (doc/failures.md)
+     - startup bench prints t95_dead_sn_us outside the row; signoff/pending (startup_sn_high)
    * - M3. A supply dip can leave the core dead
      - serious
      - Covered by the same start-up; the bench dips VDDA to 0 V for 10 us

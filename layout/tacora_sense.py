@@ -267,7 +267,6 @@ control_n = [stack("NTC", "nmos", NTC_W, NTC_L, NTC_COUNT, "VSS", "VNTC", "VNTC"
              device("M2C", "nmos", M2C_W, M2C_L, "d2", "VGD", "VPG"),
              device("MNB", "nmos", MNB_W, MNB_L, "VSS", "G1", "VCP"),
              device("MSK", "nmos", MSK_W, MSK_L, "VSS", "VSS", "SN"),
-             device("MSU9", "nmos", SWITCH_W, SWITCH_L, "VGD", "VCP", "SN"),
              device("MTI_N", "nmos", MTI_NW, MTI_L, "VSS", "TEN", "TENB"),
              device("MSI_N", "nmos", SWITCH_W, SWITCH_L, "VSS", "SN", "SNB"),
              device("MSU2", "nmos", SWITCH_W, SWITCH_L, "G1", "SNB", "su"),

@@ -175,8 +175,4 @@ XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU8 su3 SNB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* SN reset: with the core dead, VCP sits at VDDA and VGD at 0 V, so MSU9 discharges SN into VGD and the
-* start-up runs from any state of SN. Running, its gate VCP is up to 0.22 V above VGD at fast_hot, where it
-* leaks 3.4 nA into VGD (make residual), far over the stray budget: open.
-XMSU9 SN VCP VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_sense

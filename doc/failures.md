@@ -125,7 +125,9 @@ and does not fail on it. The cause is open. A sweep from -5 C found no operating
 gate VCP sits 0.22 V above its source VGD while running at fast_hot. Two to four stacked devices cut it only
 to 1.45 to 0.69 nA. A dead-core detector (three long PMOS diodes fed I/5 from G1, gating an MSU9 that returns
 to VSS) held the leak at 1.7 nA into VSS and started every dead state, but the plain operating points of the
-core and sense benches at slow_cold then failed (the CI clone of 2dbf837). It was taken out; the leak is open.
+core and sense benches at slow_cold then failed (the CI clone of 2dbf837). It was taken out. With MSU9
+into VGD the CI clone of 377d5a0 gave supply_shift 3.77 C at fast_hot, so MSU9 was taken out as well: a dead
+core with SN high is open.
 
 ## tacora_mux and tacora_tmux (trial decks)
 
