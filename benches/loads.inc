@@ -18,4 +18,3 @@ vtsel1 tsel1 0 0
 vatest atest_f 0 0
 ratest atest_f atest 1k
 catest atest 0 10p
-

@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-Each case that a review of the plan or a run of the circuit showed failing, its severity, the fix or the
-reason for none, and the test or run that covers it. DR1 to DR11 are the findings of "Tacora: design review
-of the plan"; M1 to M6 are cases seen in mismatch and start-up runs of the schematic at commit b7144ac.
+Each case that a design review of the architecture or a run of the circuit showed failing, its severity,
+the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
+architecture's design review. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
+commit b7144ac.
 
 .. list-table::
    :header-rows: 1

@@ -86,7 +86,7 @@ XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=
 *
 * ---- PTAT divider (Rossi, Galup-Montoro, Schneider): M5 on top in deep weak inversion (4 x W=10 L=3,
 * ---- S5 = 13.3, if5 ~0.02, which keeps the gate VGD low: 0.83 V at ss, 1.08 V, 70 C, leaving 0.25 V for
-* ---- MP5 and MC5 (V_SD 0.12 and 0.14 V, both >= 4 UT; scratch operating point of this netlist)),
+* ---- MP5 and MC5, both at V_SD >= 4 UT),
 * ---- M6 below, 11 units W=0.2 L=10 in series (S6 = 1/550), fed I at VGD and N*I = I at VPTAT:
 * ---- G = 1 + (N+1)*S5/S6 ~ 14,600, VPTAT = UT*[F(G*if5) - F(if5)] ~ 0.55 V at 0 C, 0.70 V at 70 C (tt);
 * ---- with 10 units VPTAT(0 C) was 0.503 V at fast, 2.8 mV inside the comparator's range.
