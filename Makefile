@@ -3,6 +3,7 @@
 #                 printing its periods, counts and reading (signoff sim ... convert --corner tt)
 #   make test     the tests: pytest, then `signoff run` on every configuration in signoff/
 #   make gmid     gm/ID tables of the kit's sg13_lv devices into build/gmid/
+#   make matching each device group's share of tacora_sense's mismatch spread into build/matching/
 #   make rtl      the sequencer for ngspice's d_cosim into build/rtl/
 #   make crossings  the shortest benches at the crossings of the ranges, outside CI
 #   make layout   tacora_sense drawn into build/layout/tacora_sense.gds, with its rule measurements
@@ -17,7 +18,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-.PHONY: all main test pytest signoff bench clean
+.PHONY: all main test pytest signoff bench matching clean
 .DEFAULT_GOAL := main
 
 main: rtl layout
@@ -36,6 +37,9 @@ test: pytest signoff
 
 bench: rtl layout
 	$(SIGNOFF) sim signoff/tacora.toml $(B) --corner $(C)
+
+matching:
+	$(PYTHON) tools/matching.py --samples 20 -j 2 --out build/matching
 
 clean:
 	rm -rf build

@@ -32,8 +32,8 @@ cr3 vramp3 0 2p
 ra3 atest3 0 10g
 
 * SUPPLY DIP
-* The supply first ramps as in the first run, so the copy is running when the dip comes at 25 us
-vdd4 vdd4 0 pwl(0 0 10u {vdd} 25u {vdd} 26u 0 36u 0 46u {vdd})
+* The supply first ramps as in the first run, so the copy is running when the dip comes at 30 us
+vdd4 vdd4 0 pwl(0 0 10u {vdd} 30u {vdd} 31u 0 41u 0 51u {vdd})
 xs4 vdd4 0 0 vptat4 vntc4 vramp4 icmp4_s itst4 tacora_sense
 vic4 icmp4_s icmp4 0
 xc4 vdd4 0 vramp4 vth4 icmp4 cmpo4 tacora_cmp
@@ -55,11 +55,11 @@ ra4 atest4 0 10g
 
 .control
 save i(vic1) i(vic2) i(vic3) i(vic4)
-tran 10n 70u 0 20n
+tran 10n 100u 0 20n
 
 * FINAL CURRENT AND T95 OF EACH RUN
-meas tran i1_end avg i(vic1) from=65u to=70u
-meas tran i1_before avg i(vic1) from=60u to=65u
+meas tran i1_end avg i(vic1) from=95u to=100u
+meas tran i1_before avg i(vic1) from=90u to=95u
 let e1 = abs(i(vic1)/i1_end - 1)
 meas tran t1 when e1=0.05 cross=LAST
 if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01
@@ -70,8 +70,8 @@ if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01
 else
   echo "t95_us = failed"
 end
-meas tran i2_end avg i(vic2) from=65u to=70u
-meas tran i2_before avg i(vic2) from=60u to=65u
+meas tran i2_end avg i(vic2) from=95u to=100u
+meas tran i2_before avg i(vic2) from=90u to=95u
 let e2 = abs(i(vic2)/i2_end - 1)
 meas tran t2 when e2=0.05 cross=LAST
 if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01
@@ -82,23 +82,24 @@ if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01
 else
   echo "t95_us = failed"
 end
-meas tran i3_end avg i(vic3) from=65u to=70u
-meas tran i3_before avg i(vic3) from=60u to=65u
-* A dead core with SN high waits for the leakage sink; it is printed, not held to the row (open)
+meas tran i3_end avg i(vic3) from=95u to=100u
+meas tran i3_before avg i(vic3) from=90u to=95u
+let e3 = abs(i(vic3)/i3_end - 1)
+meas tran t3 when e3=0.05 cross=LAST
 if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01
-  let e3 = abs(i(vic3)/i3_end - 1)
-  meas tran t3 when e3=0.05 cross=LAST
-  let t95_dead_sn_us = t3*1e6
+  let t95_us = t3*1e6
+  print t95_us
+  let t95_dead_sn_us = t95_us
   print t95_dead_sn_us
 else
-  echo "dead core with SN high: not started within 70 us"
+  echo "t95_us = failed"
 end
-meas tran i4_end avg i(vic4) from=65u to=70u
-meas tran i4_before avg i(vic4) from=60u to=65u
+meas tran i4_end avg i(vic4) from=95u to=100u
+meas tran i4_before avg i(vic4) from=90u to=95u
 let e4 = abs(i(vic4)/i4_end - 1)
 meas tran t4 when e4=0.05 cross=LAST
 if i4_end > 10e-9 & abs(i4_before/i4_end - 1) < 0.01
-  let t95_us = (t4 - 36u)*1e6
+  let t95_us = (t4 - 41u)*1e6
   print t95_us
   let t95_dip_us = t95_us
   print t95_dip_us

@@ -28,26 +28,27 @@ XU8 u7 G S B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 *
 .subckt tacora_sense VDDA VSS TEN VPTAT VNTC VRAMP ICMP ITST
 *
-* ---- PMOS mirror bank: unit MP W=4 L=2 (S=2, if ~0.4 at 48 nA: weak inversion, V_SG ~0.29 V);
+* ---- PMOS mirror bank: unit MP W=4 L=2 (S=2, if ~0.4 at 45 nA: weak inversion, V_SG ~0.29 V);
 * ---- cascode MC W=4 L=1 (weak inversion, V_SD of MP set by MCB below to >= 4 UT).
 * branch 1: into the M1 diode
-XMP1 a1 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP1 a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC1 G1 VCP a1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * branch 2: the mirror's diode (low-voltage cascode: VPG taken at the cascode drain), fed by M2
-XMP2 a2 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP2 a2 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC2 VPG VCP a2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * branch 3: into the M3 auxiliary diode
-XMP3 a3 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP3 a3 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC3 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
-* ---- Weak-inversion pair. M1: W=2 L=6 (S=1/3, if1 ~0.8, moderate inversion: with K = 16 this keeps the
-* ---- loop's solution on the strong-inversion side of M3/M4, where alpha barely moves with T; the
-* ---- nonlinearity of VPTAT fell from 2.9 C to 0.24 C at tt and 0.26 C at fast against an M1 in deep weak
-* ---- inversion, docs/failures.md).
-XM1 G1 G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* M2: 16 units of M1 (K = 16, VX ~ 70 mV at 27 C), each its own instance for the common-centroid layout.
-* Their drain d2 is held by the NMOS cascode M2C (gate at the divider gate VGD, 0.66..0.83 V): without it
-* M2's drain followed VDDA and its DIBL moved the core current 7 % from 1.08 to 1.32 V (docs/failures.md).
+* ---- Weak-inversion pair, all units W=2 L=6. M1: four units, two in series twice in parallel (S1 = 1/3,
+* ---- if1 ~0.8, moderate inversion: with K = 16 this keeps the loop's solution on the strong-inversion
+* ---- side of M3/M4, where alpha barely moves with T; four units halve the pair's offset).
+XM1_1 G1 G1 m1a VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1_2 m1a G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1_3 G1 G1 m1b VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1_4 m1b G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* M2: 16 units in parallel (K = 16, VX ~ 70 mV at 27 C). Their drain d2 is held by the NMOS cascode M2C
+* (gate at the divider's top gate VGD): without it M2's DIBL moved the core current 7 % over the supply.
 XM2_1 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2_2 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2_3 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -66,17 +67,17 @@ XM2_15 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2_16 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2C VPG VGD d2 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 *
-* ---- M4, the triode resistor: 3 units W=0.15 L=10 in series (S4 = 1/200, if ~100, ir ~50 at X ~70 mV)
-XM4_1 X G34 x4_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM4_2 x4_1 G34 x4_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM4_3 x4_2 G34 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* ---- M3, auxiliary saturated diode: 6 of the same units in series (S3 = 1/400, if3 ~100, V_G34 ~0.37 V)
-XM3_1 G34 G34 x3_1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM3_2 x3_1 G34 x3_2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM3_3 x3_2 G34 x3_3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM3_4 x3_3 G34 x3_4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM3_5 x3_4 G34 x3_5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM3_6 x3_5 G34 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ---- M4, the triode resistor: 3 units W=0.3 L=20 in series (S4 = 1/200, if ~100, ir ~50 at X ~70 mV)
+XM4_1 X G34 x4_1 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM4_2 x4_1 G34 x4_2 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM4_3 x4_2 G34 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- M3, auxiliary saturated diode: 6 of the same units in series (S3 = 1/400, if3 ~100)
+XM3_1 G34 G34 x3_1 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3_2 x3_1 G34 x3_2 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3_3 x3_2 G34 x3_3 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3_4 x3_3 G34 x3_4 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3_5 x3_4 G34 x3_5 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3_6 x3_5 G34 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 *
 * ---- Cascode bias, I/5: MNB (gate G1, S1/5) sinks I/5 from MCB, a long PMOS diode (2 x W=0.5 L=10,
 * ---- S = 1/40, if ~7): V_SG(MCB) - V_SG(MC) ~0.15 V >= 4 UT at 70 C across MP.
@@ -84,39 +85,48 @@ XMNB VCP G1 VSS VSS sg13_lv_nmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.4
 XMCB_1 xcb VCP VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
-* ---- PTAT divider (Rossi, Galup-Montoro, Schneider): M5 on top in deep weak inversion (4 x W=10 L=3,
-* ---- S5 = 13.3, if5 ~0.02, which keeps the gate VGD low: 0.83 V at ss, 1.08 V, 70 C, leaving 0.25 V for
-* ---- MP5 and MC5, both at V_SD >= 4 UT),
-* ---- M6 below, 11 units W=0.2 L=10 in series (S6 = 1/550), fed I at VGD and N*I = I at VPTAT:
-* ---- G = 1 + (N+1)*S5/S6 ~ 14,600, VPTAT = UT*[F(G*if5) - F(if5)] ~ 0.55 V at 0 C, 0.70 V at 70 C (tt);
-* ---- with 10 units VPTAT(0 C) was 0.503 V at fast, 2.8 mV inside the comparator's range.
-XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- PTAT divider (Rossi, Galup-Montoro, Schneider): three cells in series, A at the bottom, B, and the
+* ---- top cell. Each cell is a gate fed with I, a top unit M5 from the gate to the cell's output, and a
+* ---- bottom unit M6 from the output to the cell below, carrying the current of every cell above it.
+* ---- Each cell adds UT*[F(if6) - F(if5)]; every M6 sits near if 9, so VPTAT moves about 3.3 UT per
+* ---- unit ln I. M5 units W=10 L=3, M6 units W=0.5 L=20.
+* cell A: gate VGA, output VA; M6A carries 3I
+XMP5A a5a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC5A VGA VCP a5a VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5A_1 VGA VGA VA VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5A_2 VGA VGA VA VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM6A_1 VA VGA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6A_2 VA VGA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6A_3 VA VGA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cell B: gate VGB, output VB; M6B carries 2I
+XMP5B a5b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC5B VGB VCP a5b VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5B_1 VGB VGB VB VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM6B_1 VB VGB VA VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6B_2 VB VGB VA VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* top cell: gate VGD, output VPTAT; M5 in deep weak inversion keeps VGD low at slow, 1.08 V, 70 C
+XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC5 VGD VCP a5 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP5N a5n VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC5N VPTAT VCP a5n VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5_1 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_2 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_3 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_4 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM6_1 VPTAT VGD x6_1 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_2 x6_1 VGD x6_2 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_3 x6_2 VGD x6_3 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_4 x6_3 VGD x6_4 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_5 x6_4 VGD x6_5 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_6 x6_5 VGD x6_6 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_7 x6_6 VGD x6_7 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_8 x6_7 VGD x6_8 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_9 x6_8 VGD x6_9 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_10 x6_9 VGD x6_10 VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM6_11 x6_10 VGD VSS VSS sg13_lv_nmos w=0.2u l=10u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-*
+XM5_5 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_6 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_7 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_8 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_9 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_10 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_11 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_12 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM6_1 VPTAT VGD VB VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ---- NTC: a diode-connected stack of 64 short units W=0.15 L=0.13 in series, fed 2I. Each unit keeps the
 * ---- short channel's threshold (~0.45 V against ~0.22 V long), while the stack acts as one device of
 * ---- S = 1/55 in strong inversion (if ~10): VNTC ~0.66 V at 0 C to ~0.63 V at 70 C (tt), 0.56..0.73 V over
 * ---- the corners, inside 0.5..0.8 V. A single unit sits near 0.39 V, two stacked diodes spread 0.4..0.78 V.
-XMP6_1 a6_1 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP6_1 a6_1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC6_1 VNTC VCP a6_1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP6_2 a6_2 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP6_2 a6_2 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC6_2 VNTC VCP a6_2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * eight groups of eight units (tacora_ntc8, above), all gates on VNTC
 XN7_1 VNTC VNTC x7_1 VSS tacora_ntc8
@@ -130,18 +140,18 @@ XN7_8 x7_7 VNTC VSS VSS tacora_ntc8
 *
 * ---- Ramp current I/2: two unit MP in series (S/2), unit cascode; output reaches 0.8 V with 0.28 V of
 * ---- room at 1.08 V (V_SD ~0.1 V each in weak inversion).
-XMP8_1 a8_1 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP8_2 a8_2 VPG a8_1 VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP8_1 a8_1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP8_2 a8_2 VPG a8_1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC8 VRAMP VCP a8_2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
 * ---- Comparator bias ICMP = I, sourced into the comparator's bias diode.
-XMP9 a9 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP9 a9 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC9 ICMP VCP a9 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
 * ---- Test current ITST = I, cut by the series PMOS MCUT while TEN is low (review DR4): its gate is TENB,
 * ---- high while TEN is low. MCUT is short and minimum-width (V_SG = 0 when off; the leg above it is
 * ---- then pulled to VDDA by the cascode and carries no current).
-XMP11 a11 VPG VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP11 a11 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC11 c11 VCP a11 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCUT ITST TENB c11 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTI_N TENB TEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -154,9 +164,10 @@ XMTI_P TENB TEN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 * ----   MSU6/MSU7 pull the mirror gate VPG down, since M4 (gate G34 at 0 V) leaves M2's source open;
 * ----   MSU3 pulls the cascode bias VCP low, so that the PMOS cascodes conduct.
 * ---- Once the core runs, the cascoded I/5 output MP10/MC10 lifts SN to VDDA and releases all four.
+* ---- A core that stops while SN is high is caught by the SN reset (MSR1 to MSR5, below).
 * ---- Every injection path is a PMOS and an NMOS in series, short and minimum-width: off, the NMOS sees
 * ---- V_GS = -V(node) < 0, so the residual into G1 is 13 pA at fast, 1.32 V, 70 C (core bench).
-XMP10 a10 VPG VDDA VDDA sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP10 a10 VPG VDDA VDDA sg13_lv_pmos w=1.6u l=2u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMC10 SN VCP a10 VDDA sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMSK SN VSS VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * CSN (about 0.1 pF, kit MIM) holds SN near VSS while VDDA ramps (SN's couplings to VDDA are ~3 fF), and
@@ -175,4 +186,17 @@ XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSU8 su3 SNB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* SN reset. A dead core holds VGD at 0 V, so MSR3 passes SN, less the drops of the diodes MSR1 and MSR2, to
+* SNR, and MSR5 discharges SN; the injectors then start the core, whose VGD turns MSR4 on and SNR off. Running,
+* VGD sits only a few tenths of a volt below SN, and the diodes take that up so that MSR3 stays off; they also
+* block SNR's way back once SN has fallen. VGD sees gates only here, no channel (residual bench).
+* diodes: short minimum NMOS, for the short channel's higher threshold, with body effect on top
+XMSR1 SN SN sr1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSR2 sr1 sr1 sr2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MSR3: L = 0.5 um against the DIBL of its full V_DS; minimum width keeps its gate leakage into VGD small
+XMSR3 SNR VGD sr2 VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MSR4: minimum, with V_GS = VGD it holds SNR at VSS against MSR3's sub-nanoamp
+XMSR4 SNR VGD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MSR5: L = 5 um, long enough that off it leaks little more than MSK; on, it empties CSN within a microsecond
+XMSR5 SN SNR VSS VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_sense
