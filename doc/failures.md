@@ -129,6 +129,29 @@ core and sense benches at slow_cold then failed (the CI clone of 2dbf837). It wa
 into VGD the CI clone of 377d5a0 gave supply_shift 3.77 C at fast_hot, so MSU9 was taken out as well: a dead
 core with SN high is open.
 
+**ngspice's operating point returned a state that was still moving.** Core bench at slow_cold, sample 3, on the
+netlist of d73589a without its SN reset: gmin and source stepping failed and ngspice's transient operating
+point, which runs 10 us by default, returned 47.8 nA. A transient started from that point settled at 37.5 nA
+within 100 us, and the next operating point of the same deck, after `alter` of the supply to the same value,
+found 37.5 nA. An `alter` followed by `op` starts from the previous solution, and in other samples it failed
+to converge at all. Fix: signoff/tacora.toml sets the transient operating point to 300 us with a 20 us supply
+ramp, and the core bench reads its levels from the core's own start-up and two supply steps in one transient,
+with a drift check (`signoff sim ... core --corner slow_cold --samples 10` converges in 10 of 10).
+
+**Larger mirror units were first set aside for a bench fault.** With mirror units W=4 L=8 (a working netlist,
+not committed) the core current's sigma fell to about 7 %, but the core bench's operating points failed in 3
+of 10 samples at slow_cold, as did L=4 and L=6. Those were the bench's operating points of the entry above,
+not the circuit. The committed units are W=8 L=2, which meet the Matching budget (doc/matching.md).
+
+**A dead core with SN high: the third SN reset.** The first two are above. The third (MSR1 to MSR5, d73589a)
+reaches VGD only through two gates: a dead core holds VGD at 0 V, so the PMOS MSR3 passes SN, less two diode
+drops, to the gate of MSR5, which empties CSN. Startup bench at slow_cold with 4 samples: the dead copy with SN
+high starts in 16.6 to 23.2 us. supply_shift at fast_hot is 0.042 C (`signoff sim ... shift --corner fast_hot`).
+
+**The supply-dip copy had not settled by 70 us.** Startup bench at slow_cold on d73589a's netlist: the dip copy
+was still 1.3 % off its end current over 60 to 70 us, so its t95 was not printed. Fix: the dip comes at 30 us
+and every copy is read over 90 to 100 us.
+
 ## tacora_mux and tacora_tmux (trial decks)
 
 **Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
