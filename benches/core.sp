@@ -3,7 +3,7 @@
 * 1.08 V and 1.32 V. ngspice's own operating point landed on unsettled states under mismatch at slow_cold
 * (doc/failures.md). Each level is read over the last 10 us of its window and must agree with the 10 us
 * before it to 0.05 %, or the run prints no figure.
-.param vdd=1.2
+* the supply {vdd} comes from the corner (signoff); no default here, which would override it
 vdda vdda 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 1.08 150u 1.08 151u 1.32 200u 1.32)
 xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc

@@ -6,7 +6,7 @@
 * with TSEL = 00 (PTAT) for 1 ms, and TSEL turns to 01 (NTC) for 1 ms. err_mv: the pin at the end of each
 * window, averaged over 20 us, against the node's value before test mode; it includes what the tester's load
 * does to the node, and the switches' drop. err_same_mv: the pin against the node at the same time.
-.param vdd=1.2
+* the supply {vdd} comes from the corner (signoff); no default here, which would override it
 vdda vdda 0 {vdd}
 xs vdda 0 ten vptat vntc vramp icmp itst tacora_sense
 xm vdda 0 vptat vntc sel vth tacora_mux

@@ -28,7 +28,8 @@ XU8 u7 G S B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 *
 .subckt tacora_sense VDDA VSS TEN VPTAT VNTC VRAMP ICMP ITST
 *
-* ---- PMOS mirror bank: unit MP W=4 L=2 (S=2, if ~0.4 at 45 nA: weak inversion, V_SG ~0.29 V);
+* ---- PMOS mirror bank: unit MP W=8 L=2 (S=4, if ~0.2 at 45 nA: weak inversion; twice the area of the
+* ---- first cut's W=4 unit, whose threshold mismatch set about 80 % of the core current's spread);
 * ---- cascode MC W=4 L=1 (weak inversion, V_SD of MP set by MCB below to >= 4 UT).
 * branch 1: into the M1 diode
 XMP1 a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -85,41 +86,32 @@ XMNB VCP G1 VSS VSS sg13_lv_nmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.4
 XMCB_1 xcb VCP VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
-* ---- PTAT divider (Rossi, Galup-Montoro, Schneider): three cells in series, A at the bottom, B, and the
-* ---- top cell. Each cell is a gate fed with I, a top unit M5 from the gate to the cell's output, and a
-* ---- bottom unit M6 from the output to the cell below, carrying the current of every cell above it.
-* ---- Each cell adds UT*[F(if6) - F(if5)]; every M6 sits near if 9, so VPTAT moves about 3.3 UT per
-* ---- unit ln I. M5 units W=10 L=3, M6 units W=0.5 L=20.
-* cell A: gate VGA, output VA; M6A carries 3I
-XMP5A a5a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMC5A VGA VCP a5a VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5A_1 VGA VGA VA VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5A_2 VGA VGA VA VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM6A_1 VA VGA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6A_2 VA VGA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6A_3 VA VGA VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* cell B: gate VGB, output VB; M6B carries 2I
-XMP5B a5b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMC5B VGB VCP a5b VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5B_1 VGB VGB VB VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM6B_1 VB VGB VA VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6B_2 VB VGB VA VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* top cell: gate VGD, output VPTAT; M5 in deep weak inversion keeps VGD low at slow, 1.08 V, 70 C
+* ---- PTAT divider (Rossi, Galup-Montoro, Schneider), one cell: M5 on top in deep weak inversion
+* ---- (3 x W=10 L=3, S5 = 10), which keeps the gate VGD low: 0.82 V at ss, 1.08 V, 70 C, leaving 0.26 V for
+* ---- MP5 and MC5. M6 below, 11 units W=0.4 L=20 in series (S6 = 1/550, four times the area of W=0.2 L=10
+* ---- units, for its threshold mismatch), fed I at VGD and I at VPTAT through MP5N:
+* ---- VPTAT = UT*[F(G*if5) - F(if5)], 0.539 V at ff, 0 C, 0.70 V at ss, 70 C.
+* ---- Three cells in series cut VPTAT's dependence on the current but left every M5 below 4 UT of V_DS at
+* ---- ff, 70 C, and bent VPTAT by 7.9 C there (doc/failures.md).
 XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC5 VGD VCP a5 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP5N a5n VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC5N VPTAT VCP a5n VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5_1 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_2 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_3 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_4 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_5 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_6 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_7 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_8 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_9 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_10 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_11 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM5_12 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM6_1 VPTAT VGD VB VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6_1 VPTAT VGD x6_1 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_2 x6_1 VGD x6_2 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_3 x6_2 VGD x6_3 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_4 x6_3 VGD x6_4 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_5 x6_4 VGD x6_5 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_6 x6_5 VGD x6_6 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_7 x6_6 VGD x6_7 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_8 x6_7 VGD x6_8 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_9 x6_8 VGD x6_9 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_10 x6_9 VGD x6_10 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_11 x6_10 VGD VSS VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+*
 * ---- NTC: a diode-connected stack of 64 short units W=0.15 L=0.13 in series, fed 2I. Each unit keeps the
 * ---- short channel's threshold (~0.45 V against ~0.22 V long), while the stack acts as one device of
 * ---- S = 1/55 in strong inversion (if ~10): VNTC ~0.66 V at 0 C to ~0.63 V at 70 C (tt), 0.56..0.73 V over

@@ -65,6 +65,18 @@ This is not closed: running, MSU9 leaks 3.4 nA from SN into VGD at fast_hot
 (`signoff sim mk/crossings.toml residual --corner fast_hot --schematic -j 2` at 642198d), against 50 pA
 for every stray path into the core.
 
+**Three divider cells bent VPTAT by 7.9 C at fast.** The three-cell divider of d73589a (cells A and B below
+the top cell, each bottom unit near if 9) cut VPTAT's dependence on the core current, but its sense bench gave
+ptat_nonlin_c = 7.87 C at fast_hot, 3.24 C at tt and 1.16 C at slow_cold (`signoff sim ... sense`). VPTAT's
+slope fell from 1.66 to 0.72 mV/K across the sweep at fast. Cause: each cell's top unit M5 is a diode, so its
+V_DS is its V_GS, which the deep weak inversion that lowers VGD had brought to 20 mV (top cell) and 26 mV
+(cell A) at ff, 70 C, under 1 UT. M5 then leaves saturation and its drain current sets the cell's voltage.
+Trial decks with every M5 at V_GS >= 0.13 V left 1.1 C of the opposite bend at ff and gave only 75 mV a cell,
+so VPTAT's 0.53 V would take seven cells. Fix: back to one cell, now 3 units of M5 and 11 units W=0.4 L=20 of
+M6: 0.24 C at fast_hot, 0.30 C at tt, 0.07 C at slow_cold (`signoff sim ... sense loop`, build/q1), VPTAT 0.539 V
+at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. The Matching budget's VPTAT sigma is not met with it
+(doc/matching.md).
+
 ## Simulation
 
 **ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
@@ -151,6 +163,12 @@ high starts in 16.6 to 23.2 us. supply_shift at fast_hot is 0.042 C (`signoff si
 **The supply-dip copy had not settled by 70 us.** Startup bench at slow_cold on d73589a's netlist: the dip copy
 was still 1.3 % off its end current over 60 to 70 us, so its t95 was not printed. Fix: the dip comes at 30 us
 and every copy is read over 90 to 100 us.
+
+**Every bench but convert ran at 1.2 V at every corner.** Each deck began with `.param vdd=1.2`, which came
+after the `.param vdd` line that signoff writes for the corner, and ngspice keeps the last definition. So the
+sense, startup, loop, residual and testmux benches never saw 1.08 V at slow_cold or 1.32 V at fast_hot (the
+sense deck at fast_hot printed VDDA = 1.2 V). The core bench set its own supply steps and convert writes its
+own header. Fix: no deck defines vdd.
 
 ## tacora_mux and tacora_tmux (trial decks)
 
