@@ -28,17 +28,27 @@ XU8 u7 G S B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 *
 .subckt tacora_sense VDDA VSS TEN VPTAT VNTC VRAMP ICMP ITST
 *
-* ---- PMOS mirror bank: unit MP W=8 L=2 (S=4, if ~0.2 at 45 nA: weak inversion; twice the area of the
-* ---- first cut's W=4 unit, whose threshold mismatch set about 80 % of the core current's spread);
-* ---- cascode MC W=4 L=1 (weak inversion, V_SD of MP set by MCB below to >= 4 UT).
+* ---- PMOS mirror bank: unit MP W=8 L=2 (S=4, if ~0.2 at 45 nA: weak inversion); cascode MC W=4 L=1
+* ---- (weak inversion, V_SD of MP set by MCB below to >= 4 UT). The core's three branches take four units
+* ---- each, two in series twice in parallel (the same S, four times the area): their threshold mismatch set
+* ---- about 80 % of the core current's spread with one unit each (doc/matching.md).
 * branch 1: into the M1 diode
-XMP1 a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_1 p1a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_2 a1 VPG p1a VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_3 p1b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_4 a1 VPG p1b VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC1 G1 VCP a1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * branch 2: the mirror's diode (low-voltage cascode: VPG taken at the cascode drain), fed by M2
-XMP2 a2 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_1 p2a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_2 a2 VPG p2a VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_3 p2b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_4 a2 VPG p2b VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC2 VPG VCP a2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * branch 3: into the M3 auxiliary diode
-XMP3 a3 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_1 p3a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_2 a3 VPG p3a VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_3 p3b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_4 a3 VPG p3b VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC3 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
 * ---- Weak-inversion pair, all units W=2 L=6. M1: four units, two in series twice in parallel (S1 = 1/3,
