@@ -11,25 +11,26 @@ import rules  # noqa: E402
 OUTPUT = globals().get("out", "build/layout/tacora_sense.gds")
 
 # UNIT SIZES AND COUNTS (um), as in the schematic
-M1_W, M1_L = 2.0, 6.0
+M1_W, M1_L, M1_COUNT = 2.0, 6.0, 4   # two in series, twice in parallel
 M2_W, M2_L, M2_COUNT = 2.0, 6.0, 16
 M2C_W, M2C_L = 8.0, 1.0
-M4_W, M4_L, M4_COUNT = 0.15, 10.0, 3
-M3_W, M3_L, M3_COUNT = 0.15, 10.0, 6
+M4_W, M4_L, M4_COUNT = 0.3, 20.0, 3
+M3_W, M3_L, M3_COUNT = 0.3, 20.0, 6
 MNB_W, MNB_L = 0.4, 6.0
 MCB_W, MCB_L, MCB_COUNT = 0.5, 10.0, 2
-M5_W, M5_L, M5_COUNT = 10.0, 3.0, 4
-M6_W, M6_L, M6_COUNT = 0.2, 10.0, 11
+M5_W, M5_L, M5_COUNT = 10.0, 3.0, 3
+M6_W, M6_L, M6_COUNT = 0.4, 20.0, 11
 NTC_W, NTC_L, NTC_COUNT = 0.15, 0.13, 64
-MP_W, MP_L = 4.0, 2.0          # mirror unit
+MP_W, MP_L = 8.0, 2.0          # mirror unit
 MC_W, MC_L = 4.0, 1.0          # cascode unit
 MP8_COUNT = 2                  # ramp source, units in series
-MP10_W, MP10_L = 0.8, 2.0      # I/5 start-up sense
+MP10_W, MP10_L = 1.6, 2.0      # I/5 start-up sense
 MC10_W, MC10_L = 0.8, 1.0
 MSK_W, MSK_L = 0.15, 10.0
 MCUT_W, MCUT_L = 0.5, 0.13
 MTI_NW, MTI_PW, MTI_L = 0.3, 0.5, 0.13
-SWITCH_W, SWITCH_L = 0.15, 0.13  # start-up switches and their inverter
+SWITCH_W, SWITCH_L = 0.15, 0.13  # start-up switches, their inverter, SN reset diodes and MSR4
+MSR3_L, MSR5_L = 0.5, 5.0
 CSN_W, CSN_L = 8.0, 8.0
 
 # mirror legs: unit, cascode, cascode drain
@@ -37,6 +38,7 @@ MIRROR_LEGS = [("MP11", "MC11", "c11"), ("MP6_1", "MC6_1", "VNTC"), ("MP5", "MC5
                ("MP1", "MC1", "G1"), ("MP2", "MC2", "VPG"), ("MP3", "MC3", "G34"),
                ("MP5N", "MC5N", "VPTAT"), ("MP6_2", "MC6_2", "VNTC"), ("MP9", "MC9", "ICMP")]
 PORTS = ["VDDA", "VSS", "TEN", "VPTAT", "VNTC", "VRAMP", "ICMP", "ITST"]
+PROBED = ["VPG", "G1", "G34", "X", "VGD", "VCP", "SN"]  # inner nets that the benches read
 
 # PITCHES AND CLEARANCES
 GRID = 0.005
@@ -216,12 +218,6 @@ def via_stack(x, y, lower, upper):
 
 # PLACEMENT PATTERNS
 
-def centred(outer, inner):
-    """The outer units split evenly on both sides of the inner ones."""
-    half = len(outer) // 2
-    return outer[:half] + inner + outer[half:]
-
-
 def interleaved(many, few):
     """The few spread evenly among the many."""
     if len(few) > len(many):
@@ -244,8 +240,12 @@ def series(name, kind, w, l, count, top_net, gate_net, bottom_net, first=1):
 # ROWS, bottom to top
 
 core_units = [device(f"M2_{k}", "nmos", M2_W, M2_L, "X", "G1", "d2") for k in range(1, M2_COUNT + 1)]
+pair_units = [stack("M1a", "nmos", M1_W, M1_L, M1_COUNT // 2, "G1", "G1", "VSS"),
+              stack("M1b", "nmos", M1_W, M1_L, M1_COUNT // 2, "VSS", "G1", "G1")]
+quarter = len(core_units) // 4
 core = ([dummy("nmos", M2_W, M2_L)]
-        + centred(core_units, [device("M1", "nmos", M1_W, M1_L, "VSS", "G1", "G1")])
+        + core_units[:quarter] + pair_units[:1] + core_units[quarter:3 * quarter] + pair_units[1:]
+        + core_units[3 * quarter:]
         + [dummy("nmos", M2_W, M2_L)])
 
 m6_nodes = ["VPTAT"] + [f"x6_{k}" for k in range(1, M6_COUNT)] + ["VSS"]
@@ -274,6 +274,10 @@ control_n = [stack("NTC", "nmos", NTC_W, NTC_L, NTC_COUNT, "VSS", "VNTC", "VNTC"
              device("MSU5", "nmos", SWITCH_W, SWITCH_L, "VGD", "SNB", "su2"),
              device("MSU7", "nmos", SWITCH_W, SWITCH_L, "VSS", "SNB", "su3"),
              device("MSU6", "nmos", SWITCH_W, SWITCH_L, "su3", "SNB", "VPG"),
+             device("MSR1", "nmos", SWITCH_W, SWITCH_L, "sr1", "SN", "SN"),
+             device("MSR2", "nmos", SWITCH_W, SWITCH_L, "sr2", "sr1", "sr1"),
+             device("MSR4", "nmos", SWITCH_W, SWITCH_L, "VSS", "VGD", "SNR"),
+             device("MSR5", "nmos", SWITCH_W, MSR5_L, "VSS", "SNR", "SN"),
              capacitor("CSN", "SN", "VSS")]
 
 mirror = [dummy("pmos", MP_W, MP_L)]
@@ -296,7 +300,8 @@ control_p = [stack("MCB", "pmos", MCB_W, MCB_L, MCB_COUNT, "VDDA", "VCP", "VCP")
              device("MSI_P", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "SNB"),
              device("MSU1", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "su"),
              device("MSU4", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "su2"),
-             device("MSU8", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SNB", "su3")]
+             device("MSU8", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SNB", "su3"),
+             device("MSR3", "pmos", SWITCH_W, MSR3_L, "sr2", "VGD", "SNR")]
 
 ROWS = [("nmos", core), ("nmos", divider), ("nmos", resistor), ("nmos", control_n),
         ("pmos", mirror), ("pmos", cascodes), ("pmos", control_p)]
@@ -400,9 +405,10 @@ for net, span in trunk_span.items():
         raise SystemExit(f"net {net} reaches no channel")
     x = trunk_x[net]
     rect("Metal4", x - WIRE / 2, min(min(span), max(span) - 1.5) - 0.15, x + WIRE / 2, max(span) + 0.15)
+    ytop = max(span) + 0.15
     if net in PORTS:
-        ytop = max(span) + 0.15
         rect("Metal4.pin", x - WIRE / 2, ytop - 1.0, x + WIRE / 2, ytop)
+    if net in PORTS or net in PROBED:
         top.shapes(layer["Metal4.text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, ytop - 0.5))))
 
 # RULE MEASUREMENTS on the drawn shapes
