@@ -77,6 +77,20 @@ M6: 0.24 C at fast_hot, 0.30 C at tt, 0.07 C at slow_cold (`signoff sim ... sens
 at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. The Matching budget's VPTAT sigma is not met with it
 (doc/matching.md).
 
+## tacora_sense layout
+
+**The layout no longer matched its schematic.** `signoff run signoff/sense.toml --only drc,lvs -j 2` at a30ad42
+failed lvs with 97 NMOS against 104 and 31 PMOS against 32, and 115 nets against 120. Cause: the script's sizes
+and counts were still the first cut's (mirror units W=4, one M1, four M5 units, M3, M4 and M6 at half their
+width and length), and the SN reset was not drawn. Fix: the script takes the schematic's sizes, draws M1 as two
+series stacks of two units, one on each side of the centre of the M2 row, and draws MSR1 to MSR5 with the
+start-up. LVS then matched 154 devices and 8 ports.
+
+**The planted layout fault no longer applied.** The faults check of `signoff run signoff/sense.toml -j 3` gave
+"patch exited with 1: 1 out of 1 hunk FAILED". Cause: the patch's context held the line that placed the single
+M1. Fix: the patch was made again against the new script, with the same slip (15 of the 16 M2 units). LVS
+catches it, since XM2_1 then has W=30 against 32 after the parallel units are merged.
+
 ## Simulation
 
 **ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
