@@ -3,10 +3,17 @@ vdda vdda 0 {vdd}
 xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
 
+* Under mismatch the plain operating point failed in 3 of 20 samples at slow_cold and fast_hot: gmin and
+* source stepping failed, then ngspice's transient operating point stopped on 'timestep too small' (node
+* xs.p1a). Its steps of at most 10 ns, against the configuration's 100 ns, with trtol=1 as in the startup
+* bench, let each of them converge.
+.option trtol=1
+
 * A sweep's first point is a plain operating point, which in this self-biased core is found by a transient
 * that can stop short of the settled state (0.56 mV on VPTAT at fast_hot). Each sweep therefore starts one
 * degree outside 0 to 70 C and reads only its continuation points; the second runs down.
 .control
+optran 1 1 1 10n 300u 20u
 save v(vptat) v(vntc) v(vdda)
 
 * PIN AT 0 V, SEL PTAT

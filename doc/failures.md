@@ -147,6 +147,23 @@ with each other to 0.4 uV, so the plain operating point is the one that moved. T
 and does not fail on it. The cause is open. A sweep from -5 C found no operating point at slow_cold sample 7
 (transient fallback failed); from -3 C and -1 C it converged, and the sweeps start at -3 C.
 
+Cause found at 1b9b3a4: the plain operating point is the one that is off. A sweep up from -1 C and a sweep down
+from 71 C at the same settings agree within 2.1 uV at every temperature (trial deck on the tt run of the
+sense bench), while a fresh operating point at 0, 35 or 70 C sits 130 to 170 uV below both, and 0.56 mV at
+fast_hot with the core's four-unit mirror branches. ngspice finds this core's operating point by its
+transient (optran), which stops short of the settled state. A sweep that starts at its first point carried that
+error into the line through its ends (0.367 C at fast_hot against 0.223 C). Fix: each sweep starts one degree
+outside 0 to 70 C and reads only its continuation points; the second sweep runs down. The two sweeps differ
+by 318 uV on VPTAT at tt, which is SEL, not the sweep: the PTAT switch's on gate in tacora_mux tunnels into
+VPTAT while SEL is low (trial deck, SEL alone moved VPTAT by 318 uV and the pin alone by 1 uV).
+
+**The sense bench's operating point failed under mismatch.** `signoff sim ... sense --corner slow_cold,fast_hot
+--samples 10` at 1b9b3a4: slow_cold samples 9 and one more, and fast_hot sample 7, stopped with 'Transient op
+failed, timestep too small' after gmin and source stepping failed. trtol=1 alone did not help sample 9, and nodesets near the running state
+fixed those two but not slow_cold sample 7 (trouble at node xs.p1a, the middle of a core mirror branch). Fix:
+the sense deck runs ngspice's transient operating point with steps of at most 10 ns instead of 100 ns, with
+trtol=1. All three samples then converge (rerun by hand in their run folders).
+
 **The SN reset leaks 3.4 nA into the divider gate at fast_hot.** make residual at 8234459. Cause: MSU9's
 gate VCP sits 0.22 V above its source VGD while running at fast_hot. Two to four stacked devices cut it only
 to 1.45 to 0.69 nA. A dead-core detector (three long PMOS diodes fed I/5 from G1, gating an MSU9 that returns
