@@ -1,13 +1,11 @@
-* testmux: the test mux (row test_mux). tacora_sense with its real loads: the threshold mux at PTAT, the
-* comparator on VTH, and the ramp held in reset (its CMPO input high), as between conversions; tacora_tmux
-* drives the pin ATEST, loaded by the tester with 10 pF and 10 Gohm. The ramp is held because ngspice stops
-* at random ramp resets of the free-running top in long runs (docs/failures.md); convert runs the top.
-* TEN is low for the first 0.3 ms, when VPTAT and VNTC are read as the converter sees them; then TEN rises
-* with TSEL = 00 (PTAT) for 1 ms, and TSEL turns to 01 (NTC) for 1 ms. err_mv: the pin at the end of each
-* window, averaged over 20 us, against the node's value before test mode; it includes what the tester's load
-* does to the node, and the switches' drop. err_same_mv: the pin against the node at the same time.
-* the supply {vdd} comes from the corner (signoff); no default here, which would override it
+* testmux: VPTAT and VNTC through tacora_tmux to the ATEST pin (row test_mux)
+* The supply {vdd} comes from the corner; a .param vdd here would override it.
 vdda vdda 0 {vdd}
+
+* CIRCUIT
+* tacora_sense with its real loads: the threshold mux at PTAT, the comparator on VTH, and the ramp held
+* in reset (its CMPO input high), as between conversions. The ramp is held because ngspice stops at random
+* ramp resets of the free-running top in long runs (doc/failures.md); convert runs the top.
 xs vdda 0 ten vptat vntc vramp icmp itst tacora_sense
 xm vdda 0 vptat vntc sel vth tacora_mux
 xc vdda 0 vramp vth icmp cmpo tacora_cmp
@@ -18,25 +16,48 @@ xl cmpo_l cmpo vdda 0 sg13g2_buf_1
 xlt tick_l tick vdda 0 sg13g2_buf_1
 vhold cmpo_hs 0 {vdd}
 rhold cmpo_hs cmpo_h 1k
-* pins driven through 1 kohm with 10 ns edges; SEL held at PTAT
-vten ten_s 0 pwl(0 0 0.3m 0 0.30001m {vdd})
+
+* PINS
+* Driven through 1 kohm, SEL held at PTAT. TEN rises at 20 us with TSEL = 00 (PTAT); TSEL turns to
+* 01 (NTC) 0.5 ms later.
+vten ten_s 0 pwl(0 0 20u 0 20.01u {vdd})
 rten ten_s ten 1k
-vts0 ts0_s 0 pwl(0 0 1.3m 0 1.30001m {vdd})
+vts0 ts0_s 0 pwl(0 0 0.52m 0 0.5201m {vdd})
 rts0 ts0_s tsel0 1k
 rts1 tsel1 0 1k
 rsel sel 0 1k
-* the tester's load on the pin
+* tester's load
 cat atest 0 10p
 rat atest 0 10g
+
+* OPERATING POINT
+* Both break-before-make decoders start from their state: PTAT on in the threshold mux, every test path
+* off. Without the hint, gmin stepping lost the threshold mux's state at slow_cold and ngspice fell back
+* to its transient operating point.
+.nodeset v(xm.enp)={vdd} v(xm.enn)=0 v(xt.gp)={vdd} v(xt.gn)={vdd} v(xt.gi)={vdd}
+
+* With the default chgtol, ngspice cut its step to 1e-18 s at the TEN or TSEL edge and stopped with
+* 'timestep too small', also in the test mux alone. chgtol=1e-16 passed every corner and crossing with a
+* 1 us step limit, which keeps the run short.
+.option trtol=1 chgtol=1e-16
+
+* WINDOWS
+* The pin starts near 0 V, and switching it on drags VPTAT down to about 0.41 V while the core's current
+* charges the 10 pF. The pin came within 10 uV of its final value 461 us after TEN (slow_cold_high) and
+* 116 us after the step to VNTC (slow_cold). The windows of 0.5 and 0.15 ms end 20 us after that.
 .control
 save v(atest) v(vptat) v(vntc)
-tran 0.5u 2.3m 0 20n
-meas tran p0 avg v(vptat) from=0.28m to=0.3m
-meas tran n0 avg v(vntc) from=0.28m to=0.3m
-meas tran p1 avg v(atest) from=1.28m to=1.3m
-meas tran n1 avg v(atest) from=2.28m to=2.3m
-meas tran p1i avg v(vptat) from=1.28m to=1.3m
-meas tran n1i avg v(vntc) from=2.28m to=2.3m
+tran 0.5u 0.67m 0 1u
+meas tran p0 avg v(vptat) from=10u to=20u
+meas tran n0 avg v(vntc) from=10u to=20u
+meas tran p1 avg v(atest) from=0.50m to=0.52m
+meas tran n1 avg v(atest) from=0.65m to=0.67m
+meas tran p1i avg v(vptat) from=0.50m to=0.52m
+meas tran n1i avg v(vntc) from=0.65m to=0.67m
+
+* ERRORS
+* err_mv: the pin at the end of each window against the node before test mode, with the tester's load on
+* the node and the switches' drop. err_same_mv: the pin against the node at the same time.
 let err_mv = abs(p1 - p0)*1000
 print err_mv
 let err_mv = abs(n1 - n0)*1000

@@ -52,7 +52,7 @@ commit b7144ac.
      - levels_mismatch (in signoff/pending) and ptat_linearity_mismatch
    * - DR10. The CI time budget did not hold with the new rows
      - serious
-     - startup runs 70 us instead of 400 us; testmux is not shortened yet
+     - startup runs 70 us instead of 400 us; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit
      - the CI run's time
    * - DR11. The start-up row under mismatch stopped on 'timestep too small'
      - blocking
@@ -74,10 +74,10 @@ commit b7144ac.
      - serious
      - The sweeps start at -3 C; the deck prints sweep_op_uv against plain operating points. Cause open
      - sense bench (pending sense_sweep_op)
-   * - M5. testmux's operating point converges only by the transient fallback
+   * - M5. testmux's operating point converged only by the transient fallback
      - minor
-     - Open
-     - testmux bench (pending testmux_op)
+     - A .nodeset of both decoders' states; gmin stepping converges at the three corners and five crossings
+     - testmux bench
    * - M6. The rule measurement must cover TopMetal2
      - minor
      - The layout script says plainly where no TopMetal2 line is drawn

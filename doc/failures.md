@@ -83,8 +83,9 @@ at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. The Matching budget's VPTAT sigma
 decks with the default largest step (tstop/50), deterministic at one event (66.6 us at tt, 0 C); no
 single cell, tolerance, solver (KLU or sparse), integration method or gmin made it go. With the largest
 step at 100, 35 or 25 ns it still stopped at a later event; at 20 ns a 600 us run finished (trial decks).
-Cause not found. Fix: every transient bench of the whole circuit limits the step to 20 ns (benches
-startup, testmux, and the decks of convert and shift).
+Cause not found. Fix: every transient bench of the whole circuit limits the step to 20 ns (the startup
+bench and the decks of convert and shift). The testmux bench, whose ramp is held, runs with a 1 us limit
+(below).
 
 **The same stop at random events of long runs, after the 20 ns limit.** The CI-clone run of 7e358ef: the
 testmux bench (2.3 ms of the free-running top) stopped at 258 us at slow_cold; the CI-clone run of 285ae10:
@@ -92,6 +93,16 @@ the startup bench, with the ramp cell held in reset as its VRAMP load, stopped a
 Fix, for now: the testmux bench holds the ramp in reset (no reset events in its 2.3 ms), the startup bench
 keeps 2 pF on VRAMP (it passed every corner in three full runs), and convert and shift repeat a run that
 stopped this way once with a 10 ns limit and print step_retries. The cause stays open.
+
+**The testmux bench stopped with 'timestep too small' at its TEN or TSEL edge.** At a30ad42 it stopped at the
+TEN edge at tt (`signoff sim signoff/tacora.toml testmux --corner tt --samples 0 -j 2`), after 57 s and 0.3 ms
+of its 2.3 ms. With shorter windows it stopped at the TSEL0 edge instead. The step
+fell to about 1e-18 s while the edge was still rising, and the test mux alone between ideal sources stopped
+the same way (fast_hot, 100 ns TEN edge). abstol, reltol, vntol, itl4, KLU, gmin and trtol did not move the
+stop, while trap and rshunt=1e12 each failed at other corners or edge times. The cause is not found. Fix:
+chgtol=1e-16, which lowers the floor of the charge truncation error. The test mux alone then passed at the
+three corners and five crossings with 10 ns, 100 ns and 1 us edges, and the bench passed at the same eight
+corners with a 1 us step limit. A 100 ns limit changed err_mv by 0.2 uV or less (slow_cold, fast_hot).
 
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
@@ -170,7 +181,9 @@ sense, startup, loop, residual and testmux benches never saw 1.08 V at slow_cold
 sense deck at fast_hot printed VDDA = 1.2 V). The core bench set its own supply steps and convert writes its
 own header. Fix: no deck defines vdd.
 
-## tacora_mux and tacora_tmux (trial decks)
+## tacora_mux and tacora_tmux
+
+The first five entries were seen in trial decks.
 
 **Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
 after the other was off. Fix: three inverters, the first with a high switching threshold.
@@ -186,6 +199,17 @@ same high-threshold sensing: gaps of 1.1 to 4.4 ns over five corners.
 
 **The test mux's hold device leaked 0.1 to 0.2 nA from the selected level.** A hold NMOS to VSS, even two
 stacked, sits at V_GS = 0. Fix: the hold returns to the path's enable line, so it is off at V_GS = -V(level).
+
+**The testmux bench's operating point came only from ngspice's transient fallback.** At a30ad42 it failed
+altogether at slow_cold (`signoff sim signoff/tacora.toml testmux --corner slow_cold,fast_hot --samples 0 -j 2`):
+dynamic gmin, true gmin and source stepping failed, and the transient operating point stopped on 'timestep
+too small'. Cause: gmin stepping lost the threshold mux's
+break-before-make state on its way to the solution. No latch holds a state there, because SEL sets the
+threshold mux and TEN low holds every request of the test mux high, which holds its enables low. Fix: the
+bench sets a .nodeset of both decoders' states, PTAT on in the threshold mux and every test path off. Dynamic
+gmin stepping then completes at the three corners and the five crossings. A hint on the threshold mux alone
+failed at slow_cold_high. Letting TEN reset the test mux's break-before-make gates gave the same operating
+point and still needed the transient fallback at slow_cold without the hint, so the cell is unchanged.
 
 ## tacora_cmp and tacora_ramp (trial decks)
 
