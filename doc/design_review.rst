@@ -17,7 +17,7 @@ commit b7144ac.
    * - DR1. Divider headroom is worst at slow, 1.08 V, 70 C
      - blocking
      - Top divider unit M5 in deep weak inversion (if5 about 0.02), 11 bottom units
-     - sense bench at slow_cold (rows ptat_linearity, levels); crossing slow_hot_low not yet run for sense
+     - sense bench at slow_cold (rows ptat_linearity, levels), and at the crossing slow_hot_low (doc/crossings.md)
    * - DR2. Start-up can stay at zero current
      - blocking
      - Injection into G1 and VGD, mirror gate and cascode bias pulled low, release on a timed I/5 sense

@@ -17,12 +17,26 @@ they change only the process and the passives.
 
 ## Results
 
-Run at commit 642198d: `signoff sim mk/crossings.toml BENCH --corner fast_hot_low,slow_hot_low,slow_cold_high,slow_passives_best,fast_passives_worst --samples 0 -j 2`.
+Run at commit b8b570c, one bench at a time:
+`signoff sim mk/crossings.toml BENCH --corner fast_hot_low,slow_hot_low,slow_cold_high,slow_passives_best,fast_passives_worst --samples 0 -j 2 --out build/crossings/BENCH`.
+`make crossings` runs the same lines.
 
 | Bench | Row | Worst | Where | Status |
 |---|---|---|---|---|
-| core | core_current | 37.20 nA (37.20 to 48.43) | slow_hot_low, 0 C, 1.08 V | met |
-| loop | core_loop | 180 deg (loop gain 0.73 to 0.77) | every crossing | met |
+| core | core_current | 41.76 nA (41.76 to 48.61) | the three ss crossings, 0 C, 1.08 V | met |
+| loop | core_loop | 180 deg (loop gain 0.73 to 0.76) | every crossing | met |
+| testmux | test_mux | 0.46 mV (0.06 to 0.46) | fast_hot_low, PTAT | met |
+| startup | startup | 23.84 us (4.82 to 23.84) | slow_hot_low, 0 C, supply ramp | met |
+| sense | ptat_linearity | 0.245 C (0.042 to 0.245) | fast_hot_low | met |
+| sense | levels | 0.539 V (0.539 to 0.728) | fast_hot_low, VPTAT at 0 C | met |
 
-The sense, startup and testmux benches have not been run at the crossings yet, so no crossing row is added
-to signoff/tacora.toml.
+Note that the resistorless core does not see the passives: the ss crossings give the same core current at
+the same temperature and supply, as do the two ff crossings. The testmux bench's operating point converged
+by gmin stepping at every crossing, without the transient fallback.
+
+The sense bench prints sweep_op_uv outside its rows. It reached 124 uV at slow_hot_low and
+slow_passives_best, against 1.6 uV or less at the other crossings, which is the open difference between
+sweep ends and plain operating points (doc/failures.md).
+
+Every row that these benches carry is met at the five crossings, so no crossing corner is added to
+signoff/tacora.toml.
