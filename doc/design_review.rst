@@ -4,7 +4,7 @@ Design review table
 Each case that a design review of the architecture or a run of the circuit showed failing, its severity,
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
 architecture's design review. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
-commit b7144ac.
+commit b7144ac, and M7 to M9 cases met while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ commit b7144ac.
      - Test or run
    * - DR1. Divider headroom is worst at slow, 1.08 V, 70 C
      - blocking
-     - Top divider unit M5 in deep weak inversion (if5 about 0.02), 11 bottom units
+     - Top divider unit M5 in deep weak inversion (3 units W=10 L=3), 11 bottom units W=0.4 L=20. VGD is 0.818 V at slow, 1.08 V, 70 C, and VPTAT keeps to its supply line within 0.1 mV down to 0.215 V of headroom (doc/matching.md)
      - sense bench at slow_cold (rows ptat_linearity, levels), and at the crossing slow_hot_low (doc/crossings.md)
    * - DR2. Start-up can stay at zero current
      - blocking
@@ -48,8 +48,8 @@ commit b7144ac.
      - benches/leak.sp (outside CI); the model's ramp run is pending (model)
    * - DR9. The VPTAT mismatch budget ignored the hot-end headroom
      - blocking
-     - Not fixed yet: matching of the core and divider is open
-     - levels_mismatch (in signoff/pending) and ptat_linearity_mismatch
+     - The core's mirror branches take four units each, every mirror unit is W=8 L=2, M1 is four units, M3, M4 and M6 have four times the area. VPTAT sigma 9.8 mV at fast, 0 C (low end 3 sigma at 0.506 V). The gate condition is missed by 25 mV with the measured V_SD,min, about 0.05 C at the hot end (doc/matching.md)
+     - make matching; levels_mismatch and ptat_linearity_mismatch, 10 samples a corner (met)
    * - DR10. The CI time budget did not hold with the new rows
      - serious
      - startup runs 70 us instead of 400 us; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit
@@ -60,7 +60,7 @@ commit b7144ac.
      - startup_mismatch, 4 samples a corner
    * - M1. The core current spreads 12 % under mismatch
      - serious
-     - Open (matching)
+     - Fixed with DR9: sigma 5.0 % at tt (make matching)
      - core_current_mismatch
    * - M2. A dead core with SN high waits milliseconds for the leakage sink
      - serious
@@ -72,8 +72,8 @@ commit b7144ac.
      - startup bench, run t95_dip_us
    * - M4. A DC sweep's first point can land on a neighbouring solution
      - serious
-     - The sweeps start at -3 C; the deck prints sweep_op_uv against plain operating points. Cause open
-     - sense bench (pending sense_sweep_op)
+     - Cause: the plain operating point, found by ngspice's transient, stops short of the settled state (130 to 560 uV on VPTAT), while sweeps up and down agree within 2.1 uV. Each sweep starts one degree outside 0 to 70 C and reads only continuation points
+     - sense bench; doc/failures.md (trial decks)
    * - M5. testmux's operating point converged only by the transient fallback
      - minor
      - A .nodeset of both decoders' states; gmin stepping converges at the three corners and five crossings
@@ -82,3 +82,15 @@ commit b7144ac.
      - minor
      - The layout script says plainly where no TopMetal2 line is drawn
      - make layout; tests/test_layout_rules.py
+   * - M7. Three divider cells bent VPTAT by 7.9 C at fast
+     - blocking
+     - Each cell's top unit had V_DS = V_GS under 1 UT at ff, 70 C. Back to one cell (DR9 mended in the core instead)
+     - sense bench, every corner (ptat_linearity)
+   * - M8. The benches ran at 1.2 V at every corner
+     - blocking
+     - A `.param vdd=1.2` in each deck overrode the corner's supply. Taken out of every deck
+     - every bench; the sense deck's VDDA at fast_hot
+   * - M9. ngspice's operating point of the self-biased core is a transient that can stop unsettled or fail
+     - serious
+     - The core bench reads its levels from a transient. The sense deck runs the transient operating point in 10 ns steps with trtol=1, and reads continuation points only (M4)
+     - core_current_mismatch and the sense rows under mismatch converge in every sample

@@ -82,9 +82,16 @@ sense bench's rows under mismatch are the test of that (below).
 
 ## Rows under mismatch
 
-`signoff sim signoff/tacora.toml sense --samples 10` on 1b9b3a4, 10 fixed-seed samples a corner:
+`signoff sim signoff/tacora.toml sense --samples 10 --corner tt,slow_cold,fast_hot` at 76e33f3
+(the sense deck's operating point in 10 ns steps), 10 fixed-seed samples a corner, each at its
+corner's supply, sweeping 0 to 70 C (build/sense_mm5):
 
 | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ptat_linearity_mismatch (at most 0.5 C) | 0.226 to 0.346 C | | |
-| levels_mismatch (0.5 to 0.8 V) | 0.528 to 0.715 V | | |
+| ptat_linearity_mismatch (at most 0.5 C) | 0.226 to 0.346 C | 0.034 to 0.078 C | 0.206 to 0.314 C |
+| levels_mismatch (0.5 to 0.8 V) | 0.528 to 0.715 V | 0.532 to 0.744 V | 0.516 to 0.692 V |
+| sigma of VPTAT at 27 C, 1.08 V | 12.3 mV | 12.9 mV | 11.6 mV |
+
+The slow_cold samples sweep to 70 C at 1.08 V, the gate's worst case, and stay under 0.08 C: the 25 mV
+missed in the budget above does not show in the linearity row. The lowest level, 0.516 V, is VPTAT at 0 C in
+fast_hot sample 7.
