@@ -24,6 +24,7 @@ NTC_W, NTC_L, NTC_COUNT = 0.15, 0.13, 64
 MP_W, MP_L = 8.0, 2.0          # mirror unit
 MC_W, MC_L = 4.0, 1.0          # cascode unit
 MP8_COUNT = 2                  # ramp source, units in series
+CORE_LEG_COUNT = 4             # core branches: two in series, twice in parallel
 MP10_W, MP10_L = 1.6, 2.0      # I/5 start-up sense
 MC10_W, MC10_L = 0.8, 1.0
 MSK_W, MSK_L = 0.15, 10.0
@@ -34,9 +35,10 @@ MSR3_L, MSR5_L = 0.5, 5.0
 CSN_W, CSN_L = 8.0, 8.0
 
 # mirror legs: unit, cascode, cascode drain
-MIRROR_LEGS = [("MP11", "MC11", "c11"), ("MP6_1", "MC6_1", "VNTC"), ("MP5", "MC5", "VGD"),
-               ("MP1", "MC1", "G1"), ("MP2", "MC2", "VPG"), ("MP3", "MC3", "G34"),
+CORE_LEGS = [("MP1", "MC1", "G1"), ("MP2", "MC2", "VPG"), ("MP3", "MC3", "G34")]
+OUTPUT_LEGS = [("MP11", "MC11", "c11"), ("MP6_1", "MC6_1", "VNTC"), ("MP5", "MC5", "VGD"),
                ("MP5N", "MC5N", "VPTAT"), ("MP6_2", "MC6_2", "VNTC"), ("MP9", "MC9", "ICMP")]
+MIRROR_LEGS = OUTPUT_LEGS[:3] + CORE_LEGS + OUTPUT_LEGS[3:]
 PORTS = ["VDDA", "VSS", "TEN", "VPTAT", "VNTC", "VRAMP", "ICMP", "ITST"]
 PROBED = ["VPG", "G1", "G34", "X", "VGD", "VCP", "SN"]  # inner nets that the benches read
 
@@ -280,11 +282,18 @@ control_n = [stack("NTC", "nmos", NTC_W, NTC_L, NTC_COUNT, "VSS", "VNTC", "VNTC"
              device("MSR5", "nmos", SWITCH_W, MSR5_L, "VSS", "SNR", "SN"),
              capacitor("CSN", "SN", "VSS")]
 
-mirror = [dummy("pmos", MP_W, MP_L)]
-for unit_name, _, _ in MIRROR_LEGS:
-    mirror.append(device(unit_name, "pmos", MP_W, MP_L, "VDDA", "VPG", "a" + unit_name[2:].lower()))
-mirror += [stack("MP8", "pmos", MP_W, MP_L, MP8_COUNT, "VDDA", "VPG", f"a8_{MP8_COUNT}"),
-           dummy("pmos", MP_W, MP_L)]
+# The core's stacks are spread through the bank, each branch's pair mirrored about the ramp source
+# in the middle.
+core_stacks = []
+for half, legs in (("a", CORE_LEGS), ("b", CORE_LEGS[::-1])):
+    for unit_name, _, _ in legs:
+        core_stacks.append(stack(unit_name + half, "pmos", MP_W, MP_L, CORE_LEG_COUNT // 2, "VDDA", "VPG",
+                                 "a" + unit_name[2:]))
+output_units = [device(unit_name, "pmos", MP_W, MP_L, "VDDA", "VPG", "a" + unit_name[2:].lower())
+                for unit_name, _, _ in OUTPUT_LEGS]
+output_units.insert(len(output_units) // 2,
+                    stack("MP8", "pmos", MP_W, MP_L, MP8_COUNT, "VDDA", "VPG", f"a8_{MP8_COUNT}"))
+mirror = [dummy("pmos", MP_W, MP_L)] + interleaved(output_units, core_stacks) + [dummy("pmos", MP_W, MP_L)]
 
 cascodes = [dummy("pmos", MC_W, MC_L)]
 for unit_name, cascode_name, output in MIRROR_LEGS:
