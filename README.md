@@ -11,7 +11,8 @@ Its analog blocks are meant to draw at most 1.2 uA while converting.
 Every block is transistors at schematic level, the sequencer runs inside ngspice through d_cosim, and CI
 judges it with `signoff`. tacora_sense is drawn by layout/tacora_sense.py (`make layout`) and signed off alone
 in signoff/sense.toml: drc, lvs and pex pass and core_current is met on its extracted netlist (35,138 um2,
-41.6 to 48.2 nA, `signoff run signoff/sense.toml`). The benches of signoff/tacora.toml still run its schematic.
+41.6 to 48.2 nA, `signoff run signoff/sense.toml`). signoff/tacora.toml takes the same layout, so every bench
+of the whole circuit runs on the extracted core.
 
 ## Block diagram
 

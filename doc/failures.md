@@ -91,6 +91,17 @@ start-up. LVS then matched 154 devices and 8 ports.
 M1. Fix: the patch was made again against the new script, with the same slip (15 of the 16 M2 units). LVS
 catches it, since XM2_1 then has W=30 against 32 after the parallel units are merged.
 
+**The core bench gave no figure on the extracted core.** `signoff sim signoff/tacora.toml core --corner tt
+--samples 0 -j 2 --out build/x_core`, once signoff/tacora.toml took the layout, printed no i_core_na in 6 of 6
+runs. The drift check failed at 0.19 to 0.28 % against 0.05 %, in the windows after the supply steps (the nominal
+window moved 0.01 %). Cause: with the bench's deck rerun at tt, 27 C, the 1 us step to 1.32 V kicked the core's
+current by 8 % on the extracted netlist against 1.4 % on the schematic. 4 us after the step the mirror gate VPG
+lagged its final value by 2.5 mV against 0.5 mV. The extracted netlist adds 1.3 pF of wiring capacitance, and
+which coupling makes the lag was not isolated. The kick decays with the core loop's slowest time constant, about
+9 us in both netlists, so 30 to 50 us after the step was too short. Fix: the bench holds each supply level for
+100 us and reads the last 20 us of each. The extracted core then gives 43.4 to 47.0 nA at tt with a drift of at
+most 0.012 %.
+
 ## Simulation
 
 **ngspice stopped with 'timestep too small' at the comparator's trip and the ramp's reset.** Whole-top
