@@ -64,8 +64,8 @@ commit b7144ac, and M7 to M9 cases met while mending them.
      - core_current_mismatch
    * - M2. A dead core with SN high waits milliseconds for the leakage sink
      - serious
-     - Open: two SN resets failed (doc/failures.md)
-     - startup bench prints t95_dead_sn_us outside the row; signoff/pending (startup_sn_high)
+     - A third SN reset (MSR1 to MSR5): a dead core holds VGD at 0 V, which passes SN to the gate of the discharge MSR5. VGD sees gates only (doc/failures.md)
+     - startup bench: the dead copy with SN high is one of the row's four runs (startup, startup_mismatch)
    * - M3. A supply dip can leave the core dead
      - serious
      - Covered by the same start-up; the bench dips VDDA to 0 V for 10 us
