@@ -20,7 +20,7 @@ of the whole circuit runs on the extracted core.
             +--------------------------- tacora_sense ---------------------------------+
  VDDA ----->| Oguey core: M1/M2 pair (K=16), M4 triode resistor, M3 auxiliary diode,    |
             | start-up (injects, pulls mirror gate and cascode bias low, timed release) |
-            | cascoded PMOS mirror bank --> PTAT divider (M5 / 10 x M6)  --> VPTAT      |
+            | cascoded PMOS mirror bank --> PTAT divider (3 M5 / 11 M6)  --> VPTAT      |
             |                           --> NTC stack (64 short units, 2I) --> VNTC     |
             |                           --> VRAMP (I/2), ICMP (I), ITST (I, cut by TEN) |
             +---------------------------------------------------------------------------+
@@ -51,28 +51,33 @@ n_ntc[15:0], valid, stall, ovf out.
 
 | Row (specification) | Limit | Figure, worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Core current | 25 to 100 nA | 37.2 to 48.3 nA | slow_cold 0 C 1.08 V / fast_hot | schematic (extracted in the layout step) | R1 |
-| Core start-up, t95 | at most 100 us | 14.0 us (ramp run); 5.6 to 7.9 us from the dead state | slow_cold 70 C | schematic | R1 |
-| PTAT linearity | within 0.5 C | 0.26 C | fast_hot | schematic | R1 |
-| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.524 to 0.717 V | fast_hot / slow_cold | schematic | R1 |
-| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.22 C | fast_hot | whole-circuit schematic | R1 |
-| Test mux, pin against node | within 3 mV | 0.46 mV | fast_hot | transistors | R1 |
+| Core current | 25 to 100 nA | 41.6 to 48.2 nA | slow_cold 0 C 1.08 V | extracted core | R2 |
+| Core start-up, t95 | at most 100 us | 43.7 us (24.9 to 43.7 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R2 |
+| PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R2 |
+| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R2 |
+| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core | R2 |
+| Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R2 |
 | Error after trim (model, 40 samples) | within 2.0 C | not built yet | | model | pending |
-| Supply current while converting | at most 1.2 uA | 0.487 uA | tt (1.2 V, 27 C) | whole-circuit schematic | R1 |
-| main_typ: reading at 27 C after two-point trim | within 2.0 C | 0.345 C | tt | whole circuit with its sequencer | R1 |
-| main_corners: the same at every corner | within 2.0 C | 0.506 C | slow_cold | whole circuit with its sequencer | R1 |
+| Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R2 |
+| main_typ: reading at 27 C after two-point trim | within 2.0 C | 0.36 C | tt | whole circuit with its sequencer | R2 |
+| main_corners: the same at every corner | within 2.0 C | 0.45 C | slow_cold | whole circuit with its sequencer | R2 |
 | Model agreement | within 0.5 C | not built yet | | model | pending |
-| Core loop phase margin | at least 45 deg | 180 deg (loop gain 0.74 to 0.75, below 1 at every frequency) | every corner | schematic | R1 |
+| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R2 |
+| Core current under mismatch, 10 samples | 25 to 100 nA | 42.4 to 50.4 nA | tt | extracted core | R2 |
+| Start-up under mismatch, 4 samples | at most 100 us | 35.1 us | tt | extracted core | R2 |
+| PTAT linearity under mismatch, 10 samples | within 0.5 C | 0.31 C | tt | extracted core | R2 |
+| Levels under mismatch, 10 samples | 0.5 to 0.8 V | 0.540 to 0.725 V | tt | extracted core | R2 |
+| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.37 C | tt | whole circuit with its sequencer | R2 |
 | Logic bench, reset test, flow, slack | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | | logic | pending |
 | Stretch: error after trim within 1.0 C, resolution 0.1 C | (gate nothing) | not built yet | | model | pending |
 
-Runs: **R1** is `bash .ci/run` with an empty HOME in a fresh clone of commit bf9b70b beside the shared
-folder, on the development machine, 2026-12-24 (15 min on 8 cores): pytest 21 passed, then
-`signoff run signoff/tacora.toml`, verdict SIGNOFF OPEN with only the rows of parts not built yet open. Every
-figure is on the schematic netlists: nothing is drawn yet. The sequencer's counts lay within 0.78 clock of
-the TICK edge intervals in every conversion of R1 (count_err_clk), and no run needed a repeat with a smaller
-step (step_retries 0). The later commits change only the benches' Python around the same runs (checked by
-pytest and by `signoff sim signoff/tacora.toml convert --corner tt`, which gave the same figures).
+Runs: **R2** is `bash .ci/run` with an empty HOME in a fresh clone of commit f7b9e8a beside the shared
+folder, on the development machine (22.6 min on 8 cores): pytest 39 passed, `signoff run signoff/sense.toml`
+SIGNOFF PASS, then `signoff run signoff/tacora.toml`, verdict SIGNOFF OPEN with only the rows of parts not
+built yet open. "Extracted core" is tacora_sense from its layout with its wiring capacitance (no wire
+resistance); the comparator, ramp and muxes are schematics. signoff runs the mismatch rows at the typical
+corner. The sense rows under mismatch at slow_cold and fast_hot are in doc/matching.md (schematic, 10
+samples a corner, both met).
 
 ## Tools and sign-off
 
@@ -102,8 +107,8 @@ gm/ID tables that the sizing comments cite.
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
 | benches/ | plain ngspice decks (core, startup, sense, loop, testmux) and the command benches convert and shift (Python) |
-| tools/ | gmid.py, the gm/ID sweeps |
+| tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the benches' Python and of the sequencer; tests/cases/ for inputs written here |
-| doc/ | failures.md (each design failure, its cause and fix), design_review.rst (the review table), crossings.md, the layout picture |
+| doc/ | failures.md (each design failure, its cause and fix), design_review.rst (the review table), matching.md, crossings.md, the layout picture |
 | layout/ | tacora_sense.py, the layout script with its rule measurements (rules.py) |
