@@ -74,8 +74,8 @@ V_DS is its V_GS, which the deep weak inversion that lowers VGD had brought to 2
 Trial decks with every M5 at V_GS >= 0.13 V left 1.1 C of the opposite bend at ff and gave only 75 mV a cell,
 so VPTAT's 0.53 V would take seven cells. Fix: back to one cell, now 3 units of M5 and 11 units W=0.4 L=20 of
 M6: 0.24 C at fast_hot, 0.30 C at tt, 0.07 C at slow_cold (`signoff sim ... sense loop`, build/q1), VPTAT 0.539 V
-at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. The Matching budget's VPTAT sigma is not met with it
-(doc/matching.md).
+at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. With one cell VPTAT follows the core current at 0.21 V per
+unit ln I, so the spread was then cut in the core's mirror instead (doc/matching.md).
 
 ## tacora_sense layout
 
@@ -206,7 +206,8 @@ with a drift check (`signoff sim ... core --corner slow_cold --samples 10` conve
 **Larger mirror units were first set aside for a bench fault.** With mirror units W=4 L=8 (a working netlist,
 not committed) the core current's sigma fell to about 7 %, but the core bench's operating points failed in 3
 of 10 samples at slow_cold, as did L=4 and L=6. Those were the bench's operating points of the entry above,
-not the circuit. The committed units are W=8 L=2, which meet the Matching budget (doc/matching.md).
+not the circuit. The committed mirror units are W=8 L=2, and the core's three branches take four each
+(doc/matching.md).
 
 **A dead core with SN high: the third SN reset.** The first two are above. The third (MSR1 to MSR5, d73589a)
 reaches VGD only through two gates: a dead core holds VGD at 0 V, so the PMOS MSR3 passes SN, less two diode
