@@ -50,8 +50,10 @@ ra4 atest4 0 10g
 * The core's turn-on grows about e-fold in 12 ns. With the default trtol, steps of 20 ns were accepted
 * through it and ngspice then stopped with 'timestep too small'; trtol=1 shortens the steps at the edge only.
 * The 10 ns print step sets the first step to 1 ns: a first step of 20 ns stopped the same way at the release
-* of a dead copy (fast_hot, sample 1).
-.option trtol=1
+* of a dead copy (fast_hot, sample 1). On the drawn core the dead copy stopped the same way within its first
+* microsecond, on the inner nodes of series stacks (M1, M6) that hold only a fraction of a femtofarad; the
+* charge tolerance of 1e-16 C, as in the testmux bench, lets those runs go on.
+.option trtol=1 chgtol=1e-16
 
 .control
 save i(vic1) i(vic2) i(vic3) i(vic4)

@@ -224,6 +224,17 @@ sense, startup, loop, residual and testmux benches never saw 1.08 V at slow_cold
 sense deck at fast_hot printed VDDA = 1.2 V). The core bench set its own supply steps and convert writes its
 own header. Fix: no deck defines vdd.
 
+**The startup and testmux benches stopped on the drawn core.** `signoff sim signoff/tacora.toml startup core
+--corner slow_cold,fast_hot --samples 4` and the crossings (`signoff sim mk/crossings.toml ...`,
+build/crossings/all) on the netlists and benches of f7b9e8a: the dead copy of the startup bench stopped with
+'timestep too small' within its first microsecond at slow_cold sample 2 (node: the middle of M1's series pair)
+and at fast_hot_low, 0 C (node x6_2 of M6's stack), and testmux's operating point failed at slow_cold_high
+(gmin and source stepping, then the transient operating point). The extracted inner nodes of the series stacks
+hold a fraction of a femtofarad. Fix: chgtol=1e-16 in the startup deck (a 10 ns step limit worked too, at a
+longer run); the testmux deck runs the transient operating point in 10 ns steps, as the sense deck does. Each
+failing run then passed, rerun by hand in its run folder: t95 at most 33.0 us (sample 2) and 33.1 us
+(fast_hot_low, 0 C), err_mv 0.18 mV (slow_cold_high).
+
 ## tacora_mux and tacora_tmux
 
 The first five entries were seen in trial decks.
