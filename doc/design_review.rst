@@ -4,7 +4,7 @@ Design review table
 Each case that a design review of the architecture or a run of the circuit showed failing, its severity,
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
 architecture's design review. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
-commit b7144ac, and M7 to M9 cases met while mending them.
+commit b7144ac, and M7 to M10 cases met while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ commit b7144ac, and M7 to M9 cases met while mending them.
      - make matching; levels_mismatch and ptat_linearity_mismatch, 10 samples a corner (met)
    * - DR10. The CI time budget did not hold with the new rows
      - serious
-     - startup runs 70 us instead of 400 us; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit
+     - startup runs 100 us for its four copies; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit. The whole CI run took 24.7 min on 8 cores on the drawn core (README, run R3)
      - the CI run's time
    * - DR11. The start-up row under mismatch stopped on 'timestep too small'
      - blocking
@@ -94,3 +94,7 @@ commit b7144ac, and M7 to M9 cases met while mending them.
      - serious
      - The core bench reads its levels from a transient. The sense deck runs the transient operating point in 10 ns steps with trtol=1, and reads continuation points only (M4)
      - core_current_mismatch and the sense rows under mismatch converge in every sample
+   * - M10. On the drawn core, the startup and testmux benches stopped in the simulator
+     - serious
+     - The extracted inner nodes of series stacks hold a fraction of a femtofarad. chgtol=1e-16 in the startup deck; the testmux deck's transient operating point in 10 ns steps
+     - startup at slow_cold sample 2 and fast_hot_low, testmux at slow_cold_high, rerun by hand (doc/failures.md)

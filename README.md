@@ -51,33 +51,36 @@ n_ntc[15:0], valid, stall, ovf out.
 
 | Row (specification) | Limit | Figure, worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Core current | 25 to 100 nA | 41.6 to 48.2 nA | slow_cold 0 C 1.08 V | extracted core | R2 |
-| Core start-up, t95 | at most 100 us | 43.7 us (24.9 to 43.7 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R2 |
-| PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R2 |
-| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R2 |
-| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core | R2 |
-| Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R2 |
+| Core current | 25 to 100 nA | 41.6 to 48.2 nA | slow_cold 0 C 1.08 V | extracted core | R3 |
+| Core start-up, t95 | at most 100 us | 43.6 us (24.8 to 43.6 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R3 |
+| PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R3 |
+| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R3 |
+| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core | R3 |
+| Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R3 |
 | Error after trim (model, 40 samples) | within 2.0 C | not built yet | | model | pending |
-| Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R2 |
-| main_typ: reading at 27 C after two-point trim | within 2.0 C | 0.36 C | tt | whole circuit with its sequencer | R2 |
-| main_corners: the same at every corner | within 2.0 C | 0.45 C | slow_cold | whole circuit with its sequencer | R2 |
+| Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R3 |
+| main_typ: reading at 27 C after two-point trim | within 2.0 C | 0.36 C | tt | whole circuit with its sequencer | R3 |
+| main_corners: the same at every corner | within 2.0 C | 0.45 C | slow_cold | whole circuit with its sequencer | R3 |
 | Model agreement | within 0.5 C | not built yet | | model | pending |
-| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R2 |
-| Core current under mismatch, 10 samples | 25 to 100 nA | 42.4 to 50.4 nA | tt | extracted core | R2 |
-| Start-up under mismatch, 4 samples | at most 100 us | 35.1 us | tt | extracted core | R2 |
-| PTAT linearity under mismatch, 10 samples | within 0.5 C | 0.31 C | tt | extracted core | R2 |
-| Levels under mismatch, 10 samples | 0.5 to 0.8 V | 0.540 to 0.725 V | tt | extracted core | R2 |
-| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.37 C | tt | whole circuit with its sequencer | R2 |
+| Area of tacora_sense | | 35,138 um2 (313.6 x 112.1 um) | | drawn | R3 (signoff/sense.toml) |
+| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R3 |
+| Core current under mismatch, 10 samples | 25 to 100 nA | 42.4 to 50.4 nA | tt | extracted core | R3 |
+| Start-up under mismatch, 4 samples | at most 100 us | 35.1 us | tt | extracted core | R3 |
+| PTAT linearity under mismatch, 10 samples | within 0.5 C | 0.31 C | tt | extracted core | R3 |
+| Levels under mismatch, 10 samples | 0.5 to 0.8 V | 0.540 to 0.725 V | tt | extracted core | R3 |
+| PTAT linearity under mismatch, 10 samples (own row) | within 0.5 C | 0.34 C | slow_cold, fast_hot | extracted core | R3 |
+| Levels under mismatch, 10 samples (own row) | 0.5 to 0.8 V | 0.529 to 0.745 V | fast_hot / slow_cold | extracted core | R3 |
+| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.37 C | tt | whole circuit with its sequencer | R3 |
 | Logic bench, reset test, flow, slack | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | | logic | pending |
 | Stretch: error after trim within 1.0 C, resolution 0.1 C | (gate nothing) | not built yet | | model | pending |
 
-Runs: **R2** is `bash .ci/run` with an empty HOME in a fresh clone of commit f7b9e8a beside the shared
-folder, on the development machine (22.6 min on 8 cores): pytest 39 passed, `signoff run signoff/sense.toml`
-SIGNOFF PASS, then `signoff run signoff/tacora.toml`, verdict SIGNOFF OPEN with only the rows of parts not
-built yet open. "Extracted core" is tacora_sense from its layout with its wiring capacitance (no wire
-resistance); the comparator, ramp and muxes are schematics. signoff runs the mismatch rows at the typical
-corner. The sense rows under mismatch at slow_cold and fast_hot are in doc/matching.md (schematic, 10
-samples a corner, both met).
+Runs: **R3** is `bash .ci/run` with an empty HOME in a fresh clone of commit b596f1d beside the shared
+folder, on the development machine (24.7 min on 8 cores): pytest 39 passed, `signoff run signoff/sense.toml`
+SIGNOFF PASS (drc, lvs, pex, core_current on the extracted layout, the layout fault caught), then `signoff run
+signoff/tacora.toml`, verdict SIGNOFF OPEN with only the rows of parts not built yet open. "Extracted core" is
+tacora_sense from its layout with its wiring capacitance (no wire resistance); the comparator, ramp and muxes
+are schematics. The locked mismatch rows run their samples at the typical corner; the two own rows hold the
+sense rows under mismatch at slow_cold and fast_hot.
 
 ## Tools and sign-off
 
