@@ -1,8 +1,8 @@
 # Matching of tacora_sense
 
 The core current and the two levels spread under the kit's mismatch models. This note gives what sets
-that spread, device group by device group, the mends made at the cause, and where the plan's Matching
-budget stands.
+that spread, device group by device group, the mends made at the cause, and where the Matching budget of
+"Tacora: architecture and budgets" (section Budgets) stands.
 
 ## Method
 
@@ -67,7 +67,7 @@ bent by 7.9 C (doc/failures.md).
 
 ## Budget
 
-The plan's two conditions, with the figures above:
+The budget's two conditions, with the figures above:
 
 | Condition | Figure | Met |
 |---|---|---|
