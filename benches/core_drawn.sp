@@ -4,7 +4,6 @@
 .include $ROOT/spice/tacora_cmp.spice
 .include $ROOT/spice/tacora_mux.spice
 .include $ROOT/spice/tacora_tmux.spice
-* the supply {vdd} comes from the corner (signoff); no default here, which would override it
 vdda vdda 0 {vdd}
 vten ten 0 0
 xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense

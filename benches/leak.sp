@@ -1,5 +1,4 @@
 * leak: off-state leakage of the ramp's reset switch at each threshold
-* the supply {vdd} comes from the corner (signoff); no default here, which would override it
 vdda vdda 0 {vdd}
 xr vdda 0 vramp cmpo tick tacora_ramp
 xl tick_l tick vdda 0 sg13g2_buf_1

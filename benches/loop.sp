@@ -1,5 +1,4 @@
 * loop
-* the supply {vdd} comes from the corner (signoff); no default here, which would override it
 vdda vdda 0 {vdd}
 xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc

@@ -1,5 +1,4 @@
 * startup
-* the supply {vdd} comes from the corner (signoff); no default here, which would override it
 
 * RAMP FROM 0 V
 vdd1 vdd1 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 * testmux: VPTAT and VNTC through tacora_tmux to the ATEST pin (row test_mux)
-* The supply {vdd} comes from the corner; a .param vdd here would override it.
 vdda vdda 0 {vdd}
 
 * CIRCUIT
@@ -45,8 +44,9 @@ rat atest 0 10g
 * The pin starts near 0 V, and switching it on drags VPTAT down to about 0.41 V while the core's current
 * charges the 10 pF. The pin came within 10 uV of its final value 461 us after TEN (slow_cold_high) and
 * 116 us after the step to VNTC (slow_cold). The windows of 0.5 and 0.15 ms end 20 us after that.
-* On the drawn core at slow_cold_high the operating point failed as the sense deck's did: the transient
-* operating point runs in 10 ns steps here too
+
+* On the drawn core at slow_cold_high the operating point failed as the sense deck's did, so the transient
+* operating point runs in 10 ns steps here too.
 .control
 optran 1 1 1 10n 300u 20u
 save v(atest) v(vptat) v(vntc)

@@ -101,8 +101,6 @@ XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=
 * ---- MP5 and MC5. M6 below, 11 units W=0.4 L=20 in series (S6 = 1/550, four times the area of W=0.2 L=10
 * ---- units, for its threshold mismatch), fed I at VGD and I at VPTAT through MP5N:
 * ---- VPTAT = UT*[F(G*if5) - F(if5)], 0.539 V at ff, 0 C, 0.70 V at ss, 70 C.
-* ---- Three cells in series cut VPTAT's dependence on the current but left every M5 below 4 UT of V_DS at
-* ---- ff, 70 C, and bent VPTAT by 7.9 C there (doc/failures.md).
 XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC5 VGD VCP a5 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP5N a5n VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
