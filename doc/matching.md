@@ -20,7 +20,7 @@ groups are close to independent. The tool writes build/matching/matching.txt.
 
 ## What sets the spread
 
-With one PMOS unit in each of the core's three mirror branches (commit a30ad42, build/matching_1unit):
+With one PMOS unit in each of the core's three mirror branches (`make matching` at a30ad42):
 
 | Group | sigma I, tt | share | sigma VPTAT, tt | sigma VPTAT, ff 0 C | sigma VGD, ss 70 C |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Made at the cause, in the order of their share:
   area).
 - The divider's bottom units M6 are W=0.4 L=20 instead of W=0.2 L=10.
 
-With all of them (commit 1b9b3a4, build/matching):
+With all of them (`make matching` at 1b9b3a4):
 
 | Point | mean I | sigma I | mean VPTAT | sigma VPTAT | mean VGD | sigma VGD |
 |---|---|---|---|---|---|---|
@@ -61,9 +61,9 @@ With all of them (commit 1b9b3a4, build/matching):
 The core mirror is now about half of the variance, and M4, the pair and M3 the rest.
 
 A divider of three cells in series, each with its bottom unit near if 10, cut VPTAT's dependence on the
-current to about 0.09 V per unit ln I, and VPTAT's sigma to 7.7 to 8.3 mV (commit d73589a). It was dropped:
-each cell's top unit is a diode whose V_DS equals its V_GS, and at ff, 70 C that fell under 1 UT, so VPTAT
-bent by 7.9 C (doc/failures.md).
+current to about 0.09 V per unit ln I, and VPTAT's sigma to 7.7 to 8.3 mV (make matching at d73589a). It was
+dropped: each cell's top unit is a diode whose V_DS equals its V_GS, and at ff, 70 C that fell under 1 UT, so
+VPTAT bent by 7.9 C (doc/failures.md).
 
 ## Budget
 
@@ -74,11 +74,12 @@ The budget's two conditions, with the figures above:
 | VPTAT(0 C, fast) - 3 sigma >= 0.5 V | 0.5356 - 0.0293 = 0.506 V | yes |
 | VG(slow, 1.08 V, 70 C) + 3 sigma(VG) + V_SD,min <= 1.05 V | 0.818 + 0.042 + 0.215 = 1.075 V | no, by 25 mV |
 
-V_SD,min is measured here rather than taken as 8 UT. A DC sweep of VDDA at ss, 70 C, on the nominal
-netlist of 1b9b3a4 shows VPTAT following the supply at 5.7 mV/V down to 1.08 V. It falls 0.1 mV below that
-line at 1.035 V, where VDDA - VGD is 0.215 V, and 0.3 mV below at 1.01 V (0.19 V). A sample 3 sigma high in
-VGD at 1.08 V and 70 C therefore loses about 0.1 mV of VPTAT at the hot end, about 0.05 C of linearity. The
-sense bench's rows under mismatch are the test of that (below).
+V_SD,min is measured here rather than taken as 8 UT. A trial deck outside the project, a DC sweep of VDDA at
+ss, 70 C on the sense bench's loads and the nominal netlist of 1b9b3a4, shows VPTAT following the supply at
+5.7 mV/V down to 1.08 V. It falls 0.1 mV below that line at 1.035 V, where VDDA - VGD is 0.215 V, and 0.3 mV
+below at 1.01 V (0.19 V). A sample 3 sigma high in VGD at 1.08 V and 70 C therefore loses about 0.1 mV of
+VPTAT at the hot end, about 0.05 C of linearity. The sense bench's rows under mismatch are the test of that
+(below). This figure is not printed by a project bench.
 
 ## Rows under mismatch
 
