@@ -1,0 +1,269 @@
+"""Error and noise model of the Tacora temperature sensor.
+
+Each period is the ramp's charging time from its restart voltage to the threshold plus the comparator's
+offset, followed by the dead time:
+
+    T = C (V_th + V_os - V_0) / I_ramp,eff + t_d
+
+The sequencer counts PERIODS periods of each phase on a clock of F_CLK, the host forms
+
+    mu = a N_P / (N_N + a N_P)
+
+and trims T = A mu + B on two points, at 0 and 70 C. The block figures come from block simulations at one
+corner and mismatch sample (model/blocks.py).
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+# ---- constants of the product ----
+A_MU = 0.13          # weight of the PTAT count in mu: flattest VNTC + a VPTAT at tt (flattest_a), fixed
+F_CLK = 4.0e6        # sequencer clock, Hz
+PERIODS = 64         # periods counted in each phase
+T_TRIM = (0.0, 70.0)  # trim temperatures, C
+T_SPAN = np.arange(0.0, 71.0, 1.0)  # temperatures of the error curve, C
+
+
+class ModelError(Exception):
+    """The model can't form a figure from what it was given."""
+
+
+# ---------------------------------------------------------------- the reading
+
+def period(c: float, v_th: float, v_os: float, v_0: float, i_eff: float, t_d: float) -> float:
+    """One ramp period, s: T = C (V_th + V_os - V_0) / I_eff + t_d."""
+    if c <= 0 or i_eff <= 0:
+        raise ModelError(f"period: capacitance {c:g} F and current {i_eff:g} A must be positive")
+    swing = v_th + v_os - v_0
+    if swing <= 0:
+        raise ModelError(f"period: the ramp swings {swing:g} V")
+    return c * swing / i_eff + t_d
+
+
+def counts(t_period, periods: int = PERIODS, f_clk: float = F_CLK, phase=0.0):
+    """Clock count of `periods` periods: N = floor(PERIODS T f_clk + phase), phase in [0, 1)."""
+    return np.floor(periods * np.asarray(t_period) * f_clk + phase)
+
+
+def mu(n_p, n_n, a: float = A_MU):
+    """mu = a N_P / (N_N + a N_P); spans or periods serve as well as counts."""
+    n_p = np.asarray(n_p, dtype=float)
+    n_n = np.asarray(n_n, dtype=float)
+    if np.any(n_p <= 0) or np.any(n_n <= 0):
+        raise ModelError("mu: counts must be positive")
+    return a * n_p / (n_n + a * n_p)
+
+
+def trim(mu_lo: float, mu_hi: float, t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1]):
+    """Two-point trim: (A, B) of T = A mu + B through (mu_lo, t_lo) and (mu_hi, t_hi)."""
+    if not (math.isfinite(mu_lo) and math.isfinite(mu_hi)) or mu_hi == mu_lo:
+        raise ModelError(f"trim: readings {mu_lo:g} and {mu_hi:g} do not span temperature")
+    gain = (t_hi - t_lo) / (mu_hi - mu_lo)
+    return gain, t_lo - gain * mu_lo
+
+
+def trim_error(temps, readings, t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1]):
+    """Error after two-point trim, C, at each temperature: A mu(T) + B - T."""
+    temps = np.asarray(temps, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    lo = np.flatnonzero(temps == t_lo)
+    hi = np.flatnonzero(temps == t_hi)
+    if len(lo) != 1 or len(hi) != 1:
+        raise ModelError(f"trim_error: the temperatures must hold {t_lo:g} and {t_hi:g} C once each")
+    gain, offset = trim(readings[lo[0]], readings[hi[0]], t_lo, t_hi)
+    return gain * readings + offset - temps
+
+
+def flattest_a(v_ptat, v_ntc) -> float:
+    """The weight a that makes VNTC + a VPTAT flattest: least squares against temperature."""
+    v_ptat = np.asarray(v_ptat, dtype=float) - np.mean(v_ptat)
+    v_ntc = np.asarray(v_ntc, dtype=float) - np.mean(v_ntc)
+    power = float(np.dot(v_ptat, v_ptat))
+    if power == 0:
+        raise ModelError("flattest_a: VPTAT does not move")
+    return -float(np.dot(v_ntc, v_ptat)) / power
+
+
+# ---------------------------------------------------------------- noise and quantization
+
+def period_jitter(v_noise_rms: float, slope: float) -> float:
+    """Crossing-time jitter, s rms, of a ramp of `slope` V/s through a threshold with noise v_noise_rms."""
+    if slope <= 0:
+        raise ModelError(f"period_jitter: ramp slope {slope:g} V/s must be positive")
+    return v_noise_rms / slope
+
+
+def span_sigma(jitter_fast: float, jitter_slow: float, periods: int = PERIODS) -> float:
+    """rms error of a span of `periods` periods: independent jitter adds in rms, slow noise adds linearly."""
+    return math.sqrt(periods * jitter_fast ** 2 + (periods * jitter_slow) ** 2)
+
+
+def count_sigma(span_rms: float, f_clk: float = F_CLK) -> float:
+    """rms error of one count: uniform quantization (1/12 clock^2) and the span's jitter."""
+    return math.sqrt(1.0 / 12.0 + (span_rms * f_clk) ** 2)
+
+
+def reading_sigma(n_p: float, n_n: float, sigma_p: float, sigma_n: float, gain: float,
+                  a: float = A_MU) -> float:
+    """rms of one trimmed reading, C, from independent count errors (first order)."""
+    den = (n_n + a * n_p) ** 2
+    d_p = a * n_n / den
+    d_n = -a * n_p / den
+    return abs(gain) * math.sqrt((d_p * sigma_p) ** 2 + (d_n * sigma_n) ** 2)
+
+
+def band_rms(freq, density, f_lo: float, f_hi: float) -> float:
+    """rms of a noise density (V/sqrt(Hz)) integrated over [f_lo, f_hi], on a log-interpolated grid."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0) or np.any(density < 0):
+        raise ModelError("band_rms: the spectrum needs rising frequencies and densities >= 0")
+    f_lo = max(f_lo, freq[0])
+    f_hi = min(f_hi, freq[-1])
+    if f_hi <= f_lo:
+        return 0.0
+    grid = np.geomspace(f_lo, f_hi, 400)
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-30) ** 2)))
+    return math.sqrt(float(np.trapezoid(power, grid)))
+
+
+# ---------------------------------------------------------------- blocks to periods
+
+@dataclass
+class LoopPoint:
+    """Comparator and ramp at one temperature and level, from the loop run."""
+    v_os: float          # static offset, V (comparator input minus VTH at the first stage's balance)
+    t_d: float           # dead time, s: from the ramp crossing V_th + V_os to its restart
+    v_0: float           # ramp node at the restart, V
+    c_low: float         # ramp node capacitance just after the restart, F
+    c_th: float          # ramp node capacitance just below the threshold, F
+
+
+@dataclass
+class Blocks:
+    """Block figures of one corner and mismatch sample."""
+    temps: np.ndarray                 # C, sense run points
+    v_ptat: np.ndarray                # V
+    v_ntc: np.ndarray                 # V
+    i_source: np.ndarray              # A, the ramp's current source alone
+    loop_temps: tuple                 # C, the loop run's temperatures (0, 27, 70)
+    leak_v: np.ndarray                # V, ramp node voltages of the leakage sweep
+    leak: np.ndarray                  # A, reset-switch leakage [loop temperature, voltage]
+    ptat: tuple                       # LoopPoint at each loop temperature, PTAT level
+    ntc: tuple                        # the same at the NTC level
+    noise_f: np.ndarray               # Hz
+    noise_out: np.ndarray             # V/sqrt(Hz) at the comparator's first stage, 27 C
+    noise_gain: float                 # first stage's low-frequency gain
+
+
+def _quadratic(xs, ys, x):
+    """Quadratic through three points, evaluated at x (array)."""
+    return np.polyval(np.polyfit(np.asarray(xs, float), np.asarray(ys, float), len(xs) - 1), x)
+
+
+class Sensor:
+    """The model of one corner and sample: periods, counts and readings against temperature."""
+
+    def __init__(self, blocks: Blocks, a: float = A_MU):
+        b = blocks
+        if len(b.temps) < 4 or np.any(np.diff(b.temps) <= 0):
+            raise ModelError("sense run: at least four rising temperatures are needed")
+        if b.temps[0] > T_SPAN[0] or b.temps[-1] < T_SPAN[-1]:
+            raise ModelError(f"sense run: {b.temps[0]:g} to {b.temps[-1]:g} C does not cover 0 to 70 C")
+        if len(b.loop_temps) != 3 or len(b.ptat) != 3 or len(b.ntc) != 3:
+            raise ModelError("loop run: three temperatures are needed")
+        self.blocks = b
+        self.a = a
+        self._v_ptat = CubicSpline(b.temps, b.v_ptat)
+        self._v_ntc = CubicSpline(b.temps, b.v_ntc)
+        self._i_source = CubicSpline(b.temps, b.i_source)
+
+    # levels and currents
+    def level(self, temp, ntc: bool):
+        return (self._v_ntc if ntc else self._v_ptat)(temp)
+
+    def loop_figure(self, name: str, temp, ntc: bool):
+        points = self.blocks.ntc if ntc else self.blocks.ptat
+        return _quadratic(self.blocks.loop_temps, [getattr(p, name) for p in points], temp)
+
+    def leakage(self, temp: float, v):
+        """Reset-switch leakage at the ramp node voltage v, quadratic in temperature."""
+        at_t = _quadratic(self.blocks.loop_temps, self.blocks.leak, temp)
+        return np.interp(v, self.blocks.leak_v, at_t)
+
+    def effective_current(self, temp: float, v):
+        return self._i_source(temp) - self.leakage(temp, v)
+
+    def charging_time(self, temp: float, ntc: bool) -> float:
+        """Time from V_0 to V_th + V_os: the integral of C(V) / I_eff(V) dV."""
+        v_0 = float(self.loop_figure("v_0", temp, ntc))
+        v_end = float(self.level(temp, ntc) + self.loop_figure("v_os", temp, ntc))
+        c_low = float(self.loop_figure("c_low", temp, ntc))
+        c_th = float(self.loop_figure("c_th", temp, ntc))
+        if not v_0 < v_end:
+            raise ModelError(f"{temp:g} C: the ramp restarts at {v_0:g} V, above its end {v_end:g} V")
+        v = np.linspace(v_0, v_end, 201)
+        c = c_low + (c_th - c_low) * (v - v_0) / (v_end - v_0)
+        i = self.effective_current(temp, v)
+        if np.any(i <= 0):
+            raise ModelError(f"{temp:g} C: the leakage exceeds the ramp current")
+        return float(np.trapezoid(c / i, v))
+
+    def effective_i(self, temp: float, ntc: bool) -> float:
+        """I_ramp,eff: the constant current that charges the mean capacitance over the same swing."""
+        v_0 = float(self.loop_figure("v_0", temp, ntc))
+        swing = float(self.level(temp, ntc) + self.loop_figure("v_os", temp, ntc)) - v_0
+        c_mean = 0.5 * float(self.loop_figure("c_low", temp, ntc) + self.loop_figure("c_th", temp, ntc))
+        return c_mean * swing / self.charging_time(temp, ntc)
+
+    def period(self, temp: float, ntc: bool) -> float:
+        c_mean = 0.5 * float(self.loop_figure("c_low", temp, ntc) + self.loop_figure("c_th", temp, ntc))
+        return period(c_mean, float(self.level(temp, ntc)), float(self.loop_figure("v_os", temp, ntc)),
+                      float(self.loop_figure("v_0", temp, ntc)), self.effective_i(temp, ntc),
+                      float(self.loop_figure("t_d", temp, ntc)))
+
+    def periods(self, temps=T_SPAN):
+        t_p = np.array([self.period(t, False) for t in temps])
+        t_n = np.array([self.period(t, True) for t in temps])
+        return t_p, t_n
+
+    # readings
+    def readings(self, temps=T_SPAN, quantized: bool = True):
+        """mu at each temperature, from counts (quantized) or from the periods themselves."""
+        t_p, t_n = self.periods(temps)
+        if quantized:
+            return mu(counts(t_p), counts(t_n), self.a)
+        return mu(t_p, t_n, self.a)
+
+    def trim_errors(self, temps=T_SPAN):
+        return trim_error(temps, self.readings(temps))
+
+    def noise_rms(self, f_lo: float, f_hi: float) -> float:
+        """Comparator input noise over [f_lo, f_hi]: output noise referred by the low-frequency gain."""
+        b = self.blocks
+        if b.noise_gain <= 0:
+            raise ModelError(f"noise run: gain {b.noise_gain:g}")
+        return band_rms(b.noise_f, b.noise_out, f_lo, f_hi) / b.noise_gain
+
+    def resolution(self, temps=T_SPAN) -> float:
+        """rms of one conversion, C, worst over temperature (comparator noise is an estimate)."""
+        t_p, t_n = self.periods(temps)
+        readings = mu(counts(t_p), counts(t_n), self.a)
+        gain, _ = trim(readings[0], readings[-1])
+        worst = 0.0
+        for k, temp in enumerate(temps):
+            sigmas = []
+            for ntc, t in ((False, t_p[k]), (True, t_n[k])):
+                slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_th", temp, ntc))
+                fast = self.noise_rms(1.0 / t, 1e12)
+                slow = self.noise_rms(1.0 / (2 * PERIODS * t), 1.0 / t)
+                span = span_sigma(period_jitter(fast, slope), period_jitter(slow, slope))
+                sigmas.append(count_sigma(span))
+            n_p, n_n = PERIODS * t_p[k] * F_CLK, PERIODS * t_n[k] * F_CLK
+            worst = max(worst, reading_sigma(n_p, n_n, sigmas[0], sigmas[1], gain, self.a))
+        return worst

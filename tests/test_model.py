@@ -1,0 +1,176 @@
+"""Known answers of the error model (model/tacora_model.py) and of its block-run readers (model/blocks.py)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks as bl
+from model import tacora_model as tm
+
+
+# ---- reading and trim ----
+
+def test_mu_of_known_counts_in_both_orders():
+    assert tm.mu(100, 200, a=0.5) == pytest.approx(50 / 250)
+    assert tm.mu(200, 100, a=0.5) == pytest.approx(100 / 200)
+
+
+def test_mu_refuses_a_zero_count():
+    with pytest.raises(tm.ModelError):
+        tm.mu(0, 100)
+
+
+def test_trim_of_a_rising_and_a_falling_line():
+    gain, offset = tm.trim(0.1, 0.1 + 0.001 * 70)
+    assert (gain, offset) == (pytest.approx(1000.0), pytest.approx(-100.0))
+    gain, offset = tm.trim(0.5, 0.5 - 0.002 * 70)
+    assert (gain, offset) == (pytest.approx(-500.0), pytest.approx(250.0))
+
+
+def test_trim_refuses_equal_readings():
+    with pytest.raises(tm.ModelError):
+        tm.trim(0.2, 0.2)
+
+
+def test_trim_error_of_a_parabola():
+    temps = np.arange(0.0, 71.0)
+    readings = 0.1 + 1e-3 * temps + 1e-6 * temps * (temps - 70)
+    errors = tm.trim_error(temps, readings)
+    # the chord through both ends leaves the bow: 1e-6 * 35 * 35 / 1e-3 C at the middle, below the line
+    assert errors[35] == pytest.approx(-1.225, rel=1e-9)
+    assert errors[0] == pytest.approx(0.0, abs=1e-9)
+    assert errors[70] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_error_worst_end_in_both_orders():
+    temps = np.arange(0.0, 71.0)
+    line = 0.1 + 1e-3 * temps
+    bump_low = line + np.where(temps == 10, 2e-3, 0.0)
+    bump_high = line + np.where(temps == 60, -3e-3, 0.0)
+    assert abs(tm.trim_error(temps, bump_low)).argmax() == 10
+    assert abs(tm.trim_error(temps, bump_high)).argmax() == 60
+    assert max(abs(tm.trim_error(temps, bump_high))) == pytest.approx(3.0)
+
+
+def test_trim_error_needs_both_trim_points():
+    with pytest.raises(tm.ModelError):
+        tm.trim_error(np.arange(0.0, 60.0), np.linspace(0.1, 0.2, 60))
+
+
+def test_flattest_a():
+    temps = np.arange(0.0, 71.0)
+    assert tm.flattest_a(0.55 + 2e-3 * temps, 0.7 - 0.26e-3 * temps) == pytest.approx(0.13)
+
+
+# ---- period, counts, noise ----
+
+def test_period_of_known_values():
+    # 2 pF over 0.6 V at 24 nA is 50 us, plus 0.8 us
+    assert tm.period(2e-12, 0.6, 0.001, 0.001, 24e-9, 0.8e-6) == pytest.approx(50.8e-6)
+    assert tm.period(2e-12, 0.6, 0.0, 0.0, 12e-9, 0.0) == pytest.approx(100e-6)
+
+
+def test_period_refuses_a_ramp_that_does_not_swing():
+    with pytest.raises(tm.ModelError):
+        tm.period(2e-12, 0.5, -0.6, 0.0, 24e-9, 0.0)
+
+
+def test_counts_quantize_down():
+    assert tm.counts(50e-6, 64, 4e6) == 12800
+    assert tm.counts(50.0001e-6, 64, 4e6) == 12800
+    assert tm.counts(50.0001e-6, 64, 4e6, phase=0.99) == 12801
+
+
+def test_jitter_span_and_count():
+    assert tm.period_jitter(1e-3, 1e4) == pytest.approx(1e-7)
+    assert tm.span_sigma(1e-7, 0.0, 64) == pytest.approx(8e-7)
+    assert tm.span_sigma(0.0, 1e-8, 64) == pytest.approx(6.4e-7)
+    assert tm.count_sigma(8e-7, 4e6) == pytest.approx(math.sqrt(1 / 12 + 3.2 ** 2))
+
+
+def test_band_rms_of_a_flat_density():
+    freq = np.geomspace(10.0, 1e6, 41)
+    assert tm.band_rms(freq, np.full(41, 1e-6), 100.0, 10100.0) == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_reading_sigma_of_known_counts():
+    # mu = a Np / (Nn + a Np); with a = 1 and Np = Nn = 1000, dmu/dNp = 1/4000 and dmu/dNn = -1/4000
+    sigma = tm.reading_sigma(1000, 1000, 3.0, 4.0, gain=2000.0, a=1.0)
+    assert sigma == pytest.approx(2000.0 * 5.0 / 4000.0)
+
+
+# ---- the sensor model on made-up blocks ----
+
+def made_up_blocks(t_d=0.8e-6, v_os=1e-3, leak_scale=0.0):
+    temps = np.arange(-5.0, 71.0, 5.0)
+    point = tm.LoopPoint(v_os=v_os, t_d=t_d, v_0=0.0005, c_low=2.0e-12, c_th=2.0e-12)
+    return tm.Blocks(temps=temps, v_ptat=0.55 + 2e-3 * temps, v_ntc=0.65 - 0.26e-3 * temps,
+                     i_source=np.full(len(temps), 24e-9), loop_temps=(0, 27, 70),
+                     leak_v=bl.LEAK_V, leak=leak_scale * np.ones((3, len(bl.LEAK_V))),
+                     ptat=(point,) * 3, ntc=(point,) * 3,
+                     noise_f=np.geomspace(10, 1e8, 71), noise_out=np.full(71, 1e-6), noise_gain=10.0)
+
+
+def test_sensor_period_at_27_c():
+    sensor = tm.Sensor(made_up_blocks())
+    expected = 2e-12 * (0.55 + 2e-3 * 27 + 1e-3 - 0.0005) / 24e-9 + 0.8e-6
+    assert sensor.period(27.0, ntc=False) == pytest.approx(expected, rel=1e-6)
+
+
+def test_sensor_leakage_lengthens_the_period():
+    clean = tm.Sensor(made_up_blocks()).period(70.0, ntc=True)
+    leaky = tm.Sensor(made_up_blocks(leak_scale=1e-9)).period(70.0, ntc=True)
+    assert leaky == pytest.approx(clean + (clean - 0.8e-6) * (24 / 23 - 1), rel=1e-6)
+
+
+def test_sensor_refuses_a_sense_run_short_of_70_c():
+    b = made_up_blocks()
+    b.temps, b.v_ptat, b.v_ntc, b.i_source = b.temps[:-1], b.v_ptat[:-1], b.v_ntc[:-1], b.i_source[:-1]
+    with pytest.raises(tm.ModelError):
+        tm.Sensor(b)
+
+
+# ---- block-run readers ----
+
+def test_read_table_refuses_a_garbled_line(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" a b\n 1.0 2.0\n 1.0 x\n")
+    with pytest.raises(tm.ModelError):
+        bl.read_table(path, 2)
+    with pytest.raises(tm.ModelError):
+        bl.read_table(tmp_path / "missing.txt", 2)
+    path.write_text(" a b\n 1.0 2.0 3.0\n")
+    with pytest.raises(tm.ModelError):
+        bl.read_table(path, 2)
+
+
+def synthetic_trip(ntc=False):
+    """A ramp at 10 mV/us from 0.5905 V crosses 0.6005 V after 1 us; the comparator trips 50 ns later, the
+    switch resets the node for 0.5 us, and the ramp restarts from 1 mV at 20 mV/us: a dead time of 0.55 us."""
+    start, stop = bl.WINDOWS[ntc]
+    t = np.arange(start, stop, 5e-9)
+    t_trip = start + 1.05e-6
+    t_rel = t_trip + 0.5e-6
+    v = np.where(t < t_trip, 0.5905 + 1e4 * (t - start), 0.0)
+    v = np.where(t >= t_rel, 0.001 + 2e4 * (t - t_rel), v)
+    rst = np.where((t >= t_trip) & (t < t_rel), 1.2, 0.0)
+    level = np.full(len(t), 0.6)
+    return np.column_stack([t, v, level, level, rst, rst])
+
+
+@pytest.mark.parametrize("ntc", [False, True])
+def test_loop_point_of_a_synthetic_trip(ntc):
+    p = bl.loop_point(synthetic_trip(ntc), ntc, v_os=0.5e-3, vdd=1.2, i_ramp=20e-9,
+                      leak_v=bl.LEAK_V, leak=np.zeros(len(bl.LEAK_V)))
+    assert p.t_d == pytest.approx(0.55e-6, abs=6e-9)
+    assert p.v_0 == pytest.approx(0.001, abs=2e-4)
+    assert p.c_th == pytest.approx(2e-12, rel=1e-3)   # 20 nA / 10 mV/us
+    assert p.c_low == pytest.approx(1e-12, rel=1e-3)  # 20 nA / 20 mV/us
+
+
+def test_loop_point_fails_without_a_reset():
+    tran = synthetic_trip()
+    tran[:, 5] = 0.0
+    with pytest.raises(tm.ModelError):
+        bl.loop_point(tran, False, 0.5e-3, 1.2, 20e-9, bl.LEAK_V, np.zeros(len(bl.LEAK_V)))
