@@ -1,15 +1,8 @@
-"""Shared code of the convert and shift command benches: the whole circuit with its sequencer.
+"""Shared code of the command benches convert and shift: runs of benches/whole.sp, read and checked.
 
-One run is one ngspice deck: the corner's header (with its .temp or its VDDA line replaced),
-the analog leaf cells ($SIGNOFF_NETLIST), the analog top (spice/tacora_top.spice) and the
-sequencer tacora_seq inside d_cosim (Icarus, PERIODS = 4). The run stops when valid rises
-after the first conversion (settle + 4 PTAT periods, settle + 4 NTC periods).
-
-The reading is formed from the TICK edge times that ngspice records over exactly the periods
-the sequencer counted (design review DR7): span_P and span_N in seconds, and
+The reading is formed from the TICK edge times over the periods the sequencer counted (review DR7),
     mu = A_MU * span_P / (span_N + A_MU * span_P).
-The sequencer's own counts are checked against those spans: a count more than one clock
-from its edge interval, or valid low at the end, fails the run.
+A count more than one clock from its edge interval, or valid low at the end, fails the run.
 """
 
 from __future__ import annotations
@@ -17,6 +10,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -34,24 +28,19 @@ F_CLK = 4.0e6       # sequencer clock, Hz
 PERIODS = 4         # tick periods counted per phase (the vvp is built with this value)
 SETTLE = 1          # tick periods discarded after each SEL change and after reset
 COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
-T_RAMP = 10e-6      # VDDA ramp from 0, s
-T_RST = 30e-6       # rst_n released about 20 us after the supply is up, s
-T_STOP = 1.8e-3     # longest run: reset + 11 periods of up to ~150 us, s (the run stops at valid)
-T_STEP = 0.5e-6     # transient print step, s
 T_MAX = 20e-9       # largest time step: with longer steps ngspice stops with 'timestep too small' at
                     # the comparator's trip and the ramp's reset on this top (doc/failures.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 
+DECK = ROOT / "benches" / "whole.sp"
 TOP = ROOT / "spice" / "tacora_top.spice"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 VVP_NAME = f"tacora_seq_p{PERIODS}.vvp"
+IMAGE = "tacora_seq.vvp"                     # the image's name in a run folder, as the deck loads it
 
-# digital nodes of the cosim, in the order of tacora_seq_cosim's vectors (MSB first). They
-# carry a d_ prefix: SPICE names are case-blind, and a digital "tick" would be the analog TICK.
+# count buses in the logic's record, MSB first
 NP_BITS = [f"d_np{b}" for b in range(15, -1, -1)]
 NN_BITS = [f"d_nn{b}" for b in range(15, -1, -1)]
-SEQ_OUT = ["d_sel_ntc", "d_valid", "d_stall", "d_ovf"] + NP_BITS + NN_BITS
-SEQ_IN = ["d_clk", "d_rst_n", "d_tick", "d_ten", "d_tsel1", "d_tsel0"]
 
 
 class BenchError(Exception):
@@ -116,72 +105,13 @@ def header_param(header: str, name: str) -> float:
 
 # ---------------------------------------------------------------- deck
 
-DECK = """\
-* Tacora {name}: whole circuit with its sequencer (d_cosim, Icarus, PERIODS = {periods})
-* written by benches/tacora_run.py
+RUN_INC = """\
+* {name}: values of this run, written by benches/tacora_run.py for benches/whole.sp
 {header}
 .include {netlist}
 .include {top}
 {stdcell}
-.option method=gear reltol=1e-4
-
-* supplies through small series resistances; VDDA ramps up in {t_ramp_us:g} us
-Vdda vdda_s 0 PWL(0 0 {t_ramp} {{vdd}})
-Rdda vdda_s VDDA 1
-Vddd vddd_s 0 {{vddd}}
-Rddd vddd_s VDDD 1
-
-* 4 MHz clock with 2 ns edges, made in the logic domain (XSPICE d_osc, fixed control voltage): it enters
-* the logic only. As an analog pulse through a kit buffer it cost 2 s of simulation per microsecond on
-* this top (doc/failures.md), about 40 minutes a run.
-Vclkc clk_c 0 1
-Aclk clk_c d_clk clkosc
-.model clkosc d_osc(cntl_array=[0 2] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=2n fall_delay=2n)
-* rst_n released at {t_rst_us:g} us with a 2 ns edge, through 100 ohm into a kit buffer on VDDD
-Vrst rst_s 0 PWL(0 0 {t_rst} 0 {t_rst_end} {{vddd}})
-Rrst rst_s rst_a 100
-Xrstb rst_b rst_a VDDD 0 sg13g2_buf_1
-
-* test pins: TEN, TSEL0, TSEL1 tied low; ATEST with the off-chip pin load
-Rten TEN 0 10k
-Rts0 TSEL0 0 10k
-Rts1 TSEL1 0 10k
-Cat ATEST 0 10p
-Rat ATEST 0 10G
-
-Xtop VDDA VDDD 0 TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
-
-* TICK loaded by a kit buffer input, whose output goes to the logic
-Xtickb tick_b TICK VDDD 0 sg13g2_buf_1
-
-* logic: bridges with explicit edges, sequencer in Icarus
-Ain [rst_b tick_b TEN TSEL1 TSEL0] [{seq_in_analog}] tologic
-* one threshold at vddd/2: a bridge with in_low < in_high passes 'x' while its input is between
-* them, and 0->x->1 is two rising edges to the logic (the tick toggle would flip twice)
-.model tologic adc_bridge in_low={{0.5*vddd}} in_high={{0.5*vddd}} rise_delay=10p fall_delay=10p
-Aseq [{seq_in}] [{seq_out}] seq
-.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]
-Asel [d_sel_ntc] [sel_a] tosel
-.model tosel dac_bridge out_low=0 out_high={{vddd}} t_rise=2n t_fall=2n
-Rsel sel_a SEL 100
-* valid as a 0/1 V node, only to stop the run
-Aval [d_valid] [valid_a] toval
-.model toval dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-Rval valid_a 0 1Meg
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
-stop when v(valid_a) > 0.5
-tran {t_step} {t_stop} 0 {t_max}
-wrdata {name}.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
-eprvcd {vcd_nodes} > {name}.vcd
-quit
-.endc
-.end
+.param tmax={t_max!r}
 """
 
 
@@ -194,27 +124,24 @@ def stdcell_include(*texts: str) -> str:
     return f".include {STDCELL}"
 
 
-def write_deck(path: Path, name: str, header: str, netlist: Path, vvp: Path,
-               t_max: float = None) -> Path:
-    if not TOP.is_file():
-        raise BenchError(f"{TOP}: no such file")
-    # ngspice lower-cases the deck, quoted strings too: name the image relative to the deck
-    vvp_rel = os.path.relpath(vvp.resolve(), path.parent.resolve())
-    if vvp_rel != vvp_rel.lower() or '"' in vvp_rel:
-        raise BenchError(f"{vvp_rel}: the sequencer image needs a lower-case path from {path.parent}")
+def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
+              t_max: float = None) -> Path:
+    """The run folder: benches/whole.sp as run.sp, its run.inc and the sequencer image."""
+    for f in (DECK, TOP, vvp):
+        if not f.is_file():
+            raise BenchError(f"{f}: no such file")
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("run.txt", "run.vcd", "run.log"):
+        (folder / stale).unlink(missing_ok=True)
     stdcell = stdcell_include(netlist.read_text(errors="replace"),
                               TOP.read_text(errors="replace"))
-    text = DECK.format(
-        name=name, periods=PERIODS, header=header.rstrip("\n"),
-        netlist=netlist.resolve(), top=TOP.resolve(), stdcell=stdcell,
-        t_ramp=f"{T_RAMP:g}", t_ramp_us=T_RAMP * 1e6,
-        t_rst=f"{T_RST:g}", t_rst_end=f"{T_RST + 2e-9:g}", t_rst_us=T_RST * 1e6,
-        seq_in=" ".join(SEQ_IN), seq_out=" ".join(SEQ_OUT), vvp=vvp_rel,
-        t_step=f"{T_STEP:g}", t_stop=f"{T_STOP:g}", t_max=f"{t_max or T_MAX:g}",
-        seq_in_analog=" ".join(SEQ_IN[1:]),
-        vcd_nodes=" ".join(SEQ_OUT))
-    path.write_text(text)
-    return path
+    (folder / "run.inc").write_text(RUN_INC.format(
+        name=name, header=header.rstrip("\n"), netlist=netlist.resolve(), top=TOP.resolve(),
+        stdcell=stdcell, t_max=t_max or T_MAX))
+    shutil.copyfile(vvp, folder / IMAGE)
+    deck = folder / "run.sp"
+    shutil.copyfile(DECK, deck)
+    return deck
 
 
 # ---------------------------------------------------------------- build and run
@@ -253,14 +180,15 @@ def run_ngspice(deck: Path) -> int:
 
     Returns how many times the Icarus shim reported a time reversal."""
     log = deck.with_suffix(".log")
+    label = f"{deck.parent.name}/{deck.name}"
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                            stdout=f, stderr=subprocess.STDOUT)
     reversals, bad = log_problems(log.read_text(errors="replace"))
     if r.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit code {r.returncode}, see {log}")
+        raise BenchError(f"{label}: ngspice exit code {r.returncode}, see {log}")
     if bad:
-        raise BenchError(f"{deck.name}: ngspice reported: {bad[0]} (see {log})")
+        raise BenchError(f"{label}: ngspice reported: {bad[0]} (see {log})")
     return reversals
 
 
@@ -501,13 +429,14 @@ def trim(mu_lo: float, mu_hi: float, t_lo: float = 0.0, t_hi: float = 70.0) -> t
 
 
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
-    """Write the deck, run ngspice, read and check one conversion.
+    """Run the deck in run_dir/name, read and check one conversion.
 
     Where ngspice stops with 'timestep too small' (doc/failures.md), the same deck is run once more with
     the largest step halved; the conversion says so in retries. Any other failure, or a second stop, fails."""
     retries = 0
+    folder = run_dir / name
     for t_max in (T_MAX, T_MAX / 2):
-        deck = write_deck(run_dir / f"{name}.sp", name, header, netlist, vvp, t_max)
+        deck = write_run(folder, name, header, netlist, vvp, t_max)
         try:
             reversals = run_ngspice(deck)
             break
@@ -515,7 +444,7 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
             if "timestep too small" not in str(err).lower() or t_max != T_MAX:
                 raise
             retries += 1
-    w = read_waves(run_dir / f"{name}.txt", run_dir / f"{name}.vcd")
+    w = read_waves(folder / "run.txt", folder / "run.vcd")
     conv = analyse(w, header_param(header, "vddd"), label=name)
     conv.reversals = reversals
     conv.retries = retries

@@ -258,41 +258,103 @@ def test_log_counts_shim_reversals_and_keeps_other_errors():
 
 
 def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, monkeypatch):
-    steps, runs = [], []
+    steps, runs, folders = [], [], []
 
-    def fake_write(path, name, header, netlist, vvp, t_max=None):
+    def fake_write(folder, name, header, netlist, vvp, t_max=None):
         steps.append(t_max)
-        return path
+        folders.append(folder)
+        return folder / "run.sp"
 
     def fake_run(deck):
         runs.append(deck)
         if len(runs) == 1:
-            raise tr.BenchError("x.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+            raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
         return 3
 
-    monkeypatch.setattr(tr, "write_deck", fake_write)
+    monkeypatch.setattr(tr, "write_run", fake_write)
     monkeypatch.setattr(tr, "run_ngspice", fake_run)
-    monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: None)
+    monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: (txt, vcd))
     monkeypatch.setattr(tr, "analyse", lambda w, vddd, label: tr.Conversion(
         1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4)))
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [tr.T_MAX, tr.T_MAX / 2] and c.retries == 1 and c.reversals == 3
+    assert folders == [tmp_path / "r", tmp_path / "r"]
 
     def always_stops(deck):
-        raise tr.BenchError("x.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
 
     monkeypatch.setattr(tr, "run_ngspice", always_stops)
     with pytest.raises(tr.BenchError):
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
 
     def other_error(deck):
-        raise tr.BenchError("x.sp: ngspice exit code 1")
+        raise tr.BenchError("x/run.sp: ngspice exit code 1")
 
     steps.clear()
     monkeypatch.setattr(tr, "run_ngspice", other_error)
     with pytest.raises(tr.BenchError):
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [tr.T_MAX]
+
+
+# ---------------------------------------------------------------- the deck and its run folder
+
+def deck_cards(text):
+    """Cards of a deck with continuation lines joined and comments dropped, lower-cased as ngspice reads them."""
+    cards = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def card(cards, start):
+    found = [c for c in cards if c.startswith(start)]
+    assert len(found) == 1, f"{len(found)} cards start with {start!r}"
+    return found[0]
+
+
+def test_deck_nodes_and_files_match_the_reader():
+    cards = deck_cards(tr.DECK.read_text())
+    assert cards[0] == ".include run.inc"
+    outputs = ["d_sel_ntc", "d_valid", "d_stall", "d_ovf"] + tr.NP_BITS + tr.NN_BITS
+    aseq = card(cards, "aseq ").split("]")
+    assert aseq[1].replace("[", "").split() == outputs
+    assert aseq[0].replace("aseq [", "").split() == ["d_clk", "d_rst_n", "d_tick", "d_ten",
+                                                     "d_tsel1", "d_tsel0"]
+    vcd = card(cards, "eprvcd ").split()
+    assert vcd[1:-2] == outputs and vcd[-2:] == [">", "run.vcd"]
+    assert card(cards, "wrdata ").split()[1:] == ["run.txt", "v(tick)", "v(sel)", "v(rst_b)", "i(vdda)"]
+    assert f'sim_args=["{tr.IMAGE}"]' in card(cards, ".model seq ")
+    assert card(cards, "tran ").split()[-1] == "$&tmax"
+    assert tr.IMAGE == tr.IMAGE.lower()
+
+
+def test_write_run_fills_the_folder(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tacora_mux a b\n.ends\n")
+    vvp = tmp_path / "seq.vvp"
+    vvp.write_text("#! vvp image\n")
+    folder = tmp_path / "Run_t70"
+    folder.mkdir()
+    (folder / "run.txt").write_text("stale\n")
+    deck = tr.write_run(folder, "convert_t70", tr.set_temp(HEADER, 70), netlist, vvp, 1.234567891e-8)
+    assert deck == folder / "run.sp"
+    assert deck.read_text() == tr.DECK.read_text()
+    assert (folder / tr.IMAGE).read_text() == "#! vvp image\n"
+    assert not (folder / "run.txt").exists()
+    inc = (folder / "run.inc").read_text().splitlines()
+    assert inc[0].startswith("* convert_t70:")
+    assert ".temp 70" in inc and ".temp 27" not in inc and ".param vddd=1.2" in inc
+    assert inc[-4:-1] == [f".include {netlist.resolve()}", f".include {tr.TOP.resolve()}",
+                          f".include {tr.STDCELL}"]
+    assert inc[-1] == ".param tmax=1.234567891e-08"
+    tr.write_run(folder, "convert_t70", HEADER, netlist, vvp)
+    assert (folder / "run.inc").read_text().splitlines()[-1] == f".param tmax={tr.T_MAX!r}"
+    with pytest.raises(tr.BenchError, match="no such file"):
+        tr.write_run(folder, "convert_t70", HEADER, netlist, tmp_path / "missing.vvp")
 
 
 def test_run_health_takes_the_worst_count_error_in_either_order():

@@ -109,7 +109,7 @@ gm/ID tables that the sizing comments cite.
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, startup, sense, loop, testmux) and the command benches convert and shift (Python) |
+| benches/ | plain ngspice decks (core, startup, sense, loop, testmux), and whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply |
 | tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the benches' Python and of the sequencer; tests/cases/ for inputs written here |
