@@ -7,6 +7,7 @@
 #   make rtl      the sequencer for ngspice's d_cosim into build/rtl/
 #   make crossings  the shortest benches at the crossings of the ranges, outside CI
 #   make layout   tacora_sense drawn into build/layout/tacora_sense.gds, with its rule measurements
+#   make flow     the sequencer through the kit's OpenROAD flow into build/flow/, printing violations and slack
 #   make bench B=sense C=slow_cold   one bench at one corner while designing
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -18,7 +19,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-.PHONY: all main test pytest signoff bench matching clean
+.PHONY: all main test pytest signoff bench matching flow clean
 .DEFAULT_GOAL := main
 
 main: rtl layout
@@ -40,6 +41,9 @@ bench: rtl layout
 
 matching:
 	$(PYTHON) tools/matching.py --samples 20 -j 2 --out build/matching
+
+flow:
+	$(PYTHON) benches/flow.py build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,32 @@
+current_design tacora_seq
+
+set clk_period 250.0
+
+# ---- CLOCKS ----
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# tick clocks the toggle flop alone. Its shortest period is about 12 us (48 clocks), taken as 10 us.
+create_clock -name tick -period 10000.0 [get_ports tick]
+
+# The toggle flop is read through the two-flop synchronizer, so tick and clk are not timed against each other.
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks tick]
+
+# ---- INPUTS ----
+# rst_n comes from the host with no relation to clk and drives reset pins only: its edges are not timed.
+set_false_path -from [get_ports rst_n]
+
+# ten and tsel are static test pins read through a synchronizer.
+set_false_path -from [get_ports {ten tsel[*]}]
+
+# ---- OUTPUTS ----
+set host_outputs [get_ports {n_ptat[*] n_ntc[*] valid stall ovf}]
+set_output_delay -max [expr 0.2 * $clk_period] -clock clk $host_outputs
+set_output_delay -min 0.0 -clock clk $host_outputs
+
+# sel_ntc switches the analog threshold mux and has no clocked receiver. The mux settles within the
+# discarded first tick period of each phase, so the path is not timed.
+set_false_path -to [get_ports sel_ntc]
+
+# ---- DERATE ----
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
