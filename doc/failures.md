@@ -277,3 +277,12 @@ stage I.
 
 **Crowbar in the ramp's pulse stretcher (3 to 6 uA, 82 nA average at fast_hot).** The inverter after the
 slow node had L = 1u. Fix: weak long-L inverters; 38 nA average at fast_hot.
+
+## tacora_seq through the OpenROAD flow
+
+**The clock tree's root buffer drove 16 leaf buffers against the Liberty's fanout limit of 8.** First flow
+run (flow/run.sh, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um, 35 % utilization): the final report listed
+clkbuf_0_clk/X with fanout 16 among its max fanout violators. Cause: the cluster size bounds the leaves
+only, and on a die about 200 um across a 100 um buffer distance added no level above them. Fix:
+CTS_BUF_DISTANCE 50 um, which puts a buffer level under the root (21 clock buffers, fanout at most 8). The
+flow bench now counts the final report's max slew, capacitance and fanout violators.

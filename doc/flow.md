@@ -1,0 +1,96 @@
+# Sequencer through the kit's OpenROAD flow
+
+We take the sequencer tacora_seq (rtl/tacora_seq.sv, PERIODS = 64) through the stock OpenROAD-flow-scripts
+of the kit ($FLOW_HOME, platform ihp-sg13g2) from synthesis to the routed, filled block with its final
+report and GDS, and then run the kit's KLayout DRC deck (sg13g2_minimal) on that GDS. flow/run.sh calls the
+flow's own Makefile with flow/config.mk and flow/constraint.sdc and reads the RTL where it stands, so a
+changed sequencer is taken as it is. All output goes to build/flow/ (`make flow`), or to the run folder
+when signoff runs the bench `flow`. Nothing of the flow is copied into the repository.
+
+## Settings
+
+| Setting | Value | Why |
+|---|---|---|
+| Clock | 4 MHz, 250 ns | the sensor's counting clock |
+| Synthesis | yosys read_slang | the RTL is SystemVerilog |
+| CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | the stock flow repairs one corner unless given both |
+| Derate | 0.95 early, 1.05 late, in the SDC | it applies at both corners |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some room above zero |
+| CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.70 | a small die that still routes in under a minute |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 50 um | the Liberty's fanout limit of 8 binds the clock tree too |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 (flow/fastroute.tcl) | global routing spreads wires, so detailed routing mends less |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2, placed before detailed routing (flow/fill.tcl) | decap cells are left out, and fill placed ahead of routing routes clean |
+| NUM_CORES, OR_SEED | 2, 1 | CI's share of the machine, and a repeatable route |
+
+The tracks and the layer adjustment matter most to run time. With the platform's own tracks and adjustment
+(a trial run through routing, on a more loaded machine) pin access took 61 s against 8 s, and detailed
+routing 133 s against 46 to 49 s.
+
+## Constraints
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | clock, 250 ns | |
+| tick | its own clock, 10 us | it clocks the toggle flop alone; its shortest period is about 12 us |
+| tick against clk | asynchronous clock groups | the toggle flop is read through the two-flop synchronizer |
+| rst_n | false path | it comes from the host with no relation to clk and drives reset pins only |
+| ten, tsel | false path | static test pins, read through a synchronizer |
+| n_ptat, n_ntc, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
+| sel_ntc | false path | it switches the analog threshold mux, which settles within the discarded first tick period of a phase |
+
+Note that with rst_n a false path, recovery and removal at the reset pins are not timed.
+
+## What the bench reads
+
+benches/flow.py runs flow/run.sh and prints its figures from the flow's reports. It exits non-zero with no
+figures when the flow fails, a report is missing or a line of a report can't be read.
+
+- violations is the sum of the routing DRC violations after detailed routing (5_route_drc.rpt, checked
+  against the router's last count in its log), the nets that the final antenna check finds, the max slew,
+  capacitance and fanout violators of the final report, and the KLayout DRC items on the final GDS.
+- The KLayout deck's global density and 800 um window coverage rules (Activ, GatPoly, Metal1 to Metal5,
+  TopMetal1 and TopMetal2) are printed apart as drc_density and not counted. The block alone can't meet
+  them, and the chip's fill around it will.
+- slack_ns is the worst of setup and hold over both corners. flow/slack.tcl writes the worst slack of each
+  path group at each corner into 6_corner_slack.rpt at the end of the final report, where the routed block
+  is timed on its extracted parasitics.
+
+tests/test_flow.py checks the reading on report excerpts in tests/cases/flow/.
+
+## Results
+
+Run F1: `signoff sim signoff/tacora.toml flow --out build/sim_flow` on commit 5c4fdc4 (the sequencer of
+that commit, before its tick-period window and test-mode abort), 114 s on the shared development machine
+with 2 threads.
+
+| Figure | Value |
+|---|---|
+| Routing DRC violations | 0 (162 after the router's first pass, 0 after its fourth) |
+| Antenna nets | 0 |
+| Max slew, capacitance and fanout violators | 0 |
+| KLayout DRC items, density rules apart | 0 |
+| KLayout density and coverage items (not counted) | 15 |
+| violations | 0 |
+| Worst setup slack | 199.11 ns (slow) |
+| Worst hold slack | 0.109 ns (fast) |
+| slack_ns | 0.109 ns |
+
+| Corner | Setup, clk | Hold, clk | Setup, tick | Hold, tick |
+|---|---|---|---|---|
+| slow | 199.108 ns | 0.264 ns | 9999.501 ns | 0.335 ns |
+| fast | 199.625 ns | 0.109 ns | 9999.795 ns | 0.141 ns |
+
+| Block | Value |
+|---|---|
+| Die | 176.3 x 176.3 um (31,073 um2), core 19,670 um2 |
+| Cells | 605 (108 flip-flops, 21 clock buffers, 76 repair buffers), 11,117 um2, 57 % of the core |
+| Fill cells | 2,443 |
+
+The figures will move once the sequencer gains its tick-period window and test-mode abort. The
+utilization target sizes the die from the cell area, so a few more registers give a slightly larger die.
+
+## Not covered
+
+- The flow's LVS is not run: it fails as installed on this kit.
+- The chip-level density rules are left to the chip's fill, as above.
