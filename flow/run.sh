@@ -11,7 +11,7 @@ work=$(cd "$work" && pwd)
 # Each run starts clean, so that no report of an earlier run is read.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-# finish ends with the final report and GDS; drc runs the kit's KLayout deck (sg13g2_minimal) on that GDS
+# finish ends with the final report and the GDS, and drc runs the kit's KLayout deck (sg13g2_minimal) on it
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" FLOW_ROOT="$root" WORK_HOME="$work" NUM_CORES=2 \
   finish drc
