@@ -12,6 +12,8 @@ corner's own 0 and 70 C readings. Prints `name = number` lines:
   trim_err_c     |T(27) - 27| after the trim
   idda_ua        mean VDDA current over the counted phases of the 27 C run
   period_p_us, period_n_us   one PTAT and one NTC period at 27 C
+  mu_model_tT    the model's reading from its block runs at this corner (model/blocks.py)
+  model_err_c    largest |A (mu_model - mu)| at 0, 27 and 70 C, with A the trim's gain
 Exits 1 with no figures when a run fails, a count is more than one clock from its edge
 interval, or valid is low after the conversion.
 """
@@ -21,6 +23,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tacora_run as tr  # noqa: E402
+from model.blocks import run_blocks  # noqa: E402
+from model.tacora_model import ModelError, Sensor  # noqa: E402
 
 TEMPS = (0, 27, 70)
 
@@ -31,7 +35,7 @@ def main() -> str:
     for temp in TEMPS:
         conv[temp] = tr.convert_once(s.run_dir, f"convert_t{temp}", tr.set_temp(s.header, temp),
                                      s.netlist, s.vvp)
-    a, b = tr.trim(conv[0].mu, conv[70].mu, 0.0, 70.0)
+    a, b = tr.trim(conv[0].mu, conv[70].mu)
     out = []
     for temp in TEMPS:
         c = conv[temp]
@@ -43,6 +47,16 @@ def main() -> str:
             ("idda_ua", conv[27].idda * 1e6),
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
             ("period_n_us", conv[27].span_n / tr.PERIODS * 1e6)]
+
+    model_dir = s.run_dir / "model"
+    model_dir.mkdir(exist_ok=True)
+    try:
+        sensor = Sensor(run_blocks(tr.env_file("SIGNOFF_HEADER"), s.netlist, model_dir))
+        mu_model = sensor.readings(TEMPS, quantized=False)
+    except ModelError as err:
+        raise tr.BenchError(f"model: {err}") from None
+    out += [(f"mu_model_t{temp}", float(m)) for temp, m in zip(TEMPS, mu_model)]
+    out += [("model_err_c", max(abs(a * (float(m) - conv[temp].mu)) for temp, m in zip(TEMPS, mu_model)))]
     return tr.figures(out)
 
 

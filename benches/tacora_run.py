@@ -1,13 +1,12 @@
 """Shared code of the command benches convert and shift: runs of benches/whole.sp, read and checked.
 
-The reading is formed from the TICK edge times over the periods the sequencer counted (review DR7),
-    mu = A_MU * span_P / (span_N + A_MU * span_P).
-A count more than one clock from its edge interval, or valid low at the end, fails the run.
+The reading is formed from the TICK edge times over the periods the sequencer counted (review DR7), with
+the model's mu (model/tacora_model.py). A count more than one clock from its edge interval, or valid low
+at the end, fails the run.
 """
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import shutil
@@ -19,12 +18,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import tacora_model as tm  # noqa: E402
 
 # ---- constants of the reading and of the run ----
-A_MU = 0.13         # weight of the PTAT span in mu: -dVNTC/dT / dVPTAT/dT at tt, 0.258 / 2.011 mV/K from
-                    # the sense bench (signoff sim ... sense --corner tt), which makes VNTC + a*VPTAT
-                    # flattest; the model picks it in its own step
-F_CLK = 4.0e6       # sequencer clock, Hz
+F_CLK = tm.F_CLK    # sequencer clock, Hz
 PERIODS = 4         # tick periods counted per phase (the vvp is built with this value)
 SETTLE = 1          # tick periods discarded after each SEL change and after reset
 COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
@@ -413,19 +411,20 @@ def analyse(w: Waves, vddd: float, label: str = "run") -> Conversion:
     return c
 
 
-def reading(span_p: float, span_n: float, a: float = A_MU) -> float:
-    """mu = a*span_P / (span_N + a*span_P)."""
-    if span_p <= 0 or span_n <= 0:
-        raise BenchError(f"non-positive span ({span_p:g}, {span_n:g})")
-    return a * span_p / (span_n + a * span_p)
+def reading(span_p: float, span_n: float) -> float:
+    """The model's mu of two spans."""
+    try:
+        return float(tm.mu(span_p, span_n))
+    except tm.ModelError as err:
+        raise BenchError(str(err)) from None
 
 
-def trim(mu_lo: float, mu_hi: float, t_lo: float = 0.0, t_hi: float = 70.0) -> tuple[float, float]:
-    """Two-point trim T = A*mu + B through (mu_lo, t_lo) and (mu_hi, t_hi)."""
-    if not math.isfinite(mu_lo) or not math.isfinite(mu_hi) or mu_hi == mu_lo:
-        raise BenchError(f"trim: readings {mu_lo:g} and {mu_hi:g} do not span temperature")
-    a = (t_hi - t_lo) / (mu_hi - mu_lo)
-    return a, t_lo - a * mu_lo
+def trim(mu_lo: float, mu_hi: float) -> tuple[float, float]:
+    """The model's two-point trim at 0 and 70 C."""
+    try:
+        return tm.trim(mu_lo, mu_hi)
+    except tm.ModelError as err:
+        raise BenchError(str(err)) from None
 
 
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:

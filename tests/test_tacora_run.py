@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import tacora_run as tr  # noqa: E402
+from model import tacora_model as tm  # noqa: E402
 
 VDDD = 1.2
 TP, TN = 47.3e-6, 52.1e-6        # PTAT and NTC periods of the synthetic runs
@@ -80,7 +81,7 @@ def test_spans_are_the_counted_edge_intervals():
     assert c.n_ptat == round(tr.PERIODS * TP * tr.F_CLK)      # 757
     assert c.n_ntc == round(tr.PERIODS * TN * tr.F_CLK)       # 834
     assert c.count_err < 0.5
-    assert c.mu == pytest.approx(tr.A_MU * TP / (TN + tr.A_MU * TP), rel=1e-9)
+    assert c.mu == pytest.approx(tm.A_MU * TP / (TN + tm.A_MU * TP), rel=1e-9)
 
 
 def test_count_off_by_three_clocks_fails():
@@ -140,22 +141,12 @@ def test_idda_is_the_mean_over_the_counted_phases():
 
 # ---------------------------------------------------------------- reading and trim
 
-def test_reading_known_values_and_order():
-    assert tr.reading(1.0, 3.0, a=1.0) == pytest.approx(0.25)
-    assert tr.reading(3.0, 1.0, a=1.0) == pytest.approx(0.75)
-    assert tr.reading(1.0, 3.0, a=2.0) == pytest.approx(0.4)
+def test_reading_and_trim_are_the_models():
+    # known answers of mu and trim are in test_model.py; here the bench's wrappers must pass them on
+    assert tr.reading(1.0, 3.0) == pytest.approx(tm.A_MU / (3.0 + tm.A_MU))
+    assert tr.trim(0.40, 0.47) == (pytest.approx(1000.0), pytest.approx(-400.0))
     with pytest.raises(tr.BenchError):
         tr.reading(0.0, 1.0)
-
-
-def test_trim_known_line_both_slopes():
-    a, b = tr.trim(0.40, 0.47)
-    assert a == pytest.approx(1000.0)
-    assert b == pytest.approx(-400.0)
-    assert a * 0.427 + b == pytest.approx(27.0)
-    a, b = tr.trim(0.47, 0.40)                       # falling reading
-    assert a * 0.443 + b == pytest.approx(27.0)
-    assert a * 0.40 + b == pytest.approx(70.0)
     with pytest.raises(tr.BenchError):
         tr.trim(0.4, 0.4)
 
