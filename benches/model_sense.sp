@@ -33,7 +33,8 @@ vinp inp 0 0
 .control
 optran 0 1 1 100n 200u 20u
 save v(vptat) v(vntc) i(vramp) i(vicmp)
-dc temp -5 70 5
+* from hot to cold: at slow_cold the operating point at -5 C failed in 39 of 40 samples, at 74 C in none
+dc temp 74 -1 -5
 set wr_singlescale
 set wr_vecnames
 wrdata model_sense.txt v(vptat) v(vntc) i(vramp) i(vicmp)

@@ -1,6 +1,6 @@
 """Block runs of the error model: benches/model_sense.sp and benches/model_loop.sp through ngspice.
 
-The sense run sweeps tacora_sense with its loads from -5 to 70 C in 5 C steps. The loop run takes the
+The sense run sweeps tacora_sense with its loads from 74 down to -1 C in 5 C steps. The loop run takes the
 levels and currents at 0, 27 and 70 C and runs the mux, comparator and ramp alone around the trip.
 """
 
@@ -11,6 +11,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from model.tacora_model import Blocks, LoopPoint, ModelError
 
@@ -129,15 +130,15 @@ def run_blocks(header: Path, netlist: Path, run_dir: Path) -> Blocks:
     # ---- sense run ----
     run_ngspice(run_dir, "model_sense_run", [header, netlist, SENSE_DECK])
     sense = read_table(run_dir / "model_sense.txt", 5)
-    temps, v_ptat, v_ntc, i_held, i_cmp = sense.T
+    temps, v_ptat, v_ntc, i_held, i_cmp = sense[np.argsort(sense[:, 0])].T
     if np.any(i_held <= 0) or np.any(i_cmp <= 0):
         raise ModelError("sense run: a ramp or comparator bias current is not positive")
 
     # ---- loop run ----
     values = [f"* levels and currents of the sense run at {', '.join(map(str, LOOP_TEMPS))} C"]
     for temp in LOOP_TEMPS:
-        vals = {"vptat": np.interp(temp, temps, v_ptat), "vntc": np.interp(temp, temps, v_ntc),
-                "iramp": np.interp(temp, temps, i_held), "icmp": np.interp(temp, temps, i_cmp)}
+        vals = {name: float(CubicSpline(temps, y)(temp)) for name, y in
+                (("vptat", v_ptat), ("vntc", v_ntc), ("iramp", i_held), ("icmp", i_cmp))}
         values.append(".param " + " ".join(f"{k}_{temp}={v:.9g}" for k, v in vals.items()))
     values_file = run_dir / "model_values.inc"
     values_file.write_text("\n".join(values) + "\n")
@@ -145,7 +146,7 @@ def run_blocks(header: Path, netlist: Path, run_dir: Path) -> Blocks:
 
     leaks, ptat, ntc = [], [], []
     for temp in LOOP_TEMPS:
-        i_ramp = float(np.interp(temp, temps, i_held))
+        i_ramp = float(CubicSpline(temps, i_held)(temp))
         dc = read_table(run_dir / f"model_dc_{temp}", 4)
         if len(dc) != 2 * len(LEAK_V) or not np.allclose(dc[:len(LEAK_V), 0], LEAK_V):
             raise ModelError(f"model_dc_{temp}: expected the sweep {LEAK_V} at two levels")
