@@ -3,78 +3,124 @@
 `timescale 1ns / 1ps
 
 module tacora_seq #(
-    parameter int PERIODS = 64,  // tick periods counted per phase
-    parameter int SETTLE  = 1    // tick periods discarded after each SEL change and after reset
+    parameter int PERIODS    = 64,    // tick periods counted per phase
+    parameter int SETTLE     = 1,     // tick periods discarded at the start of each phase, at least 1
+    // The corner runs measured 168 to 313 clocks a period (42.0 us fast_hot, 78.3 us slow_cold), and
+    // mismatch adds a few percent. The window leaves about 30 % below and 50 % above that range, and
+    // 64 periods of PERIOD_MAX (30,720 clocks) stay inside the 16-bit count.
+    parameter int PERIOD_MIN = 120,   // shortest tick period accepted, clocks (30 us)
+    parameter int PERIOD_MAX = 480,   // longest tick period accepted, clocks (120 us)
+    // A level recovers through its 10 Mohm source into the test pin's 10 pF in about 1.5 ms.
+    parameter int TEST_WAIT  = 6000,  // clocks waited after a change of ten or tsel
+    parameter int STALL_LOG2 = 12     // stall after 2^STALL_LOG2 clocks with no tick, above PERIOD_MAX
 ) (
     input  logic        clk,     // 4 MHz
     input  logic        rst_n,   // asynchronous reset, active low
     input  logic        tick,    // from the analog top, asynchronous
-    input  logic        ten,     // test enable, not read yet
-    input  logic [1:0]  tsel,    // test select, not read yet
+    input  logic        ten,     // test enable, asynchronous
+    input  logic [1:0]  tsel,    // test select, asynchronous
     output logic        sel_ntc, // phase select to the analog top: 0 PTAT, 1 NTC
     output logic [15:0] n_ptat,  // clock count of PERIODS PTAT periods
     output logic [15:0] n_ntc,   // clock count of PERIODS NTC periods
     output logic        valid,   // n_ptat and n_ntc hold one conversion
-    output logic        stall,   // no tick for 2^12 clocks or more
+    output logic        stall,   // no tick for 2^STALL_LOG2 clocks or more
     output logic        ovf      // a span saturated since reset (sticky)
 );
 
-  localparam int TICKS = SETTLE + PERIODS;  // ticks in one phase
-  localparam int TW    = $clog2(TICKS + 1);  // width of the phase tick counter
+  localparam int TICKS = SETTLE + PERIODS;       // ticks in one phase
+  localparam int TW    = $clog2(TICKS + 1);      // phase tick counter
+  localparam int IW    = STALL_LOG2 + 1;         // clocks since the last tick, saturating
+  localparam int HW    = $clog2(TEST_WAIT + 1);  // test-mode wait counter
 
-  // ---- tick: toggle flop in the tick domain, two-flop synchronizer, edge detector ----
-  logic tick_tog;
+  // TICK SYNCHRONIZER
+  logic tick_toggle;
   always_ff @(posedge tick or negedge rst_n)
-    if (!rst_n) tick_tog <= 1'b0;
-    else        tick_tog <= ~tick_tog;
+    if (!rst_n) tick_toggle <= 1'b0;
+    else        tick_toggle <= ~tick_toggle;
 
-  logic [2:0] tick_sync;  // [0], [1]: synchronizer; [2]: previous synchronized state
+  logic [2:0] tick_sync;  // [0], [1] synchronizer, [2] previous state
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) tick_sync <= 3'b000;
-    else        tick_sync <= {tick_sync[1:0], tick_tog};
+    else        tick_sync <= {tick_sync[1:0], tick_toggle};
 
   wire tick_det = tick_sync[2] ^ tick_sync[1];
 
-  // ---- free-running 16-bit counter ----
+  // TEST PIN SYNCHRONIZER
+  // The reset state is ten and tsel low. Test mode held through reset shows as a change when reset
+  // ends, and costs one settling wait.
+  logic [2:0] test_meta, test_sync, test_last;  // {ten, tsel}
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      test_meta <= '0;
+      test_sync <= '0;
+      test_last <= '0;
+    end else begin
+      test_meta <= {ten, tsel};
+      test_sync <= test_meta;
+      test_last <= test_sync;
+    end
+
+  wire test_change = test_sync != test_last;
+
+  // FREE-RUNNING COUNTER
   logic [15:0] cnt;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) cnt <= '0;
     else        cnt <= cnt + 16'd1;
 
-  // ---- stall: clocks since the last tick, saturating at 2^12 ----
-  logic [12:0] idle;
+  // CLOCKS SINCE THE LAST TICK
+  logic [IW-1:0] idle;  // the period ending at a detected tick is idle + 1
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)        idle <= '0;
-    else if (tick_det) idle <= '0;
-    else if (!idle[12]) idle <= idle + 13'd1;
+    if (!rst_n)                idle <= '0;
+    else if (tick_det)         idle <= '0;
+    else if (!idle[IW-1])      idle <= idle + 1'b1;
 
-  assign stall = idle[12];
+  assign stall = idle[IW-1];
 
-  // ---- phase: ticks since the SEL change, span from the SETTLE-th to the TICKS-th ----
-  logic [TW-1:0] nticks;  // detected ticks in this phase
+  // With no tick by the time idle reaches PERIOD_MAX - 1 the period will be too long. The phase
+  // restarts then, so that the late tick starts the new span.
+  wire too_short = idle < IW'(PERIOD_MIN - 1);
+  wire too_long  = idle >= IW'(PERIOD_MAX - 1);
+
+  // PHASE
+  logic [TW-1:0] nticks;  // ticks taken in this phase
+  logic [HW-1:0] hold;    // clocks left of the test-mode wait
   logic [15:0]   t_start; // counter sampled at the SETTLE-th tick
   logic          full;    // 2^16 clocks or more since t_start: the span saturates
   logic [15:0]   p_span;  // PTAT span, held until the NTC span completes the pair
+  logic          p_full;  // the held PTAT span saturated
 
   wire [15:0] span = full ? 16'hFFFF : (cnt - t_start);
+  wire        counted = nticks >= TW'(SETTLE);  // the period ending now is a whole counted one
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sel_ntc <= 1'b0;
       nticks  <= '0;
+      hold    <= '0;
       t_start <= '0;
       full    <= 1'b0;
       p_span  <= '0;
+      p_full  <= 1'b0;
       n_ptat  <= '0;
       n_ntc   <= '0;
       valid   <= 1'b0;
       ovf     <= 1'b0;
     end else begin
       // cnt + 1 == t_start: the counter is about to come round to the start sample
-      if (nticks >= TW'(SETTLE) && cnt + 16'd1 == t_start) full <= 1'b1;
+      if (counted && cnt + 16'd1 == t_start) full <= 1'b1;
 
-      if (tick_det) begin
-        if (nticks == TW'(SETTLE - 1)) begin
+      if (test_change) begin
+        hold   <= HW'(TEST_WAIT);
+        nticks <= '0;
+        valid  <= 1'b0;
+      end else if (hold != '0) begin
+        hold <= hold - 1'b1;
+      end else if (tick_det) begin
+        if (counted && too_short) begin
+          nticks <= '0;
+          valid  <= 1'b0;
+        end else if (nticks == TW'(SETTLE - 1)) begin
           t_start <= cnt;
           full    <= 1'b0;
           nticks  <= nticks + 1'b1;
@@ -84,14 +130,18 @@ module tacora_seq #(
           if (full) ovf <= 1'b1;
           if (!sel_ntc) begin
             p_span <= span;
+            p_full <= full;
           end else begin
             n_ptat <= p_span;
             n_ntc  <= span;
-            valid  <= 1'b1;
+            valid  <= !(p_full || full);
           end
         end else begin
           nticks <= nticks + 1'b1;
         end
+      end else if (too_long) begin
+        nticks <= '0;
+        valid  <= 1'b0;
       end
     end
 
