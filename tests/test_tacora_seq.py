@@ -23,3 +23,10 @@ def test_cosim_wrapper_builds(tmp_path):
     subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "mk/rtl.mk",
                     f"RTL_BUILD={tmp_path}", "rtl"], check=True, capture_output=True, text=True)
     assert (tmp_path / "tacora_seq_p4.vvp").is_file()
+
+
+def test_sequencer_compiles_without_warnings(tmp_path):
+    r = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tacora_seq", "-o", str(tmp_path / "seq.vvp"),
+                        str(ROOT / "rtl" / "tacora_seq.sv")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stderr.strip() == "", r.stderr

@@ -2,7 +2,7 @@
 // clock, TICK pulses of 0.5 us whose period follows sel_ntc (PTAT 47.3 us, NTC 52.1 us),
 // asynchronous to the clock. Checks that valid rises after one conversion, that n_ptat
 // and n_ntc lie within one clock of 4 periods, and that stall and ovf stay low.
-// Prints "PASS" or "FAIL: ..." lines. Not the logic step's self-checking bench.
+// Prints "PASS" or "FAIL: ..." lines. The self-checking bench is benches/tacora_seq_tb.sv.
 
 `timescale 1ns / 1ps
 

@@ -1,0 +1,103 @@
+// Reset test of tacora_seq: no output may be unknown after reset, whatever its inputs hold.
+
+`timescale 1ns / 1ps
+
+module tacora_seq_reset_tb;
+  localparam real TCLK   = 250.0;   // ns, 4 MHz
+  localparam real PERIOD = 55000.0; // ns, ticks of the third copy
+  localparam real RUN    = 10e6;    // ns after reset is released
+  localparam int  COPIES = 3;
+  localparam int  BITS   = 36;      // output bits of one copy
+
+  logic clk = 1'b0, rst_n = 1'bx, tick_run = 1'b0;
+
+  // INPUTS: unknown, undriven, and running ticks beside unknown test pins
+  wire       tick_x = 1'bx,  ten_x = 1'bx;
+  wire [1:0] tsel_x = 2'bxx;
+  wire       tick_z, ten_z;
+  wire [1:0] tsel_z;
+
+  logic [BITS-1:0] out [COPIES];  // {sel_ntc, valid, stall, ovf, n_ptat, n_ntc}
+
+  tacora_seq copy_x (
+      .clk, .rst_n, .tick(tick_x), .ten(ten_x), .tsel(tsel_x),
+      .sel_ntc(out[0][35]), .valid(out[0][34]), .stall(out[0][33]), .ovf(out[0][32]),
+      .n_ptat(out[0][31:16]), .n_ntc(out[0][15:0]));
+
+  tacora_seq copy_z (
+      .clk, .rst_n, .tick(tick_z), .ten(ten_z), .tsel(tsel_z),
+      .sel_ntc(out[1][35]), .valid(out[1][34]), .stall(out[1][33]), .ovf(out[1][32]),
+      .n_ptat(out[1][31:16]), .n_ntc(out[1][15:0]));
+
+  tacora_seq copy_run (
+      .clk, .rst_n, .tick(tick_run), .ten(ten_x), .tsel(tsel_x),
+      .sel_ntc(out[2][35]), .valid(out[2][34]), .stall(out[2][33]), .ovf(out[2][32]),
+      .n_ptat(out[2][31:16]), .n_ntc(out[2][15:0]));
+
+  always #(TCLK / 2) clk = ~clk;
+
+  initial begin
+    #(7013.0);
+    forever begin
+      tick_run = 1'b1;
+      #(500.0);
+      tick_run = 1'b0;
+      #(PERIOD - 500.0);
+    end
+  end
+
+  // SAMPLES
+  // Each output bit counts once, at the first sample that finds it unknown.
+  string names [COPIES] = '{"copy_x", "copy_z", "copy_run"};
+  logic [BITS-1:0] seen [COPIES];
+  int samples, unknowns;
+  bit sampling, stalled, converted;
+
+  function automatic string bit_name(int b);
+    if (b == 35) return "sel_ntc";
+    if (b == 34) return "valid";
+    if (b == 33) return "stall";
+    if (b == 32) return "ovf";
+    if (b >= 16) return $sformatf("n_ptat[%0d]", b - 16);
+    return $sformatf("n_ntc[%0d]", b);
+  endfunction
+
+  always @(negedge clk)
+    if (sampling) begin
+      samples++;
+      for (int c = 0; c < COPIES; c++)
+        for (int b = 0; b < BITS; b++)
+          if ((out[c][b] !== 1'b0 && out[c][b] !== 1'b1) && !seen[c][b]) begin
+            seen[c][b] = 1'b1;
+            unknowns++;
+            $display("UNKNOWN %s.%s is %b at %0.3f us", names[c], bit_name(b), out[c][b],
+                     $realtime / 1000.0);
+          end
+      if (out[0][33] === 1'b1) stalled = 1'b1;
+      if (out[2][34] === 1'b1) converted = 1'b1;
+    end
+
+  // SEQUENCE
+  initial begin
+    foreach (seen[c]) seen[c] = '0;
+    #(1000.0);
+    rst_n = 1'b0;
+    #(1.0);
+    sampling = 1'b1;
+    #(2000.0);
+    rst_n = 1'b1;
+    #(RUN);
+
+    // The run must have reached the stall of copy_x and a conversion of copy_run.
+    if (!stalled) begin
+      $display("ERROR the run did not reach the stall of copy_x");
+      $finish(0);
+    end
+    if (!converted) begin
+      $display("ERROR the run did not reach a conversion of copy_run");
+      $finish(0);
+    end
+    $display("SUMMARY tacora_seq_reset_tb samples=%0d unknowns=%0d", samples, unknowns);
+    $finish(0);
+  end
+endmodule

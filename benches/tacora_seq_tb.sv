@@ -1,0 +1,440 @@
+// Self-checking bench of tacora_seq on ticks from the model's nominal periods.
+
+`timescale 1ns / 1ps
+
+module tacora_seq_tb;
+  localparam real TCLK     = 250.0;  // ns, 4 MHz
+  localparam real WIDTH    = 500.0;  // ns, tick pulse
+  localparam real SEL_READ = 1000.0; // ns after a tick, when the next period is chosen
+  localparam real GRID     = 225.0;  // ns, aligned ticks rise 100 ns after a rising clock edge
+  localparam int  WIDE_MAX = 2000;   // clocks, window top of the copy below
+  localparam int  LONG     = 1100;   // clocks, 64 of them pass 2^16
+  localparam real LIMIT    = 600e6;  // ns, simulated time at most
+
+  logic        clk = 1'b0, rst_n = 1'b0, tick = 1'b0, ten = 1'b0;
+  logic [1:0]  tsel = 2'b00;
+  logic        sel_ntc, valid, stall, ovf;
+  logic [15:0] n_ptat, n_ntc;
+  logic        wide_sel, wide_valid, wide_stall, wide_ovf;
+  logic [15:0] wide_ptat, wide_ntc;
+
+  tacora_seq dut (
+      .clk, .rst_n, .tick, .ten, .tsel,
+      .sel_ntc, .n_ptat, .n_ntc, .valid, .stall, .ovf);
+
+  // The window keeps 64 periods under 2^16 clocks. This copy opens it, so that its span can saturate.
+  tacora_seq #(.PERIOD_MAX(WIDE_MAX)) wide (
+      .clk, .rst_n, .tick, .ten(1'b0), .tsel(2'b00),
+      .sel_ntc(wide_sel), .n_ptat(wide_ptat), .n_ntc(wide_ntc),
+      .valid(wide_valid), .stall(wide_stall), .ovf(wide_ovf));
+
+  always #(TCLK / 2) clk = ~clk;
+
+  // SETTINGS OF THE SEQUENCER
+  int periods, settle, period_min, period_max, test_wait, stall_clocks;
+
+  // RESULTS
+  int    checks, fails;
+  string case_name = "reset";
+
+  task automatic fail(string what);
+    $display("FAIL %s: %s (at %0.3f us)", case_name, what, $realtime / 1000.0);
+    fails++;
+  endtask
+
+  task automatic check(bit ok, string what);
+    checks++;
+    if (!ok) fail(what);
+  endtask
+
+  function automatic real magnitude(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // TICKS
+  real ptat_us[3], ntc_us[3], jitter_row[3];  // rows 0, 27, 70 C
+  int  temps[3] = '{0, 27, 70};
+  real tp, tn, jitter;   // ns, in force
+  real extra[$];         // ns, periods sent ahead of the SEL-based ones, one a tick
+  bit  aligned;          // ticks on the clock grid, whole clocks, no jitter
+  real disturb_until;    // ns
+  int  seed;
+  real sent[$];          // ns, rise of each tick sent
+
+  // Jitter moves each edge about its nominal time, so it does not accumulate over a span.
+  // While a level recovers from a test-mode change, periods scatter from 0.3 to 1.7 times nominal.
+  initial begin : generator
+    real nominal, period, offset;
+    #(13037.0);
+    nominal = $realtime;
+    forever begin
+      sent.push_back($realtime);
+      tick = 1'b1;
+      #(WIDTH);
+      tick = 1'b0;
+      #(SEL_READ - WIDTH);
+
+      if (extra.size() > 0) period = extra.pop_front();
+      else                  period = sel_ntc ? tn : tp;
+      if ($realtime < disturb_until) period = period * (0.3 + 1.4 * $dist_uniform(seed, 0, 1000) / 1000.0);
+
+      nominal = nominal + period;
+      if (aligned) begin
+        nominal = GRID + TCLK * $ceil((nominal - GRID) / TCLK);
+        offset  = 0.0;
+      end else begin
+        offset = $dist_normal(seed, 0, int'(jitter * 1000.0)) / 1000.0;
+      end
+      #(nominal + offset - $realtime);
+    end
+  end
+
+  task automatic set_row(int row);
+    tp     = ptat_us[row] * 1000.0;
+    tn     = ntc_us[row] * 1000.0;
+    jitter = jitter_row[row];
+  endtask
+
+  // CONVERSION MONITOR
+  bit  armed;
+  int  done, wide_done, sel_changes;
+  int  p_end, n_end;   // index of the tick that ended the last PTAT and NTC phase
+  real sel_fall;
+  real changes[$];     // ns, test pin changes
+
+  // Each counted span must match the ticks sent within a clock, hold only periods inside the window,
+  // and start a full wait after any test pin change.
+  task automatic check_span(string phase, logic [15:0] count, int last);
+    int  first;
+    real t0, t1, span, period;
+    first = last - periods;
+    if (first < 0) begin
+      check(0, $sformatf("%s phase ended after %0d ticks", phase, last + 1));
+      return;
+    end
+    t0   = sent[first];
+    t1   = sent[last];
+    span = (t1 - t0) / TCLK;
+    check(magnitude(count - span) < 1.0,
+          $sformatf("%s count %0d, ticks sent span %0.2f clocks", phase, count, span));
+    for (int k = first + 1; k <= last; k++) begin
+      period = (sent[k] - sent[k - 1]) / TCLK;
+      if (period < period_min - 1 || period > period_max + 1)
+        check(0, $sformatf("%s span holds a period of %0.1f clocks", phase, period));
+    end
+    foreach (changes[k])
+      if (changes[k] <= t1 && changes[k] > t0 - test_wait * TCLK)
+        check(0, $sformatf("%s span from %0.3f us holds the test pin change at %0.3f us or its wait",
+                           phase, t0 / 1000.0, changes[k] / 1000.0));
+  endtask
+
+  always @(sel_ntc) if (armed) sel_changes++;
+
+  always @(posedge sel_ntc) if (armed) p_end = sent.size() - 1;
+
+  always @(negedge sel_ntc)
+    if (armed) begin
+      sel_fall = $realtime;
+      n_end    = sent.size() - 1;
+      #1;
+      check(valid === 1'b1, "valid low at the end of a conversion");
+      check_span("PTAT", n_ptat, p_end);
+      check_span("NTC", n_ntc, n_end);
+      check(stall === 1'b0 && ovf === 1'b0, $sformatf("stall %b ovf %b", stall, ovf));
+      done++;
+    end
+
+  always @(posedge valid)
+    if (armed) begin
+      #1;
+      check(magnitude($realtime - 1.0 - sel_fall) < 0.01, "valid rose away from the end of a conversion");
+    end
+
+  always @(negedge wide_sel) if (armed) begin #1; wide_done++; end
+
+  // WAITS
+  task automatic wait_conversions(int n, real limit_ms);
+    int  target;
+    real deadline;
+    target   = done + n;
+    deadline = $realtime + limit_ms * 1e6;
+    while (done < target && $realtime < deadline) #1000;
+    check(done >= target, $sformatf("%0d conversion(s) missing after %0.1f ms", target - done, limit_ms));
+  endtask
+
+  task automatic wait_phase(logic phase, real limit_ms);
+    int  count;
+    real deadline;
+    count    = sel_changes;
+    deadline = $realtime + limit_ms * 1e6;
+    while (!(sel_changes > count && sel_ntc === phase) && $realtime < deadline) #1000;
+    check(sel_ntc === phase, $sformatf("no phase with sel_ntc %b began within %0.1f ms", phase, limit_ms));
+  endtask
+
+  // Sets the phase ending index and returns 0 if sel_ntc did not change in time.
+  task automatic wait_phase_end(logic phase, real limit_ms, output int last);
+    real deadline;
+    deadline = $realtime + limit_ms * 1e6;
+    while (sel_ntc === phase && $realtime < deadline) #1000;
+    last = -1;
+    if (sel_ntc === phase) check(0, $sformatf("phase did not end within %0.1f ms", limit_ms));
+    else                   last = phase ? n_end : p_end;
+  endtask
+
+  function automatic int first_after(real t);
+    foreach (sent[k]) if (sent[k] > t) return k;
+    return sent.size();
+  endfunction
+
+  // CASES
+  task automatic normal(int row);
+    real tolerance, expect_p, expect_n;
+    case_name = $sformatf("conversion at %0d C", temps[row]);
+    set_row(row);
+    wait_conversions(2, 40.0);
+    // One clock of counting, and six sigma of the two edges' jitter.
+    tolerance = 1.0 + 6.0 * $sqrt(2.0) * jitter / TCLK;
+    expect_p  = periods * tp / TCLK;
+    expect_n  = periods * tn / TCLK;
+    check(valid === 1'b1, "valid low");
+    check(magnitude(n_ptat - expect_p) <= tolerance,
+          $sformatf("n_ptat %0d, nominal %0.1f", n_ptat, expect_p));
+    check(magnitude(n_ntc - expect_n) <= tolerance,
+          $sformatf("n_ntc %0d, nominal %0.1f", n_ntc, expect_n));
+    $display("CONVERSION %0d C n_ptat %0d n_ntc %0d nominal %0.1f %0.1f",
+             temps[row], n_ptat, n_ntc, expect_p, expect_n);
+  endtask
+
+  task automatic tick_gap;
+    int  resumed, last;
+    real t_last;
+    case_name = "tick gap";
+    wait_phase(1'b0, 40.0);
+    repeat (20) @(posedge tick);
+    check(valid === 1'b1, "valid low before the gap");
+    t_last = sent[sent.size() - 1];
+    extra.push_back(1000 * TCLK);
+
+    #(t_last + (period_max + 5) * TCLK - $realtime);
+    check(valid === 1'b0, $sformatf("valid high %0d clocks into the gap", period_max + 5));
+    @(posedge tick);
+    check(stall === 1'b0, "stall during a gap of 1000 clocks");
+    resumed = sent.size() - 1;
+
+    wait_phase_end(1'b0, 20.0, last);
+    check(last == resumed + settle - 1 + periods,
+          $sformatf("PTAT phase ended %0d ticks after the gap, expected %0d", last - resumed + 1,
+                    settle + periods));
+    wait_conversions(1, 20.0);
+  endtask
+
+  task automatic burst;
+    int  last_short, last;
+    case_name = "burst of short periods";
+    wait_phase(1'b1, 40.0);
+    repeat (20) @(posedge tick);
+    check(valid === 1'b1, "valid low before the burst");
+    repeat (3) extra.push_back(40 * TCLK);
+
+    @(posedge tick);
+    #(4 * TCLK);
+    check(valid === 1'b0, "valid high 4 clocks after a period of 40 clocks");
+    repeat (2) @(posedge tick);
+    last_short = sent.size() - 1;
+
+    wait_phase_end(1'b1, 20.0, last);
+    check(last == last_short + settle + periods,
+          $sformatf("NTC phase ended %0d ticks after the burst, expected %0d", last - last_short,
+                    settle + periods));
+    wait_conversions(1, 20.0);
+  endtask
+
+  task automatic long_span;
+    int  d0, w0;
+    real deadline;
+    case_name = "span past 2^16";
+    check(wide_ovf === 1'b0, "ovf of the wide-window copy high before the case");
+    wait_conversions(1, 20.0);
+    d0 = done;
+    w0 = wide_done;
+    tp = LONG * TCLK;
+    tn = LONG * TCLK;
+
+    deadline = $realtime + 100e6;
+    while (wide_done < w0 + 2 && $realtime < deadline) #1000;
+    check(wide_done >= w0 + 2, "the wide-window copy completed no conversion of long spans");
+    check(wide_ptat == 16'hFFFF && wide_ntc == 16'hFFFF,
+          $sformatf("wide-window copy: counts %0d and %0d, not saturated", wide_ptat, wide_ntc));
+    check(wide_valid === 1'b0, "wide-window copy: valid high on saturated spans");
+    check(wide_ovf === 1'b1, "wide-window copy: ovf low after saturated spans");
+    check(done == d0, $sformatf("%0d conversion(s) of periods of %0d clocks", done - d0, LONG));
+    check(valid === 1'b0 && stall === 1'b0 && ovf === 1'b0,
+          $sformatf("valid %b stall %b ovf %b under periods of %0d clocks", valid, stall, ovf, LONG));
+
+    set_row(1);
+    wait_conversions(2, 40.0);
+    check(wide_ovf === 1'b1, "ovf of the wide-window copy not sticky");
+  endtask
+
+  task automatic test_change(logic phase, string pin, logic ten_next, logic [1:0] tsel_next);
+    real   t_change;
+    int    last, lo, hi;
+    string name;
+    if (phase) name = "NTC";
+    else       name = "PTAT";
+    case_name = {pin, " change in the ", name, " phase"};
+    wait_phase(phase, 40.0);
+    repeat (20) @(posedge tick);
+    check(valid === 1'b1, "valid low before the change");
+    #(10000.0);
+
+    t_change = $realtime;
+    changes.push_back(t_change);
+    disturb_until = t_change + 700e3;
+    ten  = ten_next;
+    tsel = tsel_next;
+    #(4 * TCLK);
+    check(valid === 1'b0, "valid high 4 clocks after the change");
+
+    // the phase starts again at the first tick after the wait (two or three clocks of synchronizer)
+    wait_phase_end(phase, test_wait * TCLK / 1e6 + 20.0, last);
+    lo = first_after(t_change + test_wait * TCLK) + settle - 1;
+    hi = first_after(t_change + (test_wait + 3) * TCLK) + settle - 1;
+    if (last >= 0)
+      check(last - periods >= lo && last - periods <= hi,
+            $sformatf("span from tick %0d, expected %0d to %0d", last - periods, lo, hi));
+    wait_conversions(1, 20.0);
+  endtask
+
+  task automatic stall_case;
+    int  resumed, last;
+    real t_last;
+    logic phase;
+    case_name = "stall";
+    @(posedge tick);
+    check(valid === 1'b1, "valid low before the stall");
+    t_last = sent[sent.size() - 1];
+    phase  = sel_ntc;
+    extra.push_back(5000 * TCLK);
+
+    #(t_last + (stall_clocks + 1) * TCLK - $realtime);
+    check(stall === 1'b0, $sformatf("stall high %0d clocks after the last tick", stall_clocks + 1));
+    check(valid === 1'b0, "valid high in a stall");
+    #(3 * TCLK);
+    check(stall === 1'b1, $sformatf("stall low %0d clocks after the last tick", stall_clocks + 4));
+    @(posedge tick);
+    resumed = sent.size() - 1;
+    #(4 * TCLK);
+    check(stall === 1'b0, "stall high 4 clocks after the ticks came back");
+
+    wait_phase_end(phase, 20.0, last);
+    check(last == resumed + settle - 1 + periods,
+          $sformatf("phase ended %0d ticks after the stall, expected %0d", last - resumed + 1,
+                    settle + periods));
+    wait_conversions(1, 20.0);
+  endtask
+
+  // Ticks on the clock grid make the periods whole clocks, so the window's bounds are met exactly.
+  task automatic window_edges;
+    int bad, last;
+    case_name = "window edges";
+    aligned = 1'b1;
+    tp = period_min * TCLK;
+    tn = period_max * TCLK;
+    wait_conversions(2, 40.0);
+    check(valid === 1'b1 && n_ptat == periods * period_min && n_ntc == periods * period_max,
+          $sformatf("periods of %0d and %0d clocks: valid %b, counts %0d and %0d", period_min,
+                    period_max, valid, n_ptat, n_ntc));
+
+    wait_phase(1'b0, 40.0);
+    repeat (10) @(posedge tick);
+    extra.push_back((period_min - 1) * TCLK);
+    @(posedge tick);
+    bad = sent.size() - 1;
+    #(4 * TCLK);
+    check(valid === 1'b0, $sformatf("valid high after a period of %0d clocks", period_min - 1));
+    wait_phase_end(1'b0, 20.0, last);
+    check(last == bad + settle + periods,
+          $sformatf("PTAT phase ended %0d ticks after a period of %0d clocks, expected %0d",
+                    last - bad, period_min - 1, settle + periods));
+
+    wait_phase(1'b1, 40.0);
+    repeat (10) @(posedge tick);
+    extra.push_back((period_max + 1) * TCLK);
+    @(posedge tick);
+    bad = sent.size() - 1;
+    #(4 * TCLK);
+    check(valid === 1'b0, $sformatf("valid high after a period of %0d clocks", period_max + 1));
+    wait_phase_end(1'b1, 20.0, last);
+    check(last == bad + settle - 1 + periods,
+          $sformatf("NTC phase ended %0d ticks after a period of %0d clocks, expected %0d",
+                    last - bad + 1, period_max + 1, settle + periods));
+
+    aligned = 1'b0;
+    set_row(1);
+    wait_conversions(2, 40.0);
+  endtask
+
+  task automatic summary;
+    $display("SUMMARY tacora_seq_tb checks=%0d failures=%0d", checks, fails);
+  endtask
+
+  // SEQUENCE
+  initial begin : cases
+    periods      = dut.PERIODS;
+    settle       = dut.SETTLE;
+    period_min   = dut.PERIOD_MIN;
+    period_max   = dut.PERIOD_MAX;
+    test_wait    = dut.TEST_WAIT;
+    stall_clocks = 2 ** dut.STALL_LOG2;
+
+    foreach (temps[k]) begin
+      real ptat, ntc, rms;
+      if (!$value$plusargs($sformatf("ptat_%0d=%%f", temps[k]), ptat) ||
+          !$value$plusargs($sformatf("ntc_%0d=%%f", temps[k]), ntc) ||
+          !$value$plusargs($sformatf("jitter_%0d=%%f", temps[k]), rms)) begin
+        $display("ERROR plusargs ptat_%0d, ntc_%0d and jitter_%0d are needed", temps[k], temps[k],
+                 temps[k]);
+        $finish(0);
+      end
+      ptat_us[k]    = ptat;
+      ntc_us[k]     = ntc;
+      jitter_row[k] = rms;
+    end
+    if (!$value$plusargs("seed=%d", seed)) begin
+      $display("ERROR plusarg seed is needed");
+      $finish(0);
+    end
+    set_row(1);
+
+    #(20000.0);
+    rst_n = 1'b1;
+    armed = 1'b1;
+
+    normal(1);
+    normal(0);
+    normal(2);
+    set_row(1);
+    tick_gap();
+    burst();
+    long_span();
+    test_change(1'b0, "ten", 1'b1, 2'b00);
+    test_change(1'b1, "tsel", 1'b1, 2'b01);
+    test_change(1'b0, "tsel", 1'b1, 2'b10);
+    test_change(1'b1, "ten", 1'b0, 2'b10);
+    stall_case();
+    window_edges();
+
+    case_name = "end";
+    check(ovf === 1'b0, "ovf high");
+    summary();
+    $finish(0);
+  end
+
+  initial begin : limit
+    #(LIMIT);
+    fail("simulated time limit reached");
+    summary();
+    $finish(0);
+  end
+endmodule
