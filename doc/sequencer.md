@@ -1,0 +1,110 @@
+# Sequencer
+
+tacora_seq (rtl/tacora_seq.sv) selects the phase of the analog top and counts 4 MHz clocks over PERIODS
+tick periods of each phase. TICK is asynchronous to the clock. It toggles a flop, the toggle passes a two-flop
+synchronizer, and an edge detector gives one clock-wide event a tick. A free-running 16-bit counter is sampled
+at the first and the last counted tick of a phase, and the difference is the span. The PTAT span is held until
+the NTC span completes the pair, and then both are published together with valid.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | 4 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| tick | in | 1 | one pulse at the end of each ramp, asynchronous |
+| ten | in | 1 | test enable pin, asynchronous |
+| tsel | in | 2 | test select pins, asynchronous |
+| sel_ntc | out | 1 | phase select to the analog top: 0 PTAT, 1 NTC |
+| n_ptat | out | 16 | clocks over PERIODS PTAT periods |
+| n_ntc | out | 16 | clocks over PERIODS NTC periods |
+| valid | out | 1 | n_ptat and n_ntc hold one clean conversion |
+| stall | out | 1 | no tick for 2^STALL_LOG2 clocks or more |
+| ovf | out | 1 | a span saturated since reset (sticky) |
+
+## Parameters
+
+| Parameter | Default | Reason |
+|---|---|---|
+| PERIODS | 64 | periods counted a phase (the transistor benches build the cosim wrapper with 4) |
+| SETTLE | 1 | periods discarded at the start of a phase, which covers the ramp running when SEL changes |
+| PERIOD_MIN | 120 clocks (30 us) | about 30 % below the fastest measured period, 168 clocks (42.0 us at fast_hot) |
+| PERIOD_MAX | 480 clocks (120 us) | about 50 % above the slowest measured period, 313 clocks (78.3 us at slow_cold), and 64 periods stay inside 16 bits |
+| TEST_WAIT | 6,000 clocks (1.5 ms) | a level's recovery through its 10 Mohm source into the test pin's 10 pF |
+| STALL_LOG2 | 12 | stall after 4,096 clocks, well above PERIOD_MAX |
+
+The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners.
+Mismatch moves them by a few percent. With PERIODS = 64 the slowest span is about 20,000 clocks, and the
+longest one the window lets through is 30,720.
+
+## Normal operation
+
+After reset the sequencer starts in the PTAT phase. The first tick of a phase lands at a random time, so the
+period ending there is not counted. The counter is sampled at that tick, and again PERIODS ticks later. The
+second sample ends the phase and toggles sel_ntc. At the end of each NTC phase n_ptat and n_ntc are updated on
+the same clock as the falling sel_ntc, and valid rises if neither span saturated. A conversion takes about
+7.3 ms at 27 C.
+
+## Period window
+
+Each whole period inside a counted span is held to PERIOD_MIN to PERIOD_MAX clocks. The window does not judge
+the period that ends at the first tick of a phase.
+
+| Event | Response |
+|---|---|
+| a counted period shorter than PERIOD_MIN | valid clears, and the phase restarts at the next tick |
+| no tick within PERIOD_MAX clocks | valid clears at once, and the late tick starts the phase again |
+| no tick for 2^STALL_LOG2 clocks | stall rises, and falls with the next tick |
+| a span of 2^16 clocks or more | the span reads 0xFFFF, ovf rises and stays, valid stays low for that pair |
+
+A restart keeps sel_ntc. A PTAT span already held is paired with the NTC span that follows the restart.
+With the default parameters a span cannot reach 2^16 clocks, because the window ends it first. Saturation
+matters for longer phases or a wider window, and the bench checks it on a copy whose PERIOD_MAX is 2,000.
+
+## Test mode
+
+ten and tsel pass a two-flop synchronizer of their own. Any change of the synchronized value clears valid,
+aborts the running phase and starts a wait of TEST_WAIT clocks, during which ticks are not taken. A further
+change during the wait starts it again. After the wait the phase begins again with its settle period, in the
+same phase. Conversions continue while test mode is held, since the pin's 10 Gohm load moves a level by less
+than a millivolt once it has settled.
+
+The synchronizer resets to ten and tsel low. If test mode is held through reset, its release shows as a
+change, and the first conversion waits TEST_WAIT clocks longer.
+
+## Verification
+
+The rtl bench (`python3 benches/rtl.py`, a command bench with no corners) compiles and runs two Icarus
+benches and prints checks, failures, reset_samples and unknowns. It reads the nominal periods and jitter at
+0, 27 and 70 C from model/nominal_periods.csv, which the model writes, and passes them as plusargs. It exits
+non-zero with no figures when Icarus is missing, a bench does not compile, or its output has no summary or a
+line it can't parse.
+
+benches/tacora_seq_tb.sv runs PERIODS = 64 on ticks of 0.5 us, with the file's jitter (2 ns rms) on each edge and seed 1. At
+every conversion it checks valid, both counts against the span of the ticks sent (within one clock), every
+counted period against the window, and that no test pin change or its wait falls inside a span.
+
+| Case | Checks |
+|---|---|
+| conversions at 0, 27, 70 C | counts within one clock (plus jitter) of PERIODS x period x 4 MHz, valid high |
+| gap of 1,000 clocks in a PTAT phase | valid low within PERIOD_MAX, no stall, phase ends 65 ticks after the gap |
+| three periods of 40 clocks in an NTC phase | valid low, phase ends 65 ticks after the last short tick |
+| periods of 1,100 clocks | no conversion, valid low; the wide-window copy saturates both spans to 0xFFFF with ovf high and valid low, and ovf stays high after |
+| ten and tsel changes, each in both phases | valid low within 4 clocks, the span starts at the first tick after the wait, the next conversion is clean |
+| no tick for 5,000 clocks | stall rises between 4,097 and 4,100 clocks after the tick, falls within 4 clocks of the next |
+| ticks on the clock grid | periods of exactly PERIOD_MIN and PERIOD_MAX give counts of 64 x 120 and 64 x 480 with valid high; one period of PERIOD_MIN - 1 or PERIOD_MAX + 1 restarts the phase |
+
+benches/tacora_seq_reset_tb.sv holds three copies through reset with the clock running: one with tick, ten
+and tsel at X, one with them undriven, and one with ticks running and the test pins at X. It samples every
+output bit on each falling clock edge for 10 ms after reset and counts each bit once that is ever X or Z.
+
+The planted fault tests/faults/window_low_bound.patch moves the window's lower bound by one clock. The window
+edge case then fails.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/tacora.toml rtl --corner tt` | checks 197, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
+| the planted copy, as `signoff run signoff/tacora.toml --only faults` runs it | logic_bench fails with 6 failures |
+
+The faults check's own verdict was not awaited. Before the planted copies it reruns every row of the
+configuration on a clean copy, which is the whole transistor sign-off.
