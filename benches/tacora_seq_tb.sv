@@ -171,12 +171,16 @@ module tacora_seq_tb;
     check(sel_ntc === phase, $sformatf("no phase with sel_ntc %b began within %0.1f ms", phase, limit_ms));
   endtask
 
-  // Sets the phase ending index and returns 0 if sel_ntc did not change in time.
+  // last is the index of the tick that ended the phase, or -1.
   task automatic wait_phase_end(logic phase, real limit_ms, output int last);
     real deadline;
+    last = -1;
+    if (sel_ntc !== phase) begin
+      check(0, $sformatf("sel_ntc is %b where the phase should run", sel_ntc));
+      return;
+    end
     deadline = $realtime + limit_ms * 1e6;
     while (sel_ntc === phase && $realtime < deadline) #1000;
-    last = -1;
     if (sel_ntc === phase) check(0, $sformatf("phase did not end within %0.1f ms", limit_ms));
     else                   last = phase ? n_end : p_end;
   endtask
@@ -222,9 +226,10 @@ module tacora_seq_tb;
     resumed = sent.size() - 1;
 
     wait_phase_end(1'b0, 20.0, last);
-    check(last == resumed + settle - 1 + periods,
-          $sformatf("PTAT phase ended %0d ticks after the gap, expected %0d", last - resumed + 1,
-                    settle + periods));
+    if (last >= 0)
+      check(last == resumed + settle - 1 + periods,
+            $sformatf("PTAT phase ended %0d ticks after the gap, expected %0d", last - resumed + 1,
+                      settle + periods));
     wait_conversions(1, 20.0);
   endtask
 
@@ -243,9 +248,10 @@ module tacora_seq_tb;
     last_short = sent.size() - 1;
 
     wait_phase_end(1'b1, 20.0, last);
-    check(last == last_short + settle + periods,
-          $sformatf("NTC phase ended %0d ticks after the burst, expected %0d", last - last_short,
-                    settle + periods));
+    if (last >= 0)
+      check(last == last_short + settle + periods,
+            $sformatf("NTC phase ended %0d ticks after the burst, expected %0d", last - last_short,
+                      settle + periods));
     wait_conversions(1, 20.0);
   endtask
 
@@ -328,9 +334,10 @@ module tacora_seq_tb;
     check(stall === 1'b0, "stall high 4 clocks after the ticks came back");
 
     wait_phase_end(phase, 20.0, last);
-    check(last == resumed + settle - 1 + periods,
-          $sformatf("phase ended %0d ticks after the stall, expected %0d", last - resumed + 1,
-                    settle + periods));
+    if (last >= 0)
+      check(last == resumed + settle - 1 + periods,
+            $sformatf("phase ended %0d ticks after the stall, expected %0d", last - resumed + 1,
+                      settle + periods));
     wait_conversions(1, 20.0);
   endtask
 
@@ -354,9 +361,10 @@ module tacora_seq_tb;
     #(4 * TCLK);
     check(valid === 1'b0, $sformatf("valid high after a period of %0d clocks", period_min - 1));
     wait_phase_end(1'b0, 20.0, last);
-    check(last == bad + settle + periods,
-          $sformatf("PTAT phase ended %0d ticks after a period of %0d clocks, expected %0d",
-                    last - bad, period_min - 1, settle + periods));
+    if (last >= 0)
+      check(last == bad + settle + periods,
+            $sformatf("PTAT phase ended %0d ticks after a period of %0d clocks, expected %0d",
+                      last - bad, period_min - 1, settle + periods));
 
     wait_phase(1'b1, 40.0);
     repeat (10) @(posedge tick);
@@ -366,9 +374,10 @@ module tacora_seq_tb;
     #(4 * TCLK);
     check(valid === 1'b0, $sformatf("valid high after a period of %0d clocks", period_max + 1));
     wait_phase_end(1'b1, 20.0, last);
-    check(last == bad + settle - 1 + periods,
-          $sformatf("NTC phase ended %0d ticks after a period of %0d clocks, expected %0d",
-                    last - bad + 1, period_max + 1, settle + periods));
+    if (last >= 0)
+      check(last == bad + settle - 1 + periods,
+            $sformatf("NTC phase ended %0d ticks after a period of %0d clocks, expected %0d",
+                      last - bad + 1, period_max + 1, settle + periods));
 
     aligned = 1'b0;
     set_row(1);
