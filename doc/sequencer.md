@@ -104,7 +104,8 @@ edge case then fails.
 | Run | Result |
 |---|---|
 | `signoff sim signoff/tacora.toml rtl --corner tt` | checks 197, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
-| the planted copy, as `signoff run signoff/tacora.toml --only faults` runs it | logic_bench fails with 6 failures |
+| the fault's patch applied to a copy of the tree, `python3 benches/rtl.py` | checks 176, failures 5, all in the window edge case |
 
-The faults check's own verdict was not awaited. Before the planted copies it reruns every row of the
-configuration on a clean copy, which is the whole transistor sign-off.
+`signoff run signoff/tacora.toml --only faults` planted the fault and failed logic_bench with 6 failures, on
+the bench before its last change. The check's verdict was not awaited, because it first reruns every row of
+the configuration on a clean copy, which is the whole transistor sign-off.
