@@ -8,6 +8,7 @@
 #   make crossings  the shortest benches at the crossings of the ranges, outside CI
 #   make layout   tacora_sense drawn into build/layout/tacora_sense.gds, with its rule measurements
 #   make flow     the sequencer through the kit's OpenROAD flow into build/flow/, printing violations and slack
+#   make nominal  the model's periods at tt into model/nominal_periods.csv, which the rtl bench reads
 #   make bench B=sense C=slow_cold   one bench at one corner while designing
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -19,7 +20,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-.PHONY: all main test pytest signoff bench matching flow clean
+.PHONY: all main test pytest signoff bench matching flow nominal clean
 .DEFAULT_GOAL := main
 
 main: rtl layout
@@ -38,6 +39,10 @@ test: pytest signoff
 
 bench: rtl layout
 	$(SIGNOFF) sim signoff/tacora.toml $(B) --corner $(C)
+
+nominal: layout
+	$(SIGNOFF) sim signoff/tacora.toml model --corner tt --samples 0 --out build/nominal
+	$(PYTHON) -m model.nominal build/nominal/spec/model/tt/command.log > model/nominal_periods.csv
 
 matching:
 	$(PYTHON) tools/matching.py --samples 20 -j 2 --out build/matching

@@ -32,7 +32,8 @@ def main() -> str:
         out += [(f"vptat_v_t{temp}", float(sensor.level(temp, False))),
                 (f"vntc_v_t{temp}", float(sensor.level(temp, True))),
                 (f"period_ptat_us_t{temp}", t_p[k] * 1e6), (f"period_ntc_us_t{temp}", t_n[k] * 1e6),
-                (f"iramp_eff_na_t{temp}", sensor.effective_i(temp, False) * 1e9)]
+                (f"iramp_eff_na_t{temp}", sensor.effective_i(temp, False) * 1e9),
+                (f"jitter_ns_t{temp}", max(sensor.jitter(temp, False), sensor.jitter(temp, True)) * 1e9)]
     for k, temp in enumerate(b.loop_temps):
         out += [(f"vos_ptat_mv_t{temp}", b.ptat[k].v_os * 1e3), (f"vos_ntc_mv_t{temp}", b.ntc[k].v_os * 1e3),
                 (f"td_ptat_us_t{temp}", b.ptat[k].t_d * 1e6), (f"td_ntc_us_t{temp}", b.ntc[k].t_d * 1e6),

@@ -250,6 +250,11 @@ class Sensor:
             raise ModelError(f"noise run: gain {b.noise_gain:g}")
         return band_rms(b.noise_f, b.noise_out, f_lo, f_hi) / b.noise_gain
 
+    def jitter(self, temp: float, ntc: bool) -> float:
+        """rms jitter of one period, s, from the comparator's input noise over its whole band (estimate)."""
+        slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_th", temp, ntc))
+        return period_jitter(self.noise_rms(0.0, 1e12), slope)
+
     def resolution(self, temps=T_SPAN) -> float:
         """rms of one conversion, C, worst over temperature (comparator noise is an estimate)."""
         t_p, t_n = self.periods(temps)
