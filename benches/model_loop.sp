@@ -2,7 +2,7 @@
 vdda vdda 0 {vdd}
 xm vdda 0 vptat vptat sel vth tacora_mux
 xc vdda 0 inp vth icmp cmpo tacora_cmp
-xr vdda 0 vramp cmpo tick tacora_ramp
+xr vdda 0 vramp cmpo_r tick tacora_ramp
 
 * WIRE LOADS AS IN TACORA_TOP
 xwp vptat 0 cparasitic c=30f
@@ -31,7 +31,9 @@ bicmp 0 icmp i = v(ktemp) < 13.5 ? {icmp_0} : v(ktemp) < 48.5 ? {icmp_27} : {icm
 * balance (its input minus VTH is the static offset). Transient: the ramp node is forced 10 mV below the
 * threshold until 10 ns; it trips, resets and restarts. The level steps to NTC at 4 us, the node is forced
 * again from 4.1 to 5.3 us, following VTH while it settles, and trips a second time. The comparator's
-* input is switched by altering rinp, rservo and rnin between 1 ohm and 1e15 ohm.
+* input is switched by altering rinp, rservo and rnin between 1 ohm and 1e15 ohm. In the DC runs the reset
+* switch's gate chain is held low through rcmpol, as between trips, whatever the balanced comparator
+* drives (at slow_cold, 70 C it drove high in 18 of 40 samples and closed the switch).
 vdcmode dcmode 0 1
 vs s 0 0.4
 vtlevel tlevel 0 pwl(0 0 4u 0 4.001u 1)
@@ -42,6 +44,8 @@ sforce vforce vramp_f cforce 0 swbench
 .model swbench sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vmeas vramp_f vramp 0
 rinp vramp inp 1e15
+rcmpo cmpo cmpo_r 1e15
+rcmpol cmpo_r 0 1
 bservo servo 0 v = v(vth) + max(-0.1, min(0.1, 20*(v(xc.x) - v(xc.d1))))
 rservo servo inp 1
 * the noise run's input, set to the balance found by the servo
@@ -61,6 +65,8 @@ foreach t 0 27 70
   alter vdcmode dc=1
   alter rinp = 1e15
   alter rservo = 1
+  alter rcmpo = 1e15
+  alter rcmpol = 1
 
   * leakage into the reset switch against the ramp node, offset at both levels
   save i(vmeas) v(inp) v(vth)
@@ -76,6 +82,8 @@ foreach t 0 27 70
   alter vdcmode dc=0
   alter rservo = 1e15
   alter rinp = 1
+  alter rcmpo = 1
+  alter rcmpol = 1e15
   save v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst)
   tran 20n 8.5u
   wrdata model_tran_$t v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst)
@@ -90,6 +98,8 @@ alter vnin dc=$vbalance
 alter rservo = 1e15
 alter rinp = 1e15
 alter rnin = 1
+alter rcmpo = 1e15
+alter rcmpol = 1
 delete all
 noise v(xc.x) vnin dec 10 10 100meg
 setplot previous
