@@ -1,4 +1,4 @@
-* model_loop: comparator and ramp around the trip at 0, 27 and 70 C, for the error model
+* model_loop: comparator and ramp, one whole period at each level at 0, 27 and 70 C, for the error model
 vdda vdda 0 {vdd}
 xm vdda 0 vptat vptat sel vth tacora_mux
 xc vdda 0 inp vth icmp cmpo tacora_cmp
@@ -18,75 +18,83 @@ xwc cmpo 0 cparasitic c=10f
 .param rlevel=5Meg
 vtemp ktemp 0 27
 vlevel level 0 0
-blevel lvl 0 v = v(ktemp) < 13.5 ? (v(level) + v(tlevel) < 0.5 ? {vptat_0} : {vntc_0})
-+ : v(ktemp) < 48.5 ? (v(level) + v(tlevel) < 0.5 ? {vptat_27} : {vntc_27})
-+ : (v(level) + v(tlevel) < 0.5 ? {vptat_70} : {vntc_70})
+blevel lvl 0 v = v(ktemp) < 13.5 ? (v(level) < 0.5 ? {vptat_0} : {vntc_0})
++ : v(ktemp) < 48.5 ? (v(level) < 0.5 ? {vptat_27} : {vntc_27})
++ : (v(level) < 0.5 ? {vptat_70} : {vntc_70})
 rlevel lvl vptat {rlevel}
 vsel sel 0 0
 biramp 0 vramp i = v(ktemp) < 13.5 ? {iramp_0} : v(ktemp) < 48.5 ? {iramp_27} : {iramp_70}
 bicmp 0 icmp i = v(ktemp) < 13.5 ? {icmp_0} : v(ktemp) < 48.5 ? {icmp_27} : {icmp_70}
 
 * BENCH CONTROLS
-* DC runs: the ramp node is forced to vs, and an ideal servo holds the comparator's first stage at
-* balance (its input minus VTH is the static offset). Transient: the ramp node is forced 10 mV below the
-* threshold until 10 ns; it trips, resets and restarts. The level steps to NTC at 4 us, the node is forced
-* again from 4.1 to 5.3 us, following VTH while it settles, and trips a second time. The comparator's
-* input is switched by altering rinp, rservo and rnin between 1 ohm and 1e15 ohm. In the DC runs the reset
-* switch's gate chain is held low through rcmpol, as between trips, whatever the balanced comparator
-* drives (at slow_cold, 70 C it drove high in 18 of 40 samples and closed the switch).
+* Leakage run (dcmode = 1): the ramp node is forced to vs, a staircase of 0.1 to 0.8 V in 0.5 us steps, the
+* comparator's input held 50 mV below VTH and the reset switch's gate chain held low through rcmpol, as
+* between trips. It is a transient because a DC sweep's operating point failed at 0 C in a slow_cold sample. Transient (dcmode = 0): the ramp
+* node is forced 10 mV below the trip point until 10 ns; it trips, resets, runs one whole period, and trips
+* again. The offset is the ramp node minus the level where the first stage balances (X = D1) on the ramp.
+* The comparator's input is switched by altering rinp, rinl and rnin between 1 ohm and 1e15 ohm.
 vdcmode dcmode 0 1
-vs s 0 0.4
-vtlevel tlevel 0 pwl(0 0 4u 0 4.001u 1)
-vhold hold 0 pwl(0 1 10n 1 11n 0 4.1u 0 4.101u 1 5.3u 1 5.301u 0)
-bforce vforce 0 v = v(dcmode) > 0.5 ? v(s) : min(v(lvl), v(vth)) - 10m
+vs s 0 pwl(0 0.1 0.5u 0.1 0.51u 0.2 1u 0.2 1.01u 0.3 1.5u 0.3 1.51u 0.4 2u 0.4 2.01u 0.5 2.5u 0.5 2.51u 0.6 3u 0.6 3.01u 0.7 3.5u 0.7 3.51u 0.8)
+vhold hold 0 pwl(0 1 10n 1 11n 0)
+vofs ofs 0 -15m
+bforce vforce 0 v = v(dcmode) > 0.5 ? v(s) : min(v(lvl), v(vth)) + v(ofs) - 10m
 bcforce cforce 0 v = v(dcmode) > 0.5 || v(hold) > 0.5 ? 1 : 0
 sforce vforce vramp_f cforce 0 swbench
 .model swbench sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vmeas vramp_f vramp 0
 rinp vramp inp 1e15
+binl inl 0 v = v(vth) - 50m
+rinl inl inp 1
 rcmpo cmpo cmpo_r 1e15
 rcmpol cmpo_r 0 1
-bservo servo 0 v = v(vth) + max(-0.1, min(0.1, 20*(v(xc.x) - v(xc.d1))))
-rservo servo inp 1
-* the noise run's input, set to the balance found by the servo
+* the noise run's input, at the balance found on the ramp at 27 C
 vnin nin 0 0 ac 1
 rnin nin inp 1e15
 
-* The break-before-make decode of the mux starts in its PTAT state
-.nodeset v(xm.enp)={vdd} v(xm.enn)=0
+* The break-before-make decode of the mux starts in its PTAT state, the levels near their values. With the
+* default chgtol, ngspice cut its step to 1e-20 s at a trip at slow_cold (node vptat), as in the startup bench.
+.nodeset v(xm.enp)={vdd} v(xm.enn)=0 v(vptat)={vptat_27} v(vth)={vptat_27}
+.option chgtol=1e-16
+.csparam tstop={tstop}
 
 .control
 optran 0 1 1 100n 200u 20u
 set wr_singlescale
 set wr_vecnames
+set tstop = $&tstop
 foreach t 0 27 70
   option temp=$t
   alter vtemp dc=$t
-  alter vdcmode dc=1
-  alter rinp = 1e15
-  alter rservo = 1
-  alter rcmpo = 1e15
-  alter rcmpol = 1
 
-  * leakage into the reset switch against the ramp node, offset at both levels
-  save i(vmeas) v(inp) v(vth)
-  dc vs 0.1 0.8 0.1 vlevel 0 1 1
-  wrdata model_dc_$t i(vmeas) v(inp) v(vth)
-  let tnow = $t
-  if tnow = 27
-    let vtmp = v(inp)[3]
-    set vbalance = $&vtmp
-  end
-
-  * trip, reset and restart at both levels
+  * one whole period at each level; the forced start lies 25 mV below the level
   alter vdcmode dc=0
-  alter rservo = 1e15
+  alter rinl = 1e15
   alter rinp = 1
   alter rcmpo = 1
   alter rcmpol = 1e15
-  save v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst)
-  tran 20n 8.5u
-  wrdata model_tran_$t v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst)
+  save v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst) v(xc.x) v(xc.d1)
+  alter vlevel dc=0
+  tran 200n $tstop
+  wrdata model_ptat_$t v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst) v(xc.x) v(xc.d1)
+  let tnow = $t
+  if tnow = 27
+    meas tran vbalance FIND v(vramp) WHEN v(xc.x)=v(xc.d1) FALL=LAST
+    set vnoise = $&vbalance
+  end
+  alter vlevel dc=1
+  tran 200n $tstop
+  wrdata model_ntc_$t v(vramp) v(lvl) v(vth) v(cmpo) v(xr.rst) v(xc.x) v(xc.d1)
+  alter vlevel dc=0
+
+  * leakage into the reset switch against the ramp node
+  alter vdcmode dc=1
+  alter rinp = 1e15
+  alter rinl = 1
+  alter rcmpo = 1e15
+  alter rcmpol = 1
+  save i(vmeas) v(vramp)
+  tran 50n 4u
+  wrdata model_leak_$t v(vramp) i(vmeas)
 end
 
 * COMPARATOR NOISE AT 27 C, PTAT LEVEL
@@ -94,9 +102,9 @@ option temp=27
 alter vtemp dc=27
 alter vdcmode dc=1
 alter vlevel dc=0
-alter vnin dc=$vbalance
-alter rservo = 1e15
+alter vnin dc=$vnoise
 alter rinp = 1e15
+alter rinl = 1e15
 alter rnin = 1
 alter rcmpo = 1e15
 alter rcmpol = 1

@@ -25,6 +25,11 @@ def main() -> str:
     b = sensor.blocks
     errors = sensor.trim_errors()
     t_p, t_n = sensor.periods()
+    readings = sensor.readings()
+    with open(run_dir / "model_curve.csv", "w") as f:
+        f.write("temp_c,period_ptat_us,period_ntc_us,mu,trim_err_c\n")
+        for row in zip(T_SPAN, t_p * 1e6, t_n * 1e6, readings, errors):
+            f.write(",".join(f"{v:.8g}" for v in row) + "\n")
 
     out = []
     for temp in (0, 27, 70):
@@ -37,7 +42,7 @@ def main() -> str:
     for k, temp in enumerate(b.loop_temps):
         out += [(f"vos_ptat_mv_t{temp}", b.ptat[k].v_os * 1e3), (f"vos_ntc_mv_t{temp}", b.ntc[k].v_os * 1e3),
                 (f"td_ptat_us_t{temp}", b.ptat[k].t_d * 1e6), (f"td_ntc_us_t{temp}", b.ntc[k].t_d * 1e6),
-                (f"cramp_pf_t{temp}", b.ptat[k].c_th * 1e12),
+                (f"cramp_pf_t{temp}", b.ptat[k].c_eff * 1e12),
                 (f"leak_pa_t{temp}", float(max(abs(b.leak[k]))) * 1e12)]
     out += [("noise_uv", sensor.noise_rms(0.0, 1e12) * 1e6),
             ("trim_err_c", float(max(abs(errors)))),

@@ -1,7 +1,8 @@
 """Block runs of the error model: benches/model_sense.sp and benches/model_loop.sp through ngspice.
 
 The sense run sweeps tacora_sense with its loads from 74 down to -1 C in 5 C steps. The loop run takes the
-levels and currents at 0, 27 and 70 C and runs the mux, comparator and ramp alone around the trip.
+levels and currents at 0, 27 and 70 C and runs the mux, comparator and ramp alone, one whole period at
+each level.
 """
 
 from __future__ import annotations
@@ -19,13 +20,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SENSE_DECK = ROOT / "benches" / "model_sense.sp"
 LOOP_DECK = ROOT / "benches" / "model_loop.sp"
 LOOP_TEMPS = (0, 27, 70)
-LEAK_V = np.round(np.arange(0.1, 0.81, 0.1), 3)   # vs sweep of the loop run's DC part, V
+LEAK_V = np.round(np.arange(0.1, 0.81, 0.1), 3)   # staircase of the loop run's leakage transient, V
+LEAK_READ = (np.arange(len(LEAK_V)) + 1) * 0.5e-6 - 50e-9  # read at the end of each 0.5 us step, s
 V_LEAK_SENSE = 0.4                                 # ramp node held by the sense run, V
 
-# transient windows of the loop run, s: PTAT from the start, NTC once the node is released at 5.3 us
-WINDOWS = {False: (11e-9, 4.0e-6), True: (5.301e-6, 8.5e-6)}
-FIT_AFTER = (0.1e-6, 0.4e-6)     # restart fit, after the reset switch opens
-FIT_BEFORE = (0.1e-6, 0.2e-6)    # threshold fit: from the window's start + 0.1 us to the crossing - 0.2 us
+FIT_AFTER = (0.2e-6, 2.0e-6)     # restart fit after the reset switch opens, s
+C_GUESS = 2.3e-12                # ramp node, F: only to size each transient's length
+T_DEAD_GUESS = 1.5e-6            # dead time, s: the same
 
 _LOG_ERRORS = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|fatal|can't find|"
                          r"no such vector|unable to", re.IGNORECASE | re.MULTILINE)
@@ -100,27 +101,28 @@ def line_fit(t, x, start: float, stop: float) -> tuple[float, float]:
     return float(slope), float(value)
 
 
-def loop_point(tran: np.ndarray, ntc: bool, v_os: float, vdd: float, i_ramp: float,
-               leak_v: np.ndarray, leak: np.ndarray) -> LoopPoint:
-    """Dead time, restart voltage and node capacitance of one trip in the loop run's transient."""
-    t, v_ramp, level, rst = tran[:, 0], tran[:, 1], tran[:, 2], tran[:, 5]
-    start, stop = WINDOWS[ntc]
-    v_th = float(np.interp(start, t, level))
-    t_cross = crossing(t, v_ramp, v_th + v_os, True, start, stop)
-    t_rel = crossing(t, rst, 0.5 * vdd, False, t_cross, stop)
-    if t_rel + FIT_AFTER[1] > stop:
-        raise ModelError(f"the ramp restarts at {t_rel * 1e6:.3f} us, too late to fit before "
-                         f"{stop * 1e6:.3f} us")
-    slope_low, v_0 = line_fit(t, v_ramp, t_rel + FIT_AFTER[0], t_rel + FIT_AFTER[1])
-    v_0 -= slope_low * FIT_AFTER[0]
-    slope_th, v_fit = line_fit(t, v_ramp, start + FIT_BEFORE[0], t_cross - FIT_BEFORE[1])
-    if slope_low <= 0 or slope_th <= 0:
-        raise ModelError(f"the ramp does not rise ({slope_low:g}, {slope_th:g} V/s)")
-    v_low = v_0 + slope_low * np.mean(FIT_AFTER)
-    i_low = i_ramp - float(np.interp(v_low, leak_v, leak))
-    i_th = i_ramp - float(np.interp(v_fit, leak_v, leak))
-    return LoopPoint(v_os=v_os, t_d=t_rel - t_cross, v_0=v_0,
-                     c_low=i_low / slope_low, c_th=i_th / slope_th)
+def loop_point(tran: np.ndarray, vdd: float, i_ramp: float, leak_v: np.ndarray,
+               leak: np.ndarray) -> LoopPoint:
+    """Offset, dead time, restart voltage and effective capacitance from one whole period of the loop run:
+    the ramp restarts at t_1, the comparator's first stage balances at t_b, and the ramp restarts again at
+    t_2. The offset is the ramp node minus the level at t_b."""
+    t, v_ramp, level, rst, x, d1 = tran[:, 0], tran[:, 1], tran[:, 2], tran[:, 5], tran[:, 6], tran[:, 7]
+    stop = float(t[-1])
+    v_th = float(level[-1])
+    t_1 = crossing(t, rst, 0.5 * vdd, False, 0.0, stop)
+    t_b = crossing(t, x - d1, 0.0, False, t_1 + FIT_AFTER[1], stop)
+    t_2 = crossing(t, rst, 0.5 * vdd, False, t_b, stop)
+    v_end = float(np.interp(t_b, t, v_ramp))
+    slope, v_fit = line_fit(t, v_ramp, t_1 + FIT_AFTER[0], t_1 + FIT_AFTER[1])
+    v_0 = v_fit - slope * FIT_AFTER[0]
+    if slope <= 0 or not v_0 < v_end:
+        raise ModelError(f"the ramp does not rise from its restart ({slope:g} V/s from {v_0:g} V)")
+    v = np.linspace(v_0, v_end, 201)
+    i_eff = i_ramp - np.interp(v, leak_v, leak)
+    if np.any(i_eff <= 0):
+        raise ModelError("the reset switch's leakage exceeds the ramp current")
+    return LoopPoint(v_os=v_end - v_th, t_d=t_2 - t_b, v_0=v_0,
+                     c_eff=(t_b - t_1) / float(np.trapezoid(1.0 / i_eff, v)))
 
 
 def run_blocks(header: Path, netlist: Path, run_dir: Path) -> Blocks:
@@ -140,6 +142,9 @@ def run_blocks(header: Path, netlist: Path, run_dir: Path) -> Blocks:
         vals = {name: float(CubicSpline(temps, y)(temp)) for name, y in
                 (("vptat", v_ptat), ("vntc", v_ntc), ("iramp", i_held), ("icmp", i_cmp))}
         values.append(".param " + " ".join(f"{k}_{temp}={v:.9g}" for k, v in vals.items()))
+    longest = max(C_GUESS * max(np.interp(t, temps, v_ptat), np.interp(t, temps, v_ntc))
+                  / np.interp(t, temps, i_held) for t in LOOP_TEMPS)
+    values.append(f".param tstop={5e-6 + 1.25 * (longest + T_DEAD_GUESS):.4g}")
     values_file = run_dir / "model_values.inc"
     values_file.write_text("\n".join(values) + "\n")
     run_ngspice(run_dir, "model_loop_run", [header, netlist, values_file, LOOP_DECK])
@@ -147,16 +152,16 @@ def run_blocks(header: Path, netlist: Path, run_dir: Path) -> Blocks:
     leaks, ptat, ntc = [], [], []
     for temp in LOOP_TEMPS:
         i_ramp = float(CubicSpline(temps, i_held)(temp))
-        dc = read_table(run_dir / f"model_dc_{temp}", 4)
-        if len(dc) != 2 * len(LEAK_V) or not np.allclose(dc[:len(LEAK_V), 0], LEAK_V):
-            raise ModelError(f"model_dc_{temp}: expected the sweep {LEAK_V} at two levels")
-        leak = i_ramp + dc[:len(LEAK_V), 1]
-        v_os = [float(np.mean(dc[k * len(LEAK_V):(k + 1) * len(LEAK_V), 2]
-                              - dc[k * len(LEAK_V):(k + 1) * len(LEAK_V), 3])) for k in (0, 1)]
-        tran = read_table(run_dir / f"model_tran_{temp}", 6)
+        stairs = read_table(run_dir / f"model_leak_{temp}", 3)
+        if stairs[-1, 0] < LEAK_READ[-1]:
+            raise ModelError(f"model_leak_{temp}: ends at {stairs[-1, 0] * 1e6:.3f} us")
+        v_read = np.interp(LEAK_READ, stairs[:, 0], stairs[:, 1])
+        if not np.allclose(v_read, LEAK_V, atol=1e-4):
+            raise ModelError(f"model_leak_{temp}: the ramp node reads {v_read}, not {LEAK_V}")
+        leak = i_ramp + np.interp(LEAK_READ, stairs[:, 0], stairs[:, 2])
         try:
-            ptat.append(loop_point(tran, False, v_os[0], vdd, i_ramp, LEAK_V, leak))
-            ntc.append(loop_point(tran, True, v_os[1], vdd, i_ramp, LEAK_V, leak))
+            ptat.append(loop_point(read_table(run_dir / f"model_ptat_{temp}", 8), vdd, i_ramp, LEAK_V, leak))
+            ntc.append(loop_point(read_table(run_dir / f"model_ntc_{temp}", 8), vdd, i_ramp, LEAK_V, leak))
         except ModelError as err:
             raise ModelError(f"loop run at {temp} C: {err}") from None
         leaks.append(leak)

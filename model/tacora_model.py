@@ -136,12 +136,11 @@ def band_rms(freq, density, f_lo: float, f_hi: float) -> float:
 
 @dataclass
 class LoopPoint:
-    """Comparator and ramp at one temperature and level, from the loop run."""
+    """Comparator and ramp at one temperature and level, from one whole period of the loop run."""
     v_os: float          # static offset, V (comparator input minus VTH at the first stage's balance)
     t_d: float           # dead time, s: from the ramp crossing V_th + V_os to its restart
     v_0: float           # ramp node at the restart, V
-    c_low: float         # ramp node capacitance just after the restart, F
-    c_th: float          # ramp node capacitance just below the threshold, F
+    c_eff: float         # ramp node capacitance that gives the run's charging time with I_eff(V), F
 
 
 @dataclass
@@ -199,32 +198,27 @@ class Sensor:
     def effective_current(self, temp: float, v):
         return self._i_source(temp) - self.leakage(temp, v)
 
-    def charging_time(self, temp: float, ntc: bool) -> float:
-        """Time from V_0 to V_th + V_os: the integral of C(V) / I_eff(V) dV."""
+    def swing(self, temp: float, ntc: bool) -> tuple[float, float]:
+        """(V_0, V_th + V_os): where the ramp restarts and where the comparator trips."""
         v_0 = float(self.loop_figure("v_0", temp, ntc))
         v_end = float(self.level(temp, ntc) + self.loop_figure("v_os", temp, ntc))
-        c_low = float(self.loop_figure("c_low", temp, ntc))
-        c_th = float(self.loop_figure("c_th", temp, ntc))
         if not v_0 < v_end:
             raise ModelError(f"{temp:g} C: the ramp restarts at {v_0:g} V, above its end {v_end:g} V")
+        return v_0, v_end
+
+    def effective_i(self, temp: float, ntc: bool) -> float:
+        """I_ramp,eff: the constant current that charges the node over the same swing in the same time."""
+        v_0, v_end = self.swing(temp, ntc)
         v = np.linspace(v_0, v_end, 201)
-        c = c_low + (c_th - c_low) * (v - v_0) / (v_end - v_0)
         i = self.effective_current(temp, v)
         if np.any(i <= 0):
             raise ModelError(f"{temp:g} C: the leakage exceeds the ramp current")
-        return float(np.trapezoid(c / i, v))
-
-    def effective_i(self, temp: float, ntc: bool) -> float:
-        """I_ramp,eff: the constant current that charges the mean capacitance over the same swing."""
-        v_0 = float(self.loop_figure("v_0", temp, ntc))
-        swing = float(self.level(temp, ntc) + self.loop_figure("v_os", temp, ntc)) - v_0
-        c_mean = 0.5 * float(self.loop_figure("c_low", temp, ntc) + self.loop_figure("c_th", temp, ntc))
-        return c_mean * swing / self.charging_time(temp, ntc)
+        return (v_end - v_0) / float(np.trapezoid(1.0 / i, v))
 
     def period(self, temp: float, ntc: bool) -> float:
-        c_mean = 0.5 * float(self.loop_figure("c_low", temp, ntc) + self.loop_figure("c_th", temp, ntc))
-        return period(c_mean, float(self.level(temp, ntc)), float(self.loop_figure("v_os", temp, ntc)),
-                      float(self.loop_figure("v_0", temp, ntc)), self.effective_i(temp, ntc),
+        v_0, v_end = self.swing(temp, ntc)
+        return period(float(self.loop_figure("c_eff", temp, ntc)), float(self.level(temp, ntc)),
+                      float(self.loop_figure("v_os", temp, ntc)), v_0, self.effective_i(temp, ntc),
                       float(self.loop_figure("t_d", temp, ntc)))
 
     def periods(self, temps=T_SPAN):
@@ -252,7 +246,7 @@ class Sensor:
 
     def jitter(self, temp: float, ntc: bool) -> float:
         """rms jitter of one period, s, from the comparator's input noise over its whole band (estimate)."""
-        slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_th", temp, ntc))
+        slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_eff", temp, ntc))
         return period_jitter(self.noise_rms(0.0, 1e12), slope)
 
     def resolution(self, temps=T_SPAN) -> float:
@@ -264,7 +258,7 @@ class Sensor:
         for k, temp in enumerate(temps):
             sigmas = []
             for ntc, t in ((False, t_p[k]), (True, t_n[k])):
-                slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_th", temp, ntc))
+                slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_eff", temp, ntc))
                 fast = self.noise_rms(1.0 / t, 1e12)
                 slow = self.noise_rms(1.0 / (2 * PERIODS * t), 1.0 / t)
                 span = span_sigma(period_jitter(fast, slope), period_jitter(slow, slope))

@@ -104,7 +104,7 @@ def test_reading_sigma_of_known_counts():
 
 def made_up_blocks(t_d=0.8e-6, v_os=1e-3, leak_scale=0.0):
     temps = np.arange(-5.0, 71.0, 5.0)
-    point = tm.LoopPoint(v_os=v_os, t_d=t_d, v_0=0.0005, c_low=2.0e-12, c_th=2.0e-12)
+    point = tm.LoopPoint(v_os=v_os, t_d=t_d, v_0=0.0005, c_eff=2.0e-12)
     return tm.Blocks(temps=temps, v_ptat=0.55 + 2e-3 * temps, v_ntc=0.65 - 0.26e-3 * temps,
                      i_source=np.full(len(temps), 24e-9), loop_temps=(0, 27, 70),
                      leak_v=bl.LEAK_V, leak=leak_scale * np.ones((3, len(bl.LEAK_V))),
@@ -145,32 +145,39 @@ def test_read_table_refuses_a_garbled_line(tmp_path):
         bl.read_table(path, 2)
 
 
-def synthetic_trip(ntc=False):
-    """A ramp at 10 mV/us from 0.5905 V crosses 0.6005 V after 1 us; the comparator trips 50 ns later, the
-    switch resets the node for 0.5 us, and the ramp restarts from 1 mV at 20 mV/us: a dead time of 0.55 us."""
-    start, stop = bl.WINDOWS[ntc]
-    t = np.arange(start, stop, 5e-9)
-    t_trip = start + 1.05e-6
-    t_rel = t_trip + 0.5e-6
-    v = np.where(t < t_trip, 0.5905 + 1e4 * (t - start), 0.0)
-    v = np.where(t >= t_rel, 0.001 + 2e4 * (t - t_rel), v)
-    rst = np.where((t >= t_trip) & (t < t_rel), 1.2, 0.0)
+def synthetic_period():
+    """The node starts at 0.5905 V and rises at 10 mV/us, and the comparator's first stage balances at
+    0.6005 V (0.6 V plus 0.5 mV of offset) after 1 us; it trips 50 ns later and the switch holds the node
+    for 0.5 us. The ramp then restarts from 1 mV at the same 10 mV/us (20 nA into 2 pF) and trips again:
+    a dead time of 0.55 us."""
+    t = np.arange(0.0, 65e-6, 5e-9)
+    t_1 = 1.55e-6
+    t_c = t_1 + 0.5995 / 1e4
+    v = np.where(t < 1.05e-6, 0.5905 + 1e4 * t, 0.0)
+    v = np.where((t >= t_1) & (t < t_c + 0.05e-6), 0.001 + 1e4 * (t - t_1), v)
+    rst = np.where(((t >= 1.05e-6) & (t < t_1)) | ((t >= t_c + 0.05e-6) & (t < t_c + 0.55e-6)), 1.2, 0.0)
     level = np.full(len(t), 0.6)
-    return np.column_stack([t, v, level, level, rst, rst])
+    x = 26 * (0.6005 - v)
+    return np.column_stack([t, v, level, level, rst, rst, x, np.zeros(len(t))])
 
 
-@pytest.mark.parametrize("ntc", [False, True])
-def test_loop_point_of_a_synthetic_trip(ntc):
-    p = bl.loop_point(synthetic_trip(ntc), ntc, v_os=0.5e-3, vdd=1.2, i_ramp=20e-9,
-                      leak_v=bl.LEAK_V, leak=np.zeros(len(bl.LEAK_V)))
+def test_loop_point_of_a_synthetic_period():
+    p = bl.loop_point(synthetic_period(), vdd=1.2, i_ramp=20e-9, leak_v=bl.LEAK_V,
+                      leak=np.zeros(len(bl.LEAK_V)))
+    assert p.v_os == pytest.approx(0.5e-3, abs=1e-6)
     assert p.t_d == pytest.approx(0.55e-6, abs=6e-9)
-    assert p.v_0 == pytest.approx(0.001, abs=2e-4)
-    assert p.c_th == pytest.approx(2e-12, rel=1e-3)   # 20 nA / 10 mV/us
-    assert p.c_low == pytest.approx(1e-12, rel=1e-3)  # 20 nA / 20 mV/us
+    assert p.v_0 == pytest.approx(0.001, abs=5e-5)  # the step edge sits half a 5 ns sample early
+    assert p.c_eff == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_loop_point_counts_the_leakage():
+    # 2 nA of leakage at every voltage leaves 18 nA: the same run then means 1.8 pF
+    p = bl.loop_point(synthetic_period(), 1.2, 20e-9, bl.LEAK_V, np.full(len(bl.LEAK_V), 2e-9))
+    assert p.c_eff == pytest.approx(1.8e-12, rel=1e-3)
 
 
 def test_loop_point_fails_without_a_reset():
-    tran = synthetic_trip()
+    tran = synthetic_period()
     tran[:, 5] = 0.0
     with pytest.raises(tm.ModelError):
-        bl.loop_point(tran, False, 0.5e-3, 1.2, 20e-9, bl.LEAK_V, np.zeros(len(bl.LEAK_V)))
+        bl.loop_point(tran, 1.2, 20e-9, bl.LEAK_V, np.zeros(len(bl.LEAK_V)))
