@@ -9,6 +9,7 @@
 #   make layout   tacora_sense drawn into build/layout/tacora_sense.gds, with its rule measurements
 #   make flow     the sequencer through the kit's OpenROAD flow into build/flow/, printing violations and slack
 #   make nominal  the model's periods at tt into model/nominal_periods.csv, which the rtl bench reads
+#   make datasheet  the datasheet's curves into doc/ (model at three corners with 40 samples, convert at tt)
 #   make bench B=sense C=slow_cold   one bench at one corner while designing
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -20,7 +21,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-.PHONY: all main test pytest signoff bench matching flow nominal clean
+.PHONY: all main test pytest signoff bench matching flow nominal datasheet clean
 .DEFAULT_GOAL := main
 
 main: rtl layout
@@ -43,6 +44,15 @@ bench: rtl layout
 nominal: layout
 	$(SIGNOFF) sim signoff/tacora.toml model --corner tt --samples 0 --out build/nominal
 	$(PYTHON) -m model.nominal build/nominal/spec/model/tt/command.log > model/nominal_periods.csv
+
+DATASHEET_RUNS := build/datasheet
+datasheet: rtl layout
+	@set -e; for c in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim signoff/tacora.toml model --corner $$c --samples 0 --out $(DATASHEET_RUNS)/model_$$c; \
+	  $(SIGNOFF) sim signoff/tacora.toml model --corner $$c --samples 40 -j 4 --out $(DATASHEET_RUNS)/model_mm_$$c; \
+	done
+	$(SIGNOFF) sim signoff/tacora.toml convert --corner tt --samples 0 --out $(DATASHEET_RUNS)/convert
+	$(PYTHON) tools/datasheet.py $(DATASHEET_RUNS) doc
 
 matching:
 	$(PYTHON) tools/matching.py --samples 20 -j 2 --out build/matching
