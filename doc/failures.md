@@ -286,3 +286,30 @@ clkbuf_0_clk/X with fanout 16 among its max fanout violators. Cause: the cluster
 only, and on a die about 200 um across a 100 um buffer distance added no level above them. Fix:
 CTS_BUF_DISTANCE 50 um, which puts a buffer level under the root (21 clock buffers, fanout at most 8). The
 flow bench now counts the final report's max slew, capacitance and fanout violators.
+
+## Error model block runs
+
+**The sense run's operating point failed at slow_cold.** `signoff sim ... model --corner slow_cold --samples 40`:
+39 of 40 samples stopped at the first point of the sweep from -5 C ('timestep too small' in ngspice's
+transient operating point, node vptat). Cause: from zero the self-biased core found no operating point at
+the cold end of the slow corner. Fix: the sweep runs from 74 down to -1 C. The operating point at 74 C
+converged in every sample of the same run, and the cold points follow by continuation.
+
+**The balanced comparator closed the reset switch.** Same run, after the fix above: 18 of 40 samples read a
+leakage of 12 to 30 uA at 70 C. Cause: the DC runs then held the comparator's first stage at its balance,
+where its output can sit anywhere, and the ramp cell turned it into a reset. Fix: in the DC runs the ramp
+cell's input is held low through a bench resistor, as between trips.
+
+**The servo that held the first stage at balance failed to converge.** Same run: the loop run's DC sweep
+stopped at 0 C in one sample (node xc.z), and the servo left the later stages at their trip points, where
+the solution is ill-conditioned. Fix: the offset is read where the first stage balances on the ramp in the
+whole-period transient, and the DC runs hold the comparator's input 50 mV low. One DC sweep's operating
+point still failed at 0 C in that sample while a transient's did not, so the leakage is read from a
+staircase transient.
+
+**The model missed the transistor readings by 1 C at slow_cold.** The model from the first loop run against
+convert's spans of CI run R3 (commit c3c3e2e): model_err_c 0.99 C at slow_cold, 0.07 C at tt. Cause: the ramp
+node's capacitance was taken from the slope just below the trip, where the comparator's input adds its
+Miller capacitance, 2.6 % above the value over the rest of the ramp, and more at one level than the other.
+Fix: the loop run simulates one whole period at each level and takes the effective capacitance from its
+charging time. The same comparison then gave 0.10 C at slow_cold, 0.06 C at tt and 0.17 C at fast_hot.
