@@ -4,7 +4,8 @@ Design review table
 Each case that a design review of the architecture or a run of the circuit showed failing, its severity,
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
 architecture's design review. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
-commit b7144ac, and M7 to M10 cases met while mending them.
+commit b7144ac, and M7 to M10 cases met while mending them. M11 to M13 were met in the error model's block
+runs, and M14 and M15 are open items of earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +45,8 @@ commit b7144ac, and M7 to M10 cases met while mending them.
      - convert bench (main_typ, main_corners)
    * - DR8. Reset-switch leakage differs between phases
      - minor
-     - Two short NMOS in series; they leak 64 and 66 pA at 0.55 and 0.65 V at fast_hot, not ten times less than one
-     - benches/leak.sp (outside CI); the model's ramp run is pending (model)
+     - Two short NMOS in series; they leak 64 and 66 pA at 0.55 and 0.65 V at fast_hot (benches/leak.sp), 4.5 times less than one device, not ten. The model takes the ramp's effective current at each level with the leakage read at 0.1 to 0.8 V: 36 to 132 pA at fast_hot, 70 C, against 22.6 to 26.3 nA (40 samples, `signoff sim ... model --corner fast_hot --samples 40` at commit 968c24b)
+     - model bench (trim_error at fast_hot, 40 samples); model_agreement at fast_hot
    * - DR9. The VPTAT mismatch budget ignored the hot-end headroom
      - blocking
      - The core's mirror branches take four units each, every mirror unit is W=8 L=2, M1 is four units, M3, M4 and M6 have four times the area. VPTAT sigma 9.8 mV at fast, 0 C (low end 3 sigma at 0.506 V). The gate condition is missed by 25 mV with the measured V_SD,min, about 0.05 C at the hot end (doc/matching.md)
@@ -98,3 +99,23 @@ commit b7144ac, and M7 to M10 cases met while mending them.
      - serious
      - The extracted inner nodes of series stacks hold a fraction of a femtofarad. chgtol=1e-16 in the startup deck; the testmux deck's transient operating point in 10 ns steps
      - startup at slow_cold sample 2 and fast_hot_low, testmux at slow_cold_high, rerun by hand (doc/failures.md)
+   * - M11. The model's sense run found no operating point at slow_cold
+     - serious
+     - 39 of 40 samples failed from -5 C. The sweep runs from 74 down to -1 C, where the operating point converged in every sample (doc/failures.md)
+     - trim_error, 40 samples at slow_cold
+   * - M12. The model's DC runs closed the reset switch, or failed to converge, with the comparator at balance
+     - serious
+     - The ramp cell's input is held low and the comparator's input 50 mV low in the DC runs. The offset is read on the ramp, where the first stage balances, and the leakage from a staircase transient (doc/model.md)
+     - trim_error, 40 samples at each corner
+   * - M13. The model missed the transistor readings by 1 C at slow_cold
+     - blocking
+     - The ramp node's capacitance, taken just below the trip, held the comparator's Miller capacitance. It is now taken from one whole period at each level (doc/failures.md)
+     - model_agreement at each corner
+   * - M14. ngspice stops with 'timestep too small' at some ramp resets of the whole circuit
+     - minor
+     - The cause is not found. The whole-circuit deck limits the step to 20 ns, testmux holds the ramp, and convert and shift repeat a stopped run once with half the step and print step_retries
+     - convert and shift (step_retries)
+   * - M15. The core current moves 0.4 to 0.5 % between the supply ends, against 0.13 % in the plan
+     - minor
+     - None: the reading shifts 0.18 C at tt between the supply ends (supply_shift, run R3 of the README), inside its row of 1.0 C. Where the plan's figure went wrong is not analysed
+     - core bench (i_supply_pct), supply_shift
