@@ -97,7 +97,8 @@ module tacora_seq_tb;
 
   // CONVERSION MONITOR
   bit  armed;
-  int  done, wide_done, sel_changes;
+  int  done, wide_done, sel_changes, aborts;
+  int  aborts_due;     // NTC phase aborts the running case allows
   int  p_end, n_end;   // index of the tick that ended the last PTAT and NTC phase
   real sel_fall;
   real changes[$];     // ns, test pin changes
@@ -132,16 +133,38 @@ module tacora_seq_tb;
 
   always @(posedge sel_ntc) if (armed) p_end = sent.size() - 1;
 
+  // The NTC phase of a pair must begin at the PTAT span's last tick and take its settle tick next,
+  // within the window, with no abort between them.
+  task automatic check_pair;
+    real gap;
+    check(n_end - p_end == settle + periods,
+          $sformatf("NTC phase ended %0d ticks after the PTAT span's last tick, expected %0d",
+                    n_end - p_end, settle + periods));
+    if (p_end + 1 < sent.size()) begin
+      gap = (sent[p_end + 1] - sent[p_end]) / TCLK;
+      check(gap <= period_max + 1,
+            $sformatf("settle tick %0.1f clocks after the PTAT span's last tick", gap));
+    end
+  endtask
+
+  // sel_ntc falls at the end of a conversion with valid high, or at an abort with valid low. An abort
+  // is accepted only where the running case disturbs the ticks or the test pins.
   always @(negedge sel_ntc)
     if (armed) begin
       sel_fall = $realtime;
       n_end    = sent.size() - 1;
       #1;
-      check(valid === 1'b1, "valid low at the end of a conversion");
-      check_span("PTAT", n_ptat, p_end);
-      check_span("NTC", n_ntc, n_end);
-      check(stall === 1'b0 && ovf === 1'b0, $sformatf("stall %b ovf %b", stall, ovf));
-      done++;
+      if (valid === 1'b1) begin
+        check_span("PTAT", n_ptat, p_end);
+        check_span("NTC", n_ntc, n_end);
+        check_pair();
+        check(stall === 1'b0 && ovf === 1'b0, $sformatf("stall %b ovf %b", stall, ovf));
+        done++;
+      end else begin
+        check(aborts_due > 0, $sformatf("NTC phase ended with valid %b and no disturbance", valid));
+        if (aborts_due > 0) aborts_due--;
+        aborts++;
+      end
     end
 
   always @(posedge valid)
@@ -233,26 +256,31 @@ module tacora_seq_tb;
     wait_conversions(1, 20.0);
   endtask
 
+  // The first short period aborts the NTC phase. The conversion restarts in the PTAT phase, and the
+  // third short period restarts it once more.
   task automatic burst;
     int  last_short, last;
     case_name = "burst of short periods";
     wait_phase(1'b1, 40.0);
     repeat (20) @(posedge tick);
     check(valid === 1'b1, "valid low before the burst");
+    aborts_due = 1;
     repeat (3) extra.push_back(40 * TCLK);
 
     @(posedge tick);
     #(4 * TCLK);
     check(valid === 1'b0, "valid high 4 clocks after a period of 40 clocks");
+    check(sel_ntc === 1'b0, "sel_ntc high 4 clocks after a period of 40 clocks");
     repeat (2) @(posedge tick);
     last_short = sent.size() - 1;
 
-    wait_phase_end(1'b1, 20.0, last);
+    wait_phase_end(1'b0, 20.0, last);
     if (last >= 0)
       check(last == last_short + settle + periods,
-            $sformatf("NTC phase ended %0d ticks after the burst, expected %0d", last - last_short,
+            $sformatf("PTAT phase ended %0d ticks after the burst, expected %0d", last - last_short,
                       settle + periods));
     wait_conversions(1, 20.0);
+    aborts_due = 0;
   endtask
 
   task automatic long_span;
@@ -297,35 +325,39 @@ module tacora_seq_tb;
     t_change = $realtime;
     changes.push_back(t_change);
     disturb_until = t_change + 700e3;
+    aborts_due    = phase;
     ten  = ten_next;
     tsel = tsel_next;
     #(4 * TCLK);
     check(valid === 1'b0, "valid high 4 clocks after the change");
+    check(sel_ntc === 1'b0, "sel_ntc high 4 clocks after the change");
 
-    // the phase starts again at the first tick after the wait (two or three clocks of synchronizer)
-    wait_phase_end(phase, test_wait * TCLK / 1e6 + 20.0, last);
+    // the PTAT phase starts again at the first tick after the wait (two or three clocks of synchronizer)
+    wait_phase_end(1'b0, test_wait * TCLK / 1e6 + 20.0, last);
     lo = first_after(t_change + test_wait * TCLK) + settle - 1;
     hi = first_after(t_change + (test_wait + 3) * TCLK) + settle - 1;
     if (last >= 0)
       check(last - periods >= lo && last - periods <= hi,
             $sformatf("span from tick %0d, expected %0d to %0d", last - periods, lo, hi));
     wait_conversions(1, 20.0);
+    aborts_due = 0;
   endtask
 
+  // The stall aborts the phase it falls in, and the conversion restarts in the PTAT phase.
   task automatic stall_case;
     int  resumed, last;
     real t_last;
-    logic phase;
     case_name = "stall";
     @(posedge tick);
     check(valid === 1'b1, "valid low before the stall");
-    t_last = sent[sent.size() - 1];
-    phase  = sel_ntc;
+    t_last     = sent[sent.size() - 1];
+    aborts_due = 1;
     extra.push_back(5000 * TCLK);
 
     #(t_last + (stall_clocks + 1) * TCLK - $realtime);
     check(stall === 1'b0, $sformatf("stall high %0d clocks after the last tick", stall_clocks + 1));
     check(valid === 1'b0, "valid high in a stall");
+    check(sel_ntc === 1'b0, "sel_ntc high in a stall");
     #(3 * TCLK);
     check(stall === 1'b1, $sformatf("stall low %0d clocks after the last tick", stall_clocks + 4));
     @(posedge tick);
@@ -333,12 +365,13 @@ module tacora_seq_tb;
     #(4 * TCLK);
     check(stall === 1'b0, "stall high 4 clocks after the ticks came back");
 
-    wait_phase_end(phase, 20.0, last);
+    wait_phase_end(1'b0, 20.0, last);
     if (last >= 0)
       check(last == resumed + settle - 1 + periods,
-            $sformatf("phase ended %0d ticks after the stall, expected %0d", last - resumed + 1,
+            $sformatf("PTAT phase ended %0d ticks after the stall, expected %0d", last - resumed + 1,
                       settle + periods));
     wait_conversions(1, 20.0);
+    aborts_due = 0;
   endtask
 
   // Ticks on the clock grid make the periods whole clocks, so the window's bounds are met exactly.
@@ -366,18 +399,22 @@ module tacora_seq_tb;
             $sformatf("PTAT phase ended %0d ticks after a period of %0d clocks, expected %0d",
                       last - bad, period_min - 1, settle + periods));
 
+    // too long a period in the NTC phase restarts the conversion in the PTAT phase
     wait_phase(1'b1, 40.0);
     repeat (10) @(posedge tick);
+    aborts_due = 1;
     extra.push_back((period_max + 1) * TCLK);
     @(posedge tick);
     bad = sent.size() - 1;
     #(4 * TCLK);
     check(valid === 1'b0, $sformatf("valid high after a period of %0d clocks", period_max + 1));
-    wait_phase_end(1'b1, 20.0, last);
+    check(sel_ntc === 1'b0, $sformatf("sel_ntc high after a period of %0d clocks", period_max + 1));
+    wait_phase_end(1'b0, 20.0, last);
     if (last >= 0)
       check(last == bad + settle - 1 + periods,
-            $sformatf("NTC phase ended %0d ticks after a period of %0d clocks, expected %0d",
+            $sformatf("PTAT phase ended %0d ticks after a period of %0d clocks, expected %0d",
                       last - bad + 1, period_max + 1, settle + periods));
+    aborts_due = 0;
 
     aligned = 1'b0;
     set_row(1);

@@ -32,11 +32,11 @@ commit b7144ac, and M7 to M10 cases met while mending them.
      - sense bench (pin at 0 V and VDDA), testmux bench; each path's leakage is not yet printed by a bench
    * - DR5. Entering test mode disturbs the conversion
      - serious
-     - Break-before-make decode in tacora_tmux. tacora_seq takes ten and tsel through a two-flop synchronizer, and any change clears valid, aborts the phase and waits TEST_WAIT = 6,000 clocks before the settle period (doc/sequencer.md)
+     - Break-before-make decode in tacora_tmux. tacora_seq takes ten and tsel through a two-flop synchronizer, and any change clears valid, aborts the conversion and waits TEST_WAIT = 6,000 clocks before the PTAT phase's settle period. Every abort returns to the PTAT phase, so a valid pair is a PTAT span and the NTC span directly after it (doc/sequencer.md)
      - rtl bench (row logic_bench): ten and tsel changes in each phase. No transistor run changes test mode while converting yet
    * - DR6. A stalled or glitched ramp is counted; the span can wrap
      - serious
-     - Each counted tick period is held to 120 to 480 clocks; outside it valid clears and the phase restarts. Spans saturate with a sticky ovf and clear valid (doc/sequencer.md)
+     - Each counted tick period is held to 120 to 480 clocks; outside it valid clears and the conversion restarts in the PTAT phase. Spans saturate with a sticky ovf and clear valid (doc/sequencer.md)
      - rtl bench (row logic_bench): a gap, a burst of short periods, a span past 2^16, a stall and the window's edges; planted fault window_low_bound
    * - DR7. Quantization at PERIODS = 4 swamps the rows
      - serious

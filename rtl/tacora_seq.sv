@@ -77,8 +77,8 @@ module tacora_seq #(
 
   assign stall = idle[IW-1];
 
-  // With no tick by the time idle reaches PERIOD_MAX - 1 the period will be too long. The phase
-  // restarts then, so that the late tick starts the new span.
+  // With no tick by the time idle reaches PERIOD_MAX - 1 the period will be too long. The conversion
+  // restarts then, so that the late tick starts the new PTAT span.
   wire too_short = idle < IW'(PERIOD_MIN - 1);
   wire too_long  = idle >= IW'(PERIOD_MAX - 1);
 
@@ -87,7 +87,7 @@ module tacora_seq #(
   logic [HW-1:0] hold;    // clocks left of the test-mode wait
   logic [15:0]   t_start; // counter sampled at the SETTLE-th tick
   logic          full;    // 2^16 clocks or more since t_start: the span saturates
-  logic [15:0]   p_span;  // PTAT span, held until the NTC span completes the pair
+  logic [15:0]   p_span;  // PTAT span, held through the NTC phase that follows it
   logic          p_full;  // the held PTAT span saturated
 
   wire [15:0] span = full ? 16'hFFFF : (cnt - t_start);
@@ -110,16 +110,20 @@ module tacora_seq #(
       // cnt + 1 == t_start: the counter is about to come round to the start sample
       if (counted && cnt + 16'd1 == t_start) full <= 1'b1;
 
+      // Every abort returns to the PTAT phase, so that a PTAT span is paired only with the NTC span
+      // that follows it directly and not with one measured after a test-mode wait or a stall.
       if (test_change) begin
-        hold   <= HW'(TEST_WAIT);
-        nticks <= '0;
-        valid  <= 1'b0;
+        hold    <= HW'(TEST_WAIT);
+        nticks  <= '0;
+        sel_ntc <= 1'b0;
+        valid   <= 1'b0;
       end else if (hold != '0) begin
         hold <= hold - 1'b1;
       end else if (tick_det) begin
         if (counted && too_short) begin
-          nticks <= '0;
-          valid  <= 1'b0;
+          nticks  <= '0;
+          sel_ntc <= 1'b0;
+          valid   <= 1'b0;
         end else if (nticks == TW'(SETTLE - 1)) begin
           t_start <= cnt;
           full    <= 1'b0;
@@ -140,8 +144,9 @@ module tacora_seq #(
           nticks <= nticks + 1'b1;
         end
       end else if (too_long) begin
-        nticks <= '0;
-        valid  <= 1'b0;
+        nticks  <= '0;
+        sel_ntc <= 1'b0;
+        valid   <= 1'b0;
       end
     end
 

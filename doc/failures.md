@@ -278,6 +278,14 @@ stage I.
 **Crowbar in the ramp's pulse stretcher (3 to 6 uA, 82 nA average at fast_hot).** The inverter after the
 slow node had L = 1u. Fix: weak long-L inverters; 38 nA average at fast_hot.
 
+## tacora_seq
+
+**A valid pair could hold a PTAT span measured long before its NTC span.** An abort in the NTC phase (a test
+pin change, a period outside the window, a stall) restarted the NTC phase and kept the held PTAT span. After
+test mode was held for seconds, valid could rise on a PTAT span from before it. Fix: every abort returns to
+the PTAT phase. The rtl bench now checks at each conversion that the NTC phase's settle tick directly follows
+the PTAT span's last tick, and the sequencer before the fix fails 12 of its checks.
+
 ## tacora_seq through the OpenROAD flow
 
 **The clock tree's root buffer drove 16 leaf buffers against the Liberty's fanout limit of 8.** First flow

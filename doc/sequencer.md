@@ -3,8 +3,8 @@
 tacora_seq (rtl/tacora_seq.sv) selects the phase of the analog top and counts 4 MHz clocks over PERIODS
 tick periods of each phase. TICK is asynchronous to the clock. It toggles a flop, the toggle passes a two-flop
 synchronizer, and an edge detector gives one clock-wide event a tick. A free-running 16-bit counter is sampled
-at the first and the last counted tick of a phase, and the difference is the span. The PTAT span is held until
-the NTC span completes the pair, and then both are published together with valid.
+at the first and the last counted tick of a phase, and the difference is the span. The PTAT span is held
+through the NTC phase that follows it, and then both are published together with valid.
 
 ## Ports
 
@@ -52,22 +52,27 @@ the period that ends at the first tick of a phase.
 
 | Event | Response |
 |---|---|
-| a counted period shorter than PERIOD_MIN | valid clears, and the phase restarts at the next tick |
-| no tick within PERIOD_MAX clocks | valid clears at once, and the late tick starts the phase again |
+| a counted period shorter than PERIOD_MIN | valid clears, and the conversion restarts in the PTAT phase at the next tick |
+| no tick within PERIOD_MAX clocks | valid clears at once, and the late tick starts the PTAT phase again |
 | no tick for 2^STALL_LOG2 clocks | stall rises, and falls with the next tick |
 | a span of 2^16 clocks or more | the span reads 0xFFFF, ovf rises and stays, valid stays low for that pair |
 
-A restart keeps sel_ntc. A PTAT span already held is paired with the NTC span that follows the restart.
+Every abort returns to the PTAT phase, and sel_ntc falls if the NTC phase was running. A held PTAT span is
+dropped with it. A valid pair is therefore one PTAT span and the NTC span that follows it directly, with the
+NTC phase's settle tick right after the PTAT span's last tick. The sequencer used to restart the NTC phase
+and keep the PTAT span, which could pair that span with an NTC span measured long after it, for instance
+once test mode had been held for seconds.
+
 With the default parameters a span cannot reach 2^16 clocks, because the window ends it first. Saturation
 matters for longer phases or a wider window, and the bench checks it on a copy whose PERIOD_MAX is 2,000.
 
 ## Test mode
 
 ten and tsel pass a two-flop synchronizer of their own. Any change of the synchronized value clears valid,
-aborts the running phase and starts a wait of TEST_WAIT clocks, during which ticks are not taken. A further
-change during the wait starts it again. After the wait the phase begins again with its settle period, in the
-same phase. Conversions continue while test mode is held, since the pin's 10 Gohm load moves a level by less
-than a millivolt once it has settled.
+aborts the running conversion and starts a wait of TEST_WAIT clocks, during which ticks are not taken. A
+further change during the wait starts it again. After the wait the PTAT phase begins with its settle period.
+Conversions continue while test mode is held, since the pin's 10 Gohm load moves a level by less than a
+millivolt once it has settled.
 
 The synchronizer resets to ten and tsel low. If test mode is held through reset, its release shows as a
 change, and the first conversion waits TEST_WAIT clocks longer.
@@ -82,17 +87,20 @@ line it can't parse.
 
 benches/tacora_seq_tb.sv runs PERIODS = 64 on ticks of 0.5 us, with the file's jitter (2 ns rms) on each edge and seed 1. At
 every conversion it checks valid, both counts against the span of the ticks sent (within one clock), every
-counted period against the window, and that no test pin change or its wait falls inside a span.
+counted period against the window, and that no test pin change or its wait falls inside a span. It also checks
+that the pair is direct. The NTC phase must end 65 ticks after the PTAT span's last tick, and its settle
+period must lie inside the window. A fall of sel_ntc with valid low counts as an abort, and it fails outside the cases that
+disturb the ticks or the test pins.
 
 | Case | Checks |
 |---|---|
 | conversions at 0, 27, 70 C | counts within one clock (plus jitter) of PERIODS x period x 4 MHz, valid high |
 | gap of 1,000 clocks in a PTAT phase | valid low within PERIOD_MAX, no stall, phase ends 65 ticks after the gap |
-| three periods of 40 clocks in an NTC phase | valid low, phase ends 65 ticks after the last short tick |
+| three periods of 40 clocks in an NTC phase | valid and sel_ntc low within 4 clocks, the PTAT phase ends 65 ticks after the last short tick |
 | periods of 1,100 clocks | no conversion, valid low; the wide-window copy saturates both spans to 0xFFFF with ovf high and valid low, and ovf stays high after |
-| ten and tsel changes, each in both phases | valid low within 4 clocks, the span starts at the first tick after the wait, the next conversion is clean |
-| no tick for 5,000 clocks | stall rises between 4,097 and 4,100 clocks after the tick, falls within 4 clocks of the next |
-| ticks on the clock grid | periods of exactly PERIOD_MIN and PERIOD_MAX give counts of 64 x 120 and 64 x 480 with valid high; one period of PERIOD_MIN - 1 or PERIOD_MAX + 1 restarts the phase |
+| ten and tsel changes, each in both phases | valid and sel_ntc low within 4 clocks, the PTAT span starts at the first tick after the wait, the next conversion is clean |
+| no tick for 5,000 clocks | valid and sel_ntc low, stall rises between 4,097 and 4,100 clocks after the tick, falls within 4 clocks of the next, the PTAT phase ends 65 ticks after it |
+| ticks on the clock grid | periods of exactly PERIOD_MIN and PERIOD_MAX give counts of 64 x 120 and 64 x 480 with valid high; one period of PERIOD_MIN - 1 in a PTAT phase or PERIOD_MAX + 1 in an NTC phase restarts the conversion in the PTAT phase |
 
 benches/tacora_seq_reset_tb.sv holds three copies through reset with the clock running: one with tick, ten
 and tsel at X, one with them undriven, and one with ticks running and the test pins at X. It samples every
@@ -103,8 +111,8 @@ edge case then fails.
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/tacora.toml rtl --corner tt` | checks 197, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
-| the fault's patch applied to a copy of the tree, `python3 benches/rtl.py` | checks 176, failures 5, all in the window edge case |
+| `python3 benches/rtl.py` | checks 217, failures 0, reset_samples 40,008, unknowns 0 |
+| the fault's patch applied to a copy of the tree, `python3 benches/rtl.py` | checks 195, failures 5, all in the window edge case |
 
 `signoff run signoff/tacora.toml --only faults` planted the fault and failed logic_bench with 6 failures, on
 the bench before its last change. The check's verdict was not awaited, because it first reruns every row of
