@@ -12,7 +12,9 @@ create_clock -name tick -period 10000.0 [get_ports tick]
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks tick]
 
 # ---- INPUTS ----
-# rst_n comes from the host with no relation to clk and drives reset pins only: its edges are not timed.
+# rst_n comes from the host with no relation to clk. It reaches only the reset pins of the two-flop reset
+# synchronizer and of the tick toggle flop, and those edges are not timed. The synchronizer's output resets
+# every other flop, and its recovery and removal are timed against clk.
 set_false_path -from [get_ports rst_n]
 
 # ten and tsel are static test pins read through a synchronizer.

@@ -32,16 +32,27 @@ module tacora_seq #(
   localparam int IW    = STALL_LOG2 + 1;         // clocks since the last tick, saturating
   localparam int HW    = $clog2(TEST_WAIT + 1);  // test-mode wait counter
 
+  // RESET SYNCHRONIZER
+  logic [1:0] rst_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+
+  wire rst_clk_n = rst_sync[1];  // asserted with rst_n, released on clk
+
   // TICK SYNCHRONIZER
+  // The toggle flop keeps the raw rst_n, because its clock tick is unrelated to clk and a release on clk
+  // would be no safer for it. A release close to a tick only decides whether that tick toggles the flop,
+  // and the synchronizer below takes that like any other tick edge.
   logic tick_toggle;
   always_ff @(posedge tick or negedge rst_n)
     if (!rst_n) tick_toggle <= 1'b0;
     else        tick_toggle <= ~tick_toggle;
 
   logic [2:0] tick_sync;  // [0], [1] synchronizer, [2] previous state
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) tick_sync <= 3'b000;
-    else        tick_sync <= {tick_sync[1:0], tick_toggle};
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) tick_sync <= 3'b000;
+    else            tick_sync <= {tick_sync[1:0], tick_toggle};
 
   wire tick_det = tick_sync[2] ^ tick_sync[1];
 
@@ -49,8 +60,8 @@ module tacora_seq #(
   // The reset state is ten and tsel low. Test mode held through reset shows as a change when reset
   // ends, and costs one settling wait.
   logic [2:0] test_meta, test_sync, test_last;  // {ten, tsel}
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
       test_meta <= '0;
       test_sync <= '0;
       test_last <= '0;
@@ -64,16 +75,16 @@ module tacora_seq #(
 
   // FREE-RUNNING COUNTER
   logic [15:0] cnt;
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) cnt <= '0;
-    else        cnt <= cnt + 16'd1;
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) cnt <= '0;
+    else            cnt <= cnt + 16'd1;
 
   // CLOCKS SINCE THE LAST TICK
   logic [IW-1:0] idle;  // the period ending at a detected tick is idle + 1
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                idle <= '0;
-    else if (tick_det)         idle <= '0;
-    else if (!idle[IW-1])      idle <= idle + 1'b1;
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n)       idle <= '0;
+    else if (tick_det)    idle <= '0;
+    else if (!idle[IW-1]) idle <= idle + 1'b1;
 
   assign stall = idle[IW-1];
 
@@ -93,8 +104,8 @@ module tacora_seq #(
   wire [15:0] span = full ? 16'hFFFF : (cnt - t_start);
   wire        counted = nticks >= TW'(SETTLE);  // the period ending now is a whole counted one
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
       sel_ntc <= 1'b0;
       nticks  <= '0;
       hold    <= '0;

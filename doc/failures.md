@@ -286,6 +286,12 @@ test mode was held for seconds, valid could rise on a PTAT span from before it. 
 the PTAT phase. The rtl bench now checks at each conversion that the NTC phase's settle tick directly follows
 the PTAT span's last tick, and the sequencer before the fix fails 12 of its checks.
 
+**The release of rst_n reached every flop unsynchronized, and was not timed.** The flow took rst_n as a
+false path, so recovery and removal at the reset pins were not checked, and a release near a clock edge
+could leave part of the counters in reset for one more clock. Fix: a two-flop reset synchronizer on clk
+resets the clk-domain flops, and only rst_n itself is a false path. The flow now times the internal reset
+(the asynchronous path group).
+
 ## tacora_seq through the OpenROAD flow
 
 **The clock tree's root buffer drove 16 leaf buffers against the Liberty's fanout limit of 8.** First flow

@@ -11,7 +11,7 @@ through the NTC phase that follows it, and then both are published together with
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | clk | in | 1 | 4 MHz clock |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released on clk through a synchronizer |
 | tick | in | 1 | one pulse at the end of each ramp, asynchronous |
 | ten | in | 1 | test enable pin, asynchronous |
 | tsel | in | 2 | test select pins, asynchronous |
@@ -76,6 +76,17 @@ millivolt once it has settled.
 
 The synchronizer resets to ten and tsel low. If test mode is held through reset, its release shows as a
 change, and the first conversion waits TEST_WAIT clocks longer.
+
+## Reset
+
+rst_n clears every flop at once when it falls. Its release passes a two-flop synchronizer on clk, whose
+output resets every clk-domain flop, so that they all leave reset on one clock edge, the second after rst_n
+rises. The flow times that internal reset for recovery and removal against clk (doc/flow.md).
+
+The tick toggle flop keeps the raw rst_n. Its clock is tick, which has no relation to clk, and a release
+synchronized to clk would be no safer for it. A tick close to the release either toggles the flop or not,
+and the tick synchronizer takes the result like any other tick edge. A tick in the two clocks before the
+internal release is still seen, as the first tick after reset.
 
 ## Verification
 
