@@ -34,12 +34,15 @@ routing 133 s against 46 to 49 s.
 | clk | clock, 250 ns | |
 | tick | its own clock, 10 us | it clocks the toggle flop alone; its shortest period is about 12 us |
 | tick against clk | asynchronous clock groups | the toggle flop is read through the two-flop synchronizer |
-| rst_n | false path | it comes from the host with no relation to clk and drives reset pins only |
+| rst_n | false path | it comes from the host with no relation to clk, and reaches only the reset synchronizer and the tick toggle flop |
+| internal reset, the reset synchronizer's output | timed against clk, recovery and removal | it resets every clk-domain flop |
 | ten, tsel | false path | static test pins, read through a synchronizer |
 | n_ptat, n_ntc, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
 | sel_ntc | false path | it switches the analog threshold mux, which settles within the discarded first tick period of a phase |
 
-Note that with rst_n a false path, recovery and removal at the reset pins are not timed.
+OpenSTA reports recovery and removal in the path group asynchronous, and slack_ns takes that group in with
+the others. In F2's netlist rst_n passes its input buffer to the reset pins of the two synchronizer flops and
+the tick toggle flop, and to nothing else.
 
 ## What the bench reads
 
@@ -60,35 +63,35 @@ tests/test_flow.py checks the reading on report excerpts in tests/cases/flow/.
 
 ## Results
 
-Run F1: `signoff sim signoff/tacora.toml flow --out build/sim_flow` on commit 5c4fdc4 (the sequencer of
-that commit, before its tick-period window and test-mode abort), 114 s on the shared development machine
-with 2 threads.
+Run F2: `signoff sim signoff/tacora.toml flow --out build/sim_flow` on commit 251dfe8 (the sequencer with
+its tick-period window, test-mode abort, aborts back to the PTAT phase and reset synchronizer), 167 s on the
+shared development machine with 2 threads.
 
 | Figure | Value |
 |---|---|
-| Routing DRC violations | 0 (162 after the router's first pass, 0 after its fourth) |
+| Routing DRC violations | 0 (224 after the router's first pass, 0 after its fourth) |
 | Antenna nets | 0 |
 | Max slew, capacitance and fanout violators | 0 |
 | KLayout DRC items, density rules apart | 0 |
 | KLayout density and coverage items (not counted) | 15 |
 | violations | 0 |
-| Worst setup slack | 199.11 ns (slow) |
-| Worst hold slack | 0.109 ns (fast) |
-| slack_ns | 0.109 ns |
+| Worst setup slack | 198.96 ns (slow) |
+| Worst hold slack | 0.114 ns (fast) |
+| slack_ns | 0.114 ns |
 
-| Corner | Setup, clk | Hold, clk | Setup, tick | Hold, tick |
-|---|---|---|---|---|
-| slow | 199.108 ns | 0.264 ns | 9999.501 ns | 0.335 ns |
-| fast | 199.625 ns | 0.109 ns | 9999.795 ns | 0.141 ns |
+| Corner | Setup, clk | Hold, clk | Recovery | Removal | Setup, tick | Hold, tick |
+|---|---|---|---|---|---|---|
+| slow | 198.957 ns | 0.266 ns | 247.917 ns | 0.646 ns | 9999.492 ns | 0.341 ns |
+| fast | 199.563 ns | 0.114 ns | 249.181 ns | 0.248 ns | 9999.793 ns | 0.143 ns |
 
 | Block | Value |
 |---|---|
-| Die | 176.3 x 176.3 um (31,073 um2), core 19,670 um2 |
-| Cells | 605 (108 flip-flops, 21 clock buffers, 76 repair buffers), 11,117 um2, 57 % of the core |
-| Fill cells | 2,443 |
+| Die | 190.8 x 190.8 um (36,418 um2), core 23,515 um2 |
+| Cells | 794 (133 flip-flops, 43 clock buffers, 12 clock inverters, 86 repair buffers), 14,307 um2, 61 % of the core |
+| Fill cells | 2,650 |
 
-The figures will move once the sequencer gains its tick-period window and test-mode abort. The
-utilization target sizes the die from the cell area, so a few more registers give a slightly larger die.
+The earlier run F1, on the sequencer before its window and test-mode abort, had 605 cells with 108
+flip-flops on a die of 176.3 x 176.3 um. The utilization target sizes the die from the cell area.
 
 ## Not covered
 

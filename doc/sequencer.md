@@ -122,9 +122,11 @@ edge case then fails.
 
 | Run | Result |
 |---|---|
-| `python3 benches/rtl.py` | checks 217, failures 0, reset_samples 40,008, unknowns 0 |
-| the fault's patch applied to a copy of the tree, `python3 benches/rtl.py` | checks 195, failures 5, all in the window edge case |
+| `signoff sim signoff/tacora.toml rtl --corner tt` on commit 251dfe8 | checks 217, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
+| the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 251dfe8, `python3 benches/rtl.py` | checks 195, failures 5, all in the window edge case |
+| the bench of commit 251dfe8 on the sequencer before aborts returned to the PTAT phase (Icarus, seed 1) | checks 213, failures 12, in the burst, the two NTC test pin changes and the window edges |
+| `signoff sim signoff/tacora.toml convert --corner tt --samples 0` on commit 251dfe8, the sequencer inside ngspice at PERIODS = 4 | count_err_clk 0.423, trim_err_c 0.362 C, model_err_c 0.049 C, one shim reversal; main_typ, model_agreement and supply_current met at tt |
 
 `signoff run signoff/tacora.toml --only faults` planted the fault and failed logic_bench with 6 failures, on
-the bench before its last change. The check's verdict was not awaited, because it first reruns every row of
+an earlier version of the bench. It was not run on the bench above. The check's verdict was not awaited, because it first reruns every row of
 the configuration on a clean copy, which is the whole transistor sign-off.
