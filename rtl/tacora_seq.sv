@@ -32,16 +32,27 @@ module tacora_seq #(
   localparam int IW    = STALL_LOG2 + 1;         // clocks since the last tick, saturating
   localparam int HW    = $clog2(TEST_WAIT + 1);  // test-mode wait counter
 
+  // RESET SYNCHRONIZER
+  logic [1:0] rst_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+
+  wire rst_clk_n = rst_sync[1];  // asserted with rst_n, released on clk
+
   // TICK SYNCHRONIZER
+  // The toggle flop keeps the raw rst_n, because its clock tick is unrelated to clk and a release on clk
+  // would be no safer for it. A release close to a tick only decides whether that tick toggles the flop,
+  // and the synchronizer below takes that like any other tick edge.
   logic tick_toggle;
   always_ff @(posedge tick or negedge rst_n)
     if (!rst_n) tick_toggle <= 1'b0;
     else        tick_toggle <= ~tick_toggle;
 
   logic [2:0] tick_sync;  // [0], [1] synchronizer, [2] previous state
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) tick_sync <= 3'b000;
-    else        tick_sync <= {tick_sync[1:0], tick_toggle};
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) tick_sync <= 3'b000;
+    else            tick_sync <= {tick_sync[1:0], tick_toggle};
 
   wire tick_det = tick_sync[2] ^ tick_sync[1];
 
@@ -49,8 +60,8 @@ module tacora_seq #(
   // The reset state is ten and tsel low. Test mode held through reset shows as a change when reset
   // ends, and costs one settling wait.
   logic [2:0] test_meta, test_sync, test_last;  // {ten, tsel}
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
       test_meta <= '0;
       test_sync <= '0;
       test_last <= '0;
@@ -64,21 +75,21 @@ module tacora_seq #(
 
   // FREE-RUNNING COUNTER
   logic [15:0] cnt;
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) cnt <= '0;
-    else        cnt <= cnt + 16'd1;
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) cnt <= '0;
+    else            cnt <= cnt + 16'd1;
 
   // CLOCKS SINCE THE LAST TICK
   logic [IW-1:0] idle;  // the period ending at a detected tick is idle + 1
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                idle <= '0;
-    else if (tick_det)         idle <= '0;
-    else if (!idle[IW-1])      idle <= idle + 1'b1;
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n)       idle <= '0;
+    else if (tick_det)    idle <= '0;
+    else if (!idle[IW-1]) idle <= idle + 1'b1;
 
   assign stall = idle[IW-1];
 
-  // With no tick by the time idle reaches PERIOD_MAX - 1 the period will be too long. The phase
-  // restarts then, so that the late tick starts the new span.
+  // With no tick by the time idle reaches PERIOD_MAX - 1 the period will be too long. The conversion
+  // restarts then, so that the late tick starts the new PTAT span.
   wire too_short = idle < IW'(PERIOD_MIN - 1);
   wire too_long  = idle >= IW'(PERIOD_MAX - 1);
 
@@ -87,14 +98,14 @@ module tacora_seq #(
   logic [HW-1:0] hold;    // clocks left of the test-mode wait
   logic [15:0]   t_start; // counter sampled at the SETTLE-th tick
   logic          full;    // 2^16 clocks or more since t_start: the span saturates
-  logic [15:0]   p_span;  // PTAT span, held until the NTC span completes the pair
+  logic [15:0]   p_span;  // PTAT span, held through the NTC phase that follows it
   logic          p_full;  // the held PTAT span saturated
 
   wire [15:0] span = full ? 16'hFFFF : (cnt - t_start);
   wire        counted = nticks >= TW'(SETTLE);  // the period ending now is a whole counted one
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
       sel_ntc <= 1'b0;
       nticks  <= '0;
       hold    <= '0;
@@ -110,16 +121,20 @@ module tacora_seq #(
       // cnt + 1 == t_start: the counter is about to come round to the start sample
       if (counted && cnt + 16'd1 == t_start) full <= 1'b1;
 
+      // Every abort returns to the PTAT phase, so that a PTAT span is paired only with the NTC span
+      // that follows it directly and not with one measured after a test-mode wait or a stall.
       if (test_change) begin
-        hold   <= HW'(TEST_WAIT);
-        nticks <= '0;
-        valid  <= 1'b0;
+        hold    <= HW'(TEST_WAIT);
+        nticks  <= '0;
+        sel_ntc <= 1'b0;
+        valid   <= 1'b0;
       end else if (hold != '0) begin
         hold <= hold - 1'b1;
       end else if (tick_det) begin
         if (counted && too_short) begin
-          nticks <= '0;
-          valid  <= 1'b0;
+          nticks  <= '0;
+          sel_ntc <= 1'b0;
+          valid   <= 1'b0;
         end else if (nticks == TW'(SETTLE - 1)) begin
           t_start <= cnt;
           full    <= 1'b0;
@@ -140,8 +155,9 @@ module tacora_seq #(
           nticks <= nticks + 1'b1;
         end
       end else if (too_long) begin
-        nticks <= '0;
-        valid  <= 1'b0;
+        nticks  <= '0;
+        sel_ntc <= 1'b0;
+        valid   <= 1'b0;
       end
     end
 
