@@ -20,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import tacora_model as tm  # noqa: E402
+from model.blocks import read_columns  # noqa: E402
 
 # ---- constants of the reading and of the run ----
 F_CLK = tm.F_CLK    # sequencer clock, Hz
@@ -193,27 +194,13 @@ def run_ngspice(deck: Path) -> int:
 # ---------------------------------------------------------------- reading the outputs
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
-    """A wrdata file written with wr_singlescale and wr_vecnames: one header, numeric rows."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
+    """A wrdata file written with wr_singlescale and wr_vecnames: column name -> values."""
+    try:
+        names, data = read_columns(path)
+    except tm.ModelError as err:
+        raise BenchError(str(err)) from None
+    if len(data) < 2:
         raise BenchError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        parts = ln.split()
-        if not parts:
-            continue
-        if len(parts) != len(names):
-            raise BenchError(f"{path}:{k}: {len(parts)} fields, expected {len(names)}")
-        try:
-            rows.append([float(p) for p in parts])
-        except ValueError:
-            raise BenchError(f"{path}:{k}: not a number: {ln.strip()[:60]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: non-finite values")
     return {n.lower(): data[:, j] for j, n in enumerate(names)}
 
 

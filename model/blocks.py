@@ -32,25 +32,34 @@ _LOG_ERRORS = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborte
                          r"no such vector|unable to", re.IGNORECASE | re.MULTILINE)
 
 
-def read_table(path: Path, columns: int) -> np.ndarray:
-    """A wrdata file with a header line and `columns` numeric columns."""
+def read_columns(path: Path) -> tuple[list[str], np.ndarray]:
+    """A wrdata file written with wr_vecnames: its column names and numeric rows (blank lines skipped)."""
     if not path.is_file():
-        raise ModelError(f"{path.name}: not written")
+        raise ModelError(f"{path}: no such file")
     lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
     if len(lines) < 2:
-        raise ModelError(f"{path.name}: no data rows")
+        raise ModelError(f"{path}: no data rows")
+    names = lines[0].split()
     rows = []
     for k, ln in enumerate(lines[1:], start=2):
         parts = ln.split()
-        if len(parts) != columns:
-            raise ModelError(f"{path.name}:{k}: {len(parts)} fields, expected {columns}")
+        if len(parts) != len(names):
+            raise ModelError(f"{path}:{k}: {len(parts)} fields, expected {len(names)}")
         try:
             rows.append([float(p) for p in parts])
         except ValueError:
-            raise ModelError(f"{path.name}:{k}: not a number: {ln.strip()[:60]}") from None
+            raise ModelError(f"{path}:{k}: not a number: {ln.strip()[:60]}") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path.name}: values that are not finite")
+        raise ModelError(f"{path}: values that are not finite")
+    return names, data
+
+
+def read_table(path: Path, columns: int) -> np.ndarray:
+    """A wrdata file with a header line and `columns` numeric columns."""
+    names, data = read_columns(path)
+    if len(names) != columns:
+        raise ModelError(f"{path}: {len(names)} columns, expected {columns}")
     return data
 
 

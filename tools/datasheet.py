@@ -38,10 +38,10 @@ def levels(runs: Path, out: Path) -> None:
     for corner, style in zip(CORNERS, ("-", "--", ":")):
         d = table(runs / f"model_{corner}" / "spec" / "model" / corner / "model_sense.txt", 5)
         d = d[np.argsort(d[:, 0])]
-        inside = (d[:, 0] >= 0) & (d[:, 0] <= 70)
-        ax.plot(d[inside, 0], d[inside, 1], "C0" + style, label=f"VPTAT {corner}")
-        ax.plot(d[inside, 0], d[inside, 2], "C1" + style, label=f"VNTC {corner}")
+        ax.plot(d[:, 0], d[:, 1], "C0" + style, label=f"VPTAT {corner}")
+        ax.plot(d[:, 0], d[:, 2], "C1" + style, label=f"VNTC {corner}")
     ax.axhspan(0.5, 0.8, color="0.93", zorder=0)
+    ax.set_xlim(0, 70)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("level (V)")
     ax.legend(fontsize=7, ncol=2)
@@ -77,8 +77,11 @@ def supply_current(runs: Path, out: Path) -> None:
     d = table(runs / "convert" / "spec" / "convert" / "tt" / "convert_t27" / "run.txt", 5)
     t, i = d[:, 0], -d[:, 4]
     keep = t > 0.1e-3
+    mean = np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0])
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     ax.plot(t[keep] * 1e3, i[keep] * 1e6, lw=0.5)
+    ax.axhline(mean * 1e6, color="C3", lw=0.8, label=f"mean {mean * 1e6:.3f} uA")
+    ax.legend(fontsize=7, loc="upper right")
     ax.set_yscale("log")
     ax.set_xlabel("time (ms)")
     ax.set_ylabel("VDDA current (uA)")

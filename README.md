@@ -90,8 +90,9 @@ lock). The last line of `signoff run` is its verdict; only **SIGNOFF PASS** is s
 verdict is SIGNOFF OPEN, and signoff/pending lists every row that is not met yet, and every part not built
 yet, each with its reason and best figure.
 
-Also used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, Python 3
-with numpy, scipy and pytest (installed by .ci/run).
+Also used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD and Yosys with the stock
+OpenROAD-flow-scripts under $FLOW_HOME (platform ihp-sg13g2), the IHP SG13G2 kit under $PDK_ROOT, Python 3
+with numpy, scipy and pytest (installed by .ci/run), and matplotlib for `make datasheet` only.
 
 ## Two commands
 
@@ -101,7 +102,8 @@ with numpy, scipy and pytest (installed by .ci/run).
 
 `bash .ci/run` is what CI runs: it installs what the tests need and calls `make test`, then prints
 signoff/pending. `make bench B=sense C=slow_cold` runs one bench at one corner; `make gmid` writes the
-gm/ID tables that the sizing comments cite.
+gm/ID tables that the sizing comments cite; `make flow` runs the sequencer through OpenROAD; `make nominal`
+writes the model's periods that the rtl bench uses; `make datasheet` draws the datasheet's curves.
 
 ## Layout of the repository
 
@@ -109,9 +111,11 @@ gm/ID tables that the sizing comments cite.
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, startup, sense, loop, testmux), and whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply |
-| tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`) |
+| benches/ | plain ngspice decks (core, startup, sense, loop, testmux); whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
+| model/ | the error model (tacora_model.py), its block runs (blocks.py), and the nominal periods for the rtl bench (nominal_periods.csv, written by nominal.py) |
+| flow/ | run.sh and the settings that take tacora_seq through the kit's stock OpenROAD flow |
+| tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`); datasheet.py, the datasheet's curves |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the benches' Python and of the sequencer; tests/cases/ for inputs written here |
-| doc/ | failures.md (each design failure, its cause and fix), design_review.rst (the review table), matching.md, crossings.md, the layout picture |
+| tests/ | pytest tests of the model, the benches' Python, the flow's report reading and the sequencer; tests/cases/ for inputs written here; tests/faults/ for the planted faults |
+| doc/ | datasheet.md with its curves, model.md, sequencer.md, flow.md, failures.md (each design failure, its cause and fix), design_review.rst (the review table), matching.md, crossings.md, the layout picture |
 | layout/ | tacora_sense.py, the layout script with its rule measurements (rules.py) |
