@@ -8,9 +8,10 @@ level into a period, and a SystemVerilog sequencer counts 4 MHz clocks over the 
 host computes mu = a*N_P/(N_N + a*N_P), in which current and capacitance cancel, and trims it at two points.
 Its analog blocks are meant to draw at most 1.2 uA while converting.
 
-Every block is transistors at schematic level, the sequencer runs inside ngspice through d_cosim, and CI
-judges it with `signoff`. tacora_sense is drawn by layout/tacora_sense.py (`make layout`) and signed off alone
-in signoff/sense.toml: drc, lvs and pex pass and core_current is met on its extracted netlist (35,138 um2,
+Every block is transistors, the sequencer runs inside ngspice through d_cosim, and CI judges it with
+`signoff`. A Python model of errors and noise (doc/model.md) takes its parameters from block runs at each
+corner and mismatch sample, and the sequencer goes through the kit's OpenROAD flow (doc/flow.md).
+tacora_sense is drawn by layout/tacora_sense.py (`make layout`) and signed off alone in signoff/sense.toml: drc, lvs and pex pass and core_current is met on its extracted netlist (35,138 um2,
 41.6 to 48.2 nA, `signoff run signoff/sense.toml`). signoff/tacora.toml takes the same layout, so every bench
 of the whole circuit runs on the extracted core.
 
@@ -51,44 +52,53 @@ n_ntc[15:0], valid, stall, ovf out.
 
 | Row (specification) | Limit | Figure, worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Core current | 25 to 100 nA | 41.6 to 48.2 nA | slow_cold 0 C 1.08 V | extracted core | R3 |
-| Core start-up, t95 | at most 100 us | 43.6 us (24.8 to 43.6 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R3 |
-| PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R3 |
-| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R3 |
-| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core | R3 |
-| Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R3 |
-| Error after trim (model, 40 samples) | within 2.0 C | not built yet | | model | pending |
-| Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R3 |
-| main_typ: reading at 27 C after two-point trim | within 2.0 C | 0.36 C | tt | whole circuit with its sequencer | R3 |
-| main_corners: the same at every corner | within 2.0 C | 0.45 C | slow_cold | whole circuit with its sequencer | R3 |
-| Model agreement | within 0.5 C | not built yet | | model | pending |
-| Area of tacora_sense | | 35,138 um2 (313.6 x 112.1 um) | | drawn | R3 (signoff/sense.toml) |
-| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R3 |
-| Core current under mismatch, 10 samples | 25 to 100 nA | 42.4 to 50.4 nA | tt | extracted core | R3 |
-| Start-up under mismatch, 4 samples | at most 100 us | 35.1 us | tt | extracted core | R3 |
-| PTAT linearity under mismatch, 10 samples | within 0.5 C | 0.31 C | tt | extracted core | R3 |
-| Levels under mismatch, 10 samples | 0.5 to 0.8 V | 0.540 to 0.725 V | tt | extracted core | R3 |
-| PTAT linearity under mismatch, 10 samples (own row) | within 0.5 C | 0.34 C | slow_cold, fast_hot | extracted core | R3 |
-| Levels under mismatch, 10 samples (own row) | 0.5 to 0.8 V | 0.529 to 0.745 V | fast_hot / slow_cold | extracted core | R3 |
-| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.37 C | tt | whole circuit with its sequencer | R3 |
-| Logic bench, reset test, flow, slack | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | | logic | pending |
-| Stretch: error after trim within 1.0 C, resolution 0.1 C | (gate nothing) | not built yet | | model | pending |
+| Core current | 25 to 100 nA | 41.6 to 48.2 nA | slow_cold 0 C 1.08 V | extracted core | R4 |
+| Core start-up, t95 | at most 100 us | 43.6 us (24.8 to 43.6 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R4 |
+| PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R4 |
+| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R4 |
+| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core | R4 |
+| Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R4 |
+| Error after trim, 40 samples at each corner | within 2.0 C | 0.52 C (0.22 to 0.52 over 120 samples) | slow_cold sample 24 | model on the extracted core | R4 |
+| Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R4 |
+| main_typ: reading at 27 C after two-point trim | within 2.0 C | 0.36 C | tt | whole circuit with its sequencer | R4 |
+| main_corners: the same at every corner | within 2.0 C | 0.45 C | slow_cold | whole circuit with its sequencer | R4 |
+| Model agreement at 0, 27 and 70 C | within 0.5 C | 0.17 C (0.06 tt, 0.10 slow_cold) | fast_hot | model against whole circuit | R4 |
+| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R4 |
+| Core current under mismatch, 10 samples | 25 to 100 nA | 42.4 to 50.4 nA | tt | extracted core | R4 |
+| Start-up under mismatch, 4 samples | at most 100 us | 35.1 us | tt | extracted core | R4 |
+| PTAT linearity under mismatch, 10 samples | within 0.5 C | 0.31 C | tt | extracted core | R4 |
+| Levels under mismatch, 10 samples | 0.5 to 0.8 V | 0.540 to 0.725 V | tt | extracted core | R4 |
+| PTAT linearity under mismatch, 10 samples (own row) | within 0.5 C | 0.34 C | slow_cold, fast_hot | extracted core | R4 |
+| Levels under mismatch, 10 samples (own row) | 0.5 to 0.8 V | 0.529 to 0.745 V | fast_hot / slow_cold | extracted core | R4 |
+| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.37 C | tt | whole circuit with its sequencer | R4 |
+| Logic bench (217 checks) | 0 failures | 0 | | RTL, Icarus | R4 |
+| Reset test | 0 unknowns | 0 | | RTL, Icarus | R4 |
+| Flow: routing and DRC violations | 0 | 0 (15 density and coverage items of the KLayout deck printed apart, doc/flow.md) | | routed block | R4 |
+| Flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.114 ns (hold, fast) | | routed block | R4 |
+| Stretch: error after trim within 1.0 C | (gates nothing) | 0.52 C, met | slow_cold sample 24 | model | R4 |
+| Stretch: resolution, rms, one conversion | (gates nothing) | 0.076 C, met (an estimate: comparator noise from .noise) | fast_hot sample 26 | model | R4 |
+| Area of tacora_sense | | 35,138 um2 (313.6 x 112.1 um) | | drawn | R4 (signoff/sense.toml) |
 
-Runs: **R3** is `bash .ci/run` with an empty HOME in a fresh clone of commit b596f1d beside the shared
-folder, on the development machine (24.7 min on 8 cores): pytest 39 passed, `signoff run signoff/sense.toml`
+Planted faults, each caught in R4: core_unit_missed (layout script, lvs in signoff/sense.toml),
+divider_length_typo (the divider's bottom units typed 2 um long in schematic and layout, ptat_linearity),
+tmux_ptat_gate_inverted (a test-mux gate on the wrong enable, levels) and window_low_bound (the sequencer's
+window bound off by one, logic_bench).
+
+Runs: **R4** is `bash .ci/run` with an empty HOME in a fresh clone of commit 99c4d03 beside the shared
+folder, on the development machine (27.8 min on 8 cores): pytest 106 passed, `signoff run signoff/sense.toml`
 SIGNOFF PASS (drc, lvs, pex, core_current on the extracted layout, the layout fault caught), then `signoff run
-signoff/tacora.toml`, verdict SIGNOFF OPEN with only the rows of parts not built yet open. "Extracted core" is
+signoff/tacora.toml`, SIGNOFF PASS with every row met and the three faults caught. "Extracted core" is
 tacora_sense from its layout with its wiring capacitance (no wire resistance); the comparator, ramp and muxes
 are schematics. The locked mismatch rows run their samples at the typical corner; the two own rows hold the
-sense rows under mismatch at slow_cold and fast_hot.
+sense rows under mismatch at slow_cold and fast_hot. doc/datasheet.md gives the figures as a datasheet.
 
 ## Tools and sign-off
 
 `signoff` is a tool this project needs: it is the project's sign-off and runs every bench of
 signoff/tacora.toml at the three corners of the locked limits (signoff/tacora.limits.toml, a copy of the
-lock). The last line of `signoff run` is its verdict; only **SIGNOFF PASS** is signed off. Until then the
-verdict is SIGNOFF OPEN, and signoff/pending lists every row that is not met yet, and every part not built
-yet, each with its reason and best figure.
+lock). The last line of `signoff run` is its verdict; only **SIGNOFF PASS** is signed off. A row that is not
+met yet stands in signoff/pending with its reason and best figure, and the verdict is then SIGNOFF OPEN. In
+R4 both configurations gave SIGNOFF PASS; signoff/pending holds only items kept outside CI.
 
 Also used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD and Yosys with the stock
 OpenROAD-flow-scripts under $FLOW_HOME (platform ihp-sg13g2), the IHP SG13G2 kit under $PDK_ROOT, Python 3

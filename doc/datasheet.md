@@ -72,23 +72,27 @@ on block runs of the extracted core. The runs are listed below the table.
 | Supply current, analog | converting, tt, 1.2 V, 27 C | | 0.519 | | uA | whole circuit | R4 |
 | Core current | every corner, 0 to 70 C, both supply ends | 41.6 | | 48.2 | nA | extracted | R4 |
 | Core start-up, t95 | after a 10 us supply ramp, dead core, supply dip | | | 43.6 | us | extracted | R4 |
-| VPTAT | 0 to 70 C | 0.538 | | 0.70 | V | extracted | R4, D1 |
-| VNTC | 0 to 70 C | 0.54 | | 0.727 | V | extracted | R4, D1 |
+| VPTAT | 0 to 70 C | 0.538 | 0.605 | 0.700 | V | extracted | D1 |
+| VNTC | 0 to 70 C | 0.545 | 0.641 | 0.727 | V | extracted | D1 |
+| Levels, both | 0 to 70 C, every corner | 0.538 | | 0.727 | V | extracted | R4 |
 | PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.27 | C | extracted | R4 |
 | Reading shift, 1.08 to 1.32 V | 27 C | | | 0.18 | C | whole circuit | R4 |
 | Error after two-point trim | 0 to 70 C, 40 mismatch samples a corner | | | 0.52 | C | model | R4 |
 | Error after two-point trim | 27 C, trimmed at 0 and 70 C | | 0.36 | 0.45 | C | whole circuit | R4 |
-| Model against transistors | 0, 27 and 70 C | | | 0.17 | C | model, whole circuit | R4 |
+| Model against transistors | 0, 27 and 70 C | | 0.06 | 0.17 | C | model, whole circuit | R4 |
 | Resolution, one conversion, rms | 40 mismatch samples a corner (estimate) | | 0.07 | 0.076 | C | model | R4 |
 | Test pin against the internal node | TEN high, 10 pF and 10 Gohm | | | 0.44 | mV | extracted | R4 |
-| Period | tt, 27 C, PTAT and NTC | | 54.7, 57.9 | | us | model | D1 |
+| Period | 27 C, PTAT and NTC | 47.2, 44.9 | 54.7, 57.9 | 63.0, 74.1 | us | model | D1 |
 | Conversion time | 2 x 65 periods, tt, 27 C | | 7.3 | 9.0 | ms | model | D1 |
-| Energy a conversion, analog | tt, 1.2 V, 27 C | | 4.6 | | nJ | whole circuit, model | R4, D1 |
+| Energy a conversion, analog | tt, 1.2 V, 27 C | | 4.6 | | nJ | whole circuit and model | R4, D1 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
-- The conversion time's maximum is slow_cold at 0 C. The energy is the analog supply current times the
-  supply and the conversion time; the sequencer's energy is not estimated.
+- Typical figures are at tt and 27 C, minimum and maximum over the three corners unless a condition
+  says otherwise. The periods' minimum is fast_hot and their maximum slow_cold; the conversion time's
+  maximum is slow_cold at 0 C.
+- The energy is the analog supply current times the supply and the conversion time. The sequencer's
+  energy is not estimated.
 
 ## Area
 
