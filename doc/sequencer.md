@@ -96,12 +96,12 @@ benches and prints checks, failures, reset_samples and unknowns. It reads the no
 non-zero with no figures when Icarus is missing, a bench does not compile, or its output has no summary or a
 line it can't parse.
 
-benches/tacora_seq_tb.sv runs PERIODS = 64 on ticks of 0.5 us, with the file's jitter (2 ns rms) on each edge and seed 1. At
-every conversion it checks valid, both counts against the span of the ticks sent (within one clock), every
+benches/tacora_seq_tb.sv runs PERIODS = 64 on tick pulses 0.5 us wide, with the file's jitter (31 to 34 ns
+rms, the model's estimate) on each edge and seed 1. At every conversion it checks valid, both counts against the span of the ticks sent (within one clock), every
 counted period against the window, and that no test pin change or its wait falls inside a span. It also checks
 that the pair is direct. The NTC phase must end 65 ticks after the PTAT span's last tick, and its settle
-period must lie inside the window. A fall of sel_ntc with valid low counts as an abort, and it fails outside the cases that
-disturb the ticks or the test pins.
+period must lie inside the window. A fall of sel_ntc with valid low counts as an abort, and it fails outside
+the cases that disturb the ticks or the test pins.
 
 | Case | Checks |
 |---|---|
@@ -127,6 +127,5 @@ edge case then fails.
 | the bench of commit 251dfe8 on the sequencer before aborts returned to the PTAT phase (Icarus, seed 1) | checks 213, failures 12, in the burst, the two NTC test pin changes and the window edges |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0` on commit 251dfe8, the sequencer inside ngspice at PERIODS = 4 | count_err_clk 0.423, trim_err_c 0.362 C, model_err_c 0.049 C, one shim reversal; main_typ, model_agreement and supply_current met at tt |
 
-`signoff run signoff/tacora.toml --only faults` planted the fault and failed logic_bench with 6 failures, on
-an earlier version of the bench. It was not run on the bench above. The check's verdict was not awaited, because it first reruns every row of
-the configuration on a clean copy, which is the whole transistor sign-off.
+In CI run R4 (README, commit 99c4d03) signoff planted the fault and logic_bench failed, so the fault was
+caught, while the bench without it gave 217 checks and 0 failures.
