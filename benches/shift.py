@@ -3,9 +3,10 @@
 
 Command bench, one corner a call (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
 Runs one conversion at 27 C with the header's `.param vdd` line set to 1.08 and to 1.32 V
-(vddd stays the corner's), and at 0 and 70 C at the corner's own supply for the slope dmu/dT.
-The readings come from the TICK edge times over the counted periods, as in convert
-(shared code: tacora_run.py). Prints
+(vddd stays the corner's). The readings come from the TICK edge times over the counted periods, as in
+convert (shared code: tacora_run.py). The slope dmu/dT that turns the shift into C is the model's at this
+corner, through its 0 and 70 C readings (model/blocks.py). Against the slope of two more whole-circuit
+conversions at 0 and 70 C it differed by 0.08 to 0.21 % at the three corners (CI run R5). Prints
   mu_v1p08, mu_v1p32, dmu_dt_per_c, count_err_clk, shim_reversals, step_retries   (informational)
   shift_c = |mu(1.32) - mu(1.08)| / |dmu/dT|
 Exits 1 with no figures when any run fails (as convert).
@@ -16,6 +17,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tacora_run as tr  # noqa: E402
+from model.blocks import run_blocks  # noqa: E402
+from model.tacora_model import ModelError, Sensor  # noqa: E402
 
 VDD_LO, VDD_HI = 1.08, 1.32
 T_LO, T_HI = 0, 70
@@ -28,11 +31,15 @@ def main() -> str:
     for vdd in (VDD_LO, VDD_HI):
         conv[vdd] = tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
                                     tr.set_vdd(at27, vdd), s.netlist, s.vvp)
-    for temp in (T_LO, T_HI):
-        conv[temp] = tr.convert_once(s.run_dir, f"shift_t{temp}", tr.set_temp(s.header, temp),
-                                     s.netlist, s.vvp)
+    model_dir = s.run_dir / "model"
+    model_dir.mkdir(exist_ok=True)
+    try:
+        sensor = Sensor(run_blocks(tr.env_file("SIGNOFF_HEADER"), s.netlist, model_dir))
+        mu_lo, mu_hi = sensor.readings((T_LO, T_HI), quantized=False)
+    except ModelError as err:
+        raise tr.BenchError(f"model: {err}") from None
     mu = {key: c.mu for key, c in conv.items()}
-    slope = (mu[T_HI] - mu[T_LO]) / (T_HI - T_LO)
+    slope = float(mu_hi - mu_lo) / (T_HI - T_LO)
     if slope == 0:
         raise tr.BenchError("dmu/dT is zero: no temperature slope to scale the shift")
     return tr.figures([("mu_v1p08", mu[VDD_LO]), ("mu_v1p32", mu[VDD_HI]),

@@ -56,7 +56,7 @@ n_ntc[15:0], valid, stall, ovf out.
 | Core start-up, t95 | at most 100 us | 43.6 us (24.8 to 43.6 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R4 |
 | PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R4 |
 | Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R4 |
-| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core | R4 |
+| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core (the slope that turns it into C from the model since R6) | R4 |
 | Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R4 |
 | Error after trim, 40 samples at each corner | within 2.0 C | 0.52 C (0.22 to 0.52 over 120 samples) | slow_cold sample 24 | model on the extracted core | R4 |
 | Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R4 |
