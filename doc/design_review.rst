@@ -53,7 +53,7 @@ runs, and M14 and M15 are open items of earlier runs.
      - make matching; levels_mismatch and ptat_linearity_mismatch, 10 samples a corner (met)
    * - DR10. The CI time budget did not hold with the new rows
      - serious
-     - startup runs 100 us for its four copies; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit. The whole CI run took 24.7 min on 8 cores on the drawn core (README, run R3)
+     - startup runs 100 us for its four copies; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit; the model's block runs take about 15 s; faults are aimed at short benches; shift takes the model's dmu/dT at its corner in place of two more whole-circuit conversions. CI took 27.8 min (R4), 30.7 min on the same work (R5), and 25.6 min after the shift change (R6, README)
      - the CI run's time
    * - DR11. The start-up row under mismatch stopped on 'timestep too small'
      - blocking

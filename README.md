@@ -56,7 +56,7 @@ n_ntc[15:0], valid, stall, ovf out.
 | Core start-up, t95 | at most 100 us | 43.6 us (24.8 to 43.6 over the ramp, dead-core, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R4 |
 | PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R4 |
 | Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R4 |
-| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core (the slope that turns it into C from the model since R6) | R4 |
+| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | tt | whole circuit, extracted core; the slope that turns it into C is the model's | R6 |
 | Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R4 |
 | Error after trim, 40 samples at each corner | within 2.0 C | 0.52 C (0.22 to 0.52 over 120 samples) | slow_cold sample 24 | model on the extracted core | R4 |
 | Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R4 |
@@ -87,7 +87,10 @@ window bound off by one, logic_bench).
 Runs: **R4** is `bash .ci/run` with an empty HOME in a fresh clone of commit 99c4d03 beside the shared
 folder, on the development machine (27.8 min on 8 cores): pytest 106 passed, `signoff run signoff/sense.toml`
 SIGNOFF PASS (drc, lvs, pex, core_current on the extracted layout, the layout fault caught), then `signoff run
-signoff/tacora.toml`, SIGNOFF PASS with every row met and the three faults caught. "Extracted core" is
+signoff/tacora.toml`, SIGNOFF PASS with every row met and the three faults caught. R5, the same on commit
+16be11b, gave the same verdicts and figures but took 30.7 min. The shift bench then took the model's dmu/dT
+at its corner in place of two more whole-circuit conversions (they had agreed within 0.21 %), and **R6**, the
+same on commit 2ddc959, took 25.6 min with the same verdicts and figures (shift 0.18 C). "Extracted core" is
 tacora_sense from its layout with its wiring capacitance (no wire resistance); the comparator, ramp and muxes
 are schematics. The locked mismatch rows run their samples at the typical corner; the two own rows hold the
 sense rows under mismatch at slow_cold and fast_hot. doc/datasheet.md gives the figures as a datasheet.
@@ -98,7 +101,7 @@ sense rows under mismatch at slow_cold and fast_hot. doc/datasheet.md gives the 
 signoff/tacora.toml at the three corners of the locked limits (signoff/tacora.limits.toml, a copy of the
 lock). The last line of `signoff run` is its verdict; only **SIGNOFF PASS** is signed off. A row that is not
 met yet stands in signoff/pending with its reason and best figure, and the verdict is then SIGNOFF OPEN. In
-R4 both configurations gave SIGNOFF PASS; signoff/pending holds only items kept outside CI.
+R4 and R6 both configurations gave SIGNOFF PASS; signoff/pending holds only items kept outside CI.
 
 Also used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD and Yosys with the stock
 OpenROAD-flow-scripts under $FLOW_HOME (platform ihp-sg13g2), the IHP SG13G2 kit under $PDK_ROOT, Python 3

@@ -76,7 +76,7 @@ on block runs of the extracted core. The runs are listed below the table.
 | VNTC | 0 to 70 C | 0.545 | 0.641 | 0.727 | V | extracted | D1 |
 | Levels, both | 0 to 70 C, every corner | 0.538 | | 0.727 | V | extracted | R4 |
 | PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.27 | C | extracted | R4 |
-| Reading shift, 1.08 to 1.32 V | 27 C | | | 0.18 | C | whole circuit | R4 |
+| Reading shift, 1.08 to 1.32 V | 27 C | | | 0.18 | C | whole circuit, the model's slope | R6 |
 | Error after two-point trim | 0 to 70 C, 40 mismatch samples a corner | | | 0.52 | C | model | R4 |
 | Error after two-point trim | 27 C, trimmed at 0 and 70 C | | 0.36 | 0.45 | C | whole circuit | R4 |
 | Model against transistors | 0, 27 and 70 C | | 0.06 | 0.17 | C | model, whole circuit | R4 |
@@ -125,7 +125,7 @@ Layout of tacora_sense (`make layout`).
 
 ## Runs
 
-- **R4**: `bash .ci/run` with an empty HOME in a fresh clone of commit 99c4d03 (README, Results).
+- **R4**, **R6**: `bash .ci/run` with an empty HOME in a fresh clone of commits 99c4d03 and 2ddc959 (README, Results).
 - **D1**: the steps of `make datasheet`: the model at the three corners with no mismatch and the convert
   bench at tt, on commit 40231ed, and the model's 40 samples a corner on commit 968c24b, whose model and
   block decks are the same. `python3 tools/datasheet.py build/datasheet doc` drew the curves.
