@@ -115,7 +115,7 @@ runs, and M14 and M15 are open items of earlier runs.
      - minor
      - The cause is not found. The whole-circuit deck limits the step to 20 ns, testmux holds the ramp, and convert and shift repeat a stopped run once with half the step and print step_retries
      - convert and shift (step_retries)
-   * - M15. The core current moves 0.4 to 0.5 % between the supply ends, against 0.13 % in the plan
+   * - M15. The core current moves 0.35 to 0.48 % between the supply ends (core bench, i_supply_pct, run R6 of the README), against the 0.13 % that the architecture's supply budget allows
      - minor
-     - None: the reading shifts 0.18 C at tt between the supply ends (supply_shift, run R3 of the README), inside its row of 1.0 C. Where the plan's figure went wrong is not analysed
+     - None: the reading shifts 0.18 C at tt between the supply ends (supply_shift, runs R4 and R6 of the README), inside its row of 1.0 C. Why the budget's figure is missed is not analysed
      - core bench (i_supply_pct), supply_shift

@@ -42,7 +42,8 @@ an estimate. The threshold's own noise is not included.
 | loop | benches/model_loop.sp | mux, comparator and ramp cell (schematics), fed by bench sources with the sense run's levels and currents | at 0, 27 and 70 C and each level: one whole ramp period, giving V_os, t_d, V_0 and C; the switch's leakage from 0.1 to 0.8 V; the comparator's .noise at 27 C |
 
 - The sense run sweeps from hot to cold. At slow_cold its operating point at -5 C failed in 39 of 40 samples
-  and at 74 C in none.
+  and at 74 C in none (`signoff sim signoff/tacora.toml model --corner slow_cold --samples 40`,
+  doc/failures.md).
 - The loop run instantiates the mux, comparator and ramp cell first, in the order of the sense run, so that a
   mismatch sample draws the same values for them in both runs.
 - Levels and the source current are splines of the sense run's points. V_os, t_d, V_0, C and the leakage are

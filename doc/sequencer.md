@@ -33,7 +33,8 @@ through the NTC phase that follows it, and then both are published together with
 | TEST_WAIT | 6,000 clocks (1.5 ms) | a level's recovery through its 10 Mohm source into the test pin's 10 pF |
 | STALL_LOG2 | 12 | stall after 4,096 clocks, well above PERIOD_MAX |
 
-The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners.
+The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners, in
+the CI runs R4 and R6 (README), which give the same spans.
 Mismatch moves them by a few percent. With PERIODS = 64 the slowest span is about 20,000 clocks, and the
 longest one the window lets through is 30,720.
 
@@ -43,7 +44,7 @@ After reset the sequencer starts in the PTAT phase. The first tick of a phase la
 period ending there is not counted. The counter is sampled at that tick, and again PERIODS ticks later. The
 second sample ends the phase and toggles sel_ntc. At the end of each NTC phase n_ptat and n_ntc are updated on
 the same clock as the falling sel_ntc, and valid rises if neither span saturated. A conversion takes about
-7.3 ms at 27 C.
+7.3 ms at 27 C (model at tt, run D1 of the datasheet).
 
 ## Period window
 
