@@ -23,8 +23,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tacora_run as tr  # noqa: E402
-from model.blocks import run_blocks  # noqa: E402
-from model.tacora_model import ModelError, Sensor  # noqa: E402
 
 TEMPS = (0, 27, 70)
 
@@ -48,13 +46,7 @@ def main() -> str:
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
             ("period_n_us", conv[27].span_n / tr.PERIODS * 1e6)]
 
-    model_dir = s.run_dir / "model"
-    model_dir.mkdir(exist_ok=True)
-    try:
-        sensor = Sensor(run_blocks(tr.env_file("SIGNOFF_HEADER"), s.netlist, model_dir))
-        mu_model = sensor.readings(TEMPS, quantized=False)
-    except ModelError as err:
-        raise tr.BenchError(f"model: {err}") from None
+    mu_model = tr.model_readings(s, TEMPS)
     out += [(f"mu_model_t{temp}", float(m)) for temp, m in zip(TEMPS, mu_model)]
     out += [("model_err_c", max(abs(a * (float(m) - conv[temp].mu)) for temp, m in zip(TEMPS, mu_model)))]
     return tr.figures(out)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.blocks import run_blocks  # noqa: E402
-from model.tacora_model import ModelError, Sensor, T_SPAN  # noqa: E402
+from model.tacora_model import ModelError, Sensor, T_SPAN, trim_error  # noqa: E402
 
 
 def env_path(name: str) -> Path:
@@ -23,9 +23,9 @@ def main() -> str:
     run_dir.mkdir(parents=True, exist_ok=True)
     sensor = Sensor(run_blocks(header, netlist, run_dir))
     b = sensor.blocks
-    errors = sensor.trim_errors()
     t_p, t_n = sensor.periods()
     readings = sensor.readings()
+    errors = trim_error(T_SPAN, readings)
     with open(run_dir / "model_curve.csv", "w") as f:
         f.write("temp_c,period_ptat_us,period_ntc_us,mu,trim_err_c\n")
         for row in zip(T_SPAN, t_p * 1e6, t_n * 1e6, readings, errors):

@@ -17,8 +17,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tacora_run as tr  # noqa: E402
-from model.blocks import run_blocks  # noqa: E402
-from model.tacora_model import ModelError, Sensor  # noqa: E402
 
 VDD_LO, VDD_HI = 1.08, 1.32
 T_LO, T_HI = 0, 70
@@ -31,13 +29,7 @@ def main() -> str:
     for vdd in (VDD_LO, VDD_HI):
         conv[vdd] = tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
                                     tr.set_vdd(at27, vdd), s.netlist, s.vvp)
-    model_dir = s.run_dir / "model"
-    model_dir.mkdir(exist_ok=True)
-    try:
-        sensor = Sensor(run_blocks(tr.env_file("SIGNOFF_HEADER"), s.netlist, model_dir))
-        mu_lo, mu_hi = sensor.readings((T_LO, T_HI), quantized=False)
-    except ModelError as err:
-        raise tr.BenchError(f"model: {err}") from None
+    mu_lo, mu_hi = tr.model_readings(s, (T_LO, T_HI))
     mu = {key: c.mu for key, c in conv.items()}
     slope = float(mu_hi - mu_lo) / (T_HI - T_LO)
     if slope == 0:

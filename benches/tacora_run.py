@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import tacora_model as tm  # noqa: E402
-from model.blocks import read_columns  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
 
 # ---- constants of the reading and of the run ----
 F_CLK = tm.F_CLK    # sequencer clock, Hz
@@ -93,13 +93,10 @@ def set_vdd(header: str, vdd: float) -> str:
 
 
 def header_param(header: str, name: str) -> float:
-    found = _param_re(name).findall(header)
-    if len(found) != 1:
-        raise BenchError(f"header: expected one .param {name} line, found {len(found)}")
     try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"header: .param {name}={found[0]} is not a plain number") from None
+        return model_blocks.header_param(header, name)
+    except tm.ModelError as err:
+        raise BenchError(str(err)) from None
 
 
 # ---------------------------------------------------------------- deck
@@ -196,7 +193,7 @@ def run_ngspice(deck: Path) -> int:
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     """A wrdata file written with wr_singlescale and wr_vecnames: column name -> values."""
     try:
-        names, data = read_columns(path)
+        names, data = model_blocks.read_columns(path)
     except tm.ModelError as err:
         raise BenchError(str(err)) from None
     if len(data) < 2:
@@ -450,6 +447,18 @@ def setup() -> Setup:
     netlist = env_file("SIGNOFF_NETLIST")
     run_dir = env_dir("SIGNOFF_DIR")
     return Setup(header=header, netlist=netlist, run_dir=run_dir, vvp=build_vvp(run_dir))
+
+
+def model_readings(s: "Setup", temps) -> np.ndarray:
+    """The model's readings at this corner, from its block runs in the run folder's model/, taken from
+    the periods themselves (no counter quantization)."""
+    model_dir = s.run_dir / "model"
+    model_dir.mkdir(exist_ok=True)
+    try:
+        sensor = tm.Sensor(model_blocks.run_blocks(env_file("SIGNOFF_HEADER"), s.netlist, model_dir))
+        return sensor.readings(temps, quantized=False)
+    except tm.ModelError as err:
+        raise BenchError(f"model: {err}") from None
 
 
 def run_health(convs) -> list[tuple[str, float]]:

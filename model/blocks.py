@@ -64,10 +64,15 @@ def read_table(path: Path, columns: int) -> np.ndarray:
 
 
 def header_param(header: str, name: str) -> float:
-    found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", header, re.IGNORECASE | re.MULTILINE)
+    """The value of the header's one `.param NAME=number` line."""
+    found = re.findall(rf"^[ \t]*\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", header,
+                       re.IGNORECASE | re.MULTILINE)
     if len(found) != 1:
         raise ModelError(f"header: expected one .param {name} line, found {len(found)}")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ModelError(f"header: .param {name}={found[0]} is not a plain number") from None
 
 
 def run_ngspice(run_dir: Path, name: str, includes: list[Path]) -> None:

@@ -244,10 +244,13 @@ class Sensor:
             raise ModelError(f"noise run: gain {b.noise_gain:g}")
         return band_rms(b.noise_f, b.noise_out, f_lo, f_hi) / b.noise_gain
 
+    def slope(self, temp: float, ntc: bool) -> float:
+        """The ramp's slope at its threshold, V/s."""
+        return self.effective_i(temp, ntc) / float(self.loop_figure("c_eff", temp, ntc))
+
     def jitter(self, temp: float, ntc: bool) -> float:
         """rms jitter of one period, s, from the comparator's input noise over its whole band (estimate)."""
-        slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_eff", temp, ntc))
-        return period_jitter(self.noise_rms(0.0, 1e12), slope)
+        return period_jitter(self.noise_rms(0.0, 1e12), self.slope(temp, ntc))
 
     def resolution(self, temps=T_SPAN) -> float:
         """rms of one conversion, C, worst over temperature (comparator noise is an estimate)."""
@@ -258,7 +261,7 @@ class Sensor:
         for k, temp in enumerate(temps):
             sigmas = []
             for ntc, t in ((False, t_p[k]), (True, t_n[k])):
-                slope = self.effective_i(temp, ntc) / float(self.loop_figure("c_eff", temp, ntc))
+                slope = self.slope(temp, ntc)
                 fast = self.noise_rms(1.0 / t, 1e12)
                 slow = self.noise_rms(1.0 / (2 * PERIODS * t), 1.0 / t)
                 span = span_sigma(period_jitter(fast, slope), period_jitter(slow, slope))
