@@ -5,7 +5,7 @@
 * before it to 0.05 %, or the run prints no figure. Each supply step is followed by 100 us, since the core's
 * slowest mode takes about 9 us and the drawn core's wiring makes its kick from the step 8 % (doc/failures.md).
 vdda vdda 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 1.08 200u 1.08 201u 1.32 300u 1.32)
-xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
+xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
 
 * the start-up's edge needs the startup bench's step control (trtol=1, steps of at most 20 ns, 1 ns first)

@@ -6,9 +6,9 @@
 .include $ROOT/spice/tacora_tmux.spice
 vdda vdda 0 {vdd}
 vten ten 0 0
-xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
+xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 vicmp icmp_s icmp 0
-xc vdda 0 vramp vth icmp cmpo tacora_cmp
+xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
 xm vdda 0 vptat vntc 0 vth tacora_mux
 xt vdda 0 vptat vntc itst ten 0 0 atest tacora_tmux
 vramp vramp 0 0.4

@@ -1,6 +1,6 @@
 * leak: off-state leakage of the ramp's reset switch at each threshold
 vdda vdda 0 {vdd}
-xr vdda 0 vramp cmpo tick tacora_ramp
+xr vdda 0 vdda vramp cmpo tick tacora_ramp
 xl tick_l tick vdda 0 sg13g2_buf_1
 * comparator output held low through 1 kohm, the ramp node held at each threshold by an ammeter source
 vcmpo cmpo_s 0 0

@@ -1,7 +1,7 @@
 * LOADS AROUND TACORA_SENSE
 * The comparator's bias diode on ICMP, read through vicmp; xs drives icmp_s
 vicmp icmp_s icmp 0
-xc vdda 0 vramp vth icmp cmpo tacora_cmp
+xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
 xm vdda 0 vptat vntc sel vth tacora_mux
 xt vdda 0 vptat vntc itst ten tsel0 tsel1 atest tacora_tmux
 

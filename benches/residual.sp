@@ -1,6 +1,6 @@
 * residual
 vdda vdda 0 {vdd}
-xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
+xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
 
 * The start-up's paths into the core are read through device probes, which only the schematic has

@@ -1,6 +1,6 @@
 * sense
 vdda vdda 0 {vdd}
-xs vdda 0 ten vptat vntc vramp icmp_s itst tacora_sense
+xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
 
 * Under mismatch the plain operating point failed in 3 of 20 samples at slow_cold and fast_hot: gmin and

@@ -5,10 +5,10 @@ vdda vdda 0 {vdd}
 * tacora_sense with its real loads: the threshold mux at PTAT, the comparator on VTH, and the ramp held
 * in reset (its CMPO input high), as between conversions. The ramp is held because ngspice stops at random
 * ramp resets of the free-running top in long runs (doc/failures.md); convert runs the top.
-xs vdda 0 ten vptat vntc vramp icmp itst tacora_sense
+xs vdda 0 vdda ten vptat vntc vramp icmp itst tacora_sense
 xm vdda 0 vptat vntc sel vth tacora_mux
-xc vdda 0 vramp vth icmp cmpo tacora_cmp
-xr vdda 0 vramp cmpo_h tick tacora_ramp
+xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
+xr vdda 0 vdda vramp cmpo_h tick tacora_ramp
 xt vdda 0 vptat vntc itst ten tsel0 tsel1 atest tacora_tmux
 * the comparator's output drives one standard-cell input, as the ramp's would; the ramp's own input is held
 xl cmpo_l cmpo vdda 0 sg13g2_buf_1

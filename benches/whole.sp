@@ -37,7 +37,8 @@ Cat ATEST 0 10p
 Rat ATEST 0 10G
 
 * CIRCUIT
-Xtop VDDA VDDD 0 TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
+Ren EN VDDD 10k
+Xtop VDDA VDDD 0 EN TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
 
 * TICK loaded by a kit buffer input, whose output goes to the logic
 Xtickb tick_b TICK VDDD 0 sg13g2_buf_1

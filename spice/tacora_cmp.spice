@@ -1,7 +1,7 @@
 * tacora_cmp: continuous-time two-stage comparator, NMOS input (hand-written)
 * INN, the threshold from a 10 Mohm source, sits on the mirror's diode side: until the crossing M2 carries
 * the whole tail in saturation, so TAIL does not follow the ramp and kick INN through M2's gate.
-.subckt tacora_cmp VDDA VSS INP INN IBIAS OUT
+.subckt tacora_cmp VDDA VSS EN INP INN IBIAS OUT
 * bias diode, unit device: gm/ID 28.8 /V, if 0.51, VGS 0.17 V at 50 nA, L=4u, 27 C
 * (build/gmid/nmos_27.csv); L=4u rather than 2u for less DIBL in the copies (mirror error 1.2x
 * against 1.3x at V_DS 0.5 V); leaves the core's cascoded PMOS source about 0.9 V of room

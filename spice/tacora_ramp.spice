@@ -1,7 +1,7 @@
 * tacora_ramp: ramp capacitor, reset switch, gate delay and TICK buffer (hand-written)
 * The reset pulse is stretched by geometry alone: RST rises a few ns after CMPO and stays high until PB,
 * recharged by a weak PMOS stack after CMPO falls, crosses I2's threshold, well after VRAMP < 5 mV.
-.subckt tacora_ramp VDDA VSS VRAMP CMPO TICK
+.subckt tacora_ramp VDDA VSS EN VRAMP CMPO TICK
 * ramp capacitor: 2 pF = 36.5 um x 36.5 um x cap_carea 1.5 fF/um^2 (+40 aF/um perimeter, 6 fF)
 XCR   VRAMP VSS cap_cmim w=36.5u l=36.5u
 * reset switch: two short NMOS in series, for the least off-current (L = 0.13 um has the highest VT);

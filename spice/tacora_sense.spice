@@ -26,7 +26,7 @@ XU7 u6 G u7 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XU8 u7 G S B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_ntc8
 *
-.subckt tacora_sense VDDA VSS TEN VPTAT VNTC VRAMP ICMP ITST
+.subckt tacora_sense VDDA VSS EN TEN VPTAT VNTC VRAMP ICMP ITST
 *
 * ---- PMOS mirror bank: unit MP W=8 L=2 (S=4, if ~0.2 at 45 nA: weak inversion); cascode MC W=4 L=1
 * ---- (weak inversion, V_SD of MP set by MCB below to >= 4 UT). The core's three branches take four units

@@ -1,13 +1,14 @@
 * tacora_top: the analog top, with estimated wire loads and the two kit buffers to the logic (hand-written)
 * Decks include this file; it is never listed as a cell, so that the leaf cells keep their own views.
-.subckt tacora_top VDDA VDDD VSS TEN TSEL0 TSEL1 ATEST SEL TICK
-xsense VDDA VSS TEN vptat vntc vramp icmp itst tacora_sense
+.subckt tacora_top VDDA VDDD VSS EN TEN TSEL0 TSEL1 ATEST SEL TICK
+xsense VDDA VSS en_a TEN vptat vntc vramp icmp itst tacora_sense
 xmux VDDA VSS vptat vntc sel_a vth tacora_mux
-xcmp VDDA VSS vramp vth icmp cmpo tacora_cmp
-xramp VDDA VSS vramp cmpo tick_a tacora_ramp
+xcmp VDDA VSS en_a vramp vth icmp cmpo tacora_cmp
+xramp VDDA VSS en_a vramp cmpo tick_a tacora_ramp
 xtmux VDDA VSS vptat vntc itst TEN TSEL0 TSEL1 ATEST tacora_tmux
-* interface to the logic: the sequencer's sel_ntc arrives on SEL, TICK leaves through a kit buffer
+* interface to the logic: the sequencer's sel_ntc arrives on SEL and its en_a on EN, TICK leaves through a kit buffer
 xbsel sel_a SEL VDDD VSS sg13g2_buf_1
+xben en_a EN VDDD VSS sg13g2_buf_1
 xbtick TICK tick_a VDDD VSS sg13g2_buf_1
 * estimated wire loads, 0.1 fF/um on Metal2 with vias: level nodes ~300 um, ramp node ~200 um, local ~100 um
 xwp vptat VSS cparasitic c=30f
@@ -18,5 +19,6 @@ xwi icmp VSS cparasitic c=10f
 xwc cmpo VSS cparasitic c=10f
 xwk tick_a VSS cparasitic c=15f
 xws sel_a VSS cparasitic c=15f
+xwe en_a VSS cparasitic c=20f
 xwx itst VSS cparasitic c=20f
 .ends tacora_top
