@@ -9,7 +9,11 @@ The sequencer counts PERIODS periods of each phase on a clock of F_CLK, the host
 
     mu = a N_P / (N_N + a N_P)
 
-and trims T = A mu + B on two points, at 0 and 70 C. The block figures come from block simulations at one
+trims T1 = A mu + B on two points, at 0 and 70 C, and takes out the bow that is left with a fixed
+curvature term:
+
+    T = T1 + k (T1 - 0 C) (T1 - 70 C)
+ The block figures come from block simulations at one
 corner and mismatch sample (model/blocks.py).
 """
 
@@ -23,6 +27,7 @@ from scipy.interpolate import CubicSpline
 
 # ---- constants of the product ----
 A_MU = 0.13          # weight of the PTAT count in mu: flattest VNTC + a VPTAT at tt (flattest_a), fixed
+K_CURV = -3.1e-4     # curvature of the reading, 1/C: least squares at tt, nominal sample (fit_curvature), fixed
 F_CLK = 4.0e6        # sequencer clock, Hz
 PERIODS = 64         # periods counted in each phase
 T_TRIM = (0.0, 70.0)  # trim temperatures, C
@@ -67,8 +72,26 @@ def trim(mu_lo: float, mu_hi: float, t_lo: float = T_TRIM[0], t_hi: float = T_TR
     return gain, t_lo - gain * mu_lo
 
 
-def trim_error(temps, readings, t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1]):
-    """Error after two-point trim, C, at each temperature: A mu(T) + B - T."""
+def temperature(mu_value, gain: float, offset: float, k: float = K_CURV,
+                t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1]):
+    """The host's reading, C: T1 = A mu + B, then T = T1 + k (T1 - t_lo) (T1 - t_hi)."""
+    t1 = gain * np.asarray(mu_value, dtype=float) + offset
+    return t1 + k * (t1 - t_lo) * (t1 - t_hi)
+
+
+def fit_curvature(temps, t1, t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1]) -> float:
+    """The k that brings T1 + k (T1 - t_lo) (T1 - t_hi) nearest to temps: least squares."""
+    temps = np.asarray(temps, dtype=float)
+    t1 = np.asarray(t1, dtype=float)
+    shape = (t1 - t_lo) * (t1 - t_hi)
+    power = float(np.dot(shape, shape))
+    if power == 0:
+        raise ModelError("fit_curvature: the readings lie on the trim points only")
+    return float(np.dot(temps - t1, shape)) / power
+
+
+def trim_error(temps, readings, t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1], k: float = K_CURV):
+    """Error of the host's reading after two-point trim and the curvature term, C, at each temperature."""
     temps = np.asarray(temps, dtype=float)
     readings = np.asarray(readings, dtype=float)
     lo = np.flatnonzero(temps == t_lo)
@@ -76,7 +99,7 @@ def trim_error(temps, readings, t_lo: float = T_TRIM[0], t_hi: float = T_TRIM[1]
     if len(lo) != 1 or len(hi) != 1:
         raise ModelError(f"trim_error: the temperatures must hold {t_lo:g} and {t_hi:g} C once each")
     gain, offset = trim(readings[lo[0]], readings[hi[0]], t_lo, t_hi)
-    return gain * readings + offset - temps
+    return temperature(readings, gain, offset, k, t_lo, t_hi) - temps
 
 
 def flattest_a(v_ptat, v_ntc) -> float:
@@ -256,7 +279,9 @@ class Sensor:
         """rms of one conversion, C, worst over temperature (comparator noise is an estimate)."""
         t_p, t_n = self.periods(temps)
         readings = mu(counts(t_p), counts(t_n), self.a)
-        gain, _ = trim(readings[0], readings[-1])
+        gain, offset = trim(readings[0], readings[-1])
+        t1 = gain * readings + offset
+        dt_dt1 = 1.0 + K_CURV * (2.0 * t1 - T_TRIM[0] - T_TRIM[1])
         worst = 0.0
         for k, temp in enumerate(temps):
             sigmas = []
@@ -267,5 +292,5 @@ class Sensor:
                 span = span_sigma(period_jitter(fast, slope), period_jitter(slow, slope))
                 sigmas.append(count_sigma(span))
             n_p, n_n = PERIODS * t_p[k] * F_CLK, PERIODS * t_n[k] * F_CLK
-            worst = max(worst, reading_sigma(n_p, n_n, sigmas[0], sigmas[1], gain, self.a))
+            worst = max(worst, reading_sigma(n_p, n_n, sigmas[0], sigmas[1], gain * dt_dt1[k], self.a))
         return worst

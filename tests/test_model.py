@@ -36,11 +36,39 @@ def test_trim_refuses_equal_readings():
 def test_trim_error_of_a_parabola():
     temps = np.arange(0.0, 71.0)
     readings = 0.1 + 1e-3 * temps + 1e-6 * temps * (temps - 70)
-    errors = tm.trim_error(temps, readings)
+    errors = tm.trim_error(temps, readings, k=0.0)
     # the chord through both ends leaves the bow: 1e-6 * 35 * 35 / 1e-3 C at the middle, below the line
     assert errors[35] == pytest.approx(-1.225, rel=1e-9)
     assert errors[0] == pytest.approx(0.0, abs=1e-9)
     assert errors[70] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_curvature_term_takes_out_a_parabola():
+    temps = np.arange(0.0, 71.0)
+    readings = 0.1 + 1e-3 * temps + 1e-6 * temps * (temps - 70)
+    gain, offset = tm.trim(readings[0], readings[70])
+    t1 = gain * readings + offset
+    # T1 = T + (T (T - 70))/1000 to first order; k = -1e-3 takes it out to second order in 1e-3 T (T - 70)
+    assert tm.fit_curvature(temps, t1) == pytest.approx(-1e-3, rel=0.05)
+    assert max(abs(tm.trim_error(temps, readings, k=-1e-3))) < 0.05 * 1.225
+    # the opposite bow needs the opposite sign
+    falling = 0.1 + 1e-3 * temps - 1e-6 * temps * (temps - 70)
+    g2, o2 = tm.trim(falling[0], falling[70])
+    assert tm.fit_curvature(temps, g2 * falling + o2) == pytest.approx(1e-3, rel=0.05)
+
+
+def test_temperature_of_known_values():
+    # T1 = 1000 * 0.135 - 100 = 35 C; T = 35 + k * 35 * (35 - 70)
+    assert tm.temperature(0.135, 1000.0, -100.0, k=-2e-4) == pytest.approx(35.0 + 2e-4 * 1225)
+    # the trim points stay where the trim put them
+    assert tm.temperature(0.1, 1000.0, -100.0, k=-2e-4) == pytest.approx(0.0, abs=1e-12)
+    assert tm.temperature(0.17, 1000.0, -100.0, k=-2e-4) == pytest.approx(70.0)
+    assert tm.temperature(0.135, 1000.0, -100.0, k=0.0) == pytest.approx(35.0)
+
+
+def test_fit_curvature_refuses_readings_on_the_trim_points():
+    with pytest.raises(tm.ModelError):
+        tm.fit_curvature([0.0, 70.0], [0.0, 70.0])
 
 
 def test_trim_error_worst_end_in_both_orders():
@@ -48,9 +76,9 @@ def test_trim_error_worst_end_in_both_orders():
     line = 0.1 + 1e-3 * temps
     bump_low = line + np.where(temps == 10, 2e-3, 0.0)
     bump_high = line + np.where(temps == 60, -3e-3, 0.0)
-    assert abs(tm.trim_error(temps, bump_low)).argmax() == 10
-    assert abs(tm.trim_error(temps, bump_high)).argmax() == 60
-    assert max(abs(tm.trim_error(temps, bump_high))) == pytest.approx(3.0)
+    assert abs(tm.trim_error(temps, bump_low, k=0.0)).argmax() == 10
+    assert abs(tm.trim_error(temps, bump_high, k=0.0)).argmax() == 60
+    assert max(abs(tm.trim_error(temps, bump_high, k=0.0))) == pytest.approx(3.0)
 
 
 def test_trim_error_needs_both_trim_points():

@@ -20,11 +20,18 @@ the reset switch's leakage at each voltage of the swing (review DR8). The sequen
 
 clocks over PERIODS = 64 periods of each phase at f_clk = 4 MHz, and the host forms
 
-    mu = a N_P / (N_N + a N_P),    T = A mu + B
+    mu = a N_P / (N_N + a N_P),    T1 = A mu + B,    T = T1 + k T1 (T1 - 70 C)
 
-with A and B from the readings at 0 and 70 C. The error after trim is A mu(T) + B - T from 0 to 70 C in 1 C
+with A and B from the readings at 0 and 70 C. The error after trim is T(mu(T)) - T from 0 to 70 C in 1 C
 steps. The constant a = 0.13 makes VNTC + a VPTAT flattest at the typical corner (`flattest_a`). It is a
 fixed constant of the product.
+
+The two-point line alone leaves a bow of -0.3 to -0.5 C at mid-range, with the same sign at every corner:
+the NTC level's curvature seen through mu. The curvature term takes it out. It vanishes at the trim
+points, so A and B keep their meaning. k = -3.1e-4 /C is the least-squares fit (`fit_curvature`) of the
+typical corner's nominal curve from its periods, and is a fixed constant of the product like a. On that
+curve the bow was 0.37 C at 33 C, and the term leaves 0.019 C (model bench at tt on the drawn core of commit
+3bbcd2a, before the power-down was added).
 
 The resolution is the rms of one trimmed reading. Each count has the clock's quantization (1/12 of a clock
 squared) and the jitter of its span. A crossing's jitter is the comparator's input noise divided by the
