@@ -93,7 +93,7 @@ def _summary(text: str, summary: re.Pattern, listed: str, info: tuple[str, ...])
 
 def parse_bench(text: str) -> tuple[int, int]:
     """(checks, failures) from the self-checking bench's output."""
-    checks, failures, listed = _summary(text, BENCH_SUMMARY, "FAIL", ("CONVERSION ",))
+    checks, failures, listed = _summary(text, BENCH_SUMMARY, "FAIL", ("CONVERSION ", "WAKE "))
     if failures != listed:
         raise BenchError(f"summary says {failures} failures, {listed} FAIL lines printed")
     if checks == 0:

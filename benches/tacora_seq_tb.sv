@@ -10,28 +10,32 @@ module tacora_seq_tb;
   localparam int  WIDE_MAX = 2000;   // clocks, window top of the copy below
   localparam int  LONG     = 1100;   // clocks, 64 of them pass 2^16
   localparam real LIMIT    = 600e6;  // ns, simulated time at most
+  localparam real PD_EDGE  = 100.0;  // ns, TICK rises this long after en_a falls, and falls after it rises
+  localparam real START    = 40e3;   // ns, the core's start before the first ramp after a wake-up
+  localparam real PD_TICK  = 7e3;    // ns, period of the ticks sent while powered down, where they toggle
+  localparam real OFF      = 2e6;    // ns, time powered down, beyond the stall time
 
-  logic        clk = 1'b0, rst_n = 1'b0, tick = 1'b0, ten = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'b0, en = 1'b1, tick = 1'b0, ten = 1'b0;
   logic [1:0]  tsel = 2'b00;
-  logic        sel_ntc, valid, stall, ovf;
+  logic        en_a, sel_ntc, valid, stall, ovf;
   logic [15:0] n_ptat, n_ntc;
-  logic        wide_sel, wide_valid, wide_stall, wide_ovf;
+  logic        wide_en_a, wide_sel, wide_valid, wide_stall, wide_ovf;
   logic [15:0] wide_ptat, wide_ntc;
 
   tacora_seq dut (
-      .clk, .rst_n, .tick, .ten, .tsel,
-      .sel_ntc, .n_ptat, .n_ntc, .valid, .stall, .ovf);
+      .clk, .rst_n, .en, .tick, .ten, .tsel,
+      .en_a, .sel_ntc, .n_ptat, .n_ntc, .valid, .stall, .ovf);
 
   // The window keeps 64 periods under 2^16 clocks. This copy opens it, so that its span can saturate.
   tacora_seq #(.PERIOD_MAX(WIDE_MAX)) wide (
-      .clk, .rst_n, .tick, .ten(1'b0), .tsel(2'b00),
-      .sel_ntc(wide_sel), .n_ptat(wide_ptat), .n_ntc(wide_ntc),
+      .clk, .rst_n, .en, .tick, .ten(1'b0), .tsel(2'b00),
+      .en_a(wide_en_a), .sel_ntc(wide_sel), .n_ptat(wide_ptat), .n_ntc(wide_ntc),
       .valid(wide_valid), .stall(wide_stall), .ovf(wide_ovf));
 
   always #(TCLK / 2) clk = ~clk;
 
   // SETTINGS OF THE SEQUENCER
-  int periods, settle, period_min, period_max, test_wait, stall_clocks;
+  int periods, settle, period_min, period_max, test_wait, wake, stall_clocks;
 
   // RESULTS
   int    checks, fails;
@@ -60,32 +64,83 @@ module tacora_seq_tb;
   real disturb_until;    // ns
   int  seed;
   real sent[$];          // ns, rise of each tick sent
+  real wakes[$];         // ns, rises of en_a
+  int  wake_waits[$];    // clocks, the wait each wake-up starts
+  real downs[$];         // ns, falls of en_a
 
   // Jitter moves each edge about its nominal time, so it does not accumulate over a span.
   // While a level recovers from a test-mode change, periods scatter from 0.3 to 1.7 times nominal.
+  // While en_a is low the ramp is powered down and holds TICK high, or TICK toggles where pd_toggle is
+  // set. After en_a rises the core starts and the first ramp runs from 0 V.
+  bit  pd_toggle;
+  int  pd_ticks;    // ticks sent while powered down
+  real wake_tick;   // ns after en_a rises, when the first ramp ends where it is set; used once
+
+  task automatic sleep_until(real t);
+    if (t <= $realtime) return;
+    fork
+      #(t - $realtime);
+      @(negedge en_a);
+    join_any
+    disable fork;
+  endtask
+
+  task automatic send_rise;
+    sent.push_back($realtime);
+    tick = 1'b1;
+  endtask
+
+  task automatic powered_down;
+    #(PD_EDGE);
+    send_rise();
+    pd_ticks++;
+    while (en_a !== 1'b1) begin
+      if (pd_toggle) begin
+        #(WIDTH);
+        tick = 1'b0;
+        #(PD_TICK - WIDTH);
+        if (en_a !== 1'b1) begin
+          send_rise();
+          pd_ticks++;
+        end
+      end else begin
+        @(posedge en_a or posedge pd_toggle);
+      end
+    end
+    #(PD_EDGE);
+    tick = 1'b0;
+  endtask
+
   initial begin : generator
     real nominal, period, offset;
     #(13037.0);
     nominal = $realtime;
     forever begin
-      sent.push_back($realtime);
-      tick = 1'b1;
-      #(WIDTH);
-      tick = 1'b0;
-      #(SEL_READ - WIDTH);
-
-      if (extra.size() > 0) period = extra.pop_front();
-      else                  period = sel_ntc ? tn : tp;
-      if ($realtime < disturb_until) period = period * (0.3 + 1.4 * $dist_uniform(seed, 0, 1000) / 1000.0);
-
-      nominal = nominal + period;
-      if (aligned) begin
-        nominal = GRID + TCLK * $ceil((nominal - GRID) / TCLK);
-        offset  = 0.0;
+      if (en_a !== 1'b1) begin
+        powered_down();
+        nominal = $realtime + START + (sel_ntc ? tn : tp);
+        if (wake_tick > 0.0) nominal = wakes[wakes.size() - 1] + wake_tick;
+        wake_tick = 0.0;
+        sleep_until(nominal);
       end else begin
-        offset = $dist_normal(seed, 0, int'(jitter * 1000.0)) / 1000.0;
+        send_rise();
+        #(WIDTH);
+        tick = 1'b0;
+        #(SEL_READ - WIDTH);
+
+        if (extra.size() > 0) period = extra.pop_front();
+        else                  period = sel_ntc ? tn : tp;
+        if ($realtime < disturb_until) period = period * (0.3 + 1.4 * $dist_uniform(seed, 0, 1000) / 1000.0);
+
+        nominal = nominal + period;
+        if (aligned) begin
+          nominal = GRID + TCLK * $ceil((nominal - GRID) / TCLK);
+          offset  = 0.0;
+        end else begin
+          offset = $dist_normal(seed, 0, int'(jitter * 1000.0)) / 1000.0;
+        end
+        sleep_until(nominal + offset);
       end
-      #(nominal + offset - $realtime);
     end
   end
 
@@ -102,6 +157,7 @@ module tacora_seq_tb;
   int  p_end, n_end;   // index of the tick that ended the last PTAT and NTC phase
   real sel_fall;
   real changes[$];     // ns, test pin changes
+  bit  asleep[$];      // the change came while en_a was low
 
   // Each counted span must match the ticks sent within a clock, hold only periods inside the window,
   // and start a full wait after any test pin change.
@@ -123,10 +179,30 @@ module tacora_seq_tb;
       if (period < period_min - 1 || period > period_max + 1)
         check(0, $sformatf("%s span holds a period of %0.1f clocks", phase, period));
     end
+    // A change while powered down is covered by the wait of the wake-up after it (check_awake).
     foreach (changes[k])
-      if (changes[k] <= t1 && changes[k] > t0 - test_wait * TCLK)
+      if (!asleep[k] && changes[k] <= t1 && changes[k] > t0 - test_wait * TCLK)
         check(0, $sformatf("%s span from %0.3f us holds the test pin change at %0.3f us or its wait",
                            phase, t0 / 1000.0, changes[k] / 1000.0));
+    check_awake(phase, t0, t1);
+  endtask
+
+  // A span starts a whole wake-up wait after the last rise of en_a, and en_a stays high through it.
+  task automatic check_awake(string phase, real t0, real t1);
+    int w;
+    w = -1;
+    foreach (wakes[k]) if (wakes[k] < t0) w = k;
+    if (w < 0) begin
+      check(0, $sformatf("%s span from %0.3f us before any wake-up", phase, t0 / 1000.0));
+      return;
+    end
+    check(t0 > wakes[w] + wake_waits[w] * TCLK,
+          $sformatf("%s span from %0.3f us, %0.1f clocks after en_a rose, inside its wait of %0d", phase,
+                    t0 / 1000.0, (t0 - wakes[w]) / TCLK, wake_waits[w]));
+    foreach (downs[k])
+      if (downs[k] > wakes[w] && downs[k] <= t1)
+        check(0, $sformatf("%s span from %0.3f us holds a power-down at %0.3f us", phase, t0 / 1000.0,
+                           downs[k] / 1000.0));
   endtask
 
   always @(sel_ntc) if (armed) sel_changes++;
@@ -175,6 +251,40 @@ module tacora_seq_tb;
 
   always @(negedge wide_sel) if (armed) begin #1; wide_done++; end
 
+  // POWER-DOWN MONITOR
+  // From the second clock after en_a falls, valid, sel_ntc and stall stay low and the counts hold; each
+  // power-down is judged once, when en_a rises again.
+  int          pd_clocks, pd_bad;
+  logic [15:0] pd_ptat, pd_ntc;
+  string       pd_first;
+
+  always @(en_a)
+    if (en_a === 1'b1) begin
+      wakes.push_back($realtime);
+      wake_waits.push_back(ten ? (test_wait > wake ? test_wait : wake) : wake);
+      if (armed && pd_clocks > 0)
+        check(pd_bad == 0, $sformatf("%0d clocks of %0d powered down with %s", pd_bad, pd_clocks, pd_first));
+    end else begin
+      downs.push_back($realtime);
+      pd_clocks = 0;
+      pd_bad    = 0;
+    end
+
+  always @(negedge clk)
+    if (en_a === 1'b0) begin
+      pd_clocks++;
+      if (pd_clocks == 1) begin
+        pd_ptat = n_ptat;
+        pd_ntc  = n_ntc;
+      end else if (valid !== 1'b0 || sel_ntc !== 1'b0 || stall !== 1'b0 ||
+                   n_ptat !== pd_ptat || n_ntc !== pd_ntc) begin
+        if (pd_bad == 0)
+          pd_first = $sformatf("valid %b sel_ntc %b stall %b counts %0d %0d (held %0d %0d) at %0.3f us",
+                               valid, sel_ntc, stall, n_ptat, n_ntc, pd_ptat, pd_ntc, $realtime / 1000.0);
+        pd_bad++;
+      end
+    end
+
   // WAITS
   task automatic wait_conversions(int n, real limit_ms);
     int  target;
@@ -207,6 +317,11 @@ module tacora_seq_tb;
     if (sel_ntc === phase) check(0, $sformatf("phase did not end within %0.1f ms", limit_ms));
     else                   last = phase ? n_end : p_end;
   endtask
+
+  function automatic void note_change;
+    changes.push_back($realtime);
+    asleep.push_back(en_a !== 1'b1);
+  endfunction
 
   function automatic int first_after(real t);
     foreach (sent[k]) if (sent[k] > t) return k;
@@ -323,7 +438,7 @@ module tacora_seq_tb;
     #(10000.0);
 
     t_change = $realtime;
-    changes.push_back(t_change);
+    note_change();
     disturb_until = t_change + 700e3;
     aborts_due    = phase;
     ten  = ten_next;
@@ -421,6 +536,144 @@ module tacora_seq_tb;
     wait_conversions(2, 40.0);
   endtask
 
+  // POWER-DOWN AND WAKE-UP
+  task automatic set_en(logic value);
+    en = value;
+    #(3 * TCLK);
+    check(en_a === value, $sformatf("en_a %b 3 clocks after en went %b", en_a, value));
+  endtask
+
+  // The first conversion after a wake-up. Its PTAT span starts at the first tick after the wait, and
+  // valid rises after the wait, the rest of the ramp then running, PERIODS PTAT periods and SETTLE +
+  // PERIODS NTC periods.
+  task automatic first_reading(int wait_clocks);
+    int  last, first;
+    real t_wake, t_valid, spread, lo, hi;
+    t_wake = wakes[wakes.size() - 1];
+    wait_phase_end(1'b0, wait_clocks * TCLK / 1e6 + 20.0, last);
+    first = first_after(t_wake + wait_clocks * TCLK);
+    if (last >= 0)
+      check(last - periods == first + settle - 1,
+            $sformatf("PTAT span from tick %0d, the first tick after the wait is %0d", last - periods, first));
+    wait_conversions(1, 20.0);
+
+    t_valid = sel_fall;
+    spread  = 12.0 * jitter;
+    lo = wait_clocks * TCLK + periods * tp + (settle + periods) * tn - spread;
+    hi = (wait_clocks + 4) * TCLK + (settle + periods) * tp + (settle + periods) * tn + spread;
+    check(t_valid - t_wake >= lo && t_valid - t_wake <= hi,
+          $sformatf("first valid %0.1f us after en_a rose, expected %0.1f to %0.1f us",
+                    (t_valid - t_wake) / 1000.0, lo / 1000.0, hi / 1000.0));
+    $display("WAKE %s: first valid %0.1f us after en_a rose, wait %0d clocks", case_name,
+             (t_valid - t_wake) / 1000.0, wait_clocks);
+  endtask
+
+  // en falls at a point of the conversion, stays low for OFF, and rises again.
+  task automatic power_cycle(int point);
+    string where[4] = '{"PTAT phase's settle period", "PTAT phase's counting", "NTC phase's settle period",
+                        "NTC phase's counting"};
+    case_name = {"en low in the ", where[point]};
+    case (point)
+      0: wait_conversions(1, 40.0);
+      1: begin wait_phase(1'b0, 40.0); repeat (20) @(posedge tick); end
+      2: wait_phase(1'b1, 40.0);
+      3: begin wait_phase(1'b1, 40.0); repeat (20) @(posedge tick); end
+    endcase
+    #(10000.0);
+    check(sel_ntc === (point >= 2) && (dut.nticks == 0) == (point % 2 == 0),
+          $sformatf("sel_ntc %b and %0d ticks taken where the case falls", sel_ntc, dut.nticks));
+    check(valid === 1'b1, "valid low before en fell");
+
+    aborts_due = point >= 2;
+    set_en(1'b0);
+    #(2 * TCLK);
+    check(valid === 1'b0 && sel_ntc === 1'b0, $sformatf("valid %b sel_ntc %b 5 clocks after en fell",
+                                                        valid, sel_ntc));
+    #(OFF);
+    aborts_due = 0;
+    set_en(1'b1);
+    first_reading(wake);
+  endtask
+
+  // A power-down inside the wake-up wait starts the wait again, late in the wait too.
+  task automatic wake_interrupted;
+    case_name = "en low inside the wake-up wait";
+    wait_conversions(1, 40.0);
+    set_en(1'b0);
+    #(OFF);
+    set_en(1'b1);
+    #((300 - 3) * TCLK);
+    set_en(1'b0);
+    #(100e3);
+    set_en(1'b1);
+    #((wake - 8) * TCLK);
+    set_en(1'b0);
+    #(20 * TCLK);
+    set_en(1'b1);
+    first_reading(wake);
+  endtask
+
+  // Entered while running, test mode costs its wait. A wake-up with ten high waits the longer of WAKE and
+  // TEST_WAIT, for the pin's 10 pF has discharged into the powered-down level (DR16). Left while powered
+  // down, it costs nothing more than the wake-up's wait.
+  task automatic wake_test_mode;
+    case_name = "wake-up with ten high";
+    wait_conversions(1, 40.0);
+    #(10000.0);
+    note_change();
+    disturb_until = $realtime + 700e3;
+    ten = 1'b1;
+    wait_conversions(2, 40.0);
+
+    set_en(1'b0);
+    #(OFF);
+    set_en(1'b1);
+    first_reading(test_wait > wake ? test_wait : wake);
+
+    case_name = "ten low while powered down";
+    set_en(1'b0);
+    #(OFF / 2);
+    note_change();
+    ten = 1'b0;
+    #(OFF / 2);
+    set_en(1'b1);
+    first_reading(wake);
+  endtask
+
+  // A tick a clock before the wait's end is not taken, and one just after it is. Ticks rise 100 ns after a
+  // clock edge.
+  task automatic wake_edge;
+    case_name = "tick one clock before the wake-up wait's end";
+    wait_conversions(1, 40.0);
+    set_en(1'b0);
+    #(OFF);
+    wake_tick = (wake - 1) * TCLK + 100.0;
+    set_en(1'b1);
+    first_reading(wake);
+
+    case_name = "tick just after the wake-up wait's end";
+    set_en(1'b0);
+    #(OFF);
+    wake_tick = wake * TCLK + 100.0;
+    set_en(1'b1);
+    first_reading(wake);
+  endtask
+
+  // Ticks of a powered-down ramp are ignored: nothing counted, valid, sel_ntc and stall low.
+  task automatic ticks_powered_down;
+    case_name = "ticks while powered down";
+    wait_phase(1'b0, 40.0);
+    repeat (20) @(posedge tick);
+    set_en(1'b0);
+    pd_ticks  = 0;
+    pd_toggle = 1'b1;
+    #(OFF);
+    pd_toggle = 1'b0;
+    check(pd_ticks > OFF / PD_TICK - 10, $sformatf("%0d ticks sent while powered down", pd_ticks));
+    set_en(1'b1);
+    first_reading(wake);
+  endtask
+
   task automatic summary;
     $display("SUMMARY tacora_seq_tb checks=%0d failures=%0d", checks, fails);
   endtask
@@ -432,6 +685,7 @@ module tacora_seq_tb;
     period_min   = dut.PERIOD_MIN;
     period_max   = dut.PERIOD_MAX;
     test_wait    = dut.TEST_WAIT;
+    wake         = dut.WAKE;
     stall_clocks = 2 ** dut.STALL_LOG2;
 
     foreach (temps[k]) begin
@@ -454,9 +708,12 @@ module tacora_seq_tb;
     set_row(1);
 
     #(20000.0);
+    check(en_a === 1'b0, "en_a high in reset with en high");
     rst_n = 1'b1;
     armed = 1'b1;
 
+    case_name = "first reading after reset";
+    first_reading(wake);
     normal(1);
     normal(0);
     normal(2);
@@ -470,6 +727,11 @@ module tacora_seq_tb;
     test_change(1'b1, "ten", 1'b0, 2'b10);
     stall_case();
     window_edges();
+    for (int point = 0; point < 4; point++) power_cycle(point);
+    wake_interrupted();
+    wake_edge();
+    wake_test_mode();
+    ticks_powered_down();
 
     case_name = "end";
     check(ovf === 1'b0, "ovf high");

@@ -3,8 +3,8 @@
 #   make -f mk/rtl.mk rtl
 # build/rtl/tacora_seq_p4.vvp is the Icarus image that ngspice's d_cosim loads
 # (simulation="ivlng"): top module tacora_seq_cosim, PERIODS = 4 as the transistor
-# benches count. ngspice's ivlng.so and ivlng.vpi come with the installed ngspice
-# (its lib/ngspice folder), so nothing else is built here.
+# benches count, with the product's WAKE and TEST_WAIT. ngspice's ivlng.so and ivlng.vpi
+# come with the installed ngspice (its lib/ngspice folder), so nothing else is built here.
 
 IVERILOG      ?= iverilog
 RTL_DIR       := rtl

@@ -12,13 +12,16 @@ module tacora_seq #(
     parameter int PERIOD_MAX = 480,   // longest tick period accepted, clocks (120 us)
     // A level recovers through its 10 Mohm source into the test pin's 10 pF in about 1.5 ms.
     parameter int TEST_WAIT  = 6000,  // clocks waited after a change of ten or tsel
+    parameter int WAKE       = 800,   // clocks from the rise of en_a to the first tick taken (200 us)
     parameter int STALL_LOG2 = 12     // stall after 2^STALL_LOG2 clocks with no tick, above PERIOD_MAX
 ) (
     input  logic        clk,     // 4 MHz
     input  logic        rst_n,   // asynchronous reset, active low
+    input  logic        en,      // power enable from the host, asynchronous
     input  logic        tick,    // from the analog top, asynchronous
     input  logic        ten,     // test enable, asynchronous
     input  logic [1:0]  tsel,    // test select, asynchronous
+    output logic        en_a,    // power enable to the analog top, low in reset
     output logic        sel_ntc, // phase select to the analog top: 0 PTAT, 1 NTC
     output logic [15:0] n_ptat,  // clock count of PERIODS PTAT periods
     output logic [15:0] n_ntc,   // clock count of PERIODS NTC periods
@@ -30,7 +33,11 @@ module tacora_seq #(
   localparam int TICKS = SETTLE + PERIODS;       // ticks in one phase
   localparam int TW    = $clog2(TICKS + 1);      // phase tick counter
   localparam int IW    = STALL_LOG2 + 1;         // clocks since the last tick, saturating
-  localparam int HW    = $clog2(TEST_WAIT + 1);  // test-mode wait counter
+  // A tick passes two synchronizer flops before it is taken, so the wake-up wait is loaded two clocks
+  // longer. A tick is then taken only if it rose WAKE clocks or more after en_a.
+  localparam int WAKE_HOLD = WAKE + 2;
+  localparam int WAKE_TEST = (TEST_WAIT > WAKE ? TEST_WAIT : WAKE) + 2;  // wake-up with ten high
+  localparam int HW        = $clog2((WAKE_TEST > TEST_WAIT ? WAKE_TEST : TEST_WAIT) + 1);  // wait counter
 
   // RESET SYNCHRONIZER
   logic [1:0] rst_sync;
@@ -72,17 +79,34 @@ module tacora_seq #(
     end
 
   wire test_change = test_sync != test_last;
+  wire ten_sync    = test_sync[2];
 
-  // FREE-RUNNING COUNTER
+  // POWER ENABLE SYNCHRONIZER
+  // en_a is the synchronized en, and stays low through reset: a circuit held in reset is powered down,
+  // and its wake-up after reset is like any other.
+  logic en_meta;
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
+      en_meta <= 1'b0;
+      en_a    <= 1'b0;
+    end else begin
+      en_meta <= en;
+      en_a    <= en_meta;
+    end
+
+  // COUNTER
+  // Stopped while powered down, where no span runs.
   logic [15:0] cnt;
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) cnt <= '0;
-    else            cnt <= cnt + 16'd1;
+    else if (en_a)  cnt <= cnt + 16'd1;
 
   // CLOCKS SINCE THE LAST TICK
+  // Held at zero while powered down, so that stall does not flag a circuit that is off.
   logic [IW-1:0] idle;  // the period ending at a detected tick is idle + 1
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n)       idle <= '0;
+    else if (!en_a)       idle <= '0;
     else if (tick_det)    idle <= '0;
     else if (!idle[IW-1]) idle <= idle + 1'b1;
 
@@ -95,7 +119,7 @@ module tacora_seq #(
 
   // PHASE
   logic [TW-1:0] nticks;  // ticks taken in this phase
-  logic [HW-1:0] hold;    // clocks left of the test-mode wait
+  logic [HW-1:0] hold;    // clocks left of the wake-up or test-mode wait
   logic [15:0]   t_start; // counter sampled at the SETTLE-th tick
   logic          full;    // 2^16 clocks or more since t_start: the span saturates
   logic [15:0]   p_span;  // PTAT span, held through the NTC phase that follows it
@@ -123,8 +147,15 @@ module tacora_seq #(
 
       // Every abort returns to the PTAT phase, so that a PTAT span is paired only with the NTC span
       // that follows it directly and not with one measured after a test-mode wait or a stall.
-      if (test_change) begin
-        hold    <= HW'(TEST_WAIT);
+      // While powered down the wake-up wait is loaded and every tick is ignored: the ramp raises TICK
+      // as it powers down, and that edge must not start a span after the wake-up.
+      if (!en_a) begin
+        hold    <= ten_sync ? HW'(WAKE_TEST) : HW'(WAKE_HOLD);
+        nticks  <= '0;
+        sel_ntc <= 1'b0;
+        valid   <= 1'b0;
+      end else if (test_change) begin
+        if (hold < HW'(TEST_WAIT)) hold <= HW'(TEST_WAIT);
         nticks  <= '0;
         sel_ntc <= 1'b0;
         valid   <= 1'b0;

@@ -26,6 +26,13 @@ def test_clean_bench_output():
     assert rtl.parse_bench(text) == (197, 0)
 
 
+def test_wake_lines_are_information():
+    text = "WAKE en low in the PTAT phase's counting: first valid 7465.8 us after en_a rose, wait 800 clocks\n" \
+           "FAIL wake-up with ten high: first valid 7465.8 us after en_a rose (at 1.000 us)\n" \
+           "SUMMARY tacora_seq_tb checks=506 failures=1\n"
+    assert rtl.parse_bench(text) == (506, 1)
+
+
 def test_garbled_bench_output_fails():
     with pytest.raises(rtl.BenchError, match="can't be parsed"):
         rtl.parse_bench(case("rtl_bench_garbled.txt"))

@@ -13,13 +13,13 @@ module tacora_seq_tb;
   localparam real TW   = 500.0;     // ns, TICK pulse width
 
   logic clk = 0, rst_n = 0, tick = 0;
-  logic sel_ntc, valid, stall, ovf;
+  logic en_a, sel_ntc, valid, stall, ovf;
   logic [15:0] n_ptat, n_ntc;
   int fails = 0;
 
   tacora_seq #(.PERIODS(4), .SETTLE(1)) dut (
-      .clk, .rst_n, .tick, .ten(1'b0), .tsel(2'b00),
-      .sel_ntc, .n_ptat, .n_ntc, .valid, .stall, .ovf);
+      .clk, .rst_n, .en(1'b1), .tick, .ten(1'b0), .tsel(2'b00),
+      .en_a, .sel_ntc, .n_ptat, .n_ntc, .valid, .stall, .ovf);
 
   always #(TCLK / 2) clk = ~clk;
 
@@ -45,8 +45,8 @@ module tacora_seq_tb;
     if (n_ntc < 832 || n_ntc > 835) begin
       $display("FAIL: n_ntc = %0d, expected 833.6 +- 1", n_ntc); fails++;
     end
-    if (stall !== 1'b0 || ovf !== 1'b0) begin
-      $display("FAIL: stall %b ovf %b", stall, ovf); fails++;
+    if (stall !== 1'b0 || ovf !== 1'b0 || en_a !== 1'b1) begin
+      $display("FAIL: stall %b ovf %b en_a %b", stall, ovf, en_a); fails++;
     end
     if (fails == 0) $display("PASS n_ptat=%0d n_ntc=%0d t=%0t", n_ptat, n_ntc, $time);
     $finish;
