@@ -17,8 +17,8 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks tick]
 # every other flop, and its recovery and removal are timed against clk.
 set_false_path -from [get_ports rst_n]
 
-# ten and tsel are static test pins read through a synchronizer.
-set_false_path -from [get_ports {ten tsel[*]}]
+# ten and tsel are static test pins, and en the host's power enable, each read through a synchronizer.
+set_false_path -from [get_ports {ten tsel[*] en}]
 
 # ---- OUTPUTS ----
 set host_outputs [get_ports {n_ptat[*] n_ntc[*] valid stall ovf}]
@@ -28,6 +28,10 @@ set_output_delay -min 0.0 -clock clk $host_outputs
 # sel_ntc switches the analog threshold mux and has no clocked receiver. The mux settles within the
 # discarded first tick period of each phase, so the path is not timed.
 set_false_path -to [get_ports sel_ntc]
+
+# en_a powers the analog blocks up and down and has no clocked receiver. No tick is taken for WAKE
+# clocks after it rises, so the path is not timed.
+set_false_path -to [get_ports en_a]
 
 # ---- DERATE ----
 set_timing_derate -early 0.95
