@@ -2,9 +2,10 @@
 """convert: the whole circuit with its sequencer at 0, 27 and 70 C, one conversion each.
 
 Command bench, one corner a call (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
-Each run is the corner's header with its .temp line replaced; the reading comes from the TICK
-edge times over the periods the sequencer counted (review DR7), trimmed at two points on this
-corner's own 0 and 70 C readings. Prints `name = number` lines:
+Each run is the corner's header with its .temp line replaced, and its conversion is the first after a
+wake-up; the reading comes from the TICK edge times over the periods the sequencer counted (review
+DR7), trimmed at two points on this corner's own 0 and 70 C readings. The three runs and the model's
+block runs go as parallel ngspice processes, one thread and one folder each. Prints `name = number` lines:
   span_p_us_tT, span_n_us_tT, n_ptat_tT, n_ntc_tT, mu_tT   per temperature T (informational)
   count_err_clk  largest |count - span x 4 MHz| over phases and temperatures
   shim_reversals, step_retries   time reversals of the Icarus shim, and runs repeated with half the
@@ -29,10 +30,12 @@ TEMPS = (0, 27, 70)
 
 def main() -> str:
     s = tr.setup()
-    conv = {}
-    for temp in TEMPS:
-        conv[temp] = tr.convert_once(s.run_dir, f"convert_t{temp}", tr.set_temp(s.header, temp),
-                                     s.netlist, s.vvp)
+    jobs = {temp: (lambda temp=temp: tr.convert_once(s.run_dir, f"convert_t{temp}",
+                                                     tr.set_temp(s.header, temp), s.netlist, s.vvp))
+            for temp in TEMPS}
+    jobs["model"] = lambda: tr.model_readings(s, TEMPS)
+    done = tr.run_parallel(jobs)
+    conv = {temp: done[temp] for temp in TEMPS}
     a, b = tr.trim(conv[0].mu, conv[70].mu)
     out = []
     for temp in TEMPS:
@@ -46,7 +49,7 @@ def main() -> str:
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
             ("period_n_us", conv[27].span_n / tr.PERIODS * 1e6)]
 
-    mu_model = tr.model_readings(s, TEMPS)
+    mu_model = done["model"]
     out += [(f"mu_model_t{temp}", float(m)) for temp, m in zip(TEMPS, mu_model)]
     out += [("model_err_c", max(abs(a * (float(m) - conv[temp].mu)) for temp, m in zip(TEMPS, mu_model)))]
     return tr.figures(out)

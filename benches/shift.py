@@ -3,7 +3,8 @@
 
 Command bench, one corner a call (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
 Runs one conversion at 27 C with the header's `.param vdd` line set to 1.08 and to 1.32 V
-(vddd stays the corner's). The readings come from the TICK edge times over the counted periods, as in
+(vddd stays the corner's), each the first after a wake-up, as parallel ngspice processes beside the
+model's block runs. The readings come from the TICK edge times over the counted periods, as in
 convert (shared code: tacora_run.py). The slope dmu/dT that turns the shift into C is the model's at this
 corner, through its 0 and 70 C readings (model/blocks.py). Against the slope of two more whole-circuit
 conversions at 0 and 70 C it differed by 0.08 to 0.21 % at the three corners (CI run R5). Prints
@@ -25,11 +26,13 @@ T_LO, T_HI = 0, 70
 def main() -> str:
     s = tr.setup()
     at27 = tr.set_temp(s.header, 27)
-    conv = {}
-    for vdd in (VDD_LO, VDD_HI):
-        conv[vdd] = tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
-                                    tr.set_vdd(at27, vdd), s.netlist, s.vvp)
-    mu_lo, mu_hi = tr.model_readings(s, (T_LO, T_HI))
+    jobs = {vdd: (lambda vdd=vdd: tr.convert_once(s.run_dir, f"shift_v{vdd:.2f}".replace(".", "p"),
+                                                  tr.set_vdd(at27, vdd), s.netlist, s.vvp))
+            for vdd in (VDD_LO, VDD_HI)}
+    jobs["model"] = lambda: tr.model_readings(s, (T_LO, T_HI))
+    done = tr.run_parallel(jobs)
+    conv = {vdd: done[vdd] for vdd in (VDD_LO, VDD_HI)}
+    mu_lo, mu_hi = done["model"]
     mu = {key: c.mu for key, c in conv.items()}
     slope = float(mu_hi - mu_lo) / (T_HI - T_LO)
     if slope == 0:

@@ -1,8 +1,9 @@
 """Shared code of the command benches convert and shift: runs of benches/whole.sp, read and checked.
 
 The reading is formed from the TICK edge times over the periods the sequencer counted (review DR7), with
-the model's mu (model/tacora_model.py). A count more than one clock from its edge interval, or valid low
-at the end, fails the run.
+the model's mu (model/tacora_model.py). Each run starts powered down and wakes through the sequencer, and
+its conversion is the first after the wake-up. A count more than one clock from its edge interval, a tick
+counted before the wake-up wait has passed, or valid low at the end, fails the run.
 """
 
 from __future__ import annotations
@@ -12,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,9 +32,11 @@ COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
 T_MAX = 20e-9       # largest time step: with longer steps ngspice stops with 'timestep too small' at
                     # the comparator's trip and the ramp's reset on this top (doc/failures.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
+EDGE_TOL = 5e-9     # the logic sees TICK through a kit buffer and a bridge, a few ns after the analog edge
 
 DECK = ROOT / "benches" / "whole.sp"
 TOP = ROOT / "spice" / "tacora_top.spice"
+RTL = ROOT / "rtl" / "tacora_seq.sv"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 VVP_NAME = f"tacora_seq_p{PERIODS}.vvp"
 IMAGE = "tacora_seq.vvp"                     # the image's name in a run folder, as the deck loads it
@@ -97,6 +101,16 @@ def header_param(header: str, name: str) -> float:
         return model_blocks.header_param(header, name)
     except tm.ModelError as err:
         raise BenchError(str(err)) from None
+
+
+def rtl_param(name: str, path: Path = RTL) -> int:
+    """A sequencer parameter's default value, as the cosim wrapper builds it."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    found = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one parameter {name}, found {len(found)}")
+    return int(found[0])
 
 
 # ---------------------------------------------------------------- deck
@@ -303,6 +317,7 @@ class Waves:
     tick: np.ndarray
     sel: np.ndarray
     rst: np.ndarray
+    en: np.ndarray                     # EN of the analog top
     idda: np.ndarray                   # VDDA supply current, A, positive when drawn
     vcd: dict = field(default_factory=dict)
 
@@ -316,6 +331,7 @@ class Conversion:
     idda: float                        # A, mean over the counted phases
     edges_p: tuple[float, float]
     edges_n: tuple[float, float]
+    t_wake: float = 0.0                # s, rise of en_a plus the wake-up wait
     reversals: int = 0                 # time reversals the Icarus shim reported in the run
     retries: int = 0                   # runs repeated with a halved step after 'timestep too small'
 
@@ -338,15 +354,19 @@ class Conversion:
 
 def read_waves(txt: Path, vcd: Path) -> Waves:
     d = read_wrdata(txt)
-    for key in ("time", "v(tick)", "v(sel)", "v(rst_b)", "i(vdda)"):
+    for key in ("time", "v(tick)", "v(sel)", "v(rst_b)", "v(en)", "i(vdda)"):
         if key not in d:
             raise BenchError(f"{txt}: no column {key}")
-    return Waves(t=d["time"], tick=d["v(tick)"], sel=d["v(sel)"], rst=d["v(rst_b)"],
+    return Waves(t=d["time"], tick=d["v(tick)"], sel=d["v(sel)"], rst=d["v(rst_b)"], en=d["v(en)"],
                  idda=-d["i(vdda)"], vcd=read_vcd(vcd))
 
 
-def analyse(w: Waves, vddd: float, label: str = "run") -> Conversion:
-    """Find the periods the sequencer counted, form the spans and check the counts."""
+def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
+    """Find the periods the sequencer counted after the wake-up, form the spans and check the counts.
+
+    The counted ticks are found back from SEL and valid, which rise just after the last tick of each
+    phase. The PTAT span must start at the first tick after en_a + wake clocks, and the NTC span must take
+    its settle tick right after the PTAT span's last tick."""
     half = 0.5 * vddd
     ticks = crossings(w.t, w.tick, half, rising=True)
     rst_up = crossings(w.t, w.rst, half, rising=True)
@@ -354,38 +374,77 @@ def analyse(w: Waves, vddd: float, label: str = "run") -> Conversion:
     if len(rst_up) == 0:
         raise BenchError(f"{label}: rst_n never released")
     t_rst = rst_up[0]
-    if "d_valid" not in w.vcd:
-        raise BenchError(f"{label}: no valid in the logic's record")
+
+    # wake-up
+    for node in ("d_en_a", "d_valid"):
+        if node not in w.vcd:
+            raise BenchError(f"{label}: no {node} in the logic's record")
+    if any(v == "1" for t, v in w.vcd["d_en_a"] if t <= t_rst):
+        raise BenchError(f"{label}: en_a high before rst_n was released")
+    t_en = first_rise(w.vcd["d_en_a"])
+    if t_en is None:
+        raise BenchError(f"{label}: en_a never rose")
+    if any(v != "1" for t, v in w.vcd["d_en_a"] if t > t_en):
+        raise BenchError(f"{label}: en_a fell after the wake-up")
+    en_up = crossings(w.t, w.en, half, rising=True)
+    en_up = en_up[en_up > t_rst]
+    if len(en_up) != 1 or not (t_en <= en_up[0] < t_en + LOGIC_TOL):
+        raise BenchError(f"{label}: EN did not rise once, just after en_a at {t_en * 1e6:.3f} us")
+    if np.any(w.en[(w.t >= t_rst) & (w.t < t_en)] > half):
+        raise BenchError(f"{label}: EN high before the wake-up")
+    if np.any(w.en[w.t > en_up[0] + LOGIC_TOL] < half):
+        raise BenchError(f"{label}: EN fell after the wake-up")
+    t_wake = t_en + wake / F_CLK
+
     t_valid = first_rise(w.vcd["d_valid"])
     if t_valid is None:
         raise BenchError(f"{label}: valid low after the run ({len(ticks)} TICK edges, "
                          f"{len(sel_up)} SEL rises): no conversion")
 
-    def counted(after: float, phase: str) -> tuple[float, float]:
-        k = ticks[ticks > after]
-        if len(k) < SETTLE + PERIODS:
-            raise BenchError(f"{label}: {len(k)} TICK edges in the {phase} phase, "
-                             f"{SETTLE + PERIODS} needed")
-        return float(k[SETTLE - 1]), float(k[SETTLE - 1 + PERIODS])
+    def last_tick(before: float, what: str) -> int:
+        k = np.nonzero(ticks < before)[0]
+        if len(k) == 0 or not before - ticks[k[-1]] < LOGIC_TOL:
+            raise BenchError(f"{label}: {what} rose at {before * 1e6:.3f} us, not just after a TICK edge")
+        return int(k[-1])
 
-    p0, p1 = counted(t_rst, "PTAT")
+    def span_start(last: int, phase: str) -> int:
+        first = last - PERIODS
+        if first < 0:
+            raise BenchError(f"{label}: {last + 1} TICK edges up to the {phase} phase's end, "
+                             f"{PERIODS + 1} needed")
+        return first
+
+    # PTAT phase
     sel_after = sel_up[sel_up > t_rst]
     if len(sel_after) == 0:
         raise BenchError(f"{label}: SEL never rose")
     t_sel = float(sel_after[0])
-    if not (p1 < t_sel < p1 + LOGIC_TOL):
-        raise BenchError(f"{label}: SEL rose at {t_sel * 1e6:.3f} us, not just after the "
-                         f"last counted PTAT tick at {p1 * 1e6:.3f} us")
-    n0, n1 = counted(t_sel, "NTC")
-    if not (n1 < t_valid < n1 + LOGIC_TOL):
-        raise BenchError(f"{label}: valid rose at {t_valid * 1e6:.3f} us, not just after the "
-                         f"last counted NTC tick at {n1 * 1e6:.3f} us")
+    ip1 = last_tick(t_sel, "SEL")
+    ip0 = span_start(ip1, "PTAT")
+    p0, p1 = float(ticks[ip0]), float(ticks[ip1])
+    if p0 < t_wake - EDGE_TOL:
+        raise BenchError(f"{label}: the PTAT span starts at a tick at {p0 * 1e6:.3f} us, before the "
+                         f"wake-up wait ends at {t_wake * 1e6:.3f} us")
+    if ip0 > 0 and ticks[ip0 - 1] > t_wake + EDGE_TOL:
+        raise BenchError(f"{label}: the PTAT span starts at {p0 * 1e6:.3f} us, not at the first tick "
+                         f"after the wake-up wait ({ticks[ip0 - 1] * 1e6:.3f} us)")
+
+    # NTC phase
+    in1 = last_tick(t_valid, "valid")
+    in0 = span_start(in1, "NTC")
+    if in0 != ip1 + SETTLE:
+        raise BenchError(f"{label}: the NTC span starts {in0 - ip1} ticks after the PTAT span's end, "
+                         f"expected {SETTLE}")
+    n0, n1 = float(ticks[in0]), float(ticks[in1])
+    if np.any((sel_up > t_sel) & (sel_up < t_valid)):
+        raise BenchError(f"{label}: SEL rose twice before valid")
+
     t_read = t_valid  # all bus bits change on the same clock as valid
     n_ptat = bus_at(w.vcd, NP_BITS, t_read)
     n_ntc = bus_at(w.vcd, NN_BITS, t_read)
     c = Conversion(span_p=p1 - p0, span_n=n1 - n0, n_ptat=n_ptat, n_ntc=n_ntc,
                    idda=mean_over(w.t, w.idda, [(p0, p1), (n0, n1)]),
-                   edges_p=(p0, p1), edges_n=(n0, n1))
+                   edges_p=(p0, p1), edges_n=(n0, n1), t_wake=t_wake)
     for phase, n, span, err in (("PTAT", n_ptat, c.span_p, c.err_p),
                                 ("NTC", n_ntc, c.span_n, c.err_n)):
         if err > COUNT_TOL:
@@ -428,7 +487,7 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
                 raise
             retries += 1
     w = read_waves(folder / "run.txt", folder / "run.vcd")
-    conv = analyse(w, header_param(header, "vddd"), label=name)
+    conv = analyse(w, header_param(header, "vddd"), rtl_param("WAKE"), label=name)
     conv.reversals = reversals
     conv.retries = retries
     return conv
@@ -459,6 +518,25 @@ def model_readings(s: "Setup", temps) -> np.ndarray:
         return sensor.readings(temps, quantized=False)
     except tm.ModelError as err:
         raise BenchError(f"model: {err}") from None
+
+
+def run_parallel(jobs: dict) -> dict:
+    """name -> result of each job (name -> function of no arguments), all run at once in threads.
+
+    Each job runs one ngspice process at a time in its own folder, so the bench's wall time is its longest
+    job's. Every job is waited for, and any that failed fails the whole with its reason."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        failed = []
+        for name, future in futures.items():
+            error = future.exception()
+            if isinstance(error, BenchError):
+                failed.append(str(error))
+            elif error is not None:
+                failed.append(f"{name}: {type(error).__name__}: {error}")
+    if failed:
+        raise BenchError("; ".join(failed))
+    return {name: future.result() for name, future in futures.items()}
 
 
 def run_health(convs) -> list[tuple[str, float]]:

@@ -28,6 +28,13 @@ Vrst rst_s 0 PWL(0 0 3e-5 0 3.0002e-5 {vddd})
 Rrst rst_s rst_a 100
 Xrstb rst_b rst_a VDDD 0 sg13g2_buf_1
 
+* POWER ENABLE
+* The host's en is low through the supply ramp and reset and rises at 35 us, so that the run starts in
+* power-down and its conversion is the first after a wake-up. The sequencer's en_a drives EN.
+Ven en_s 0 PWL(0 0 3.5e-5 0 3.5002e-5 {vddd})
+Rens en_s en_h 100
+Xenb en_b en_h VDDD 0 sg13g2_buf_1
+
 * TEST PINS
 * TEN, TSEL0, TSEL1 tied low; ATEST with the off-chip pin load
 Rten TEN 0 10k
@@ -37,7 +44,6 @@ Cat ATEST 0 10p
 Rat ATEST 0 10G
 
 * CIRCUIT
-Ren EN VDDD 10k
 Xtop VDDA VDDD 0 EN TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
 
 * TICK loaded by a kit buffer input, whose output goes to the logic
@@ -46,12 +52,12 @@ Xtickb tick_b TICK VDDD 0 sg13g2_buf_1
 * LOGIC
 * Digital nodes carry a d_ prefix: SPICE names are case-blind, and a digital tick would be the analog TICK.
 * The sequencer's outputs are in the order of tacora_seq_cosim's vectors, MSB first.
-Ain [rst_b tick_b TEN TSEL1 TSEL0] [d_rst_n d_tick d_ten d_tsel1 d_tsel0] tologic
+Ain [rst_b en_b tick_b TEN TSEL1 TSEL0] [d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0] tologic
 * One threshold at vddd/2: a bridge with in_low < in_high passes 'x' while its input is between them, and
 * 0->x->1 is two rising edges to the logic (the tick toggle would flip twice).
 .model tologic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
-Aseq [d_clk d_rst_n d_tick d_ten d_tsel1 d_tsel0]
-+ [d_sel_ntc d_valid d_stall d_ovf
+Aseq [d_clk d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0]
++ [d_en_a d_sel_ntc d_valid d_stall d_ovf
 + d_np15 d_np14 d_np13 d_np12 d_np11 d_np10 d_np9 d_np8 d_np7 d_np6 d_np5 d_np4 d_np3 d_np2 d_np1 d_np0
 + d_nn15 d_nn14 d_nn13 d_nn12 d_nn11 d_nn10 d_nn9 d_nn8 d_nn7 d_nn6 d_nn5 d_nn4 d_nn3 d_nn2 d_nn1 d_nn0] seq
 * ngspice lower-cases the deck, quoted strings too: the image is named relative to the run folder
@@ -59,23 +65,26 @@ Aseq [d_clk d_rst_n d_tick d_ten d_tsel1 d_tsel0]
 Asel [d_sel_ntc] [sel_a] tosel
 .model tosel dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 Rsel sel_a SEL 100
+* en_a with the same edges as SEL
+Aen [d_en_a] [en_o] tosel
+Ren en_o EN 100
 * valid as a 0/1 V node, only to stop the run
 Aval [d_valid] [valid_a] toval
 .model toval dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 Rval valid_a 0 1Meg
 
 * RUN
-* The run stops when valid rises after the first conversion. Printed every 0.5 us up to 1.8 ms at most:
-* reset and 11 periods of up to about 150 us.
+* The run stops when valid rises after the first conversion. Printed every 0.5 us up to 2 ms at most:
+* reset, the wake-up wait of 200 us and 10 periods of up to about 150 us.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
+save v(TICK) v(SEL) v(rst_b) v(EN) i(Vdda) v(valid_a)
 stop when v(valid_a) > 0.5
-tran 5e-7 1.8e-3 0 $&tmax
-wrdata run.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
-eprvcd d_sel_ntc d_valid d_stall d_ovf
+tran 5e-7 2e-3 0 $&tmax
+wrdata run.txt v(TICK) v(SEL) v(rst_b) v(EN) i(Vdda)
+eprvcd d_en_a d_sel_ntc d_valid d_stall d_ovf
 + d_np15 d_np14 d_np13 d_np12 d_np11 d_np10 d_np9 d_np8 d_np7 d_np6 d_np5 d_np4 d_np3 d_np2 d_np1 d_np0
 + d_nn15 d_nn14 d_nn13 d_nn12 d_nn11 d_nn10 d_nn9 d_nn8 d_nn7 d_nn6 d_nn5 d_nn4 d_nn3 d_nn2 d_nn1 d_nn0 > run.vcd
 quit

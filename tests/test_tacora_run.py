@@ -13,6 +13,10 @@ from model import tacora_model as tm  # noqa: E402
 VDDD = 1.2
 TP, TN = 47.3e-6, 52.1e-6        # PTAT and NTC periods of the synthetic runs
 T_RST = 30e-6
+T_EN = 35.75e-6                  # rise of en_a, on a clock edge
+WAKE = tr.rtl_param("WAKE")
+T_WAKE = T_EN + WAKE / tr.F_CLK
+FIRST = T_WAKE + 11.0e-6         # first tick after the wake-up wait: the PTAT span starts there
 EDGE = 1e-9                      # half rise time of the synthetic edges
 
 
@@ -34,23 +38,28 @@ def bus_changes(names, value, t):
 
 
 def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=True,
-              t_end=None, idda=(1e-6, 1e-6)):
-    """A run as the bench would record it: ticks with period TP until SEL rises, then TN."""
-    first = 41.0e-6                                   # first tick after reset: the settle end
+              t_end=None, idda=(1e-6, 1e-6), first=FIRST, wake_ticks=None, en_a=None, en_pts=None,
+              ntc_gap=0):
+    """A run as the bench would record it: en_a rises at T_EN, the ramps run through the wake-up wait
+    with ticks that are not counted, and from `first` the ticks have period TP until SEL rises, then TN.
+    ntc_gap puts that many more ticks between the PTAT span's end and the NTC phase's settle tick."""
     p_ticks = [first + k * TP for k in range(tr.PERIODS + 1)]
     p1 = p_ticks[-1]
     t_sel = p1 + 0.8e-6 if sel_after is None else sel_after
-    n_ticks = [p1 + k * TN for k in range(1, tr.PERIODS + 2)]
-    n0, n1 = n_ticks[0], n_ticks[-1]
+    n_ticks = [p1 + k * TN for k in range(1, tr.PERIODS + 2 + ntc_gap)]
+    n0, n1 = n_ticks[ntc_gap], n_ticks[-1]
     t_valid = n1 + 0.9e-6
     t_end = t_valid + 0.1e-6 if t_end is None else t_end
-    ticks = [first - 30e-6] + p_ticks + n_ticks       # one tick before reset, ignored
+    if wake_ticks is None:
+        wake_ticks = [T_EN + 70e-6 + k * TP for k in range(3)]
+    ticks = [12e-6] + wake_ticks + p_ticks + n_ticks    # one tick before reset, ignored
     grid = np.linspace(0.0, t_end, 4001)
     tick_pts = pulse_points(ticks)
     sel_pts = step_points(t_sel)
     rst_pts = step_points(T_RST)
+    en_pts = step_points(T_EN + 2e-9) if en_pts is None else en_pts
     t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts]) for pts in
-                                           (tick_pts, sel_pts, rst_pts)]))
+                                           (tick_pts, sel_pts, rst_pts, en_pts)]))
     t = t[t <= t_end]
 
     def wave(pts):
@@ -58,7 +67,7 @@ def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=T
 
     span_p, span_n = p1 - p_ticks[0], n1 - n0
     cur = np.where(t < t_sel, idda[0], idda[1])
-    vcd = {}
+    vcd = {"d_en_a": [(0.0, "0"), (T_EN, "1")] if en_a is None else en_a}
     if valid:
         vcd["d_valid"] = [(0.0, "0"), (t_valid, "1")]
         np_val = round(span_p * tr.F_CLK) + count_off[0] if n_ptat is None else n_ptat
@@ -67,15 +76,20 @@ def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=T
         vcd.update(bus_changes(tr.NN_BITS, nn_val, t_valid))
     else:
         vcd["d_valid"] = [(0.0, "0")]
-    w = tr.Waves(t=t, tick=wave(tick_pts), sel=wave(sel_pts), rst=wave(rst_pts), idda=cur, vcd=vcd)
+    w = tr.Waves(t=t, tick=wave(tick_pts), sel=wave(sel_pts), rst=wave(rst_pts), en=wave(en_pts),
+                 idda=cur, vcd=vcd)
     return w, span_p, span_n
+
+
+def analyse(w):
+    return tr.analyse(w, VDDD, WAKE)
 
 
 # ---------------------------------------------------------------- spans and counts
 
 def test_spans_are_the_counted_edge_intervals():
     w, sp, sn = synthetic()
-    c = tr.analyse(w, VDDD)
+    c = analyse(w)
     assert c.span_p == pytest.approx(tr.PERIODS * TP, abs=1e-12)
     assert c.span_n == pytest.approx(tr.PERIODS * TN, abs=1e-12)
     assert c.n_ptat == round(tr.PERIODS * TP * tr.F_CLK)      # 757
@@ -87,38 +101,108 @@ def test_spans_are_the_counted_edge_intervals():
 def test_count_off_by_three_clocks_fails():
     w, _, _ = synthetic(count_off=(3, 0))
     with pytest.raises(tr.BenchError, match="PTAT count"):
-        tr.analyse(w, VDDD)
+        analyse(w)
     w, _, _ = synthetic(count_off=(0, -3))
     with pytest.raises(tr.BenchError, match="NTC count"):
-        tr.analyse(w, VDDD)
+        analyse(w)
 
 
 def test_swapped_counts_fail():
     w, sp, sn = synthetic()
     w2, _, _ = synthetic(n_ptat=round(sn * tr.F_CLK), n_ntc=round(sp * tr.F_CLK))
     with pytest.raises(tr.BenchError, match="count"):
-        tr.analyse(w2, VDDD)
+        analyse(w2)
 
 
 def test_valid_low_fails():
     w, _, _ = synthetic(valid=False)
     with pytest.raises(tr.BenchError, match="valid low"):
-        tr.analyse(w, VDDD)
+        analyse(w)
 
 
 def test_no_edges_fails():
     w, _, _ = synthetic()
     w.tick = np.zeros_like(w.tick)
-    with pytest.raises(tr.BenchError, match="TICK edges"):
-        tr.analyse(w, VDDD)
+    with pytest.raises(tr.BenchError, match="TICK edge"):
+        analyse(w)
 
 
-def test_sel_one_tick_early_fails():
-    # SEL rising after the 4th counted tick instead of the 5th: the phases are not those counted
-    first = 41.0e-6
-    w, _, _ = synthetic(sel_after=first + (tr.PERIODS - 1) * TP + 0.8e-6)
+def test_sel_away_from_a_tick_fails():
+    w, _, _ = synthetic(sel_after=FIRST + (tr.PERIODS - 0.5) * TP)
     with pytest.raises(tr.BenchError, match="SEL rose"):
-        tr.analyse(w, VDDD)
+        analyse(w)
+
+
+# ---------------------------------------------------------------- the wake-up
+
+def test_wake_is_the_rtl_default_and_the_span_starts_after_it():
+    assert WAKE == 800
+    w, _, _ = synthetic()
+    c = analyse(w)
+    assert c.t_wake == pytest.approx(T_EN + 200e-6)
+    assert c.edges_p[0] == pytest.approx(FIRST, abs=1e-12)
+
+
+def test_tick_counted_before_the_wake_up_wait_ends_fails():
+    # the sequencer took a tick 40 ns before en_a + WAKE
+    w, _, _ = synthetic(first=T_WAKE - 40e-9, wake_ticks=[T_EN + 70e-6])
+    with pytest.raises(tr.BenchError, match="before the wake-up wait ends"):
+        analyse(w)
+    # a tick a clock after the wait's end is taken
+    w, _, _ = synthetic(first=T_WAKE + 250e-9, wake_ticks=[T_EN + 70e-6])
+    assert analyse(w).edges_p[0] == pytest.approx(T_WAKE + 250e-9, abs=1e-12)
+
+
+def test_tick_skipped_after_the_wake_up_fails():
+    # the span starts one period after the first tick that followed the wait
+    w, _, _ = synthetic(first=T_WAKE + 5e-6 + TP, wake_ticks=[T_EN + 70e-6, T_WAKE + 5e-6])
+    with pytest.raises(tr.BenchError, match="not at the first tick after the wake-up"):
+        analyse(w)
+
+
+def test_en_a_missing_late_or_falling_fails():
+    w, _, _ = synthetic(en_a=[(0.0, "0")])
+    with pytest.raises(tr.BenchError, match="en_a never rose"):
+        analyse(w)
+    w, _, _ = synthetic(en_a=[(0.0, "0"), (20e-6, "1")])
+    with pytest.raises(tr.BenchError, match="en_a high before rst_n"):
+        analyse(w)
+    w, _, _ = synthetic(en_a=[(0.0, "0"), (T_EN, "1"), (FIRST + TP, "0")])
+    with pytest.raises(tr.BenchError, match="en_a fell"):
+        analyse(w)
+    w, _, _ = synthetic()
+    del w.vcd["d_en_a"]
+    with pytest.raises(tr.BenchError, match="no d_en_a"):
+        analyse(w)
+
+
+def test_en_pin_not_following_en_a_fails():
+    # EN tied high, as before the sequencer drove it
+    w, _, _ = synthetic(en_pts=[(0.0, VDDD)])
+    with pytest.raises(tr.BenchError, match="EN"):
+        analyse(w)
+    # EN rising 10 us after en_a
+    w, _, _ = synthetic(en_pts=step_points(T_EN + 10e-6))
+    with pytest.raises(tr.BenchError, match="EN did not rise"):
+        analyse(w)
+    # EN falling during the conversion
+    w, _, _ = synthetic(en_pts=[(0.0, 0.0), (T_EN + 1e-9, 0.0), (T_EN + 3e-9, VDDD),
+                                (FIRST + TP, VDDD), (FIRST + TP + 2e-9, 0.0)])
+    with pytest.raises(tr.BenchError, match="EN fell"):
+        analyse(w)
+
+
+def test_ntc_span_not_direct_fails():
+    w, _, _ = synthetic(ntc_gap=1)
+    with pytest.raises(tr.BenchError, match="NTC span starts 2 ticks after"):
+        analyse(w)
+
+
+def test_too_few_ticks_fails():
+    w, _, _ = synthetic()
+    w.tick = np.where(w.t < FIRST + 2.5 * TP, 0.0, w.tick)
+    with pytest.raises(tr.BenchError, match="TICK edges"):
+        analyse(w)
 
 
 def test_count_err_takes_the_worse_phase_in_both_orders():
@@ -135,7 +219,7 @@ def test_count_err_takes_the_worse_phase_in_both_orders():
 
 def test_idda_is_the_mean_over_the_counted_phases():
     w, sp, sn = synthetic(idda=(1e-6, 3e-6))
-    c = tr.analyse(w, VDDD)
+    c = analyse(w)
     assert c.idda == pytest.approx((1e-6 * sp + 3e-6 * sn) / (sp + sn), rel=1e-6)
 
 
@@ -229,13 +313,17 @@ def test_stdcell_included_once():
 
 def test_read_waves_supply_current_is_positive_when_drawn(tmp_path):
     # ngspice gives a source delivering current a negative branch current
-    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) i(Vdda)\n"
-                                    " 0.0 0 0 0 -8e-7\n 1e-6 0 0 1.2 -9e-7\n")
+    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) v(EN) i(Vdda)\n"
+                                    " 0.0 0 0 0 0 -8e-7\n 1e-6 0 0 1.2 0 -9e-7\n")
     (tmp_path / "r.vcd").write_text("$timescale 1 ps $end\n$var wire 1 ! d_valid $end\n"
                                     "$enddefinitions $end\n#0\n0!\n")
     w = tr.read_waves(tmp_path / "r.txt", tmp_path / "r.vcd")
     assert w.idda == pytest.approx([8e-7, 9e-7])
     assert w.rst[1] == 1.2
+    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) i(Vdda)\n"
+                                    " 0.0 0 0 0 -8e-7\n 1e-6 0 0 1.2 -9e-7\n")
+    with pytest.raises(tr.BenchError, match="no column v\\(en\\)"):
+        tr.read_waves(tmp_path / "r.txt", tmp_path / "r.vcd")
 
 
 def test_log_counts_shim_reversals_and_keeps_other_errors():
@@ -265,7 +353,7 @@ def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, mo
     monkeypatch.setattr(tr, "write_run", fake_write)
     monkeypatch.setattr(tr, "run_ngspice", fake_run)
     monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: (txt, vcd))
-    monkeypatch.setattr(tr, "analyse", lambda w, vddd, label: tr.Conversion(
+    monkeypatch.setattr(tr, "analyse", lambda w, vddd, wake, label: tr.Conversion(
         1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4)))
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [tr.T_MAX, tr.T_MAX / 2] and c.retries == 1 and c.reversals == 3
@@ -310,17 +398,31 @@ def card(cards, start):
 def test_deck_nodes_and_files_match_the_reader():
     cards = deck_cards(tr.DECK.read_text())
     assert cards[0] == ".include run.inc"
-    outputs = ["d_sel_ntc", "d_valid", "d_stall", "d_ovf"] + tr.NP_BITS + tr.NN_BITS
+    outputs = ["d_en_a", "d_sel_ntc", "d_valid", "d_stall", "d_ovf"] + tr.NP_BITS + tr.NN_BITS
     aseq = card(cards, "aseq ").split("]")
     assert aseq[1].replace("[", "").split() == outputs
-    assert aseq[0].replace("aseq [", "").split() == ["d_clk", "d_rst_n", "d_tick", "d_ten",
+    assert aseq[0].replace("aseq [", "").split() == ["d_clk", "d_rst_n", "d_en", "d_tick", "d_ten",
                                                      "d_tsel1", "d_tsel0"]
     vcd = card(cards, "eprvcd ").split()
     assert vcd[1:-2] == outputs and vcd[-2:] == [">", "run.vcd"]
-    assert card(cards, "wrdata ").split()[1:] == ["run.txt", "v(tick)", "v(sel)", "v(rst_b)", "i(vdda)"]
+    assert card(cards, "wrdata ").split()[1:] == ["run.txt", "v(tick)", "v(sel)", "v(rst_b)", "v(en)",
+                                                  "i(vdda)"]
     assert f'sim_args=["{tr.IMAGE}"]' in card(cards, ".model seq ")
     assert card(cards, "tran ").split()[-1] == "$&tmax"
     assert tr.IMAGE == tr.IMAGE.lower()
+
+
+def test_deck_drives_en_from_the_sequencer():
+    cards = deck_cards(tr.DECK.read_text())
+    xtop = card(cards, "xtop ").split()
+    en = xtop[4]
+    assert xtop[-1] == "tacora_top" and en == "en"
+    on_en = [c for c in cards if en in c.split()[1:3] and c[0] in "rvcl"]
+    bridge = card(cards, "aen ").split("]")
+    assert bridge[0].replace("aen [", "").split() == ["d_en_a"]
+    out = bridge[1].replace("[", "").split()[0]
+    assert on_en == [f"ren {out} {en} 100"]
+    assert card(cards, "ain ").split("]")[1].replace("[", "").split()[:2] == ["d_rst_n", "d_en"]
 
 
 def test_write_run_fills_the_folder(tmp_path):
@@ -355,3 +457,42 @@ def test_run_health_takes_the_worst_count_error_in_either_order():
         return c
     for pair in ((conv(0.0, 1, 0), conv(1.0, 2, 1)), (conv(1.0, 2, 1), conv(0.0, 1, 0))):
         assert dict(tr.run_health(pair)) == {"count_err_clk": 1.0, "shim_reversals": 3, "step_retries": 1}
+
+
+# ---------------------------------------------------------------- parallel runs and the sequencer's WAKE
+
+def test_parallel_runs_give_every_result():
+    assert tr.run_parallel({"a": lambda: 1, 27: lambda: (2, 3)}) == {"a": 1, 27: (2, 3)}
+
+
+def test_any_failed_run_fails_the_bench_with_its_reason():
+    def stopped():
+        raise tr.BenchError("convert_t70: ngspice exit code 1")
+
+    def broken():
+        raise ValueError("bad table")
+
+    with pytest.raises(tr.BenchError, match="convert_t70: ngspice exit code 1") as err:
+        tr.run_parallel({0: lambda: 1, 70: stopped, "model": broken})
+    assert "model: ValueError: bad table" in str(err.value)
+
+
+def test_parallel_runs_overlap():
+    import threading
+    barrier = threading.Barrier(3, timeout=10)
+    assert tr.run_parallel({k: (lambda k=k: barrier.wait() >= 0 and k) for k in range(3)}) == {0: 0, 1: 1, 2: 2}
+
+
+def test_rtl_param_reads_one_default(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module m #(\n    parameter int WAKE       = 800,   // clocks\n"
+                   "    parameter int STALL_LOG2 = 12\n) ();\nendmodule\n")
+    assert tr.rtl_param("WAKE", rtl) == 800
+    assert tr.rtl_param("STALL_LOG2", rtl) == 12
+    with pytest.raises(tr.BenchError, match="one parameter TEST_WAIT, found 0"):
+        tr.rtl_param("TEST_WAIT", rtl)
+    rtl.write_text("parameter int WAKE = 800,\nparameter int WAKE = 900,\n")
+    with pytest.raises(tr.BenchError, match="found 2"):
+        tr.rtl_param("WAKE", rtl)
+    with pytest.raises(tr.BenchError, match="no such file"):
+        tr.rtl_param("WAKE", tmp_path / "missing.sv")
