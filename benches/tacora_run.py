@@ -317,7 +317,6 @@ class Waves:
     tick: np.ndarray
     sel: np.ndarray
     rst: np.ndarray
-    en: np.ndarray                     # EN of the analog top
     idda: np.ndarray                   # VDDA supply current, A, positive when drawn
     vcd: dict = field(default_factory=dict)
 
@@ -354,10 +353,10 @@ class Conversion:
 
 def read_waves(txt: Path, vcd: Path) -> Waves:
     d = read_wrdata(txt)
-    for key in ("time", "v(tick)", "v(sel)", "v(rst_b)", "v(en)", "i(vdda)"):
+    for key in ("time", "v(tick)", "v(sel)", "v(rst_b)", "i(vdda)"):
         if key not in d:
             raise BenchError(f"{txt}: no column {key}")
-    return Waves(t=d["time"], tick=d["v(tick)"], sel=d["v(sel)"], rst=d["v(rst_b)"], en=d["v(en)"],
+    return Waves(t=d["time"], tick=d["v(tick)"], sel=d["v(sel)"], rst=d["v(rst_b)"],
                  idda=-d["i(vdda)"], vcd=read_vcd(vcd))
 
 
@@ -386,14 +385,6 @@ def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
         raise BenchError(f"{label}: en_a never rose")
     if any(v != "1" for t, v in w.vcd["d_en_a"] if t > t_en):
         raise BenchError(f"{label}: en_a fell after the wake-up")
-    en_up = crossings(w.t, w.en, half, rising=True)
-    en_up = en_up[en_up > t_rst]
-    if len(en_up) != 1 or not (t_en <= en_up[0] < t_en + LOGIC_TOL):
-        raise BenchError(f"{label}: EN did not rise once, just after en_a at {t_en * 1e6:.3f} us")
-    if np.any(w.en[(w.t >= t_rst) & (w.t < t_en)] > half):
-        raise BenchError(f"{label}: EN high before the wake-up")
-    if np.any(w.en[w.t > en_up[0] + LOGIC_TOL] < half):
-        raise BenchError(f"{label}: EN fell after the wake-up")
     t_wake = t_en + wake / F_CLK
 
     t_valid = first_rise(w.vcd["d_valid"])

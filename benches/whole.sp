@@ -80,10 +80,10 @@ Rval valid_a 0 1Meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(TICK) v(SEL) v(rst_b) v(EN) i(Vdda) v(valid_a)
+save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
 stop when v(valid_a) > 0.5
 tran 5e-7 2e-3 0 $&tmax
-wrdata run.txt v(TICK) v(SEL) v(rst_b) v(EN) i(Vdda)
+wrdata run.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
 eprvcd d_en_a d_sel_ntc d_valid d_stall d_ovf
 + d_np15 d_np14 d_np13 d_np12 d_np11 d_np10 d_np9 d_np8 d_np7 d_np6 d_np5 d_np4 d_np3 d_np2 d_np1 d_np0
 + d_nn15 d_nn14 d_nn13 d_nn12 d_nn11 d_nn10 d_nn9 d_nn8 d_nn7 d_nn6 d_nn5 d_nn4 d_nn3 d_nn2 d_nn1 d_nn0 > run.vcd

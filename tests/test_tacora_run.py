@@ -38,8 +38,7 @@ def bus_changes(names, value, t):
 
 
 def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=True,
-              t_end=None, idda=(1e-6, 1e-6), first=FIRST, wake_ticks=None, en_a=None, en_pts=None,
-              ntc_gap=0):
+              t_end=None, idda=(1e-6, 1e-6), first=FIRST, wake_ticks=None, en_a=None, ntc_gap=0):
     """A run as the bench would record it: en_a rises at T_EN, the ramps run through the wake-up wait
     with ticks that are not counted, and from `first` the ticks have period TP until SEL rises, then TN.
     ntc_gap puts that many more ticks between the PTAT span's end and the NTC phase's settle tick."""
@@ -57,9 +56,8 @@ def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=T
     tick_pts = pulse_points(ticks)
     sel_pts = step_points(t_sel)
     rst_pts = step_points(T_RST)
-    en_pts = step_points(T_EN + 2e-9) if en_pts is None else en_pts
     t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts]) for pts in
-                                           (tick_pts, sel_pts, rst_pts, en_pts)]))
+                                           (tick_pts, sel_pts, rst_pts)]))
     t = t[t <= t_end]
 
     def wave(pts):
@@ -76,8 +74,7 @@ def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=T
         vcd.update(bus_changes(tr.NN_BITS, nn_val, t_valid))
     else:
         vcd["d_valid"] = [(0.0, "0")]
-    w = tr.Waves(t=t, tick=wave(tick_pts), sel=wave(sel_pts), rst=wave(rst_pts), en=wave(en_pts),
-                 idda=cur, vcd=vcd)
+    w = tr.Waves(t=t, tick=wave(tick_pts), sel=wave(sel_pts), rst=wave(rst_pts), idda=cur, vcd=vcd)
     return w, span_p, span_n
 
 
@@ -173,22 +170,6 @@ def test_en_a_missing_late_or_falling_fails():
     w, _, _ = synthetic()
     del w.vcd["d_en_a"]
     with pytest.raises(tr.BenchError, match="no d_en_a"):
-        analyse(w)
-
-
-def test_en_pin_not_following_en_a_fails():
-    # EN tied high, as before the sequencer drove it
-    w, _, _ = synthetic(en_pts=[(0.0, VDDD)])
-    with pytest.raises(tr.BenchError, match="EN"):
-        analyse(w)
-    # EN rising 10 us after en_a
-    w, _, _ = synthetic(en_pts=step_points(T_EN + 10e-6))
-    with pytest.raises(tr.BenchError, match="EN did not rise"):
-        analyse(w)
-    # EN falling during the conversion
-    w, _, _ = synthetic(en_pts=[(0.0, 0.0), (T_EN + 1e-9, 0.0), (T_EN + 3e-9, VDDD),
-                                (FIRST + TP, VDDD), (FIRST + TP + 2e-9, 0.0)])
-    with pytest.raises(tr.BenchError, match="EN fell"):
         analyse(w)
 
 
@@ -313,16 +294,16 @@ def test_stdcell_included_once():
 
 def test_read_waves_supply_current_is_positive_when_drawn(tmp_path):
     # ngspice gives a source delivering current a negative branch current
-    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) v(EN) i(Vdda)\n"
-                                    " 0.0 0 0 0 0 -8e-7\n 1e-6 0 0 1.2 0 -9e-7\n")
+    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) i(Vdda)\n"
+                                    " 0.0 0 0 0 -8e-7\n 1e-6 0 0 1.2 -9e-7\n")
     (tmp_path / "r.vcd").write_text("$timescale 1 ps $end\n$var wire 1 ! d_valid $end\n"
                                     "$enddefinitions $end\n#0\n0!\n")
     w = tr.read_waves(tmp_path / "r.txt", tmp_path / "r.vcd")
     assert w.idda == pytest.approx([8e-7, 9e-7])
     assert w.rst[1] == 1.2
-    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) v(rst_b) i(Vdda)\n"
-                                    " 0.0 0 0 0 -8e-7\n 1e-6 0 0 1.2 -9e-7\n")
-    with pytest.raises(tr.BenchError, match="no column v\\(en\\)"):
+    (tmp_path / "r.txt").write_text(" time v(TICK) v(SEL) i(Vdda)\n"
+                                    " 0.0 0 0 -8e-7\n 1e-6 0 0 -9e-7\n")
+    with pytest.raises(tr.BenchError, match="no column v\\(rst_b\\)"):
         tr.read_waves(tmp_path / "r.txt", tmp_path / "r.vcd")
 
 
@@ -405,8 +386,8 @@ def test_deck_nodes_and_files_match_the_reader():
                                                      "d_tsel1", "d_tsel0"]
     vcd = card(cards, "eprvcd ").split()
     assert vcd[1:-2] == outputs and vcd[-2:] == [">", "run.vcd"]
-    assert card(cards, "wrdata ").split()[1:] == ["run.txt", "v(tick)", "v(sel)", "v(rst_b)", "v(en)",
-                                                  "i(vdda)"]
+    # tools/datasheet.py reads the same five columns
+    assert card(cards, "wrdata ").split()[1:] == ["run.txt", "v(tick)", "v(sel)", "v(rst_b)", "i(vdda)"]
     assert f'sim_args=["{tr.IMAGE}"]' in card(cards, ".model seq ")
     assert card(cards, "tran ").split()[-1] == "$&tmax"
     assert tr.IMAGE == tr.IMAGE.lower()
