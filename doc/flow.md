@@ -37,12 +37,15 @@ routing 133 s against 46 to 49 s.
 | rst_n | false path | it comes from the host with no relation to clk, and reaches only the reset synchronizer and the tick toggle flop |
 | internal reset, the reset synchronizer's output | timed against clk, recovery and removal | it resets every clk-domain flop |
 | ten, tsel | false path | static test pins, read through a synchronizer |
+| en | false path | the host's power enable, read through a synchronizer of its own |
 | n_ptat, n_ntc, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
 | sel_ntc | false path | it switches the analog threshold mux, which settles within the discarded first tick period of a phase |
+| en_a | false path | it powers the analog blocks up and down, and no tick is taken for WAKE clocks after it rises |
 
 OpenSTA reports recovery and removal in the path group asynchronous, and slack_ns takes that group in with
-the others. In F2's netlist rst_n passes its input buffer to the reset pins of the two synchronizer flops and
-the tick toggle flop, and to nothing else.
+the others. In the netlists of F2 and F3 rst_n passes its input buffer to the reset pins of the two
+synchronizer flops and the tick toggle flop, and to nothing else. In F3's netlist en passes its input
+buffer to the first flop of its synchronizer alone.
 
 ## What the bench reads
 
@@ -63,34 +66,36 @@ tests/test_flow.py checks the reading on report excerpts in tests/cases/flow/.
 
 ## Results
 
-Run F2: `signoff sim signoff/tacora.toml flow --out build/sim_flow` on commit 251dfe8 (the sequencer with
-its tick-period window, test-mode abort, aborts back to the PTAT phase and reset synchronizer), 167 s on the
-shared development machine with 2 threads.
+Run F3: `python3 benches/flow.py build/flow` (`make flow`) on the files of commit aad8b45 (the sequencer
+with its power-down and wake-up), 176 s on the shared development machine with 2 threads.
 
 | Figure | Value |
 |---|---|
-| Routing DRC violations | 0 (224 after the router's first pass, 0 after its fourth) |
+| Routing DRC violations | 0 (253 after the router's first pass, 0 after its fourth) |
 | Antenna nets | 0 |
 | Max slew, capacitance and fanout violators | 0 |
 | KLayout DRC items, density rules apart | 0 |
 | KLayout density and coverage items (not counted) | 15 |
 | violations | 0 |
-| Worst setup slack | 198.96 ns (slow) |
-| Worst hold slack | 0.114 ns (fast) |
-| slack_ns | 0.114 ns |
+| Worst setup slack | 198.875 ns (slow) |
+| Worst hold slack | 0.113 ns (fast) |
+| slack_ns | 0.113 ns |
 
 | Corner | Setup, clk | Hold, clk | Recovery | Removal | Setup, tick | Hold, tick |
 |---|---|---|---|---|---|---|
-| slow | 198.957 ns | 0.266 ns | 247.917 ns | 0.646 ns | 9999.492 ns | 0.341 ns |
-| fast | 199.563 ns | 0.114 ns | 249.181 ns | 0.248 ns | 9999.793 ns | 0.143 ns |
+| slow | 198.875 ns | 0.272 ns | 247.411 ns | 0.551 ns | 9999.496 ns | 0.338 ns |
+| fast | 199.526 ns | 0.113 ns | 248.992 ns | 0.214 ns | 9999.794 ns | 0.142 ns |
 
 | Block | Value |
 |---|---|
-| Die | 190.8 x 190.8 um (36,418 um2), core 23,515 um2 |
-| Cells | 794 (133 flip-flops, 43 clock buffers, 12 clock inverters, 86 repair buffers), 14,307 um2, 61 % of the core |
-| Fill cells | 2,650 |
+| Die | 193.8 x 193.8 um (37,543 um2), core 24,549 um2 |
+| Cells | 822 (135 flip-flops, 55 clock buffers, 6 clock inverters, 96 repair buffers), 14,466 um2, 59 % of the core |
+| Fill cells | 2,889 |
 
-The earlier run F1, on the sequencer before its window and test-mode abort, had 605 cells with 108
+The power-down adds two flip-flops, en's synchronizer. The earlier run F2, `signoff sim
+signoff/tacora.toml flow --out build/sim_flow` on commit 251dfe8 (the sequencer before the power-down),
+gave the same violations, a worst hold slack of 0.114 ns (fast) and 794 cells with 133 flip-flops on a die
+of 190.8 x 190.8 um. F1, on the sequencer before its window and test-mode abort, had 605 cells with 108
 flip-flops on a die of 176.3 x 176.3 um. The utilization target sizes the die from the cell area.
 
 ## Not covered

@@ -4,7 +4,9 @@ tacora_seq (rtl/tacora_seq.sv) selects the phase of the analog top and counts 4 
 tick periods of each phase. TICK is asynchronous to the clock. It toggles a flop, the toggle passes a two-flop
 synchronizer, and an edge detector gives one clock-wide event a tick. A free-running 16-bit counter is sampled
 at the first and the last counted tick of a phase, and the difference is the span. The PTAT span is held
-through the NTC phase that follows it, and then both are published together with valid.
+through the NTC phase that follows it, and then both are published together with valid. The host's en
+powers the analog blocks down and up through en_a, and the sequencer takes no tick until the core has
+settled after a wake-up.
 
 ## Ports
 
@@ -12,9 +14,11 @@ through the NTC phase that follows it, and then both are published together with
 |---|---|---|---|
 | clk | in | 1 | 4 MHz clock |
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released on clk through a synchronizer |
+| en | in | 1 | power enable from the host, high = on, asynchronous |
 | tick | in | 1 | one pulse at the end of each ramp, asynchronous |
 | ten | in | 1 | test enable pin, asynchronous |
 | tsel | in | 2 | test select pins, asynchronous |
+| en_a | out | 1 | power enable to the analog top's EN pin, the synchronized en, low in reset |
 | sel_ntc | out | 1 | phase select to the analog top: 0 PTAT, 1 NTC |
 | n_ptat | out | 16 | clocks over PERIODS PTAT periods |
 | n_ntc | out | 16 | clocks over PERIODS NTC periods |
@@ -26,11 +30,12 @@ through the NTC phase that follows it, and then both are published together with
 
 | Parameter | Default | Reason |
 |---|---|---|
-| PERIODS | 64 | periods counted a phase (the transistor benches build the cosim wrapper with 4) |
+| PERIODS | 64 | periods counted a phase (the transistor benches build the cosim wrapper with 4, and keep the product's WAKE) |
 | SETTLE | 1 | periods discarded at the start of a phase, which covers the ramp running when SEL changes |
 | PERIOD_MIN | 120 clocks (30 us) | about 30 % below the fastest measured period, 168 clocks (42.0 us at fast_hot) |
 | PERIOD_MAX | 480 clocks (120 us) | about 50 % above the slowest measured period, 313 clocks (78.3 us at slow_cold), and 64 periods stay inside 16 bits |
 | TEST_WAIT | 6,000 clocks (1.5 ms) | a level's recovery through its 10 Mohm source into the test pin's 10 pF |
+| WAKE | 800 clocks (200 us) | the core's settling after EN rises, taken for now; it will be 1.5 times the worst time for the core current to come within 0.05 % of its final value (the core bench's wake figure) |
 | STALL_LOG2 | 12 | stall after 4,096 clocks, well above PERIOD_MAX |
 
 The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners, in
@@ -40,7 +45,7 @@ longest one the window lets through is 30,720.
 
 ## Normal operation
 
-After reset the sequencer starts in the PTAT phase. The first tick of a phase lands at a random time, so the
+After reset and the wake-up's wait the sequencer starts in the PTAT phase. The first tick of a phase lands at a random time, so the
 period ending there is not counted. The counter is sampled at that tick, and again PERIODS ticks later. The
 second sample ends the phase and toggles sel_ntc. At the end of each NTC phase n_ptat and n_ntc are updated on
 the same clock as the falling sel_ntc, and valid rises if neither span saturated. A conversion takes about
@@ -78,16 +83,63 @@ millivolt once it has settled.
 The synchronizer resets to ten and tsel low. If test mode is held through reset, its release shows as a
 change, and the first conversion waits TEST_WAIT clocks longer.
 
+## Power-down and wake-up
+
+en passes a two-flop synchronizer of its own, whose output en_a follows en within one to two clocks.
+en_a drives the analog top's EN pin, which reaches the three blocks through a kit buffer on VDDD.
+
+While en_a is low:
+
+- every tick is ignored, and no phase runs (sel_ntc low, the PTAT phase)
+- valid clears on the clock after en_a falls, and n_ptat and n_ntc keep their last values
+- the 16-bit counter stops, and stall stays low, because a powered-down circuit is not stalled
+- ovf keeps its value
+- the wake-up wait is loaded, so that it starts when en_a rises
+
+An abort by power-down returns to the PTAT phase like any other, and a held PTAT span is dropped. The ramp
+raises TICK as it powers down, and TICK falls again when it wakes up. Neither edge, nor any tick while
+powered down, is taken.
+
+When en_a rises the analog blocks start as from a supply ramp, and the sequencer waits before it takes a
+tick. The wait is WAKE clocks, or the larger of WAKE and TEST_WAIT where the synchronized ten is high when
+en_a rises. A powered-down core holds the levels at VSS and the test pin's 10 pF discharges into the
+selected level, which then needs the test-mode wait to recover (review DR16). A tick reaches the phase
+logic two clocks after its edge, through its synchronizer, so the wait is loaded two clocks longer. A tick
+is then taken only if it rose WAKE clocks or more after en_a. The first tick taken starts the PTAT span.
+
+| Step | Time |
+|---|---|
+| en rises, en_a follows | 1 to 2 clocks |
+| wait | WAKE clocks, or the larger of WAKE and TEST_WAIT with ten high |
+| rest of the ramp then running, the PTAT phase's settle period | under one PTAT period |
+| PTAT span | PERIODS PTAT periods |
+| NTC phase's settle period and span | SETTLE + PERIODS NTC periods |
+| valid rises | two to three clocks after the last NTC tick |
+
+The first valid reading therefore comes WAKE clocks, at most one PTAT period, PERIODS PTAT periods and
+SETTLE + PERIODS NTC periods after en_a rises. With the model's nominal periods at 27 C that is 7.46 to
+7.52 ms, and 8.76 to 8.82 ms with ten high. The rtl bench's wake-ups gave 7.462 to 7.516 ms and 8.778 ms
+(run below).
+
+A change of ten or tsel while powered down starts no test-mode wait of its own, because the wake-up's
+wait covers it: a level rebuilt from VSS has nothing left of the change. A power-down inside the wake-up
+wait loads the wait again, so the wait always runs whole after the last rise of en_a.
+
 ## Reset
 
 rst_n clears every flop at once when it falls. Its release passes a two-flop synchronizer on clk, whose
 output resets every clk-domain flop, so that they all leave reset on one clock edge, the second after rst_n
 rises. The flow times that internal reset for recovery and removal against clk (doc/flow.md).
 
+en_a is low in reset. The circuit is powered down while the host holds the sequencer in reset, and the
+wake-up after reset is like any other. With en held high through reset, en_a rises two clocks after the
+internal reset is released and the wake-up wait begins.
+
 The tick toggle flop keeps the raw rst_n. Its clock is tick, which has no relation to clk, and a release
 synchronized to clk would be no safer for it. A tick close to the release either toggles the flop or not,
 and the tick synchronizer takes the result like any other tick edge. A tick in the two clocks before the
-internal release is still seen, as the first tick after reset.
+internal release still reaches the synchronizer, and is ignored like every tick before the wake-up's wait
+has passed.
 
 ## Verification
 
@@ -102,7 +154,13 @@ rms, the model's estimate) on each edge and seed 1. At every conversion it check
 counted period against the window, and that no test pin change or its wait falls inside a span. It also checks
 that the pair is direct. The NTC phase must end 65 ticks after the PTAT span's last tick, and its settle
 period must lie inside the window. A fall of sel_ntc with valid low counts as an abort, and it fails outside
-the cases that disturb the ticks or the test pins.
+the cases that disturb the ticks, the test pins or en.
+
+The bench's ramp follows en_a. While en_a is low it holds TICK high, as the powered-down ramp does, or
+toggles it where a case asks. After en_a rises the core takes 40 us to start before the first ramp. Every
+span is also checked to start after the whole wake-up wait of the last rise of en_a, with en_a high through
+it, and every power-down is checked from its second clock on: valid, sel_ntc and stall low and the counts
+unchanged. en_a must follow each change of en within three clocks.
 
 | Case | Checks |
 |---|---|
@@ -113,10 +171,25 @@ the cases that disturb the ticks or the test pins.
 | ten and tsel changes, each in both phases | valid and sel_ntc low within 4 clocks, the PTAT span starts at the first tick after the wait, the next conversion is clean |
 | no tick for 5,000 clocks | valid and sel_ntc low, stall rises between 4,097 and 4,100 clocks after the tick, falls within 4 clocks of the next, the PTAT phase ends 65 ticks after it |
 | ticks on the clock grid | periods of exactly PERIOD_MIN and PERIOD_MAX give counts of 64 x 120 and 64 x 480 with valid high; one period of PERIOD_MIN - 1 in a PTAT phase or PERIOD_MAX + 1 in an NTC phase restarts the conversion in the PTAT phase |
+| reset with en high | en_a low in reset; the first reading after the wake-up that follows |
+| en low for 2 ms in the PTAT phase's settle period, its counting, the NTC phase's settle period and its counting | valid and sel_ntc low within 5 clocks, the power-down checks, and the first reading after en rises |
+| en low 300 clocks into the wait, and again 8 clocks before its end | the wait starts again each time, the first reading after the last rise |
+| first tick 799 clocks after en_a, and in a second wake-up 800 clocks after it, each 100 ns after a clock edge | the first is not taken and the span starts at the next tick; the second starts the span |
+| ten high while running, then a power-down | the wake-up waits TEST_WAIT, and no tick before it is taken |
+| ten low while powered down | the wake-up waits WAKE alone |
+| TICK toggling every 7 us for 2 ms while powered down | nothing counted, valid, sel_ntc and stall low, the first reading after en rises |
 
-benches/tacora_seq_reset_tb.sv holds three copies through reset with the clock running: one with tick, ten
-and tsel at X, one with them undriven, and one with ticks running and the test pins at X. It samples every
-output bit on each falling clock edge for 10 ms after reset and counts each bit once that is ever X or Z.
+The first reading after each wake-up is checked whole. Its PTAT span must start at the first tick after
+the wait, and valid must rise within the time of the table in the power-down section, from its shortest
+less 12 jitter sigmas to its longest plus four clocks and 12 jitter sigmas. The bench prints that time as a
+WAKE line.
+
+benches/tacora_seq_reset_tb.sv holds four copies through reset with the clock running: one with tick, ten
+and tsel at X, one with them undriven, one with ticks running and the test pins at X, and one with tick,
+ten and tsel at X and en low throughout. en is high for the first two, and rises 0.5 ms after reset for
+the third, which must reach a conversion. It samples every output bit on each falling clock edge for 10 ms
+after reset and counts each bit once that is ever X or Z. en itself is never X there. en_a is the
+synchronized en, so an unknown en would show on en_a, and the host must drive en.
 
 The planted fault tests/faults/window_low_bound.patch moves the window's lower bound by one clock. The window
 edge case then fails.
@@ -127,6 +200,10 @@ edge case then fails.
 | the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 251dfe8, `python3 benches/rtl.py` | checks 195, failures 5, all in the window edge case |
 | the bench of commit 251dfe8 on the sequencer before aborts returned to the PTAT phase (Icarus, seed 1) | checks 213, failures 12, in the burst, the two NTC test pin changes and the window edges |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0` on commit 251dfe8, the sequencer inside ngspice at PERIODS = 4 | count_err_clk 0.423, trim_err_c 0.362 C, model_err_c 0.049 C, one shim reversal; main_typ, model_agreement and supply_current met at tt |
+| `signoff sim signoff/tacora.toml rtl --corner tt` on commit aad8b45 | checks 506, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
+| the fault's patch applied to a copy of rtl/, benches/ and model/ of commit fde7832, `python3 benches/rtl.py` | checks 476, failures 5, all in the window edge case |
+| the bench of commit fde7832 on copies of its sequencer with one change each (Icarus, seed 1): no wake-up wait; the wait loaded as WAKE, without the synchronizer's two clocks; loaded one clock longer; no TEST_WAIT on a wake-up with ten high; stall running while powered down; valid kept at power-down; the phase's tick count kept at power-down | failures 26, 2, 1, 3, 10, 24 and 32 |
+| `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit bc031ff, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
 
 In CI run R4 (README, commit 99c4d03) signoff planted the fault and logic_bench failed, so the fault was
 caught, while the bench without it gave 217 checks and 0 failures.
