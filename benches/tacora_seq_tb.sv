@@ -537,9 +537,12 @@ module tacora_seq_tb;
   endtask
 
   // POWER-DOWN AND WAKE-UP
+  // en_a follows en after its two synchronizer flops, later than one clock and within two.
   task automatic set_en(logic value);
     en = value;
-    #(3 * TCLK);
+    #(0.9 * TCLK);
+    check(en_a !== value, $sformatf("en_a %b 0.9 clocks after en went %b", en_a, value));
+    #(2.1 * TCLK);
     check(en_a === value, $sformatf("en_a %b 3 clocks after en went %b", en_a, value));
   endtask
 
