@@ -160,7 +160,8 @@ The bench's ramp follows en_a. While en_a is low it holds TICK high, as the powe
 toggles it where a case asks. After en_a rises the core takes 40 us to start before the first ramp. Every
 span is also checked to start after the whole wake-up wait of the last rise of en_a, with en_a high through
 it, and every power-down is checked from its second clock on: valid, sel_ntc and stall low and the counts
-unchanged. en_a must follow each change of en within three clocks.
+unchanged. en_a must follow each change of en later than 0.9 clocks, through both synchronizer flops, and
+within three clocks.
 
 | Case | Checks |
 |---|---|
@@ -200,10 +201,10 @@ edge case then fails.
 | the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 251dfe8, `python3 benches/rtl.py` | checks 195, failures 5, all in the window edge case |
 | the bench of commit 251dfe8 on the sequencer before aborts returned to the PTAT phase (Icarus, seed 1) | checks 213, failures 12, in the burst, the two NTC test pin changes and the window edges |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0` on commit 251dfe8, the sequencer inside ngspice at PERIODS = 4 | count_err_clk 0.423, trim_err_c 0.362 C, model_err_c 0.049 C, one shim reversal; main_typ, model_agreement and supply_current met at tt |
-| `signoff sim signoff/tacora.toml rtl --corner tt` on commit aad8b45 | checks 506, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
-| the fault's patch applied to a copy of rtl/, benches/ and model/ of commit fde7832, `python3 benches/rtl.py` | checks 476, failures 5, all in the window edge case |
-| the bench of commit fde7832 on copies of its sequencer with one change each (Icarus, seed 1): no wake-up wait; the wait loaded as WAKE, without the synchronizer's two clocks; loaded one clock longer; no TEST_WAIT on a wake-up with ten high; stall running while powered down; valid kept at power-down; the phase's tick count kept at power-down | failures 26, 2, 1, 3, 10, 24 and 32 |
-| `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit bc031ff, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
+| `signoff sim signoff/tacora.toml rtl --corner tt` on commit 434cb70 | checks 530, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
+| the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 434cb70, `python3 benches/rtl.py` | checks 500, failures 5, all in the window edge case |
+| the bench of commit 434cb70 on copies of its sequencer with one change each (Icarus, seed 1): no wake-up wait; the wait loaded as WAKE, without the synchronizer's two clocks; loaded one clock longer; no TEST_WAIT on a wake-up with ten high; stall running while powered down; valid kept at power-down; the phase's tick count kept at power-down; en through one flop | failures 26, 2, 1, 3, 10, 24, 32 and 24 |
+| `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit 5cc7df3, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
 
 In CI run R4 (README, commit 99c4d03) signoff planted the fault and logic_bench failed, so the fault was
 caught, while the bench without it gave 217 checks and 0 failures.
