@@ -292,6 +292,12 @@ could leave part of the counters in reset for one more clock. Fix: a two-flop re
 resets the clk-domain flops, and only rst_n itself is a false path. The flow now times the internal reset
 (the asynchronous path group).
 
+**The rtl bench passed a sequencer whose en reached en_a through one flop.** The bench of commit 6f42a20 on a
+copy of its sequencer with en_a taken straight from en (Icarus, seed 1) gave 506 checks and 0 failures.
+Cause: the bench only checked that en_a had followed en within three clocks, which one flop meets too. Fix:
+en_a must not have followed en 0.9 clocks after it changed. The same copy then failed 24 of 530 checks on
+the bench of commit 434cb70.
+
 ## tacora_seq through the OpenROAD flow
 
 **The clock tree's root buffer drove 16 leaf buffers against the Liberty's fanout limit of 8.** First flow
