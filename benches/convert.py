@@ -10,11 +10,11 @@ block runs go as parallel ngspice processes, one thread and one folder each. Pri
   count_err_clk  largest |count - span x 4 MHz| over phases and temperatures
   shim_reversals, step_retries   time reversals of the Icarus shim, and runs repeated with half the
                  largest step after ngspice stopped with 'timestep too small' (informational)
-  trim_err_c     |T(27) - 27| after the trim
+  trim_err_c     |T(27) - 27|, T the host's reading after the trim and its curvature term
   idda_ua        mean VDDA current over the counted phases of the 27 C run
   period_p_us, period_n_us   one PTAT and one NTC period at 27 C
   mu_model_tT    the model's reading from its block runs at this corner (model/blocks.py)
-  model_err_c    largest |A (mu_model - mu)| at 0, 27 and 70 C, with A the trim's gain
+  model_err_c    largest |T(mu_model) - T(mu)| at 0, 27 and 70 C, T the host's reading of this trim
 Exits 1 with no figures when a run fails, a count is more than one clock from its edge
 interval, or valid is low after the conversion.
 """
@@ -44,14 +44,15 @@ def main() -> str:
                 (f"n_ptat_t{temp}", c.n_ptat), (f"n_ntc_t{temp}", c.n_ntc),
                 (f"mu_t{temp}", c.mu)]
     out += tr.run_health(conv.values())
-    out += [("trim_err_c", abs(a * conv[27].mu + b - 27.0)),
+    out += [("trim_err_c", abs(tr.temperature(conv[27].mu, a, b) - 27.0)),
             ("idda_ua", conv[27].idda * 1e6),
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
             ("period_n_us", conv[27].span_n / tr.PERIODS * 1e6)]
 
     mu_model = done["model"]
     out += [(f"mu_model_t{temp}", float(m)) for temp, m in zip(TEMPS, mu_model)]
-    out += [("model_err_c", max(abs(a * (float(m) - conv[temp].mu)) for temp, m in zip(TEMPS, mu_model)))]
+    out += [("model_err_c", max(abs(tr.temperature(float(m), a, b) - tr.temperature(conv[temp].mu, a, b))
+                                      for temp, m in zip(TEMPS, mu_model)))]
     return tr.figures(out)
 
 

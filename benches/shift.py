@@ -5,11 +5,12 @@ Command bench, one corner a call (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, 
 Runs one conversion at 27 C with the header's `.param vdd` line set to 1.08 and to 1.32 V
 (vddd stays the corner's), each the first after a wake-up, as parallel ngspice processes beside the
 model's block runs. The readings come from the TICK edge times over the counted periods, as in
-convert (shared code: tacora_run.py). The slope dmu/dT that turns the shift into C is the model's at this
-corner, through its 0 and 70 C readings (model/blocks.py). Against the slope of two more whole-circuit
-conversions at 0 and 70 C it differed by 0.08 to 0.21 % at the three corners (CI run R5). Prints
+convert (shared code: tacora_run.py). The trim that turns the shift into C is the model's at this corner,
+through its 0 and 70 C readings (model/blocks.py), with the host's curvature term. Against the slope of two
+more whole-circuit conversions at 0 and 70 C, the model's slope differed by 0.08 to 0.21 % at the three
+corners (CI run R5). Prints
   mu_v1p08, mu_v1p32, dmu_dt_per_c, count_err_clk, shim_reversals, step_retries   (informational)
-  shift_c = |mu(1.32) - mu(1.08)| / |dmu/dT|
+  shift_c = |T(mu(1.32)) - T(mu(1.08))|, T the host's reading of the model's trim
 Exits 1 with no figures when any run fails (as convert).
 """
 
@@ -37,9 +38,11 @@ def main() -> str:
     slope = float(mu_hi - mu_lo) / (T_HI - T_LO)
     if slope == 0:
         raise tr.BenchError("dmu/dT is zero: no temperature slope to scale the shift")
+    gain, offset = tr.trim(float(mu_lo), float(mu_hi))
+    shift = abs(tr.temperature(mu[VDD_HI], gain, offset) - tr.temperature(mu[VDD_LO], gain, offset))
     return tr.figures([("mu_v1p08", mu[VDD_LO]), ("mu_v1p32", mu[VDD_HI]),
                        ("dmu_dt_per_c", slope), *tr.run_health(conv.values()),
-                       ("shift_c", abs(mu[VDD_HI] - mu[VDD_LO]) / abs(slope))])
+                       ("shift_c", shift)])
 
 
 if __name__ == "__main__":

@@ -461,6 +461,11 @@ def trim(mu_lo: float, mu_hi: float) -> tuple[float, float]:
         raise BenchError(str(err)) from None
 
 
+def temperature(mu_value: float, gain: float, offset: float) -> float:
+    """The host's reading, C: the trim's line and the model's curvature term."""
+    return float(tm.temperature(mu_value, gain, offset))
+
+
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
     """Run the deck in run_dir/name, read and check one conversion.
 

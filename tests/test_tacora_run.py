@@ -216,6 +216,14 @@ def test_reading_and_trim_are_the_models():
         tr.trim(0.4, 0.4)
 
 
+def test_temperature_is_the_models_reading_with_its_curvature():
+    # T1 = 1000 * 0.435 - 400 is 35 C at mid-range, where the curvature term is largest
+    t1 = 1000.0 * 0.435 - 400.0
+    assert tr.temperature(0.435, 1000.0, -400.0) == pytest.approx(t1 + tm.K_CURV * t1 * (t1 - 70.0))
+    assert tr.temperature(0.40, 1000.0, -400.0) == pytest.approx(0.0, abs=1e-9)
+    assert tr.temperature(0.47, 1000.0, -400.0) == pytest.approx(70.0)
+
+
 def test_crossings_interpolate_both_directions():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     x = np.array([0.0, 1.0, 1.0, 0.0])
