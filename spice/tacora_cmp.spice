@@ -7,8 +7,11 @@
 * against 1.3x at V_DS 0.5 V); leaves the core's cascoded PMOS source about 0.9 V of room
 XMB   IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * tail = 2 unit copies (2I = 100 nA), if 0.5: saturated from V_DS about 0.1 V
-XMT1  TAIL IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT2  TAIL IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT1  TS   IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT2  TS   IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail switch, off in power-down: the long copies at V_GS = 0 leaked 3.4 nA each through the pair at
+* fast, 1.32 V, 70 C, and the short switch in series cuts that to 0.1 nA; running it drops 1 to 2 mV
+XMSW  TAIL EN TS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * input pair, I = 50 nA each at balance: gm/ID 31.2 /V (near the 31.5 /V weak-inversion maximum),
 * if 0.07, VGS 0.13 V at L=1u, 27 C (build/gmid/nmos_27.csv): high gm for a fast decision, long-L
 * VT (0.27 V against 0.46 V at 0.13u) keeps TAIL high; W*L = 4 um^2 for matching
@@ -34,4 +37,16 @@ XM10B S  IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * PMOS twice as wide for a threshold near VDDA/2; drives tacora_ramp's CMPO (about 1 fF + wire)
 XM11  OUT Z VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM12  OUT Z VSS  VSS  sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ---- POWER-DOWN ----------------------------------------------------------------------------------
+* ENB, pulled down by two short NMOS in series (a third of one's leakage while EN is low)
+XMEP  ENB EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMEN1 ENB EN EN1  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMEN2 EN1 EN VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Holds. With ICMP gone M7 no longer pulls Y down and X floats. X is pulled to VDDA, so that M6 is off
+* and the hold on Y never fights it; Y low puts OUT low and leaves the starved inverter without current.
+* Running, XHX (L = 2u) leaks picoamps into X, microvolts at the input; its drain on X raised the offset
+* on the ramp by 0.01 to 0.02 mV (model run at tt).
+XHX   X  EN  VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XHY   Y  ENB VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_cmp
