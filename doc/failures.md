@@ -278,6 +278,40 @@ stage I.
 **Crowbar in the ramp's pulse stretcher (3 to 6 uA, 82 nA average at fast_hot).** The inverter after the
 slow node had L = 1u. Fix: weak long-L inverters; 38 nA average at fast_hot.
 
+## Power-down of tacora_cmp and tacora_ramp
+
+Figures of the pd_current bench are from `signoff sim signoff/tacora.toml pd_current --corner C --schematic`;
+tacora_sense was still running there, so only the comparator's and the ramp's shares are quoted.
+
+**The comparator drew 8.3 nA in power-down at fast_hot.** Trial deck, an operating point of the blocks with EN
+low, on the first cut (X pulled to VDDA, Y held at VSS). Cause: with ICMP gone the long tail copies (W=2 L=4)
+sit at V_GS = 0, and a long sg13_lv NMOS has a low threshold: they drew 3.4 nA each from VDDA through M3,
+M4 and the input pair. Fix: a short tail switch on EN between the pair and the copies. The share is 1.58 nA
+at fast_hot on fb9603e, and the switch drops 1 to 2 mV while running.
+
+**The ramp drew 5.8 nA in power-down at fast_hot.** pd_current on the first cut (I1 a NOR of C2 and ENB, no
+other change). Cause: with RST high the long NMOS of I2 (0.15/4 um) leaked 2.0 nA, and I0B's short PMOS
+(0.3/0.13 um) 1.0 nA; the NMOS that are on at full gate voltage add their gate tunnelling, about 4 nA/um2
+at fast, 1.32 V, 70 C (I3's NMOS and the reset switch). Fix: a short switch on EN below the off pull-downs
+of I0, I2 and I4, and I0B's PMOS 0.3 um long: 2.5 nA at fast_hot on fb9603e.
+
+**A short NMOS in series with I2's pull-down lengthened the reset pulse.** Trial deck, one CMPO pulse into
+the cell. With its gate on PB, as a plain stack, it cut the leakage as well, but its high threshold raised
+I2's: the pulse grew by 4 % at tt and 6 to 10 % at slow_cold. Fix: its gate on EN, fully on while running.
+With that and MP1E 0.3/0.3 um the pulse is 0.7 % longer at tt, slow_cold and fast_hot, and the model run
+at tt (`signoff sim signoff/tacora.toml model --corner tt --samples 0 --schematic`) gives a dead time 9 ns
+longer (0.664 against 0.655 us).
+
+**Cutting M6's source instead of holding X moved the offset more.** Model run at tt with a PMOS switch on
+ENB in series with M6 and no hold on X: the offset on the ramp fell by 0.025 to 0.04 mV and the dead time
+grew by another 6 ns. The hold on X raises it by 0.01 to 0.02 mV, through its drain's capacitance on X,
+and stays.
+
+**The pd_current bench sat on the comparator's balance.** First runs of the bench at fast_hot and slow_cold.
+Cause: the operating point put the ramp node on the threshold with the first stage balanced, the ramp cell
+drawing 29 uA, and the transient stayed there for the 20 us before EN fell (fast_hot); at slow_cold the
+operating point failed altogether. Fix: `.ic v(vramp)=0`, so the ramp starts from 0 V; both corners then run.
+
 ## tacora_seq
 
 **A valid pair could hold a PTAT span measured long before its NTC span.** An abort in the NTC phase (a test
