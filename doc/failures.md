@@ -291,7 +291,7 @@ at fast_hot on fb9603e, and the switch drops 1 to 2 mV while running.
 
 **The ramp drew 5.8 nA in power-down at fast_hot.** pd_current on the first cut (I1 a NOR of C2 and ENB, no
 other change). Cause: with RST high the long NMOS of I2 (0.15/4 um) leaked 2.0 nA, and I0B's short PMOS
-(0.3/0.13 um) 1.0 nA; the NMOS that are on at full gate voltage add their gate tunnelling, about 4 nA/um2
+(0.3/0.13 um) 1.0 nA; the NMOS that are on at full gate voltage add their gate tunneling, about 4 nA/um2
 at fast, 1.32 V, 70 C (I3's NMOS and the reset switch). Fix: a short switch on EN below the off pull-downs
 of I0, I2 and I4, and I0B's PMOS 0.3 um long: 2.5 nA at fast_hot on fb9603e.
 
