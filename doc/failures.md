@@ -297,7 +297,8 @@ of I0, I2 and I4, and I0B's PMOS 0.3 um long: 2.5 nA at fast_hot on fb9603e.
 
 **A short NMOS in series with I2's pull-down lengthened the reset pulse.** Trial deck, one CMPO pulse into
 the cell. With its gate on PB, as a plain stack, it cut the leakage as well, but its high threshold raised
-I2's: the pulse grew by 4 % at tt and 6 to 10 % at slow_cold. Fix: its gate on EN, fully on while running.
+I2's: the pulse grew by 4 % at tt, and at slow_cold by 6 to 10 % even with XMN2 shortened to make up for
+it. Fix: its gate on EN, fully on while running.
 With that and MP1E 0.3/0.3 um the pulse is 0.7 % longer at tt, slow_cold and fast_hot, and the model run
 at tt (`signoff sim signoff/tacora.toml model --corner tt --samples 0 --schematic`) gives a dead time 9 ns
 longer (0.664 against 0.655 us).
