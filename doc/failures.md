@@ -308,6 +308,14 @@ ENB in series with M6 and no hold on X: the offset on the ramp fell by 0.025 to 
 grew by another 6 ns. The hold on X raises it by 0.01 to 0.02 mV, through its drain's capacitance on X,
 and stays.
 
+**Stacked pull-downs in the test mux stopped the testmux bench.** The test mux is the largest share in
+power-down (5.7 nA at fast_hot on fb9603e). With two NMOS in series in its inverters and switch-gate drivers
+its share fell to 4.1 nA in a trial deck (an operating point at fast, 1.32 V, 70 C), and the
+break-before-make gaps grew by 0.1 to 0.5 ns at tt, slow_cold and fast_hot. But the testmux bench at
+fast_hot (`signoff sim signoff/tacora.toml testmux --corner tt,slow_cold,fast_hot --schematic` on
+e921765 with the change) stopped with 'timestep too small' at the TEN edge (node xs.p1a). The test mux is
+unchanged; pd_current is met without it.
+
 **The pd_current bench sat on the comparator's balance.** First runs of the bench at fast_hot and slow_cold.
 Cause: the operating point put the ramp node on the threshold with the first stage balanced, the ramp cell
 drawing 29 uA, and the transient stayed there for the 20 us before EN fell (fast_hot); at slow_cold the
