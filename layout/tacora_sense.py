@@ -29,8 +29,9 @@ MP10_W, MP10_L = 1.6, 2.0      # I/5 start-up sense
 MC10_W, MC10_L = 0.8, 1.0
 MSK_W, MSK_L = 0.15, 10.0
 MCUT_W, MCUT_L = 0.5, 0.13
-MTI_NW, MTI_PW, MTI_L = 0.3, 0.5, 0.13
-SWITCH_W, SWITCH_L = 0.15, 0.13  # start-up switches, their inverter, SN reset diodes and MSR4
+MTI_PW, MTI_L = 0.5, 0.13
+MEI_L = 2.0                    # ENI pull-up, long against its power-down leakage
+SWITCH_W, SWITCH_L = 0.15, 0.13  # start-up switches and gates, SN reset diodes, MSR4, enables and holds
 MSR3_L, MSR5_L = 0.5, 5.0
 CSN_W, CSN_L = 8.0, 8.0
 
@@ -39,8 +40,8 @@ CORE_LEGS = [("MP1", "MC1", "G1"), ("MP2", "MC2", "VPG"), ("MP3", "MC3", "G34")]
 OUTPUT_LEGS = [("MP11", "MC11", "c11"), ("MP6_1", "MC6_1", "VNTC"), ("MP5", "MC5", "VGD"),
                ("MP5N", "MC5N", "VPTAT"), ("MP6_2", "MC6_2", "VNTC"), ("MP9", "MC9", "ICMP")]
 MIRROR_LEGS = OUTPUT_LEGS[:3] + CORE_LEGS + OUTPUT_LEGS[3:]
-PORTS = ["VDDA", "VSS", "TEN", "VPTAT", "VNTC", "VRAMP", "ICMP", "ITST"]
-PROBED = ["VPG", "G1", "G34", "X", "VGD", "VCP", "SN"]  # inner nets that the benches read
+PORTS = ["VDDA", "VSS", "EN", "TEN", "VPTAT", "VNTC", "VRAMP", "ICMP", "ITST"]
+PROBED = ["VPG", "G1", "G34", "X", "VGD", "VCP", "SN", "ENB", "ENI"]  # inner nets that the benches read
 
 # PITCHES AND CLEARANCES
 GRID = 0.005
@@ -267,19 +268,28 @@ resistor = ([dummy("nmos", M3_W, M3_L)]
 
 control_n = [stack("NTC", "nmos", NTC_W, NTC_L, NTC_COUNT, "VSS", "VNTC", "VNTC"),
              device("M2C", "nmos", M2C_W, M2C_L, "d2", "VGD", "VPG"),
-             device("MNB", "nmos", MNB_W, MNB_L, "VSS", "G1", "VCP"),
+             device("MNB", "nmos", MNB_W, MNB_L, "nb", "G1", "VCP"),
+             device("MNS", "nmos", SWITCH_W, SWITCH_L, "VSS", "ENI", "nb"),
              device("MSK", "nmos", MSK_W, MSK_L, "VSS", "VSS", "SN"),
-             device("MTI_N", "nmos", MTI_NW, MTI_L, "VSS", "TEN", "TENB"),
-             device("MSI_N", "nmos", SWITCH_W, SWITCH_L, "VSS", "SN", "SNB"),
-             device("MSU2", "nmos", SWITCH_W, SWITCH_L, "G1", "SNB", "su"),
-             device("MSU3", "nmos", SWITCH_W, SWITCH_L, "VSS", "SNB", "VCP"),
-             device("MSU5", "nmos", SWITCH_W, SWITCH_L, "VGD", "SNB", "su2"),
-             device("MSU7", "nmos", SWITCH_W, SWITCH_L, "VSS", "SNB", "su3"),
-             device("MSU6", "nmos", SWITCH_W, SWITCH_L, "su3", "SNB", "VPG"),
+             stack("MTI_N", "nmos", SWITCH_W, SWITCH_L, 2, "VSS", "TEN", "TENB"),
+             device("MSI_N", "nmos", SWITCH_W, SWITCH_L, "VSS", "SN", "SUE"),
+             device("MSI_E", "nmos", SWITCH_W, SWITCH_L, "VSS", "ENB", "SUE"),
+             device("MSB_N", "nmos", SWITCH_W, SWITCH_L, "ENB", "SUE", "SUEB"),
+             device("MSU2", "nmos", SWITCH_W, SWITCH_L, "G1", "SUE", "su"),
+             device("MSU3", "nmos", SWITCH_W, SWITCH_L, "ENB", "SUE", "VCP"),
+             device("MSU5", "nmos", SWITCH_W, SWITCH_L, "VGD", "SUE", "su2"),
+             device("MSU7", "nmos", SWITCH_W, SWITCH_L, "ENB", "SUE", "su3"),
+             device("MSU6", "nmos", SWITCH_W, SWITCH_L, "su3", "SUE", "VPG"),
              device("MSR1", "nmos", SWITCH_W, SWITCH_L, "sr1", "SN", "SN"),
              device("MSR2", "nmos", SWITCH_W, SWITCH_L, "sr2", "sr1", "sr1"),
              device("MSR4", "nmos", SWITCH_W, SWITCH_L, "VSS", "VGD", "SNR"),
              device("MSR5", "nmos", SWITCH_W, MSR5_L, "VSS", "SNR", "SN"),
+             stack("MEB_N", "nmos", SWITCH_W, SWITCH_L, 2, "VSS", "EN", "ENB"),
+             device("MEI_N", "nmos", SWITCH_W, SWITCH_L, "VSS", "ENB", "ENI"),
+             device("MHG1", "nmos", SWITCH_W, SWITCH_L, "ENI", "ENB", "G1"),
+             device("MHG34", "nmos", SWITCH_W, SWITCH_L, "ENI", "ENB", "G34"),
+             device("MHGD", "nmos", SWITCH_W, SWITCH_L, "ENI", "ENB", "VGD"),
+             device("MHSN", "nmos", SWITCH_W, SWITCH_L, "ENI", "ENB", "SN"),
              capacitor("CSN", "SN", "VSS")]
 
 # The core's stacks are spread through the bank, each branch's pair mirrored about the ramp source
@@ -306,11 +316,16 @@ control_p = [stack("MCB", "pmos", MCB_W, MCB_L, MCB_COUNT, "VDDA", "VCP", "VCP")
              device("MC10", "pmos", MC10_W, MC10_L, "a10", "VCP", "SN"),
              device("MCUT", "pmos", MCUT_W, MCUT_L, "c11", "TENB", "ITST"),
              device("MTI_P", "pmos", MTI_PW, MTI_L, "VDDA", "TEN", "TENB"),
-             device("MSI_P", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "SNB"),
-             device("MSU1", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "su"),
-             device("MSU4", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SN", "su2"),
-             device("MSU8", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SNB", "su3"),
-             device("MSR3", "pmos", SWITCH_W, MSR3_L, "sr2", "VGD", "SNR")]
+             device("MSI_P", "pmos", SWITCH_W, SWITCH_L, "ENI", "SN", "SUE"),
+             device("MSB_P", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SUE", "SUEB"),
+             device("MSU1", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SUEB", "su"),
+             device("MSU4", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SUEB", "su2"),
+             device("MSU8", "pmos", SWITCH_W, SWITCH_L, "VDDA", "SUE", "su3"),
+             device("MSR3", "pmos", SWITCH_W, MSR3_L, "sr2", "VGD", "SNR"),
+             device("MEB_P", "pmos", SWITCH_W, SWITCH_L, "VDDA", "EN", "ENB"),
+             device("MEI_P", "pmos", SWITCH_W, MEI_L, "VDDA", "ENB", "ENI"),
+             device("MHPG", "pmos", SWITCH_W, SWITCH_L, "ENB", "EN", "VPG"),
+             device("MHCP", "pmos", SWITCH_W, SWITCH_L, "ENB", "EN", "VCP")]
 
 ROWS = [("nmos", core), ("nmos", divider), ("nmos", resistor), ("nmos", control_n),
         ("pmos", mirror), ("pmos", cascodes), ("pmos", control_p)]

@@ -13,7 +13,8 @@
 * Design point (tt, 27 C): I ~ 48 nA, alpha ~ 0.26, if1 ~ 0.8, if2 ~ 0.05, if3 ~ 100, M4 if/ir ~ 100/50.
 *
 * Nodes: VPG mirror gate, VCP cascode gate, G1 pair gate, X pair source, G34 aux gate, VGD divider gate,
-* SN start-up sense, SNB its inverse, TENB inverse of TEN.
+* SN start-up sense, SUE start-up enable and SUEB its inverse, ENB and ENI the local enables, TENB inverse
+* of TEN.
 * tacora_ntc8: eight short NTC units W=0.15 L=0.13 in series, one gate (a slice of the NTC stack)
 .subckt tacora_ntc8 D G S B
 XU1 D G u1 B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -92,7 +93,10 @@ XM3_6 x3_5 G34 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd
 *
 * ---- Cascode bias, I/5: MNB (gate G1, S1/5) sinks I/5 from MCB, a long PMOS diode (2 x W=0.5 L=10,
 * ---- S = 1/40, if ~7): V_SG(MCB) - V_SG(MC) ~0.15 V >= 4 UT at 70 C across MP.
-XMNB VCP G1 VSS VSS sg13_lv_nmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNB VCP G1 nb VSS sg13_lv_nmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* MNS cuts MNB in power-down: MNB is long (low threshold) and alone leaked 1.4 nA from the held VCP at
+* fast, 1.32 V, 70 C. Running, its drop at I/5 is microvolts.
+XMNS nb ENI VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMCB_1 xcb VCP VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
@@ -154,11 +158,15 @@ XMC9 ICMP VCP a9 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP11 a11 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC11 c11 VCP a11 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCUT ITST TENB c11 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTI_N TENB TEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* stacked pull-down: off with the full supply across it in power-down (TEN low), where one short NMOS
+* leaked 0.6 nA at fast, 1.32 V, 70 C
+XMTI_N1 TENB TEN mti VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMTI_N2 mti TEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTI_P TENB TEN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
 * ---- Start-up (review DR2, DR3). At zero current nothing feeds SN, so the leakage sink MSK (W=0.15 L=10,
-* ---- V_GS = 0: ~1 pA at 27 C, more than the off MP10 leaks) holds SN low, and SNB is high. Then:
+* ---- V_GS = 0: ~1 pA at 27 C, more than the off MP10 leaks) holds SN low, and the enable SUE = NOR(SN, ENB)
+* ---- is high while EN is high. Then:
 * ----   MSU1/MSU2 inject into G1, the weak-inversion pair's diode node (the NMOS side of the core);
 * ----   MSU4/MSU5 inject into VGD, the gate of M2's cascode M2C, which would otherwise block M2;
 * ----   MSU6/MSU7 pull the mirror gate VPG down, since M4 (gate G34 at 0 V) leaves M2's source open;
@@ -167,25 +175,31 @@ XMTI_P TENB TEN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 * ---- A core that stops while SN is high is caught by the SN reset (MSR1 to MSR5, below).
 * ---- Every injection path is a PMOS and an NMOS in series, short and minimum-width: off, the NMOS sees
 * ---- V_GS = -V(node) < 0, so the residual into G1 is 13 pA at fast, 1.32 V, 70 C (core bench).
+* ---- The pull-downs MSU3 and MSU7 return to ENB, which is low while EN is high: in power-down they then
+* ---- have no voltage across them.
 XMP10 a10 VPG VDDA VDDA sg13_lv_pmos w=1.6u l=2u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMC10 SN VCP a10 VDDA sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMSK SN VSS VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * CSN (about 0.1 pF, kit MIM) holds SN near VSS while VDDA ramps (SN's couplings to VDDA are ~3 fF), and
 * makes the release a timer: the I/5 sense needs C*V/(I/5), ~7 us at the nominal current, to lift SN
 XCSN SN VSS cap_cmim w=8u l=8u
-XMSI_N SNB SN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSI_P SNB SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU1 su SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU2 su SNB G1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU3 VCP SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU4 su2 SN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU5 su2 SNB VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* SUE = NOR(SN, ENB): the SN inverter of before, its pull-up fed from ENI
+XMSI_N SUE SN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSI_P SUE SN ENI VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSI_E SUE ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSB_N SUEB SUE ENB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSB_P SUEB SUE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU1 su SUEB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU2 su SUE G1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU3 VCP SUE ENB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU4 su2 SUEB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU5 su2 SUE VGD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * the mirror-gate pull-down: two short minimum NMOS in series, whose middle node MSU8 holds at VDDA while
 * they are off, so MSU6 sees V_GS = -V(VPG) and the stack's leakage runs from VDDA, not from the mirror's
 * diode node (as a plain stack it drew 86 pA from VPG at fast, 1.32 V, 70 C; core bench)
-XMSU6 VPG SNB su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU7 su3 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSU8 su3 SNB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU6 VPG SUE su3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU7 su3 SUE ENB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSU8 su3 SUE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * SN reset. A dead core holds VGD at 0 V, so MSR3 passes SN, less the drops of the diodes MSR1 and MSR2, to
 * SNR, and MSR5 discharges SN; the injectors then start the core, whose VGD turns MSR4 on and SNR off. Running,
 * VGD sits only a few tenths of a volt below SN, and the diodes take that up so that MSR3 stays off; they also
@@ -199,4 +213,26 @@ XMSR3 SNR VGD sr2 VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u 
 XMSR4 SNR VGD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * MSR5: L = 5 um, long enough that off it leaks little more than MSK; on, it empties CSN within a microsecond
 XMSR5 SN SNR VSS VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+*
+* ---- Power-down (EN low). ENB and ENI are local copies of EN's inverse and of EN. Each hold is a short
+* ---- minimum device from its node to the enable line of the opposite sense: the NMOS holds (gate ENB) return
+* ---- to ENI, the PMOS holds (gate EN) to ENB. Running, that line sits at the rail away from the node, so
+* ---- the hold is off at V_GS = -V(node) (NMOS) or V_SG = V(node) - VDDA (PMOS) and leaks picoamps into
+* ---- the line, not into the core (residual bench). In power-down the line's inverter is the hold's second
+* ---- device. VPG and VCP go to VDDA, so each mirror leg is two off PMOS in series.
+* ENB: stacked pull-down, off with the full supply across it in power-down
+XMEB_P ENB EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMEB_N1 ENB EN meb VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMEB_N2 meb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ENI: L = 2 um pull-up, off with the full supply across it in power-down (16 pA against 0.4 nA at
+* L = 0.13 um, fast, 1.32 V, 70 C); it carries gate charge and leakage only
+XMEI_P ENI ENB VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMEI_N ENI ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* holds
+XMHG1 G1 ENB ENI VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHG34 G34 ENB ENI VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHGD VGD ENB ENI VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHSN SN ENB ENI VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHPG VPG EN ENB VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHCP VCP EN ENB VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tacora_sense
