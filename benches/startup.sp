@@ -10,11 +10,14 @@ xt1 vdd1 0 vptat1 vntc1 itst1 0 0 0 atest1 tacora_tmux
 cr1 vramp1 0 2p
 ra1 atest1 0 10g
 
-* DEAD, SN LOW
+* POWERED DOWN, EN RISING
+* The holds make the dead state with SN low: EN rises at 1 us with VDDA steady
 vdd2 vdd2 0 {vdd}
-xs2 vdd2 0 vdd2 0 vptat2 vntc2 vramp2 icmp2_s itst2 tacora_sense
+ven2 en2_s 0 pwl(0 0 1u 0 1.01u {vdd})
+ren2 en2_s en2 1k
+xs2 vdd2 0 en2 0 vptat2 vntc2 vramp2 icmp2_s itst2 tacora_sense
 vic2 icmp2_s icmp2 0
-xc2 vdd2 0 vdd2 vramp2 vth2 icmp2 cmpo2 tacora_cmp
+xc2 vdd2 0 en2 vramp2 vth2 icmp2 cmpo2 tacora_cmp
 xm2 vdd2 0 vptat2 vntc2 0 vth2 tacora_mux
 xt2 vdd2 0 vptat2 vntc2 itst2 0 0 0 atest2 tacora_tmux
 cr2 vramp2 0 2p
@@ -41,29 +44,49 @@ xt4 vdd4 0 vptat4 vntc4 itst4 0 0 0 atest4 tacora_tmux
 cr4 vramp4 0 2p
 ra4 atest4 0 10g
 
-* DEAD STATES
-* Held through the initial operating point and released at t = 0
-.ic v(xs2.vpg)={vdd} v(xs2.vcp)={vdd} v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.x)=0
+* HELD THROUGH THE OPERATING POINT
+* The dead copy is released at t = 0
 .ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd}
+* The powered-down copy's held nodes and enables: without them gmin and source stepping failed, and ngspice's
+* transient fallback took minutes
+.ic v(xs2.enb)={vdd} v(xs2.eni)=0 v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.sn)=0 v(xs2.vpg)={vdd}
++ v(xs2.vcp)={vdd}
 
+* STEP CONTROL
 * The core's turn-on grows about e-fold in 12 ns. With the default trtol, steps of 20 ns were accepted
 * through it and ngspice then stopped with 'timestep too small'; trtol=1 shortens the steps at the edge only.
 * The 10 ns print step sets the first step to 1 ns: a first step of 20 ns stopped the same way at the release
-* of a dead copy (fast_hot, sample 1). On the drawn core the dead copy stopped the same way within its first
-* microsecond, on the inner nodes of series stacks (M1, M6) that hold only a fraction of a femtofarad; the
-* charge tolerance of 1e-16 C, as in the testmux bench, lets those runs go on.
-.option trtol=1 chgtol=1e-16
+* of a dead copy (fast_hot, sample 1). On the drawn core the start-up's edges also need a charge tolerance
+* below the default, for the inner nodes of series stacks that hold a fraction of a femtofarad: without it
+* 4 of 15 runs stopped. 1e-15 C is enough, and 1e-16 C, which the deck had, took half as many steps again.
+* Away from the edges, steps of 500 ns read the same t95 within 0.07 us as steps of 20 ns (doc/failures.md).
+.option trtol=1 chgtol=1e-15
 
 .control
 save i(vic1) i(vic2) i(vic3) i(vic4)
-tran 10n 100u 0 20n
+* a failed measure keeps the value it had: every one starts at a value that the checks below refuse
+let i1_end = -1
+let i1_before = -1
+let t1 = -1
+let i2_end = -1
+let i2_before = -1
+let t2 = -1
+let i3_end = -1
+let i3_before = -1
+let t3 = -1
+let i4_end = -1
+let i4_before = -1
+let t4 = -1
+tran 10n 100u 0 500n
 
 * FINAL CURRENT AND T95 OF EACH RUN
+* Each is read from its own start: 0 for the ramp and the dead copy, EN's rise at 1 us, the dip's return at
+* 41 us
 meas tran i1_end avg i(vic1) from=95u to=100u
 meas tran i1_before avg i(vic1) from=90u to=95u
 let e1 = abs(i(vic1)/i1_end - 1)
 meas tran t1 when e1=0.05 cross=LAST
-if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01
+if i1_end > 10e-9 & abs(i1_before/i1_end - 1) < 0.01 & t1 > 0
   let t95_us = t1*1e6
   print t95_us
   let t95_ramp_us = t95_us
@@ -75,11 +98,11 @@ meas tran i2_end avg i(vic2) from=95u to=100u
 meas tran i2_before avg i(vic2) from=90u to=95u
 let e2 = abs(i(vic2)/i2_end - 1)
 meas tran t2 when e2=0.05 cross=LAST
-if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01
-  let t95_us = t2*1e6
+if i2_end > 10e-9 & abs(i2_before/i2_end - 1) < 0.01 & t2 > 1u
+  let t95_us = (t2 - 1u)*1e6
   print t95_us
-  let t95_dead_us = t95_us
-  print t95_dead_us
+  let t95_wake_us = t95_us
+  print t95_wake_us
 else
   echo "t95_us = failed"
 end
@@ -87,7 +110,7 @@ meas tran i3_end avg i(vic3) from=95u to=100u
 meas tran i3_before avg i(vic3) from=90u to=95u
 let e3 = abs(i(vic3)/i3_end - 1)
 meas tran t3 when e3=0.05 cross=LAST
-if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01
+if i3_end > 10e-9 & abs(i3_before/i3_end - 1) < 0.01 & t3 > 0
   let t95_us = t3*1e6
   print t95_us
   let t95_dead_sn_us = t95_us
@@ -99,7 +122,7 @@ meas tran i4_end avg i(vic4) from=95u to=100u
 meas tran i4_before avg i(vic4) from=90u to=95u
 let e4 = abs(i(vic4)/i4_end - 1)
 meas tran t4 when e4=0.05 cross=LAST
-if i4_end > 10e-9 & abs(i4_before/i4_end - 1) < 0.01
+if i4_end > 10e-9 & abs(i4_before/i4_end - 1) < 0.01 & t4 > 41u
   let t95_us = (t4 - 41u)*1e6
   print t95_us
   let t95_dip_us = t95_us
