@@ -29,7 +29,7 @@ MP10_W, MP10_L = 1.6, 2.0      # I/5 start-up sense
 MC10_W, MC10_L = 0.8, 1.0
 MSK_W, MSK_L = 0.15, 10.0
 MCUT_W, MCUT_L = 0.5, 0.13
-MTI_PW, MTI_L = 0.5, 0.13
+MTI_NW, MTI_PW, MTI_L = 0.3, 0.5, 0.13
 MEI_L = 2.0                    # ENI pull-up, long against its power-down leakage
 SWITCH_W, SWITCH_L = 0.15, 0.13  # start-up switches and gates, SN reset diodes, MSR4, enables and holds
 MSR3_L, MSR5_L = 0.5, 5.0
@@ -271,7 +271,7 @@ control_n = [stack("NTC", "nmos", NTC_W, NTC_L, NTC_COUNT, "VSS", "VNTC", "VNTC"
              device("MNB", "nmos", MNB_W, MNB_L, "nb", "G1", "VCP"),
              device("MNS", "nmos", SWITCH_W, SWITCH_L, "VSS", "ENI", "nb"),
              device("MSK", "nmos", MSK_W, MSK_L, "VSS", "VSS", "SN"),
-             stack("MTI_N", "nmos", SWITCH_W, SWITCH_L, 2, "VSS", "TEN", "TENB"),
+             device("MTI_N", "nmos", MTI_NW, MTI_L, "VSS", "TEN", "TENB"),
              device("MSI_N", "nmos", SWITCH_W, SWITCH_L, "VSS", "SN", "SUE"),
              device("MSI_E", "nmos", SWITCH_W, SWITCH_L, "VSS", "ENB", "SUE"),
              device("MSB_N", "nmos", SWITCH_W, SWITCH_L, "ENB", "SUE", "SUEB"),

@@ -158,10 +158,7 @@ XMC9 ICMP VCP a9 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP11 a11 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC11 c11 VCP a11 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCUT ITST TENB c11 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* stacked pull-down: off with the full supply across it in power-down (TEN low), where one short NMOS
-* leaked 0.6 nA at fast, 1.32 V, 70 C
-XMTI_N1 TENB TEN mti VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMTI_N2 mti TEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMTI_N TENB TEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTI_P TENB TEN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
 * ---- Start-up (review DR2, DR3). At zero current nothing feeds SN, so the leakage sink MSK (W=0.15 L=10,

@@ -77,6 +77,23 @@ M6: 0.24 C at fast_hot, 0.30 C at tt, 0.07 C at slow_cold (`signoff sim ... sens
 at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. With one cell VPTAT follows the core current at 0.21 V per
 unit ln I, so the spread was then cut in the core's mirror instead (doc/matching.md).
 
+**Off devices with the full supply across them leaked nanoamps in power-down at fast, 1.32 V, 70 C.** Trial
+deck of single off devices (mos_ff, 70 C, 1.32 V, V_GS = 0): a short minimum NMOS leaks 0.29 nA and two in
+series 0.09 nA, while a long NMOS leaks more, because its threshold is lower: 1.36 nA at MNB's size (W=0.4
+L=6) and 1.1 to 3.3 nA at W=0.15, L = 0.5 to 10 um. A minimum PMOS leaks 0.40 nA at L = 0.13 um and 16 pA
+at L = 2 um, a mirror unit 0.38 nA, and 0.19 nA with its off cascode above it. With VCP held at VDDA, MNB
+alone would have taken half of the sense's share. Fix: MNS in series with MNB, gated by ENI; ENB's pull-down
+is two short NMOS in series and ENI's pull-up is 2 um long; the start-up's pull-downs MSU3 and MSU7 and the
+SUEB inverter return to ENB, and the NOR's pull-up is fed from ENI, so that none of them has a voltage across
+it in power-down. A stacked pull-down in the TEN inverter was tried as well, but its middle node stopped
+ngspice's transient operating point of the drawn core at slow_cold, 0 C, 1.32 V (trouble with node xs.tenb),
+so it stays one device.
+
+**A wake and a supply ramp settle the core 0.13 % apart.** Core bench at slow_cold, 0 C, 1.08 V on the
+schematic: after a wake the core current is 41.616 nA, after the old bench's supply ramp 41.561 nA, and each
+stays within 0.002 % from 0.1 to 2 ms (trial decks, 20 ns and 500 ns step limits alike). VPTAT differs by
+0.2 mV. The cause is not found; the wake's own final value is what wake_settle_us is read against.
+
 ## tacora_sense layout
 
 **The layout no longer matched its schematic.** `signoff run signoff/sense.toml --only drc,lvs -j 2` at a30ad42
@@ -234,6 +251,39 @@ hold a fraction of a femtofarad. Fix: chgtol=1e-16 in the startup deck (a 10 ns 
 longer run); the testmux deck runs the transient operating point in 10 ns steps, as the sense deck does. Each
 failing run then passed, rerun by hand in its run folder: t95 at most 33.0 us (sample 2) and 33.1 us
 (fast_hot_low, 0 C), err_mv 0.18 mV (slow_cold_high).
+
+**ngspice found no operating point of the powered-down core.** Core bench on the drawn core at slow_cold, 27 C,
+1.32 V, starting powered down: gmin and source stepping failed and the transient fallback stopped at its first
+step ('timestep too small', trouble with node en). A start from a supply ramp with EN low under uic stopped
+at 3.4 us the same way (500 ns limit), and the startup bench's powered-down copy sent the whole deck into the
+transient fallback, which ran for minutes. Fix: both decks hold the powered-down copy's held nodes and its two
+enables by .ic through the operating point; source stepping then completes.
+
+**The wake stopped with 'timestep too small' about 0.5 us after EN's rise (trouble with node en).** Core bench
+on the drawn core at slow_cold with trtol=1 alone: 1 of 18 runs with a 500 ns step limit (0 C, 1.32 V), and
+sample 8 of 30 mismatch runs with 200 ns. The start-up pulls VPG to VSS at the full supply, so every mirror
+leg turns fully on and then off within a microsecond, as in the startup bench's dead copies. Fix: chgtol=1e-16,
+as in the startup bench. Both runs then went through (wake_settle_us 69.7 and 68.9 us); a 100 ns limit
+alone did too.
+
+**The startup bench took 7.9 minutes a run with the powered-down copy as a fifth copy.** `signoff sim
+signoff/tacora.toml startup --corner slow_cold --at temp=0 --samples 0` on the drawn core: 474 s and 10,875
+steps with the 20 ns limit, 356 s and 6,933 steps with a 500 ns limit, against about 220 s for the four copies
+before. Cause: the steps at the start-up's edges are set by the truncation error with chgtol=1e-16, and each
+copy's edges come at other times. Without chgtol the same run took 113 s and 1,981 steps, but 4 of 15 runs
+stopped with 'timestep too small' (slow_cold samples 2 and 4, fast_hot sample 1, tt sample 2; ramp copy,
+trouble with node xs1.tenb). Fix: the powered-down copy takes the place of the dead copy with SN low, since
+the holds make that dead state; the limit is 500 ns and chgtol 1e-15 C. The three failing runs rerun with
+1e-15 C went through.
+
+**The drawn core's operating point read 60.8 nA at slow_cold, 0 C.** `signoff run signoff/sense.toml` with
+the power-down devices: gmin and source stepping failed at slow_cold, 0 C, and ngspice's transient fallback,
+10 us by default, returned a state that was still moving (the other 16 points read 43.4 to 48.2 nA). Fix:
+sense.toml runs the transient operating point for 300 us with a 20 us supply ramp, as tacora.toml does.
+
+**The residual deck found no operating point at slow_cold.** `make residual` on the power-down netlist: gmin
+and source stepping failed and the transient operating point stopped at its 100 ns steps (trouble with node
+xs.p1a). Fix: the deck runs the transient operating point in 10 ns steps, as the sense and testmux decks do.
 
 ## tacora_mux and tacora_tmux
 
