@@ -58,7 +58,7 @@ ra4 atest4 0 10g
 * The 10 ns print step sets the first step to 1 ns: a first step of 20 ns stopped the same way at the release
 * of a dead copy (fast_hot, sample 1). On the drawn core the start-up's edges also need a charge tolerance
 * below the default, for the inner nodes of series stacks that hold a fraction of a femtofarad: without it
-* 4 of 15 runs stopped. 1e-15 C is enough, and 1e-16 C, which the deck had, took half as many steps again.
+* 1 of 18 runs stopped. 1e-15 C is enough, and 1e-16 C, which the deck had, took half as many steps again.
 * Away from the edges, steps of 500 ns read the same t95 within 0.07 us as steps of 20 ns (doc/failures.md).
 .option trtol=1 chgtol=1e-15
 

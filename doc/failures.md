@@ -271,10 +271,10 @@ signoff/tacora.toml startup --corner slow_cold --at temp=0 --samples 0` on the d
 steps with the 20 ns limit, 356 s and 6,933 steps with a 500 ns limit, against about 220 s for the four copies
 before. Cause: the steps at the start-up's edges are set by the truncation error with chgtol=1e-16, and each
 copy's edges come at other times. Without chgtol the same run took 113 s and 1,981 steps, but 4 of 15 runs
-stopped with 'timestep too small' (slow_cold samples 2 and 4, fast_hot sample 1, tt sample 2; ramp copy,
-trouble with node xs1.tenb). Fix: the powered-down copy takes the place of the dead copy with SN low, since
-the holds make that dead state; the limit is 500 ns and chgtol 1e-15 C. The three failing runs rerun with
-1e-15 C went through.
+stopped with 'timestep too small' (trouble with node xs1.tenb or xs3.tenb, the middle of a stacked pull-down
+in the TEN inverter that was then taken out), and after that 1 of 18 still stopped (fast_hot sample 3, trouble
+with node xc1.x at 42 us). Fix: the powered-down copy takes the place of the dead copy with SN low, since the
+holds make that dead state; the limit is 500 ns and chgtol 1e-15 C.
 
 **The drawn core's operating point read 60.8 nA at slow_cold, 0 C.** `signoff run signoff/sense.toml` with
 the power-down devices: gmin and source stepping failed at slow_cold, 0 C, and ngspice's transient fallback,
