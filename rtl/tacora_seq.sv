@@ -12,7 +12,7 @@ module tacora_seq #(
     parameter int PERIOD_MAX = 480,   // longest tick period accepted, clocks (120 us)
     // A level recovers through its 10 Mohm source into the test pin's 10 pF in about 1.5 ms.
     parameter int TEST_WAIT  = 6000,  // clocks waited after a change of ten or tsel
-    parameter int WAKE       = 800,   // clocks from the rise of en_a to the first tick taken (200 us)
+    parameter int WAKE       = 560,   // clocks from the rise of en_a to the first tick taken (140 us)
     parameter int STALL_LOG2 = 12     // stall after 2^STALL_LOG2 clocks with no tick, above PERIOD_MAX
 ) (
     input  logic        clk,     // 4 MHz

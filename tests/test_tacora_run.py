@@ -133,10 +133,10 @@ def test_sel_away_from_a_tick_fails():
 # ---------------------------------------------------------------- the wake-up
 
 def test_wake_is_the_rtl_default_and_the_span_starts_after_it():
-    assert WAKE == 800
+    assert WAKE == 560
     w, _, _ = synthetic()
     c = analyse(w)
-    assert c.t_wake == pytest.approx(T_EN + 200e-6)
+    assert c.t_wake == pytest.approx(T_EN + 140e-6)
     assert c.edges_p[0] == pytest.approx(FIRST, abs=1e-12)
 
 

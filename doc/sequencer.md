@@ -35,7 +35,7 @@ settled after a wake-up.
 | PERIOD_MIN | 120 clocks (30 us) | about 30 % below the fastest measured period, 168 clocks (42.0 us at fast_hot) |
 | PERIOD_MAX | 480 clocks (120 us) | about 50 % above the slowest measured period, 313 clocks (78.3 us at slow_cold), and 64 periods stay inside 16 bits |
 | TEST_WAIT | 6,000 clocks (1.5 ms) | a level's recovery through its 10 Mohm source into the test pin's 10 pF |
-| WAKE | 800 clocks (200 us) | the core's settling after EN rises, taken for now; it will be 1.5 times the worst time for the core current to come within 0.05 % of its final value (the core bench's wake figure) |
+| WAKE | 560 clocks (140 us) | the core's settling after EN rises: 1.5 times 93 us. The core bench's worst time for the core current to come within 0.05 % of its final value was 78.3 us (slow_cold, 70 C, 1.08 V) over the three corners and 10 samples at each, and the row wake_settle holds it at WAKE/1.5 = 93.3 us, which leaves about 19 % for samples not run |
 | STALL_LOG2 | 12 | stall after 4,096 clocks, well above PERIOD_MAX |
 
 The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners, in
@@ -117,9 +117,9 @@ is then taken only if it rose WAKE clocks or more after en_a. The first tick tak
 | valid rises | two to three clocks after the last NTC tick |
 
 The first valid reading therefore comes WAKE clocks, at most one PTAT period, PERIODS PTAT periods and
-SETTLE + PERIODS NTC periods after en_a rises. With the model's nominal periods at 27 C that is 7.46 to
-7.52 ms, and 8.76 to 8.82 ms with ten high. The rtl bench's wake-ups gave 7.462 to 7.516 ms and 8.778 ms
-(run below).
+SETTLE + PERIODS NTC periods after en_a rises. With the model's nominal periods at 27 C that is 7.40 to
+7.46 ms, and 8.76 to 8.82 ms with ten high. The rtl bench's wake-ups gave 7.402 to 7.456 ms and 8.778 ms
+(`signoff sim signoff/tacora.toml rtl --corner tt` on the sequencer with WAKE = 560).
 
 A change of ten or tsel while powered down starts no test-mode wait of its own, because the wake-up's
 wait covers it: a level rebuilt from VSS has nothing left of the change. A power-down inside the wake-up
@@ -175,7 +175,7 @@ within three clocks.
 | reset with en high | en_a low in reset; the first reading after the wake-up that follows |
 | en low for 2 ms in the PTAT phase's settle period, its counting, the NTC phase's settle period and its counting | valid and sel_ntc low within 5 clocks, the power-down checks, and the first reading after en rises |
 | en low 300 clocks into the wait, and again 8 clocks before its end | the wait starts again each time, the first reading after the last rise |
-| first tick 799 clocks after en_a, and in a second wake-up 800 clocks after it, each 100 ns after a clock edge | the first is not taken and the span starts at the next tick; the second starts the span |
+| first tick WAKE - 1 clocks after en_a, and in a second wake-up WAKE clocks after it, each 100 ns after a clock edge | the first is not taken and the span starts at the next tick; the second starts the span |
 | ten high while running, then a power-down | the wake-up waits TEST_WAIT, and no tick before it is taken |
 | ten low while powered down | the wake-up waits WAKE alone |
 | TICK toggling every 7 us for 2 ms while powered down | nothing counted, valid, sel_ntc and stall low, the first reading after en rises |
@@ -201,7 +201,7 @@ edge case then fails.
 | the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 251dfe8, `python3 benches/rtl.py` | checks 195, failures 5, all in the window edge case |
 | the bench of commit 251dfe8 on the sequencer before aborts returned to the PTAT phase (Icarus, seed 1) | checks 213, failures 12, in the burst, the two NTC test pin changes and the window edges |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0` on commit 251dfe8, the sequencer inside ngspice at PERIODS = 4 | count_err_clk 0.423, trim_err_c 0.362 C, model_err_c 0.049 C, one shim reversal; main_typ, model_agreement and supply_current met at tt |
-| `signoff sim signoff/tacora.toml rtl --corner tt` on commit 434cb70 | checks 530, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
+| `signoff sim signoff/tacora.toml rtl --corner tt` on commit 434cb70 (WAKE = 800) | checks 530, failures 0, reset_samples 40,008, unknowns 0; logic_bench and logic_reset met |
 | the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 434cb70, `python3 benches/rtl.py` | checks 500, failures 5, all in the window edge case |
 | the bench of commit 434cb70 on copies of its sequencer with one change each (Icarus, seed 1): no wake-up wait; the wait loaded as WAKE, without the synchronizer's two clocks; loaded one clock longer; no TEST_WAIT on a wake-up with ten high; stall running while powered down; valid kept at power-down; the phase's tick count kept at power-down; en through one flop | failures 26, 2, 1, 3, 10, 24, 32 and 24 |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit 5cc7df3, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
