@@ -50,7 +50,7 @@ def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=T
     t_valid = n1 + 0.9e-6
     t_end = t_valid + 0.1e-6 if t_end is None else t_end
     if wake_ticks is None:
-        wake_ticks = [T_EN + 70e-6 + k * TP for k in range(3)]
+        wake_ticks = [first - k * TP for k in (3, 2, 1) if first - k * TP > T_EN]  # inside the wait
     ticks = [12e-6] + wake_ticks + p_ticks + n_ticks    # one tick before reset, ignored
     grid = np.linspace(0.0, t_end, 4001)
     tick_pts = pulse_points(ticks)
