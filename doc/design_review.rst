@@ -3,9 +3,9 @@ Design review table
 
 Each case that a design review of the architecture or a run of the circuit showed failing, its severity,
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
-architecture's design review. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
+architecture's design review, DR12 to DR16 those of its review of the power-down. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
 commit b7144ac, and M7 to M10 cases met while mending them. M11 to M13 were met in the error model's block
-runs, and M14 and M15 are open items of earlier runs.
+runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +59,26 @@ runs, and M14 and M15 are open items of earlier runs.
      - blocking
      - The samples start; ngspice took 20 ns steps through a 12 ns turn-on. trtol=1 and a 1 ns first step
      - startup_mismatch, 4 samples a corner
+   * - DR12. The ramp's and the comparator's power-down holds fight their own gate chain
+     - blocking
+     - tacora_ramp's I1 is a NOR of C2 and ENB, so PB sits low and RST and TICK high, and the reset switch itself holds VRAMP at VSS; RST has no hold from outside. tacora_cmp pulls X to VDDA, so that M6 is off, before Y is held at VSS, and its tail is switched off by EN. The sequencer ignores TICK while en_a is low (doc/sequencer.md)
+     - pd_current with each block's share: the ramp's share is 0.04 to 2.5 nA over the corners, and 129 to 248 nA with the ENB PMOS of I1 left out (planted fault ramp_pullup_ungated, caught)
+   * - DR13. The holds on core nodes leak into the core while it runs
+     - serious
+     - Each hold on G1, G34, VGD, SN (to VSS) and VPG, VCP (to VDDA) is one minimum device returned to the opposite enable line, so it sits at V_GS = -V(node) while running, and the enable's inverter is the second device in power-down. The start-up is enabled by NOR(SN, ENB). Every stray path into the core together is 36.1 pA at fast_hot with EN high (14.4 pA of start-up paths, 21.7 pA of holds), 1.3 pA at tt
+     - benches/residual.sp (make residual, schematic, outside CI; signoff/pending); supply_shift
+   * - DR14. A 5 nA power-down target is out of reach at fast, 1.32 V, 70 C
+     - serious
+     - Rows of 2 nA at tt and 20 nA at every corner. Switches on EN below the off pull-downs of the ramp's chain and the comparator's tail, stacked or long devices in each block's enable inverter, MNB cut by MNS in the core. The test mux (5.75 nA at fast_hot) and the threshold mux (2.68 nA) are the largest shares; stacking the test mux's pull-downs stopped the testmux bench and was left out (doc/failures.md)
+     - pd_current (every corner) and pd_current_typ (tt), each block's share printed
+   * - DR15. The wake time was set from a misread figure, and the CI table left out the power-down
+     - serious
+     - The core bench wakes the core twice, the second time with VDDA steady, and prints wake_settle_us, the time to stay within 0.05 % of the settled current. The worst was 78.3 us (slow_cold, 70 C, 1.08 V) over the three corners and 10 samples at each; WAKE = 560 clocks (140 us) is 1.5 times the row's 93.3 us. doc/ci_time.md has the CI table with the power-down
+     - wake_settle and wake_settle_mismatch (core bench, every corner, 10 samples a corner); CI's time
+   * - DR16. A wake-up with the test pin enabled waits too short
+     - serious
+     - Where the synchronized ten is high when en_a rises, the sequencer waits the larger of WAKE and TEST_WAIT (doc/sequencer.md)
+     - rtl bench (logic_bench): a wake-up with ten high takes no tick before TEST_WAIT, and one with ten dropped while powered down waits WAKE alone
    * - M1. The core current spreads 12 % under mismatch
      - serious
      - Fixed with DR9: sigma 5.0 % at tt (make matching)
@@ -119,3 +139,7 @@ runs, and M14 and M15 are open items of earlier runs.
      - minor
      - None: the reading shifts 0.18 C at tt between the supply ends (supply_shift, runs R4 and R6 of the README), inside its row of 1.0 C. Why the budget's figure is missed is not analysed
      - core bench (i_supply_pct), supply_shift
+   * - M16. A wake and a supply ramp settle the core 0.13 % apart
+     - minor
+     - None yet: at slow_cold, 0 C, 1.08 V on the schematic the core settles at 41.616 nA after a wake and 41.561 nA after a supply ramp, and each stays within 0.002 % from 0.1 to 2 ms. The cause is not found. The whole-circuit runs convert the first conversion after a wake-up, and wake_settle_us is read against the wake's own settled value (doc/failures.md)
+     - core bench (wake_settle_us), convert (model_agreement)
