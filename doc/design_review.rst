@@ -5,7 +5,8 @@ Each case that a design review of the architecture or a run of the circuit showe
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
 architecture's design review, DR12 to DR16 those of its review of the power-down. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
 commit b7144ac, and M7 to M10 cases met while mending them. M11 to M13 were met in the error model's block
-runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down.
+runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down. The figures of
+DR12 to DR16 are from CI run R8 (README) unless a row names its run.
 
 .. list-table::
    :header-rows: 1
@@ -62,10 +63,10 @@ runs, and M14 and M15 are open items of earlier runs. M16 was met while adding t
    * - DR12. The ramp's and the comparator's power-down holds fight their own gate chain
      - blocking
      - tacora_ramp's I1 is a NOR of C2 and ENB, so PB sits low and RST and TICK high, and the reset switch itself holds VRAMP at VSS; RST has no hold from outside. tacora_cmp pulls X to VDDA, so that M6 is off, before Y is held at VSS, and its tail is switched off by EN. The sequencer ignores TICK while en_a is low (doc/sequencer.md)
-     - pd_current with each block's share: the ramp's share is 0.04 to 2.5 nA over the corners, and 129 to 248 nA with the ENB PMOS of I1 left out (planted fault ramp_pullup_ungated, caught)
+     - pd_current with each block's share: the ramp's share is 0.04 to 2.5 nA over the corners; with the ENB PMOS of I1 left out the sum is 129 to 261 nA (planted fault ramp_pullup_ungated, caught)
    * - DR13. The holds on core nodes leak into the core while it runs
      - serious
-     - Each hold on G1, G34, VGD, SN (to VSS) and VPG, VCP (to VDDA) is one minimum device returned to the opposite enable line, so it sits at V_GS = -V(node) while running, and the enable's inverter is the second device in power-down. The start-up is enabled by NOR(SN, ENB). Every stray path into the core together is 36.1 pA at fast_hot with EN high (14.4 pA of start-up paths, 21.7 pA of holds), 1.3 pA at tt
+     - Each hold on G1, G34, VGD, SN (to VSS) and VPG, VCP (to VDDA) is one minimum device returned to the opposite enable line, so it sits at V_GS = -V(node) while running, and the enable's inverter is the second device in power-down. The start-up is enabled by NOR(SN, ENB). Every stray path into the core together is 36.1 pA at fast_hot with EN high (14.4 pA of start-up paths, 21.7 pA of holds), 1.3 pA at tt (`make residual` on commit 67c8239). supply_shift is 0.21 C at worst
      - benches/residual.sp (make residual, schematic, outside CI; signoff/pending); supply_shift
    * - DR14. A 5 nA power-down target is out of reach at fast, 1.32 V, 70 C
      - serious
@@ -73,7 +74,7 @@ runs, and M14 and M15 are open items of earlier runs. M16 was met while adding t
      - pd_current (every corner) and pd_current_typ (tt), each block's share printed
    * - DR15. The wake time was set from a misread figure, and the CI table left out the power-down
      - serious
-     - The core bench wakes the core twice, the second time with VDDA steady, and prints wake_settle_us, the time to stay within 0.05 % of the settled current. The worst was 78.3 us (slow_cold, 70 C, 1.08 V) over the three corners and 10 samples at each; WAKE = 560 clocks (140 us) is 1.5 times the row's 93.3 us. doc/ci_time.md has the CI table with the power-down
+     - The core bench wakes the core twice, the second time with VDDA steady, and prints wake_settle_us, the time to stay within 0.05 % of the settled current. The worst was 78.2 us (slow_cold, 70 C, 1.08 V) over six points a corner, and 71.9 us over 10 samples a corner; WAKE = 560 clocks (140 us) is 1.5 times the row's 93.3 us. doc/ci_time.md has the CI table with the power-down: R8 took 33.0 min, over the 30 min aim (signoff/pending)
      - wake_settle and wake_settle_mismatch (core bench, every corner, 10 samples a corner); CI's time
    * - DR16. A wake-up with the test pin enabled waits too short
      - serious

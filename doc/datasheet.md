@@ -5,23 +5,26 @@ Tacora is a resistorless on-die temperature sensor for IHP SG13G2, built from sg
 divider at constant inversion level turns it into a PTAT level, and a strong-inversion diode stack into an
 NTC level. One 2 pF ramp, a comparator and a threshold mux turn each level into a period, and the sequencer
 counts 4 MHz clocks over 64 periods of each level. The host forms a ratio in which the current and the
-capacitance cancel, and trims it at two temperatures.
+capacitance cancel, trims it at two temperatures and takes out the remaining bow with a fixed curvature
+term. Between readings the host can power the analog blocks down through the sequencer's en input.
 
 ## Block diagram
 
 ```
             +--------------------------- tacora_sense ---------------------------------+
  VDDA ----->| Oguey core: M1/M2 pair (K=16), M4 triode resistor, M3 auxiliary diode,    |
-            | start-up (injects, pulls mirror gate and cascode bias low, timed release) |
+            | start-up (injects, pulls mirror gate and cascode bias low, timed release, |
+            |   enabled by EN), power-down holds on the core nodes                      |
             | cascoded PMOS mirror bank --> PTAT divider (3 M5 / 11 M6)  --> VPTAT      |
             |                           --> NTC stack (64 short units, 2I) --> VNTC     |
             |                           --> VRAMP (I/2), ICMP (I), ITST (I, cut by TEN) |
             +---------------------------------------------------------------------------+
-      VPTAT, VNTC --> tacora_mux (SEL) --> VTH --> tacora_cmp INN
+      VPTAT, VNTC --> tacora_mux (SEL) --> VTH --> tacora_cmp INN (EN: output held low)
       VRAMP (I/2 into 2 pF) ------------------------> tacora_cmp INP --> CMPO
       CMPO --> tacora_ramp: gate delay, reset switch, TICK buffer --> TICK --> tacora_seq
+               (EN low: reset switch closed, VRAMP at VSS)
       VPTAT, VNTC, ITST --> tacora_tmux (TEN, TSEL1:0) --> ATEST pin (10 pF, 10 Gohm)
- VDDD -----> tacora_seq: 4 MHz clock, 64 ticks a phase, SEL, counts N_P and N_N
+ VDDD -----> tacora_seq: 4 MHz clock, 64 ticks a phase, SEL and EN, counts N_P and N_N
 ```
 
 ## Pins
@@ -33,6 +36,7 @@ capacitance cancel, and trims it at two temperatures.
 | VSS | ground | | |
 | clk | in | VDDD | 4 MHz conversion clock |
 | rst_n | in | VDDD | reset, active low, asynchronous assertion, released on clk |
+| en | in | VDDD | power enable, high = on, asynchronous; low powers every analog block down |
 | TEN | in | VDDA and VDDD | test enable: puts a source on ATEST |
 | TSEL1:0 | in | VDDA and VDDD | 00 PTAT, 01 NTC, 10 test current ITST, 11 none |
 | ATEST | analog out | | test pin, for a 10 pF, 10 Gohm tester load |
@@ -42,7 +46,7 @@ capacitance cancel, and trims it at two temperatures.
 | stall | out | VDDD | no tick for 4,096 clocks |
 | ovf | out | VDDD | a span saturated since reset (sticky) |
 
-SEL and TICK run between the analog top and the sequencer inside the macro. The sequencer's behaviour on a
+SEL, EN and TICK run between the analog top and the sequencer inside the macro. The sequencer's behaviour on a
 test-pin change, a period outside its window, a stall and a saturated span is in doc/sequencer.md.
 
 ## Reading and trim
@@ -52,13 +56,42 @@ The host reads n_ptat and n_ntc when valid is high and forms
     mu = a n_ptat / (n_ntc + a n_ptat),    a = 0.13
 
 a is a fixed constant of the product, chosen at the typical corner so that VNTC + a VPTAT is flattest over
-0 to 70 C. The host trims each part at two temperatures, nominally 0 and 70 C:
+0 to 70 C. The host trims each part at two temperatures, T_1 = 0 C and T_2 = 70 C:
 
 1. At T_1, read mu_1. At T_2, read mu_2.
 2. Store A = (T_2 - T_1) / (mu_2 - mu_1) and B = T_1 - A mu_1.
-3. Each later reading is T = A mu + B.
+3. Each later reading is T1 = A mu + B, then T = T1 + k (T1 - T_1) (T1 - T_2), with k = -3.1e-4 /C.
+
+The two-point line alone leaves a bow of a few tenths of a degree at mid-range, with the same sign at every
+corner. The curvature term takes it out and leaves the trim points where they are. k is a fixed constant of
+the product like a, fitted once at the typical corner for trim points at 0 and 70 C (doc/model.md).
 
 The test pin lets a tester read VPTAT and VNTC directly, in the same insertion, for screening.
+
+## Power-down and wake-up
+
+With en low the sequencer holds en_a, and so the analog top's EN, low. Every analog block is then off: the
+core's mirror gate is held at VDDA and its gates and the start-up's sense node at VSS, the comparator's output
+is held low, and the ramp's reset switch holds VRAMP at VSS. The sequencer stops counting, clears valid and
+ignores TICK. n_ptat and n_ntc keep the last reading.
+
+When en rises, en_a follows within two clocks and the core starts as from a supply ramp. The sequencer
+waits WAKE = 560 clocks (140 us), or TEST_WAIT = 6,000 clocks where the test pin is enabled, and then runs a
+whole conversion. The wait is 1.5 times the row's bound on the core's settling to 0.05 % of its current,
+which keeps the first reading after a wake-up as good as a steady one. The first valid reading comes 7.40
+to 7.46 ms after en_a rises at 27 C (rtl bench with the model's periods).
+
+The energy of one reading with power-down between readings, at tt, 1.2 V, 27 C, is the converting current
+over the wait and the conversion, 0.519 uA x 1.2 V x 7.46 ms = 4.6 nJ, and the power-down current the rest
+of the time (0.83 nA, 1.0 nW). This counts the core's start-up at the converting current, and leaves out the
+sequencer's energy.
+
+| Readings a second | Analog power, average | Duty |
+|---|---|---|
+| 1 | 5.6 nW | 0.75 % |
+| 10 | 47 nW | 7.5 % |
+| 100 | 0.47 uW | 75 % |
+| continuous, about 137 | 0.62 uW | 100 % |
 
 ## Electrical characteristics
 
@@ -69,28 +102,30 @@ on block runs of the extracted core. The runs are listed below the table.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current, analog | converting, tt, 1.2 V, 27 C | | 0.519 | | uA | whole circuit | R4 |
-| Core current | every corner, 0 to 70 C, both supply ends | 41.6 | | 48.2 | nA | extracted | R4 |
-| Core start-up, t95 | after a 10 us supply ramp, dead core, supply dip | | | 43.6 | us | extracted | R4 |
-| VPTAT | 0 to 70 C | 0.538 | 0.605 | 0.700 | V | extracted | D1 |
-| VNTC | 0 to 70 C | 0.545 | 0.641 | 0.727 | V | extracted | D1 |
-| Levels, both | 0 to 70 C, every corner | 0.538 | | 0.727 | V | extracted | R4 |
-| PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.27 | C | extracted | R4 |
-| Reading shift, 1.08 to 1.32 V | 27 C | | | 0.18 | C | whole circuit, the model's slope | R6 |
-| Error after two-point trim | 0 to 70 C, 40 mismatch samples a corner | | | 0.52 | C | model | R4 |
-| Error after two-point trim | 27 C, trimmed at 0 and 70 C | | 0.36 | 0.45 | C | whole circuit | R4 |
-| Model against transistors | 0, 27 and 70 C | | 0.06 | 0.17 | C | model, whole circuit | R4 |
-| Resolution, one conversion, rms | 40 mismatch samples a corner (estimate) | | 0.07 | 0.076 | C | model | R4 |
-| Test pin against the internal node | TEN high, 10 pF and 10 Gohm | | | 0.44 | mV | extracted | R4 |
-| Period | 27 C, PTAT and NTC | 47.2, 44.9 | 54.7, 57.9 | 63.0, 74.1 | us | model | D1 |
-| Conversion time | 2 x 65 periods, tt, 27 C | | 7.3 | 9.0 | ms | model | D1 |
-| Energy a conversion, analog | tt, 1.2 V, 27 C | | 4.6 | | nJ | whole circuit and model | R4, D1 |
+| Supply current, analog | converting, tt, 1.2 V, 27 C | | 0.519 | | uA | whole circuit | R8 |
+| Supply current, analog, power-down | en low | | 0.83 | 15.3 | nA | extracted core, schematic blocks | R8 |
+| Core current | every corner, 0 to 70 C, both supply ends | 41.6 | | 48.2 | nA | extracted | R8 |
+| Core start-up, t95 | after a 10 us supply ramp, a wake-up, a dead core, a supply dip | | | 40.3 | us | extracted | R8 |
+| Core settling after a wake-up, to 0.05 % | every corner, 0 to 70 C, both supply ends | | 71 | 78.2 | us | extracted | R8 |
+| Wake-up wait | en rising to the first counted tick | | 140 | | us | sequencer | |
+| VPTAT | 0 to 70 C | 0.538 | 0.605 | 0.701 | V | extracted | D2 |
+| VNTC | 0 to 70 C | 0.545 | 0.641 | 0.727 | V | extracted | D2 |
+| Levels, both | 0 to 70 C, every corner | 0.538 | | 0.727 | V | extracted | R8 |
+| PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.27 | C | extracted | R8 |
+| Reading shift, 1.08 to 1.32 V | 27 C | | 0.20 | 0.21 | C | whole circuit, the model's trim | R8 |
+| Error after trim and curvature term | 0 to 70 C, 40 mismatch samples a corner | | | 0.19 | C | model | R8 |
+| Error after trim and curvature term | 27 C, trimmed at 0 and 70 C | | 0.003 | 0.14 | C | whole circuit | R8 |
+| Model against transistors | 0, 27 and 70 C | | 0.03 | 0.08 | C | model, whole circuit | R8 |
+| Resolution, one conversion, rms | 40 mismatch samples a corner (estimate) | | 0.07 | 0.074 | C | model | R8 |
+| Test pin against the internal node | TEN high, 10 pF and 10 Gohm | | | 0.44 | mV | extracted | R8 |
+| Period | 27 C, PTAT and NTC | 47.2, 44.9 | 54.7, 57.9 | 63.0, 74.1 | us | model | D2 |
+| Conversion time | 2 x 65 periods, 27 C | 6.0 | 7.3 | 8.9 | ms | model | D2 |
+| Energy a conversion, analog | tt, 1.2 V, 27 C, with the wake-up wait | | 4.6 | | nJ | whole circuit and model | R8, D2 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
 - Typical figures are at tt and 27 C, minimum and maximum over the three corners unless a condition
-  says otherwise. The periods' minimum is fast_hot and their maximum slow_cold; the conversion time's
-  maximum is slow_cold at 0 C.
+  says otherwise. The periods' and the conversion time's minimum is fast_hot and their maximum slow_cold.
 - The energy is the analog supply current times the supply and the conversion time. The sequencer's
   energy is not estimated.
 
@@ -98,24 +133,26 @@ on block runs of the extracted core. The runs are listed below the table.
 
 | Block | Area | Source |
 |---|---|---|
-| tacora_sense | 35,138 um2 (313.6 x 112.1 um) | drawn, `signoff run signoff/sense.toml` (R4) |
+| tacora_sense | 36,939 um2 (315.6 x 117.1 um) | drawn, `signoff run signoff/sense.toml` (R8) |
 | tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux | about 4,000 um2 | estimated: the two MIM capacitors take 1,432 um2 and about 100 small devices the rest; not drawn |
-| tacora_seq | 36,418 um2 block (190.8 x 190.8 um), 14,307 um2 of cells | the kit's OpenROAD flow, run F2 (doc/flow.md) |
-| Total | about 76,000 um2 | estimated |
+| tacora_seq | 37,543 um2 block (193.8 x 193.8 um), 14,466 um2 of cells | the kit's OpenROAD flow, run F3 (doc/flow.md) |
+| Total | about 78,500 um2 | estimated |
 
 ## Curves
 
-VPTAT and VNTC against temperature at the three corners (model's sense run, extracted core, run D1). The
+VPTAT and VNTC against temperature at the three corners (model's sense run, extracted core, run D2). The
 grey band is the comparator's input range.
 
 ![levels](datasheet_levels.png)
 
-Error after two-point trim against temperature, 40 mismatch samples at each corner (model, run D1).
+Error after two-point trim and the curvature term against temperature, 40 mismatch samples at each corner
+(model, run D2).
 
 ![error after trim](datasheet_trim_error.png)
 
-Analog supply current over one conversion of the whole circuit, tt, 1.2 V, 27 C, with PERIODS = 4 (run D1).
-The spikes are the ramp's resets.
+Analog supply current over the first conversion after a wake-up of the whole circuit, tt, 1.2 V, 27 C, with
+PERIODS = 4 (run D2). en rises at 35 us, and the counted periods start after the 140 us wait. The spikes are
+the ramp's resets.
 
 ![supply current](datasheet_supply_current.png)
 
@@ -125,8 +162,8 @@ Layout of tacora_sense (`make layout`).
 
 ## Runs
 
-- **R4**, **R6**: `bash .ci/run` with an empty HOME in a fresh clone of commits 99c4d03 and 2ddc959 (README, Results).
-- **D1**: the steps of `make datasheet`: the model at the three corners with no mismatch and the convert
-  bench at tt, on commit 40231ed, and the model's 40 samples a corner on commit 968c24b, whose model and
-  block decks are the same. `python3 tools/datasheet.py build/datasheet doc` drew the curves.
-- **F2**: the flow bench on commit 251dfe8 (doc/flow.md).
+- **R8**: `bash .ci/run` with an empty HOME in a fresh clone of commit 3b017b1 (README, Results).
+- **D2**: `make datasheet` on commit 7304874: the model at the three corners with no mismatch and with 40
+  samples a corner, and the convert bench at tt. matplotlib was installed by hand afterwards, and
+  `python3 tools/datasheet.py build/datasheet doc` drew the curves.
+- **F3**: the flow bench on commit aad8b45 (doc/flow.md).

@@ -35,7 +35,7 @@ settled after a wake-up.
 | PERIOD_MIN | 120 clocks (30 us) | about 30 % below the fastest measured period, 168 clocks (42.0 us at fast_hot) |
 | PERIOD_MAX | 480 clocks (120 us) | about 50 % above the slowest measured period, 313 clocks (78.3 us at slow_cold), and 64 periods stay inside 16 bits |
 | TEST_WAIT | 6,000 clocks (1.5 ms) | a level's recovery through its 10 Mohm source into the test pin's 10 pF |
-| WAKE | 560 clocks (140 us) | the core's settling after EN rises: 1.5 times 93 us. The core bench's worst time for the core current to come within 0.05 % of its final value was 78.3 us (slow_cold, 70 C, 1.08 V) over the three corners and 10 samples at each, and the row wake_settle holds it at WAKE/1.5 = 93.3 us, which leaves about 19 % for samples not run |
+| WAKE | 560 clocks (140 us) | the core's settling after EN rises: 1.5 times 93 us. The core bench's worst time for the core current to come within 0.05 % of its final value was 78.2 us (slow_cold, 70 C, 1.08 V) over six points a corner, and 71.9 us over 10 samples a corner (CI run R8, README). The rows wake_settle and wake_settle_mismatch hold it at WAKE/1.5 = 93.3 us, which leaves about 19 % for samples not run |
 | STALL_LOG2 | 12 | stall after 4,096 clocks, well above PERIOD_MAX |
 
 The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners, in
@@ -205,6 +205,7 @@ edge case then fails.
 | the fault's patch applied to a copy of rtl/, benches/ and model/ of commit 434cb70, `python3 benches/rtl.py` | checks 500, failures 5, all in the window edge case |
 | the bench of commit 434cb70 on copies of its sequencer with one change each (Icarus, seed 1): no wake-up wait; the wait loaded as WAKE, without the synchronizer's two clocks; loaded one clock longer; no TEST_WAIT on a wake-up with ten high; stall running while powered down; valid kept at power-down; the phase's tick count kept at power-down; en through one flop | failures 26, 2, 1, 3, 10, 24, 32 and 24 |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit 5cc7df3, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
+| CI run R8 (README) on commit 3b017b1, WAKE = 560, with the analog blocks' power-down and the curvature term | logic_bench 0 failures of 530 checks, logic_reset 0 unknowns, window_low_bound caught; convert count_err_clk 0.60 to 0.80, trim_err_c 0.003 to 0.135 C, model_err_c 0.033 to 0.082 C, no step retries |
 
 In CI run R4 (README, commit 99c4d03) signoff planted the fault and logic_bench failed, so the fault was
 caught, while the bench without it gave 217 checks and 0 failures.
