@@ -40,7 +40,8 @@ the short loop, rtl and pd_current runs were left.
 - The sense bench's transient operating point at slow_cold was tried shorter (120 us in 10 ns steps) and
   coarser (100 ns steps with chgtol 1e-16). Both stopped runs: 7 and 4 of the 11 slow_cold runs gave no
   figure. A .nodeset of the start-up's and the enables' logic nodes left 9 of 11 runs in the transient
-  fallback. The deck keeps 300 us in 10 ns steps.
+  fallback, and so did 50 gmin and source steps, or itl1 = 1000 with 20 steps, in the first runs that
+  finished. The deck keeps 300 us in 10 ns steps.
 
 The cause of the failed operating points of the drawn core at slow_cold, since the power-down devices were
 added, is not found. It is the largest share that could still be cut: the 11 slow_cold sense runs take
