@@ -3,8 +3,8 @@
 * at {vdd}. EN falls and rises again with VDDA steady, and the supply steps to 1.08 V and then to 1.32 V. Each
 * level is read over the last 10 us of its window and must agree with the 10 us before it to 0.05 %, or the run
 * prints no figure. ngspice's own operating point of the running core landed on unsettled states under
-* mismatch at slow_cold (doc/failures.md), while the holds fix the powered-down one. wake_settle_us is the later of the two wakes' times to stay within 0.05 % of the level
-* that ends their window.
+* mismatch at slow_cold (doc/failures.md), while the holds fix the powered-down one. wake_settle_us is the
+* later of the two wakes' times to stay within 0.05 % of the level that ends their window.
 vdda vdda 0 pwl(0 {vdd} 271u {vdd} 272u 1.08 351u 1.08 352u 1.32 431u 1.32)
 ven en_s 0 pwl(0 0 1u 0 1.01u {vdd} 131u {vdd} 131.01u 0 141u 0 141.01u {vdd} 271u {vdd} 272u 1.08 351u 1.08
 + 352u 1.32)

@@ -109,7 +109,8 @@ Runs: **R8** is `bash .ci/run` with an empty HOME in a fresh clone of commit 3b0
 on the development machine: pytest 122 passed, `signoff run signoff/sense.toml` SIGNOFF PASS (drc, lvs, pex,
 core_current on the extracted layout, the layout fault caught), then `signoff run signoff/tacora.toml`,
 SIGNOFF PASS with 25 of 25 rows met and the four faults caught. It took 33.0 min on 8 cores, over the aim of
-30 min (doc/ci_time.md, signoff/pending). "Extracted core" is tacora_sense from its layout with its wiring
+30 min. **R9**, the same on commit 4aae372, whose circuits and benches are those of R8, gave the same
+verdicts and figures in 27.4 min (doc/ci_time.md, signoff/pending). "Extracted core" is tacora_sense from its layout with its wiring
 capacitance (no wire resistance); the comparator, ramp and muxes are schematics. The mismatch rows run their
 samples at tt, slow_cold and fast_hot. Every whole-circuit run starts powered down and converts the first
 conversion after a wake-up through the sequencer. The readings take the host's curvature term (doc/model.md).

@@ -94,6 +94,15 @@ schematic: after a wake the core current is 41.616 nA, after the old bench's sup
 stays within 0.002 % from 0.1 to 2 ms (trial decks, 20 ns and 500 ns step limits alike). VPTAT differs by
 0.2 mV. The cause is not found; the wake's own final value is what wake_settle_us is read against.
 
+**The holds on the core nodes are not built as MSU6 to MSU8 are.** That form is two devices in series to the
+rail, with a third that drives their middle node to the opposite rail while running: for six holds, eighteen
+devices and six more middle nodes for the operating point. Instead each hold is one minimum device from its
+node to the local enable line of the opposite sense (NMOS holds to ENI, PMOS holds to ENB), as the test mux
+returns its middle nodes to the path's enable. Running, that line sits at the rail away from the node, so
+the hold is off at V_GS = -V(node). In power-down the line's own inverter is the second device in series.
+The residual bench prints each hold's path (21.7 pA for all six at fast_hot, `make residual` on commit
+67c8239).
+
 ## tacora_sense layout
 
 **The layout no longer matched its schematic.** `signoff run signoff/sense.toml --only drc,lvs -j 2` at a30ad42
