@@ -58,8 +58,6 @@ rat ATEST 0 10g
 .control
 save i(vsense) i(vcmp) i(vramp) i(vmux) i(vtmux) v(vramp) v(xramp.rst) v(tick_a)
 tran 0.1u 500u 0 2u
-set wr_singlescale
-wrdata pd_trace i(vsense) i(vcmp) i(vramp) i(vmux) i(vtmux) v(vramp) v(xramp.rst) v(tick_a)
 let ok = 1
 
 * STATES
