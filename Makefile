@@ -55,7 +55,7 @@ datasheet: rtl layout
 	$(PYTHON) tools/datasheet.py $(DATASHEET_RUNS) doc
 
 matching:
-	$(PYTHON) tools/matching.py --samples 20 -j 2 --out build/matching
+	$(PYTHON) tools/matching.py --samples 20 -j 3 --out build/matching
 
 flow:
 	$(PYTHON) benches/flow.py build/flow

@@ -14,7 +14,7 @@ xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 * degree outside 0 to 70 C and reads only its continuation points; the second runs down.
 .control
 optran 1 1 1 10n 300u 20u
-save v(vptat) v(vntc) v(vdda)
+save v(vptat) v(vntc) v(vdda) v(xs.vgd)
 
 * PIN AT 0 V, SEL PTAT
 dc temp -1 70 1
@@ -41,6 +41,30 @@ let p27 = vp[27]
 set p27 = $&p27
 let vdv = v(vdda)[0]
 set vdv = $&vdv
+
+* HEADROOM OF THE DIVIDER GATE AT 70 C
+* VDDA is swept down at 70 C. V_SD,min is VDDA - VGD where VPTAT's slope over VDDA has doubled from its
+* value between 1.32 and 1.20 V. The room is what the gate leaves for 3 n sigma of its spread at 1.08 V;
+* the margin takes off 3 sigma of VGD at ss, 1.08 V, 70 C from make matching (doc/matching.md). Under
+* mismatch samples the margin counts the sample's own offset twice and is not read.
+option temp=70
+dc vdda 1.325 0.85 -0.005
+let vp = v(vptat)
+let slope_hi = (vp[1] - vp[25])/(1.32 - 1.20)
+let knee = deriv(vp) - 2*slope_hi
+meas dc vdd_knee when knee=0 rise=1
+meas dc vgd_knee find v(xs.vgd) when knee=0 rise=1
+meas dc vgd_108 find v(xs.vgd) at=1.08
+let vsd_min_v = vdd_knee - vgd_knee
+let vgd_hot_v = vgd_108
+print vsd_min_v
+print vgd_hot_v
+let gate_room_mv = (1.05 - vgd_hot_v - vsd_min_v)*1000
+print gate_room_mv
+let vgd_sigma_mv = 10.5
+let gate_margin_mv = gate_room_mv - 3*vgd_sigma_mv
+print gate_margin_mv
+option temp=27
 
 * PIN AT VDDA, SEL NTC, SWEPT DOWN
 alter vatest dc=$vdv

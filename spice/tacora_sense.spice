@@ -30,66 +30,83 @@ XU8 u7 G S B sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .subckt tacora_sense VDDA VSS EN TEN VPTAT VNTC VRAMP ICMP ITST
 *
 * ---- PMOS mirror bank: unit MP W=8 L=2 (S=4, if ~0.2 at 45 nA: weak inversion); cascode MC W=4 L=1
-* ---- (weak inversion, V_SD of MP set by MCB below to >= 4 UT). The core's three branches take four units
-* ---- each, two in series twice in parallel (the same S, four times the area): their threshold mismatch set
-* ---- about 80 % of the core current's spread with one unit each (doc/matching.md).
+* ---- (weak inversion, V_SD of MP set by MCB below to >= 4 UT). The core's branches 1 and 2 take nine units
+* ---- each, three in series three times in parallel (the same S, nine times the area): their threshold
+* ---- mismatch set most of the core current's spread (doc/matching.md). More area on VPG slows the wake-up.
 * branch 1: into the M1 diode
-XMP1_1 p1a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP1_2 a1 VPG p1a VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP1_3 p1b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP1_4 a1 VPG p1b VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_1 p1a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_2 p1a2 VPG p1a1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_3 a1 VPG p1a2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_4 p1b1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_5 p1b2 VPG p1b1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_6 a1 VPG p1b2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_7 p1c1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_8 p1c2 VPG p1c1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1_9 a1 VPG p1c2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC1 G1 VCP a1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * branch 2: the mirror's diode (low-voltage cascode: VPG taken at the cascode drain), fed by M2
-XMP2_1 p2a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2_2 a2 VPG p2a VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2_3 p2b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2_4 a2 VPG p2b VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_1 p2a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_2 p2a2 VPG p2a1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_3 a2 VPG p2a2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_4 p2b1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_5 p2b2 VPG p2b1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_6 a2 VPG p2b2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_7 p2c1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_8 p2c2 VPG p2c1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP2_9 a2 VPG p2c2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC2 VPG VCP a2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* branch 3: into the M3 auxiliary diode
-XMP3_1 p3a VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP3_2 a3 VPG p3a VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP3_3 p3b VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP3_4 a3 VPG p3b VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMC3 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* branch 3: 2I into the M3 auxiliary diode, eight units, two in series four times in parallel (S = 8), and two
+* cascodes. G34 is the core's slowest node (M3 in strong inversion has the least gm): twice the current into
+* an M3 of twice the S charges it twice as fast, and the wake-up settles in about 0.9 times the time with
+* the larger branches 1 and 2 (build/settle, tacora_sense alone at ss, 1.08 V, 70 C)
+XMP3_1 p3a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_2 a3 VPG p3a1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_3 p3b1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_4 a3 VPG p3b1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_5 p3c1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_6 a3 VPG p3c1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_7 p3d1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP3_8 a3 VPG p3d1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC3_1 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC3_2 G34 VCP a3 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
-* ---- Weak-inversion pair, all units W=2 L=6. M1: four units, two in series twice in parallel (S1 = 1/3,
+* ---- Weak-inversion pair, all units W=2.8 L=8.4 (twice the area of W=2 L=6 for the pair's offset, the same
+* ---- S). M1: four units, two in series twice in parallel (S1 = 1/3,
 * ---- if1 ~0.8, moderate inversion: with K = 16 this keeps the loop's solution on the strong-inversion
 * ---- side of M3/M4, where alpha barely moves with T; four units halve the pair's offset).
-XM1_1 G1 G1 m1a VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1_2 m1a G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1_3 G1 G1 m1b VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1_4 m1b G1 VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1_1 G1 G1 m1a VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM1_2 m1a G1 VSS VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM1_3 G1 G1 m1b VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM1_4 m1b G1 VSS VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 * M2: 16 units in parallel (K = 16, VX ~ 70 mV at 27 C). Their drain d2 is held by the NMOS cascode M2C
-* (gate at the divider's top gate VGD): without it M2's DIBL moved the core current 7 % over the supply.
-XM2_1 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_2 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_3 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_4 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_5 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_6 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_7 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_8 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_9 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_10 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_11 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_12 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_13 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_14 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_15 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2_16 d2 G1 X VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2C VPG VGD d2 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* (gate at VPTAT): without it M2's DIBL moved the core current 7 % over the supply. With its gate at VGD,
+* M2C ran out of V_DS first as VDDA fell at ss, 70 C; at VPTAT it keeps 0.12 V more (doc/matching.md).
+XM2_1 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_2 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_3 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_4 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_5 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_6 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_7 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_8 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_9 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_10 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_11 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_12 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_13 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_14 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_15 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2_16 d2 G1 X VSS sg13_lv_nmos w=2.8u l=8.4u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XM2C VPG VPTAT d2 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 *
 * ---- M4, the triode resistor: 3 units W=0.3 L=20 in series (S4 = 1/200, if ~100, ir ~50 at X ~70 mV)
 XM4_1 X G34 x4_1 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM4_2 x4_1 G34 x4_2 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM4_3 x4_2 G34 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* ---- M3, auxiliary saturated diode: 6 of the same units in series (S3 = 1/400, if3 ~100)
+* ---- M3, auxiliary saturated diode at 2I: 3 of the same units in series (S3 = 1/200, if3 ~100)
 XM3_1 G34 G34 x3_1 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM3_2 x3_1 G34 x3_2 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3_3 x3_2 G34 x3_3 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3_4 x3_3 G34 x3_4 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3_5 x3_4 G34 x3_5 VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3_6 x3_5 G34 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3_3 x3_2 G34 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 *
 * ---- Cascode bias, I/5: MNB (gate G1, S1/5) sinks I/5 from MCB, a long PMOS diode (2 x W=0.5 L=10,
 * ---- S = 1/40, if ~7): V_SG(MCB) - V_SG(MC) ~0.15 V >= 4 UT at 70 C across MP.
@@ -101,17 +118,26 @@ XMCB_1 xcb VCP VDDA VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd
 XMCB_2 VCP VCP xcb VDDA sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 *
 * ---- PTAT divider (Rossi, Galup-Montoro, Schneider), one cell: M5 on top in deep weak inversion
-* ---- (3 x W=10 L=3, S5 = 10), which keeps the gate VGD low: 0.82 V at ss, 1.08 V, 70 C, leaving 0.26 V for
+* ---- (5 x W=10 L=3, S5 = 16.7), which keeps the gate VGD low: 0.81 V at ss, 1.08 V, 70 C, leaving 0.27 V for
 * ---- MP5 and MC5. M6 below, 11 units W=0.4 L=20 in series (S6 = 1/550, four times the area of W=0.2 L=10
 * ---- units, for its threshold mismatch), fed I at VGD and I at VPTAT through MP5N:
-* ---- VPTAT = UT*[F(G*if5) - F(if5)], 0.539 V at ff, 0 C, 0.70 V at ss, 70 C.
-XMP5 a5 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* ---- VPTAT = UT*[F(G*if5) - F(if5)], 0.54 V at ff, 0 C, 0.70 V at ss, 70 C. MP5 and MP5N are four units
+* ---- each, two in series twice in parallel: with one unit each they set an eighth of VPTAT's spread.
+XMP5_1 a5p1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5_2 a5 VPG a5p1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5_3 a5q1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5_4 a5 VPG a5q1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC5 VGD VCP a5 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP5N a5n VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5N_1 a5np1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5N_2 a5n VPG a5np1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5N_3 a5nq1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP5N_4 a5n VPG a5nq1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC5N VPTAT VCP a5n VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5_1 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_2 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5_3 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_4 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM5_5 VGD VGD VPTAT VSS sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM6_1 VPTAT VGD x6_1 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM6_2 x6_1 VGD x6_2 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM6_3 x6_2 VGD x6_3 VSS sg13_lv_nmos w=0.4u l=20u as=0.136p ad=0.136p ps=1.48u pd=1.48u

@@ -53,10 +53,13 @@ xt vdda 0 vptat vntc itst ten 0 0 atest tacora_tmux
 vramp vramp 0 0.4
 ratest atest 0 10g
 catest atest 0 10p
+.option trtol=1
 """
 
+# The operating point falls back on ngspice's transient op in some samples; its steps as in the sense bench
 CONTROL = """\
 .control
+optran 1 1 1 10n 300u 20u
 let k = 1
 while k <= {samples}
   setseed $&k
@@ -136,7 +139,10 @@ def run(job):
     r = subprocess.run(["ngspice", "-b", cir.name], cwd=bdir, capture_output=True, text=True)
     (bdir / f"{tag}.log").write_text(r.stdout + r.stderr)
     rows = [line.split()[2:] for line in r.stdout.splitlines() if line.startswith("sample ")]
-    return tag, r.returncode, np.array(rows, dtype=float) if rows else None
+    try:
+        return tag, r.returncode, np.array(rows, dtype=float) if rows else None
+    except ValueError:
+        return tag, r.returncode, None
 
 
 def main():
@@ -144,6 +150,9 @@ def main():
     ap.add_argument("--samples", type=int, default=20)
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--out", default="build/matching")
+    ap.add_argument("--points", default="tt,ff,ss", help="processes of the points to run")
+    ap.add_argument("--all-only", action="store_true", help="only the run with every device's mismatch on")
+    ap.add_argument("--sense", default=str(ROOT / "spice" / "tacora_sense.spice"), help="the core's netlist")
     a = ap.parse_args()
     bdir = ROOT / a.out
     bdir.mkdir(parents=True, exist_ok=True)
@@ -151,18 +160,22 @@ def main():
         f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}/psp103.osdi\nosdi {OSDI}/r3_cmc.osdi\n")
 
     cells = {}
-    for cell in ["tacora_sense", "tacora_cmp", "tacora_mux", "tacora_tmux"]:
+    cells.update(split_cells(pathlib.Path(a.sense).read_text()))
+    for cell in ["tacora_cmp", "tacora_mux", "tacora_tmux"]:
         cells.update(split_cells((ROOT / "spice" / f"{cell}.spice").read_text()))
     labels = [g[0] for g in GROUPS] + [LOADS]
 
     jobs = []
-    for process, temp, vdd in POINTS:
+    points = [point for point in POINTS if point[0] in a.points.split(",")]
+    for process, temp, vdd in points:
         head = (f"* matching, {process} {vdd} V {temp} C\n"
                 f".lib {MODELS}/cornerMOSlv.lib mos_{process}_mismatch\n"
                 f".lib {MODELS}/cornerCAP.lib cap_typ\n.lib {MODELS}/cornerRES.lib res_typ\n"
                 f".lib {MODELS}/cornerDIO.lib dio_tt\n"
                 f".option method=gear reltol=1e-4\n.temp {temp}\n")
         for j, label in enumerate(labels + ["all"]):
+            if a.all_only and label != "all":
+                continue
             active = None if label == "all" else label
             text = (head + netlist(cells, "tacora_sense", active) + BENCH.format(vdd=vdd)
                     + CONTROL.format(samples=a.samples))
@@ -176,13 +189,22 @@ def main():
             results[tag] = data
 
     report = []
-    for process, temp, vdd in POINTS:
+    for process, temp, vdd in points:
         nominal = results[f"{process}_{len(labels)}"].mean(axis=0)
         report.append(f"\n{process}, {vdd} V, {temp} C: {a.samples} seeds a group; mean with every device "
                       f"on: I {nominal[0]:.2f} nA, VPTAT {nominal[2]:.4f} V, VNTC {nominal[3]:.4f} V, "
                       f"VGD {nominal[4]:.4f} V")
         report.append(f"{'group':30} {'sI %':>6} {'share':>6} {'sI1 %':>6} {'sVPTAT':>7} {'share':>6} "
                       f"{'sVNTC':>6} {'sVGD':>6}")
+        every = results[f"{process}_{len(labels)}"]
+        s_all = every.std(axis=0, ddof=1)
+        report.append(f"every device on: VPTAT {(nominal[2] - 0.5) / s_all[2]:.2f} sigma above 0.5 V "
+                      f"(lowest sample {every[:, 2].min():.4f} V); VGD + 3 sigma {nominal[4] + 3 * s_all[4]:.4f} V")
+        if a.all_only:
+            report.append(f"{'all':30} {s_all[0] / nominal[0] * 100:6.2f} {'':>6} "
+                          f"{s_all[1] / nominal[1] * 100:6.2f} {s_all[2] * 1e3:6.2f}m {'':>6} "
+                          f"{s_all[3] * 1e3:5.2f}m {s_all[4] * 1e3:5.2f}m")
+            continue
         sig = {}
         for j, label in enumerate(labels + ["all"]):
             data = results[f"{process}_{j}"]
