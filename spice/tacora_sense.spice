@@ -57,8 +57,7 @@ XMP2_9 a2 VPG p2c2 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16
 XMC2 VPG VCP a2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * branch 3: 2I into the M3 auxiliary diode, eight units, two in series four times in parallel (S = 8), and two
 * cascodes. G34 is the core's slowest node (M3 in strong inversion has the least gm): twice the current into
-* an M3 of twice the S charges it twice as fast, and the wake-up settles in about 0.9 times the time with
-* the larger branches 1 and 2 (build/settle, tacora_sense alone at ss, 1.08 V, 70 C)
+* an M3 of twice the S charges it faster, which pays for the larger branches 1 and 2 (doc/failures.md)
 XMP3_1 p3a1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP3_2 a3 VPG p3a1 VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP3_3 p3b1 VPG VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u

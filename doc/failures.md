@@ -77,6 +77,24 @@ M6: 0.24 C at fast_hot, 0.30 C at tt, 0.07 C at slow_cold (`signoff sim ... sens
 at ff, 0 C and VGD 0.82 V at ss, 1.08 V, 70 C. With one cell VPTAT follows the core current at 0.21 V per
 unit ln I, so the spread was then cut in the core's mirror instead (doc/matching.md).
 
+**More area against the mismatch slowed the wake-up.** Trial decks of tacora_sense alone at ss, 1.08 V,
+70 C, woken by EN, read the core current's error after the start-up: it fell tenfold every 20 us before this
+change (a time constant of 8.4 us). Four times the area on M3 and M4 (W=0.6 L=20 units) made that 26 us, the
+mirror's core branches as three units in series three times in parallel 10.6 us, and the first round's
+netlists with 16 units a core branch and M3, M4 at W=0.6 15 to 26 us, which would have put wake_settle well
+above its 93.3 us. The
+pair's units at twice the area cost nothing. Cause: G34, the gate of M3 and M4, is the core's slowest node,
+because M3 runs in strong inversion at if ~100 and has the least gm of the loop's diodes, and the loop's
+gain of about 0.75 stretches its time constant about fourfold. Fix: branch 3 feeds M3 with 2I, and M3 is three
+units in series (S3 = 1/200), so G34 has twice the gm and half of M3's gate area. With the larger core
+branches the core bench then gave wake_settle of 64.2 to 69.1 us at slow_cold (`signoff sim signoff/tacora.toml
+core --corner slow_cold --schematic --samples 0`, commit 2f8346e), against 78.2 us before.
+
+**Pair units of W=4 L=12 bent VPTAT at fast.** With four times the pair's area at the same S, a trial deck's
+temperature sweep at ff, 1.32 V gave 0.71 C of PTAT nonlinearity, against 0.24 C with W=2.8 L=8.4 units (both
+with 16 units a core branch and M3, M4 at W=0.6). The longer pair changes the drift of its inversion level with
+temperature. Fix: the pair stays at twice the area.
+
 **Off devices with the full supply across them leaked nanoamps in power-down at fast, 1.32 V, 70 C.** Trial
 deck of single off devices (mos_ff, 70 C, 1.32 V, V_GS = 0): a short minimum NMOS leaks 0.29 nA and two in
 series 0.09 nA, while a long NMOS leaks more, because its threshold is lower: 1.36 nA at MNB's size (W=0.4
