@@ -39,13 +39,18 @@ let vntc_slope_mv_per_k = (vn[70] - vn[0])/70*1000
 print vntc_slope_mv_per_k
 let p27 = vp[27]
 set p27 = $&p27
+let low = vecmin(vp)
+if vecmin(vn) < low
+  let low = vecmin(vn)
+end
+set low = $&low
 let vdv = v(vdda)[0]
 set vdv = $&vdv
 
 * HEADROOM OF THE DIVIDER GATE AT 70 C
 * VDDA is swept down at 70 C. V_SD,min is VDDA - VGD where VPTAT's slope over VDDA has doubled from its
 * value between 1.32 and 1.20 V. The room is what the gate leaves for 3 n sigma of its spread at 1.08 V;
-* the margin takes off 3 sigma of VGD at ss, 1.08 V, 70 C from make matching (doc/matching.md). Under
+* the margin takes off 3 sigma of VGD at ss, 1.08 V, 70 C, 10.5 mV over 40 samples (doc/matching.md). Under
 * mismatch samples the margin counts the sample's own offset twice and is not read.
 option temp=70
 dc vdda 1.325 0.85 -0.005
@@ -87,6 +92,16 @@ let level_v = vecmax(vn)
 print level_v
 let vptat_pin_shift_uv = abs(vp[43] - $p27)*1e6
 print vptat_pin_shift_uv
+
+* LOWEST LEVEL OF BOTH SWEEPS, once a run for the spread row
+let level_low_v = $low
+if vecmin(vp) < level_low_v
+  let level_low_v = vecmin(vp)
+end
+if vecmin(vn) < level_low_v
+  let level_low_v = vecmin(vn)
+end
+print level_low_v
 
 * VPTAT AT THE SUPPLY ENDS, 27 C
 alter vatest dc=0
