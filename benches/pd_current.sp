@@ -53,11 +53,12 @@ rat ATEST 0 10g
 
 * WINDOWS
 * The ramp must have run before EN falls, and in power-down sit at VSS with RST high. Each share is read
-* over 400 to 500 us, 380 us after EN falls, and must agree with its value over 300 to 400 us within 1 %
-* or 5 pA, or the run prints no pd_current_na.
+* over 600 to 700 us, 580 us after EN falls, and must agree with its value over 500 to 600 us within 1 %
+* or 5 pA, or the run prints no pd_current_na. The core's held nodes settle slowest at slow_cold: read
+* 200 us earlier, its share still fell 5.5 pA in 100 us.
 .control
 save i(vsense) i(vcmp) i(vramp) i(vmux) i(vtmux) v(vramp) v(xramp.rst) v(tick_a)
-tran 0.1u 500u 0 2u
+tran 0.1u 700u 0 2u
 let ok = 1
 
 * STATES
@@ -66,9 +67,9 @@ let ramp_pd = -1
 let rst_pd = -1
 let tick_pd = -1
 meas tran ramp_run find v(vramp) at=19u
-meas tran ramp_pd max v(vramp) from=300u to=500u
-meas tran rst_pd min v(xramp.rst) from=300u to=500u
-meas tran tick_pd min v(tick_a) from=300u to=500u
+meas tran ramp_pd max v(vramp) from=300u to=700u
+meas tran rst_pd min v(xramp.rst) from=300u to=700u
+meas tran tick_pd min v(tick_a) from=300u to=700u
 if ramp_run = -1 | ramp_pd = -1 | rst_pd = -1 | tick_pd = -1
   echo "pd_current: a state measure is missing"
   let ok = 0
@@ -87,8 +88,8 @@ end
 foreach block sense cmp ramp mux tmux
   let pd_$block = -1
   let early_$block = -1
-  meas tran pd_$block avg i(v$block) from=400u to=500u
-  meas tran early_$block avg i(v$block) from=300u to=400u
+  meas tran pd_$block avg i(v$block) from=600u to=700u
+  meas tran early_$block avg i(v$block) from=500u to=600u
   if pd_$block = -1 | early_$block = -1
     echo "pd_current: no measure of the $block share"
     let ok = 0

@@ -82,8 +82,7 @@ unit ln I, so the spread was then cut in the core's mirror instead (doc/matching
 change (a time constant of 8.4 us). Four times the area on M3 and M4 (W=0.6 L=20 units) made that 26 us, the
 mirror's core branches as three units in series three times in parallel 10.6 us, and the first round's
 netlists with 16 units a core branch and M3, M4 at W=0.6 15 to 26 us, which would have put wake_settle well
-above its 93.3 us. The
-pair's units at twice the area cost nothing. Cause: G34, the gate of M3 and M4, is the core's slowest node,
+above its 93.3 us. The pair's units at twice the area cost nothing. Cause: G34, the gate of M3 and M4, is the core's slowest node,
 because M3 runs in strong inversion at if ~100 and has the least gm of the loop's diodes, and the loop's
 gain of about 0.75 stretches its time constant about fourfold. Fix: branch 3 feeds M3 with 2I, and M3 is three
 units in series (S3 = 1/200), so G34 has twice the gm and half of M3's gate area. With the larger core
@@ -94,6 +93,13 @@ core --corner slow_cold --schematic --samples 0`, commit 2f8346e), against 78.2 
 temperature sweep at ff, 1.32 V gave 0.71 C of PTAT nonlinearity, against 0.24 C with W=2.8 L=8.4 units (both
 with 16 units a core branch and M3, M4 at W=0.6). The longer pair changes the drift of its inversion level with
 temperature. Fix: the pair stays at twice the area.
+
+**A shorter M6 lowered the divider gate but bent VPTAT at fast.** To give the divider gate more room, the
+sense bench on the schematic at slow_cold and fast_hot (`signoff sim signoff/tacora.toml sense --corner
+slow_cold,fast_hot --schematic --samples 0`) ran M6 as 10 units and M5 as 12 units: VGD fell by 28 mV at
+the same VPTAT, but the PTAT nonlinearity rose to 1.36 C at fast_hot and 0.49 C at slow_cold. Cause: M5 is a
+diode, so its V_DS is its V_GS, and at ff, 70 C that fell from 38 mV (1.3 UT) to 21 mV with the wider M5.
+Fix: none, M6 stays at 11 units and M5 at five. The gate's margin is in doc/matching.md.
 
 **Off devices with the full supply across them leaked nanoamps in power-down at fast, 1.32 V, 70 C.** Trial
 deck of single off devices (mos_ff, 70 C, 1.32 V, V_GS = 0): a short minimum NMOS leaks 0.29 nA and two in
@@ -145,6 +151,22 @@ which coupling makes the lag was not isolated. The kick decays with the core loo
 9 us in both netlists, so 30 to 50 us after the step was too short. Fix: the bench holds each supply level for
 100 us and reads the last 20 us of each. The extracted core then gives 43.4 to 47.0 nA at tt with a drift of at
 most 0.012 %.
+
+**The operating point of the compact core failed at slow_cold.** The first `signoff run signoff/sense.toml`
+on the compact layout gave no core_current in 3 of 18 runs (slow_cold at 0 C and 1.08 V, at 27 C and both
+supplies): gmin and source stepping failed, and ngspice's transient fallback stopped with 'timestep too
+small' at node VPTAT. The schematic of the same netlist failed the same way at slow_cold, 0 C, 1.08 V, where
+the netlist of 2121e28 converged by gmin stepping in 1 s. Trial decks that took back one change at a time
+(M2C's gate at VGD, branch 3 and M3 as before, the divider as before) each converged, so no single device is
+the cause: Newton's method on this self-biased core with its start-up has little margin. Fix: core_drawn
+no longer asks for the running core's operating point. As in the core bench, it starts powered down, EN
+rises at 1 us, and it reads the current over 140 to 150 us, settled to 0.05 %. 18 of 18 runs then gave
+38.1 to 47.9 nA, and `signoff run signoff/sense.toml` passed.
+
+**The planted layout fault no longer applied to the compact script.** The compact script reads each size
+and count from the schematic, so the patch's line was gone. Fix: core_unit_missed now leaves one slot of
+the pair array empty, so that 15 of the 16 M2 units are drawn, and divider_length_typo patches the
+schematic alone, which the script then draws.
 
 ## Simulation
 
@@ -397,6 +419,13 @@ unchanged; pd_current is met without it.
 Cause: the operating point put the ramp node on the threshold with the first stage balanced, the ramp cell
 drawing 29 uA, and the transient stayed there for the 20 us before EN fell (fast_hot); at slow_cold the
 operating point failed altogether. Fix: `.ic v(vramp)=0`, so the ramp starts from 0 V; both corners then run.
+
+**The core's share of the power-down current had not settled at slow_cold.** `signoff sim
+signoff/tacora.toml pd_current` on the compact core gave no pd_current_na at slow_cold: the sense share
+fell from 31.6 to 26.1 pA between the windows at 300 to 400 and 400 to 500 us, more than 1 % and 5 pA.
+Cause: the enlarged core's held nodes take longer to settle at slow_cold, 0 C. Fix: the run is 700 us
+long and the windows are 500 to 600 and 600 to 700 us. The share is then 20.4 pA and the total 0.120 nA
+at slow_cold, 15.48 nA at fast_hot and 0.829 nA at tt.
 
 ## tacora_seq
 
