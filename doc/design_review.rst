@@ -5,7 +5,7 @@ Each case that a design review of the architecture or a run of the circuit showe
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
 architecture's design review, DR12 to DR16 those of its review of the power-down. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
 commit b7144ac, and M7 to M10 cases met while mending them. M11 to M13 were met in the error model's block
-runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down. The figures of
+runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down, and M17 and M18 while cutting the levels' spread and drawing the core compact. The figures of
 DR12 to DR16 are from CI run R8 (README) unless a row names its run.
 
 .. list-table::
@@ -18,8 +18,8 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - Test or run
    * - DR1. Divider headroom is worst at slow, 1.08 V, 70 C
      - blocking
-     - Top divider unit M5 in deep weak inversion (3 units W=10 L=3), 11 bottom units W=0.4 L=20. VGD is 0.818 V at slow, 1.08 V, 70 C, and VPTAT keeps to its supply line within 0.1 mV down to 0.215 V of headroom (doc/matching.md)
-     - sense bench at slow_cold (rows ptat_linearity, levels), and at the crossing slow_hot_low (doc/crossings.md)
+     - Top divider unit M5 in deep weak inversion (5 units W=10 L=3), 11 bottom units W=0.4 L=20, and M2's cascode M2C with its gate at VPTAT. On the extracted core VGD is 0.807 V at slow, 1.08 V, 70 C, V_SD,min is 0.210 V, and the gate leaves 33 mV of room (doc/matching.md)
+     - sense bench at slow_cold (gate_room_mv, gate_margin_mv, rows ptat_linearity and levels), and at the crossing slow_hot_low (doc/crossings.md)
    * - DR2. Start-up can stay at zero current
      - blocking
      - Injection into G1 and VGD, mirror gate and cascode bias pulled low, release on a timed I/5 sense
@@ -50,8 +50,8 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - model bench (trim_error at fast_hot, 40 samples); model_agreement at fast_hot
    * - DR9. The VPTAT mismatch budget ignored the hot-end headroom
      - blocking
-     - The core's mirror branches take four units each, every mirror unit is W=8 L=2, M1 is four units, M3, M4 and M6 have four times the area. VPTAT sigma 9.8 mV at fast, 0 C (low end 3 sigma at 0.506 V). The gate condition is missed by 25 mV with the measured V_SD,min, about 0.05 C at the hot end (doc/matching.md)
-     - make matching; levels_mismatch and ptat_linearity_mismatch, 10 samples a corner (met)
+     - Two rounds of mends in the core (doc/matching.md). The core's branches 1 and 2 take nine mirror units each, branch 3 feeds M3 with 2I, the pair's units have twice the area, MP5 and MP5N four units, M5 five. VPTAT sigma 8.1 mV at fast, 0 C (20 samples). The gate condition is met by 1.5 mV with sigma of VGD from 40 samples (10.5 mV), and missed by 4.6 mV with the 20-sample sigma (12.5 mV): met at the estimate, not beyond its uncertainty
+     - make matching; levels_spread, levels_mismatch and ptat_linearity_mismatch (met)
    * - DR10. The CI time budget did not hold with the new rows
      - serious
      - startup runs 100 us for its four copies; testmux runs 0.67 ms instead of 2.3 ms, with a 1 us step limit; the model's block runs take about 15 s; faults are aimed at short benches; shift takes the model's dmu/dT at its corner in place of two more whole-circuit conversions. CI took 27.8 min (R4), 30.7 min on the same work (R5), and 25.6 min after the shift change (R6, README)
@@ -144,3 +144,11 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - minor
      - None yet: at slow_cold, 0 C, 1.08 V on the schematic the core settles at 41.616 nA after a wake and 41.561 nA after a supply ramp, and each stays within 0.002 % from 0.1 to 2 ms. The cause is not found. The whole-circuit runs convert the first conversion after a wake-up, and wake_settle_us is read against the wake's own settled value (doc/failures.md)
      - core bench (wake_settle_us), convert (model_agreement)
+   * - M17. The low end of the levels, VPTAT at fast, 0 C, stood 3 sigma above 0.5 V
+     - serious
+     - A production lot would lose parts that the lock's ten samples pass (make matching at 2121e28: mean 0.5356 V, sigma 12.0 mV, 2.97 sigma). The core current's spread was cut by larger mirror branches and pair units, and five M5 units hold the mean at 0.538 V: 4.8 sigma (20 samples) and 5.3 sigma (40 samples) at ff, 0 C, 4.7 sigma in the sense bench's 20 samples at fast_hot on the extracted core (doc/matching.md)
+     - levels_spread: the lowest level 3 sigma below its mean over 20 samples at fast_hot, at least 0.508 V
+   * - M18. ngspice's operating point of the compact core failed at slow_cold
+     - serious
+     - Gmin and source stepping and the transient fallback failed in 3 of 18 core_drawn runs, on the schematic too. No single device is the cause (doc/failures.md). core_drawn wakes the core from power-down, as the core bench does, and reads the settled current
+     - core_current in signoff/sense.toml, 18 of 18 runs
