@@ -104,19 +104,16 @@ end
 print level_low_v
 
 * VPTAT AT THE SUPPLY ENDS, 27 C
+* One sweep over both ends: as two operating points, each took ngspice's transient fallback at slow_cold.
 alter vatest dc=0
 alter vsel dc=0
 option temp=27
-alter vdda dc=1.08
-op
-let vptat_108 = v(vptat)
+dc vdda 1.08 1.32 0.24
+let vptat_108 = v(vptat)[0]
 print vptat_108
-set p108 = $&vptat_108
-alter vdda dc=1.32
-op
-let vptat_132 = v(vptat)
+let vptat_132 = v(vptat)[1]
 print vptat_132
-let vptat_supply_mv = abs(vptat_132 - $p108)*1000
+let vptat_supply_mv = abs(vptat_132 - vptat_108)*1000
 print vptat_supply_mv
 .endc
 .end
