@@ -52,9 +52,10 @@ vnin nin 0 0 ac 1
 rnin nin inp 1e15
 
 * The break-before-make decode of the mux starts in its PTAT state, the levels near their values. With the
-* default chgtol, ngspice cut its step to 1e-20 s at a trip at slow_cold (node vptat), as in the startup bench.
+* default chgtol, ngspice cut its step to 1e-20 s at a trip at slow_cold (node vptat), as in the startup bench,
+* and with the default trtol at a trip of fast_hot sample 35 (doc/failures.md).
 .nodeset v(xm.enp)={vdd} v(xm.enn)=0 v(vptat)={vptat_27} v(vth)={vptat_27}
-.option chgtol=1e-16
+.option chgtol=1e-16 trtol=1
 .csparam tstop={tstop}
 
 .control
