@@ -482,3 +482,9 @@ node's capacitance was taken from the slope just below the trip, where the compa
 Miller capacitance, 2.6 % above the value over the rest of the ramp, and more at one level than the other.
 Fix: the loop run simulates one whole period at each level and takes the effective capacitance from its
 charging time. The same comparison then gave 0.10 C at slow_cold, 0.06 C at tt and 0.17 C at fast_hot.
+
+**The model's loop run stopped at a trip at fast_hot.** `make datasheet` on the compact core: the model's loop
+run of fast_hot sample 35 stopped with 'timestep too small' at node vptat as the ramp reached the PTAT level
+at 27 C. The core's new levels and currents moved the trip to a point where the step control failed, as at
+slow_cold before chgtol was set. Fix: the loop deck runs with trtol=1, as the startup, core and sense decks
+do. The sample's deck then finished by hand, and so it did with a 100 ns step limit instead.
