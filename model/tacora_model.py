@@ -27,7 +27,7 @@ from scipy.interpolate import CubicSpline
 
 # ---- constants of the product ----
 A_MU = 0.13          # weight of the PTAT count in mu: flattest VNTC + a VPTAT at tt (flattest_a), fixed
-K_CURV = -3.1e-4     # curvature of the reading, 1/C: least squares at tt, nominal sample (fit_curvature), fixed
+K_CURV = -1.8e-4     # curvature of the reading, 1/C: least squares at tt, nominal sample (fit_curvature), fixed
 F_CLK = 4.0e6        # sequencer clock, Hz
 PERIODS = 64         # periods counted in each phase
 T_TRIM = (0.0, 70.0)  # trim temperatures, C

@@ -26,12 +26,12 @@ with A and B from the readings at 0 and 70 C. The error after trim is T(mu(T)) -
 steps. The constant a = 0.13 makes VNTC + a VPTAT flattest at the typical corner (`flattest_a`). It is a
 fixed constant of the product.
 
-The two-point line alone leaves a bow of -0.3 to -0.5 C at mid-range, with the same sign at every corner:
+The two-point line alone leaves a bow of -0.08 to -0.39 C at mid-range, with the same sign at every corner:
 the NTC level's curvature seen through mu. The curvature term takes it out. It vanishes at the trim
-points, so A and B keep their meaning. k = -3.1e-4 /C is the least-squares fit (`fit_curvature`) of the
+points, so A and B keep their meaning. k = -1.8e-4 /C is the least-squares fit (`fit_curvature`) of the
 typical corner's nominal curve from its periods, and is a fixed constant of the product like a. On that
-curve the bow was 0.37 C at 33 C, and the term leaves 0.019 C (model bench at tt on the drawn core of commit
-3bbcd2a, before the power-down was added).
+curve the bow is 0.23 C at 32 C, and the term leaves 0.048 C (the model at tt with no mismatch on the compact
+core, run D3 of the datasheet). The core before it had a bow of 0.37 C and k = -3.1e-4 /C.
 
 The resolution is the rms of one trimmed reading. Each count has the clock's quantization (1/12 of a clock
 squared) and the jitter of its span. A crossing's jitter is the comparator's input noise divided by the
