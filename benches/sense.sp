@@ -57,18 +57,37 @@ dc vdda 1.325 0.85 -0.005
 let vp = v(vptat)
 let slope_hi = (vp[1] - vp[25])/(1.32 - 1.20)
 let knee = deriv(vp) - 2*slope_hi
-meas dc vdd_knee when knee=0 rise=1
-meas dc vgd_knee find v(xs.vgd) when knee=0 rise=1
-meas dc vgd_108 find v(xs.vgd) at=1.08
-let vsd_min_v = vdd_knee - vgd_knee
-let vgd_hot_v = vgd_108
-print vsd_min_v
-print vgd_hot_v
-let gate_room_mv = (1.05 - vgd_hot_v - vsd_min_v)*1000
-print gate_room_mv
-let vgd_sigma_mv = 10.5
-let gate_margin_mv = gate_room_mv - 3*vgd_sigma_mv
-print gate_margin_mv
+let vs = v(vdda)
+let vg = v(xs.vgd)
+* the knee's first rise through zero, found by a loop and not by meas: a meas that finds nothing voids the
+* run's other figures, and a broken divider (the planted fault) has no knee
+let n = length(knee)
+let k = 1
+let at = 0
+while k < n
+  if at = 0
+    if knee[k] > 0 & knee[k - 1] <= 0
+      let at = k
+    end
+  end
+  let k = k + 1
+end
+if at > 0
+  let share = -knee[at - 1]/(knee[at] - knee[at - 1])
+  let vdd_knee = vs[at - 1] + share*(vs[at] - vs[at - 1])
+  let vgd_knee = vg[at - 1] + share*(vg[at] - vg[at - 1])
+  let vsd_min_v = vdd_knee - vgd_knee
+  let vgd_hot_v = vg[49]
+  print vsd_min_v
+  print vgd_hot_v
+  let gate_room_mv = (1.05 - vgd_hot_v - vsd_min_v)*1000
+  print gate_room_mv
+  let vgd_sigma_mv = 10.5
+  let gate_margin_mv = gate_room_mv - 3*vgd_sigma_mv
+  print gate_margin_mv
+else
+  echo "the VDDA sweep at 70 C found no knee: no headroom figures"
+end
 option temp=27
 
 * PIN AT VDDA, SEL NTC, SWEPT DOWN

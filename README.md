@@ -13,9 +13,13 @@ time after EN rises, so that the first reading after a wake-up is as good as a s
 Every block is transistors, the sequencer runs inside ngspice through d_cosim, and CI judges it with
 `signoff`. A Python model of errors and noise (doc/model.md) takes its parameters from block runs at each
 corner and mismatch sample, and the sequencer goes through the kit's OpenROAD flow (doc/flow.md).
-tacora_sense is drawn by layout/tacora_sense.py (`make layout`) and signed off alone in signoff/sense.toml:
-drc, lvs and pex pass and core_current is met on its extracted netlist (36,939 um2, 41.6 to 48.2 nA,
-`signoff run signoff/sense.toml` in run R8). signoff/tacora.toml takes the same layout, so every bench
+tacora_sense is drawn by layout/tacora_sense.py (`make layout`), which takes each device's size and count
+from the schematic, and signed off alone in signoff/sense.toml: drc, lvs and pex pass and core_current is
+met on its extracted netlist (8,360 um2, 81.2 x 103.0 um, 38.1 to 47.9 nA, `signoff run
+signoff/sense.toml` in run R10). The mirror bank lies in interdigitated rows with a dummy at each end, every
+other row mirrored so that the core's branches share one centroid. The M1/M2 pair is a common-centroid array
+of four rows inside a ring of dummies, and the long units of M3, M4 and M6 and the NTC stack are folded into
+short rows. The NWell covers the PMOS rows only. signoff/tacora.toml takes the same layout, so every bench
 of the whole circuit runs on the extracted core.
 
 ## Block diagram
@@ -25,7 +29,7 @@ of the whole circuit runs on the extracted core.
  VDDA ----->| Oguey core: M1/M2 pair (K=16), M4 triode resistor, M3 auxiliary diode,    |
             | start-up (injects, pulls mirror gate and cascode bias low, timed release, |
             |   enabled by EN), power-down holds on the core nodes                      |
-            | cascoded PMOS mirror bank --> PTAT divider (3 M5 / 11 M6)  --> VPTAT      |
+            | cascoded PMOS mirror bank --> PTAT divider (5 M5 / 11 M6)  --> VPTAT      |
             |                           --> NTC stack (64 short units, 2I) --> VNTC     |
             |                           --> VRAMP (I/2), ICMP (I), ITST (I, cut by TEN) |
             +---------------------------------------------------------------------------+

@@ -15,7 +15,7 @@ term. Between readings the host can power the analog blocks down through the seq
  VDDA ----->| Oguey core: M1/M2 pair (K=16), M4 triode resistor, M3 auxiliary diode,    |
             | start-up (injects, pulls mirror gate and cascode bias low, timed release, |
             |   enabled by EN), power-down holds on the core nodes                      |
-            | cascoded PMOS mirror bank --> PTAT divider (3 M5 / 11 M6)  --> VPTAT      |
+            | cascoded PMOS mirror bank --> PTAT divider (5 M5 / 11 M6)  --> VPTAT      |
             |                           --> NTC stack (64 short units, 2I) --> VNTC     |
             |                           --> VRAMP (I/2), ICMP (I), ITST (I, cut by TEN) |
             +---------------------------------------------------------------------------+

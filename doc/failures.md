@@ -163,6 +163,13 @@ no longer asks for the running core's operating point. As in the core bench, it 
 rises at 1 us, and it reads the current over 140 to 150 us, settled to 0.05 %. 18 of 18 runs then gave
 38.1 to 47.9 nA, and `signoff run signoff/sense.toml` passed.
 
+**Two planted faults were caught only because the sense bench's headroom measure failed.** The local run
+R10 (README) caught divider_length_typo and tmux_ptat_gate_inverted, but by runs that gave no value: with the
+divider broken, the VDDA sweep at 70 C has no knee, its meas found nothing, and signoff voids a run's other
+figures when a meas fails. Fix: the sense bench finds the knee with a loop over the sweep and prints the
+headroom figures only where there is one. On a patched copy of the schematic at tt the bench then read
+4.1 C of PTAT nonlinearity and VPTAT down to 0.29 V, and the linearity and levels rows refused it.
+
 **The planted layout fault no longer applied to the compact script.** The compact script reads each size
 and count from the schematic, so the patch's line was gone. Fix: core_unit_missed now leaves one slot of
 the pair array empty, so that 15 of the 16 M2 units are drawn, and divider_length_typo patches the
