@@ -63,58 +63,59 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 
 | Row (specification, or the project's own) | Limit | Figure, worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Core current | 25 to 100 nA | 41.6 to 48.2 nA | slow_cold 0 C 1.08 V | extracted core | R8 |
-| Core start-up, t95 | at most 100 us | 40.3 us (26.1 to 40.3 over the ramp, wake-up, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R8 |
-| PTAT linearity | within 0.5 C | 0.27 C | tt | extracted core | R8 |
-| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.538 to 0.727 V | fast_hot / slow_cold | extracted core | R8 |
-| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.21 C | fast_hot | whole circuit, extracted core; the trim that turns it into C is the model's | R8 |
-| Test mux, pin against node | within 3 mV | 0.44 mV | fast_hot | extracted core, schematic muxes | R8 |
-| Error after trim and curvature term, 40 samples at each corner | within 2.0 C | 0.19 C (0.02 to 0.19 over 120 samples) | fast_hot sample 28 | model on the extracted core | R8 |
-| Supply current while converting | at most 1.2 uA | 0.519 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R8 |
-| main_typ: reading at 27 C after trim, first conversion after a wake-up | within 2.0 C | 0.003 C | tt | whole circuit with its sequencer | R8 |
-| main_corners: the same at every corner | within 2.0 C | 0.14 C | fast_hot | whole circuit with its sequencer | R8 |
-| Model agreement at 0, 27 and 70 C | within 0.5 C | 0.08 C (0.03 tt, 0.06 fast_hot) | slow_cold | model against whole circuit | R8 |
-| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R8 |
-| Core current under mismatch, 10 samples a corner | 25 to 100 nA | 39.1 to 52.2 nA | slow_cold sample 10 | extracted core | R8 |
-| Start-up under mismatch, 4 samples a corner | at most 100 us | 41.0 us | fast_hot sample 3 | extracted core | R8 |
-| PTAT linearity under mismatch, 10 samples a corner | within 0.5 C | 0.29 C | tt sample 1 | extracted core | R8 |
-| Levels under mismatch, 10 samples a corner | 0.5 to 0.8 V | 0.525 to 0.740 V | fast_hot sample 10 / slow_cold | extracted core | R8 |
-| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.013 C | tt sample 3 | whole circuit with its sequencer | R8 |
-| pd_current: VDDA current in power-down (own row) | at most 20 nA | 15.3 nA (0.12 slow_cold) | fast_hot | extracted core, schematic blocks | R8 |
-| pd_current_typ (own row) | at most 2 nA | 0.83 nA | tt | extracted core, schematic blocks | R8 |
-| wake_settle: core within 0.05 % after EN rises (own row) | at most 93.3 us (WAKE/1.5) | 78.2 us | slow_cold 70 C 1.08 V | extracted core | R8 |
-| wake_settle under mismatch, 10 samples a corner (own row) | at most 93.3 us | 71.9 us | tt sample 9 | extracted core | R8 |
-| Logic bench (530 checks) | 0 failures | 0 | | RTL, Icarus | R8 |
-| Reset test | 0 unknowns | 0 | | RTL, Icarus | R8 |
-| Flow: routing and DRC violations | 0 | 0 (15 density and coverage items of the KLayout deck printed apart, doc/flow.md) | | routed block | R8 |
-| Flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.117 ns (hold, fast) | | routed block | R8 |
-| Stretch: error after trim within 1.0 C | (gates nothing) | 0.19 C, met | fast_hot sample 28 | model | R8 |
-| Stretch: resolution, rms, one conversion | (gates nothing) | 0.074 C, met (an estimate: comparator noise from .noise) | fast_hot sample 15 | model | R8 |
-| Area of tacora_sense | | 36,939 um2 (315.6 x 117.1 um) | | drawn | R8 (signoff/sense.toml) |
+| Core current | 25 to 100 nA | 38.1 to 47.9 nA | slow_cold 0 C 1.08 V | extracted core | R10 |
+| Core start-up, t95 | at most 100 us | 44.1 us (23.4 to 44.1 over the ramp, wake-up, dead-core-with-SN-high and supply-dip runs) | slow_cold 70 C | extracted core | R10 |
+| PTAT linearity | within 0.5 C | 0.25 C | tt | extracted core | R10 |
+| Levels, PTAT and NTC | 0.5 to 0.8 V | 0.542 to 0.719 V | fast_hot / slow_cold | extracted core | R10 |
+| Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | fast_hot | whole circuit, extracted core; the trim that turns it into C is the model's | R10 |
+| Test mux, pin against node | within 3 mV | 0.47 mV | fast_hot | extracted core, schematic muxes | R10 |
+| Error after trim and curvature term, 40 samples at each corner | within 2.0 C | 0.25 C (0.04 to 0.25 over 120 samples) | slow_cold sample 5 | model on the extracted core | R10 |
+| Supply current while converting | at most 1.2 uA | 0.532 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R10 |
+| main_typ: reading at 27 C after trim, first conversion after a wake-up | within 2.0 C | 0.042 C | tt | whole circuit with its sequencer | R10 |
+| main_corners: the same at every corner | within 2.0 C | 0.18 C | slow_cold | whole circuit with its sequencer | R10 |
+| Model agreement at 0, 27 and 70 C | within 0.5 C | 0.18 C (0.10 tt, 0.09 fast_hot) | slow_cold | model against whole circuit | R10 |
+| Core loop phase margin | at least 45 deg | 180 deg (loop gain below 1 at every frequency) | every corner | extracted core | R10 |
+| Core current under mismatch, 10 samples a corner | 25 to 100 nA | 33.9 to 51.2 nA | slow_cold sample 2 | extracted core | R10 |
+| Start-up under mismatch, 4 samples a corner | at most 100 us | 43.0 us | fast_hot sample 2 | extracted core | R10 |
+| PTAT linearity under mismatch, 10 samples a corner | within 0.5 C | 0.29 C | fast_hot sample 2 | extracted core | R10 |
+| Levels under mismatch, 10 samples a corner | 0.5 to 0.8 V | 0.520 to 0.738 V | fast_hot sample 2 / slow_cold sample 5 | extracted core | R10 |
+| Whole circuit under mismatch, 3 samples | within 2.0 C | 0.075 C | tt sample 2 | whole circuit with its sequencer | R10 |
+| pd_current: VDDA current in power-down (own row) | at most 20 nA | 15.5 nA (0.12 slow_cold) | fast_hot | extracted core, schematic blocks | R10 |
+| pd_current_typ (own row) | at most 2 nA | 0.83 nA | tt | extracted core, schematic blocks | R10 |
+| wake_settle: core within 0.05 % after EN rises (own row) | at most 93.3 us (WAKE/1.5) | 69.8 us | slow_cold 70 C 1.08 V | extracted core | R10 |
+| wake_settle under mismatch, 10 samples a corner (own row) | at most 93.3 us | 73.2 us | slow_cold sample 2 | extracted core | R10 |
+| levels_spread: lowest level, 3 sigma below its mean over 20 samples (own row) | at least 0.508 V | 0.515 V (mean 0.541 V, sigma 8.8 mV: 4.7 sigma above 0.5 V) | fast_hot | extracted core | R10 |
+| Logic bench (530 checks) | 0 failures | 0 | | RTL, Icarus | R10 |
+| Reset test | 0 unknowns | 0 | | RTL, Icarus | R10 |
+| Flow: routing and DRC violations | 0 | 0 (15 density and coverage items of the KLayout deck printed apart, doc/flow.md) | | routed block | R10 |
+| Flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.117 ns (hold, fast) | | routed block | R10 |
+| Stretch: error after trim within 1.0 C | (gates nothing) | 0.25 C, met | slow_cold sample 5 | model | R10 |
+| Stretch: resolution, rms, one conversion | (gates nothing) | 0.074 C, met (an estimate: comparator noise from .noise) | fast_hot sample 24 | model | R10 |
+| Area of tacora_sense | | 8,360 um2 (81.2 x 103.0 um) | | drawn | R10 (signoff/sense.toml) |
 
-The power-down current by block in R8, nA:
+The power-down current by block in R10, nA:
 
 | Corner | tacora_sense | tacora_cmp | tacora_ramp | tacora_mux | tacora_tmux | Sum |
 |---|---|---|---|---|---|---|
-| tt | 0.107 | 0.105 | 0.279 | 0.062 | 0.274 | 0.83 |
-| slow_cold | 0.021 | 0.013 | 0.040 | 0.006 | 0.041 | 0.12 |
-| fast_hot | 2.84 | 1.50 | 2.54 | 2.68 | 5.75 | 15.3 |
+| tt | 0.109 | 0.105 | 0.279 | 0.062 | 0.274 | 0.83 |
+| slow_cold | 0.020 | 0.013 | 0.039 | 0.006 | 0.041 | 0.12 |
+| fast_hot | 3.02 | 1.50 | 2.54 | 2.68 | 5.75 | 15.5 |
 
 Every stray current into the core together, with EN high, is 36.1 pA at fast_hot (benches/residual.sp, `make
 residual` on the schematic of commit 67c8239, outside CI), within the 50 pA that the error budget allows.
 
-Planted faults, each caught in R8: core_unit_missed (layout script, lvs in signoff/sense.toml),
-divider_length_typo (the divider's bottom units typed 2 um long in schematic and layout, ptat_linearity),
+Planted faults, each caught in R11: core_unit_missed (one M2 unit left out of the pair array by the layout
+script, lvs in signoff/sense.toml), divider_length_typo (the divider's bottom units typed 2 um long in the
+schematic, which the layout script draws, ptat_linearity),
 tmux_ptat_gate_inverted (a test-mux gate on the wrong enable, levels), ramp_pullup_ungated (the ENB device
 left out of the ramp chain's slow pull-up, which then fights its pull-down in power-down: pd_current 129 to
 261 nA) and window_low_bound (the sequencer's window bound off by one, logic_bench).
 
-Runs: **R8** is `bash .ci/run` with an empty HOME in a fresh clone of commit 3b017b1 beside the shared folder,
-on the development machine: pytest 122 passed, `signoff run signoff/sense.toml` SIGNOFF PASS (drc, lvs, pex,
-core_current on the extracted layout, the layout fault caught), then `signoff run signoff/tacora.toml`,
-SIGNOFF PASS with 25 of 25 rows met and the four faults caught. It took 33.0 min on 8 cores, over the aim of
-30 min. **R9**, the same on commit 4aae372, whose circuits and benches are those of R8, gave the same
-verdicts and figures in 27.4 min (doc/ci_time.md, signoff/pending). "Extracted core" is tacora_sense from its layout with its wiring
+Runs: **R10** is `make test` in the development checkout on commit 116b0c1: pytest 122 passed,
+`signoff run signoff/sense.toml` SIGNOFF PASS (drc, lvs, pex, core_current on the extracted layout, the
+layout fault caught), then `signoff run signoff/tacora.toml`, SIGNOFF PASS with 26 of 26 rows met. It shared
+the machine with other runs, so its 53.9 min are not a CI time. **R11** is `bash .ci/run` with an empty HOME
+in a fresh clone beside the shared folder (doc/ci_time.md). "Extracted core" is tacora_sense from its layout with its wiring
 capacitance (no wire resistance); the comparator, ramp and muxes are schematics. The mismatch rows run their
 samples at tt, slow_cold and fast_hot. Every whole-circuit run starts powered down and converts the first
 conversion after a wake-up through the sequencer. The readings take the host's curvature term (doc/model.md).
@@ -126,7 +127,7 @@ doc/datasheet.md gives the figures as a datasheet.
 signoff/tacora.toml at the three corners of the locked limits (signoff/tacora.limits.toml, a copy of the
 lock). The last line of `signoff run` is its verdict; only **SIGNOFF PASS** is signed off. A row that is not
 met yet stands in signoff/pending with its reason and best figure, and the verdict is then SIGNOFF OPEN. In
-R8 both configurations gave SIGNOFF PASS; signoff/pending holds the items kept outside CI and CI's time.
+R10 both configurations gave SIGNOFF PASS; signoff/pending holds the items kept outside CI and CI's time.
 
 Also used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD and Yosys with the stock
 OpenROAD-flow-scripts under $FLOW_HOME (platform ihp-sg13g2), the IHP SG13G2 kit under $PDK_ROOT, Python 3

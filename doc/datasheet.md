@@ -78,20 +78,20 @@ ignores TICK. n_ptat and n_ntc keep the last reading.
 When en rises, en_a follows within two clocks and the core starts as from a supply ramp. The sequencer
 waits WAKE = 560 clocks (140 us), or TEST_WAIT = 6,000 clocks where the test pin is enabled, and then runs a
 whole conversion. The wait is 1.5 times the row's bound on the core's settling to 0.05 % of its current,
-which keeps the first reading after a wake-up as good as a steady one. The first valid reading comes 7.40
-to 7.46 ms after en_a rises at 27 C (rtl bench with the model's periods).
+which keeps the first reading after a wake-up as good as a steady one. The first valid reading comes 7.77
+to 7.83 ms after en_a rises at 27 C (rtl bench with the model's periods, R10).
 
 The energy of one reading with power-down between readings, at tt, 1.2 V, 27 C, is the converting current
-over the wait and the conversion, 0.519 uA x 1.2 V x 7.46 ms = 4.6 nJ, and the power-down current the rest
+over the wait and the conversion, 0.532 uA x 1.2 V x 7.83 ms = 5.0 nJ, and the power-down current the rest
 of the time (0.83 nA, 1.0 nW). This counts the core's start-up at the converting current, and leaves out the
 sequencer's energy.
 
 | Readings a second | Analog power, average | Duty |
 |---|---|---|
-| 1 | 5.6 nW | 0.75 % |
-| 10 | 47 nW | 7.5 % |
-| 100 | 0.47 uW | 75 % |
-| continuous, about 137 | 0.62 uW | 100 % |
+| 1 | 6.0 nW | 0.78 % |
+| 10 | 51 nW | 7.8 % |
+| 100 | 0.50 uW | 78 % |
+| continuous, about 130 | 0.64 uW | 100 % |
 
 ## Electrical characteristics
 
@@ -102,25 +102,26 @@ on block runs of the extracted core. The runs are listed below the table.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current, analog | converting, tt, 1.2 V, 27 C | | 0.519 | | uA | whole circuit | R8 |
-| Supply current, analog, power-down | en low | | 0.83 | 15.3 | nA | extracted core, schematic blocks | R8 |
-| Core current | every corner, 0 to 70 C, both supply ends | 41.6 | | 48.2 | nA | extracted | R8 |
-| Core start-up, t95 | after a 10 us supply ramp, a wake-up, a dead core, a supply dip | | | 40.3 | us | extracted | R8 |
-| Core settling after a wake-up, to 0.05 % | every corner, 0 to 70 C, both supply ends | | 71 | 78.2 | us | extracted | R8 |
+| Supply current, analog | converting, tt, 1.2 V, 27 C | | 0.532 | | uA | whole circuit | R10 |
+| Supply current, analog, power-down | en low | | 0.83 | 15.5 | nA | extracted core, schematic blocks | R10 |
+| Core current | every corner, 0 to 70 C, both supply ends | 38.1 | | 47.9 | nA | extracted | R10 |
+| Core start-up, t95 | after a 10 us supply ramp, a wake-up, a dead core, a supply dip | | | 44.1 | us | extracted | R10 |
+| Core settling after a wake-up, to 0.05 % | every corner, 0 to 70 C, both supply ends | | 65 | 69.8 | us | extracted | R10 |
 | Wake-up wait | en rising to the first counted tick | | 140 | | us | sequencer | |
-| VPTAT | 0 to 70 C | 0.538 | 0.605 | 0.701 | V | extracted | D2 |
-| VNTC | 0 to 70 C | 0.545 | 0.641 | 0.727 | V | extracted | D2 |
-| Levels, both | 0 to 70 C, every corner | 0.538 | | 0.727 | V | extracted | R8 |
-| PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.27 | C | extracted | R8 |
-| Reading shift, 1.08 to 1.32 V | 27 C | | 0.20 | 0.21 | C | whole circuit, the model's trim | R8 |
-| Error after trim and curvature term | 0 to 70 C, 40 mismatch samples a corner | | | 0.19 | C | model | R8 |
-| Error after trim and curvature term | 27 C, trimmed at 0 and 70 C | | 0.003 | 0.14 | C | whole circuit | R8 |
-| Model against transistors | 0, 27 and 70 C | | 0.03 | 0.08 | C | model, whole circuit | R8 |
-| Resolution, one conversion, rms | 40 mismatch samples a corner (estimate) | | 0.07 | 0.074 | C | model | R8 |
-| Test pin against the internal node | TEN high, 10 pF and 10 Gohm | | | 0.44 | mV | extracted | R8 |
-| Period | 27 C, PTAT and NTC | 47.2, 44.9 | 54.7, 57.9 | 63.0, 74.1 | us | model | D2 |
-| Conversion time | 2 x 65 periods, 27 C | 6.0 | 7.3 | 8.9 | ms | model | D2 |
-| Energy a conversion, analog | tt, 1.2 V, 27 C, with the wake-up wait | | 4.6 | | nJ | whole circuit and model | R8, D2 |
+| VPTAT | 0 to 70 C | 0.542 | 0.607 | 0.705 | V | extracted | D3 |
+| VNTC | 0 to 70 C | 0.545 | 0.636 | 0.719 | V | extracted | D3 |
+| Levels, both | 0 to 70 C, every corner | 0.542 | | 0.719 | V | extracted | R10 |
+| Low end of the levels | VPTAT at fast, 0 C, 20 mismatch samples: mean, sigma, distance to 0.5 V | 4.7 sigma | 0.541, 8.8 mV | | V | extracted | R10 |
+| PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.25 | C | extracted | R10 |
+| Reading shift, 1.08 to 1.32 V | 27 C | | 0.17 | 0.18 | C | whole circuit, the model's trim | R10 |
+| Error after trim and curvature term | 0 to 70 C, 40 mismatch samples a corner | | | 0.25 | C | model | R10 |
+| Error after trim and curvature term | 27 C, trimmed at 0 and 70 C | | 0.042 | 0.18 | C | whole circuit | R10 |
+| Model against transistors | 0, 27 and 70 C | | 0.10 | 0.18 | C | model, whole circuit | R10 |
+| Resolution, one conversion, rms | 40 mismatch samples a corner (estimate) | | 0.07 | 0.074 | C | model | R10 |
+| Test pin against the internal node | TEN high, 10 pF and 10 Gohm | | | 0.47 | mV | extracted | R10 |
+| Period | 27 C, PTAT and NTC | 49.4, 46.1 | 57.8, 60.4 | 66.8, 78.0 | us | model | D3 |
+| Conversion time | 2 x 65 periods, 27 C | 6.2 | 7.7 | 9.4 | ms | model | D3 |
+| Energy a conversion, analog | tt, 1.2 V, 27 C, with the wake-up wait | | 5.0 | | nJ | whole circuit and model | R10, D3 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
@@ -133,25 +134,25 @@ on block runs of the extracted core. The runs are listed below the table.
 
 | Block | Area | Source |
 |---|---|---|
-| tacora_sense | 36,939 um2 (315.6 x 117.1 um) | drawn, `signoff run signoff/sense.toml` (R8) |
+| tacora_sense | 8,360 um2 (81.2 x 103.0 um) | drawn, `signoff run signoff/sense.toml` (R10) |
 | tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux | about 4,000 um2 | estimated: the two MIM capacitors take 1,432 um2 and about 100 small devices the rest; not drawn |
 | tacora_seq | 37,543 um2 block (193.8 x 193.8 um), 14,466 um2 of cells | the kit's OpenROAD flow, run F3 (doc/flow.md) |
-| Total | about 78,500 um2 | estimated |
+| Total | about 49,900 um2 | estimated |
 
 ## Curves
 
-VPTAT and VNTC against temperature at the three corners (model's sense run, extracted core, run D2). The
+VPTAT and VNTC against temperature at the three corners (model's sense run, extracted core, run D3). The
 grey band is the comparator's input range.
 
 ![levels](datasheet_levels.png)
 
 Error after two-point trim and the curvature term against temperature, 40 mismatch samples at each corner
-(model, run D2).
+(model, run D3).
 
 ![error after trim](datasheet_trim_error.png)
 
 Analog supply current over the first conversion after a wake-up of the whole circuit, tt, 1.2 V, 27 C, with
-PERIODS = 4 (run D2). en rises at 35 us, and the counted periods start after the 140 us wait. The spikes are
+PERIODS = 4 (run D3). en rises at 35 us, and the counted periods start after the 140 us wait. The spikes are
 the ramp's resets.
 
 ![supply current](datasheet_supply_current.png)
@@ -162,8 +163,7 @@ Layout of tacora_sense (`make layout`).
 
 ## Runs
 
-- **R8**: `bash .ci/run` with an empty HOME in a fresh clone of commit 3b017b1 (README, Results).
-- **D2**: `make datasheet` on commit 7304874: the model at the three corners with no mismatch and with 40
-  samples a corner, and the convert bench at tt. matplotlib was installed by hand afterwards, and
-  `python3 tools/datasheet.py build/datasheet doc` drew the curves.
+- **R10**: `make test` in the development checkout on commit 116b0c1 (README, Results).
+- **D3**: `make datasheet` on commit 15511b7: the model at the three corners with no mismatch and with 40
+  samples a corner, and the convert bench at tt.
 - **F3**: the flow bench on commit aad8b45 (doc/flow.md).
