@@ -10,7 +10,10 @@ xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 iinj 0 xs.vpg dc 0 ac 1n
 cg1 xs.g1 0 1e-30
 cg34 xs.g34 0 1e-30
+* The operating point falls back on ngspice's transient at slow, 0 C. In its 100 ns steps it failed at the
+* crossing slow_passives_best and on the schematic at slow_cold; 10 ns steps, as in the sense deck, converge.
 .control
+optran 1 1 1 10n 300u 20u
 ac dec 20 1 100meg
 let zcl = v(xs.vpg)
 alter cg1 c=1

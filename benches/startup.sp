@@ -45,8 +45,16 @@ cr4 vramp4 0 2p
 ra4 atest4 0 10g
 
 * HELD THROUGH THE OPERATING POINT
-* The dead copy is released at t = 0
-.ic v(xs3.vpg)={vdd} v(xs3.vcp)={vdd} v(xs3.g1)=0 v(xs3.g34)=0 v(xs3.vgd)=0 v(xs3.x)=0 v(xs3.sn)={vdd}
+* The dead copy is held by sources and not by .ic, because ngspice's transient operating point ignores .ic:
+* when gmin and source stepping failed, the copy started up inside it. The holds let go within 1 ns.
+vhold hold 0 pwl(0 1 1n 0)
+bhold3_vpg xs3.vpg 0 i = v(hold)*(v(xs3.vpg) - v(vdd3))
+bhold3_vcp xs3.vcp 0 i = v(hold)*(v(xs3.vcp) - v(vdd3))
+bhold3_g1 xs3.g1 0 i = v(hold)*v(xs3.g1)
+bhold3_g34 xs3.g34 0 i = v(hold)*v(xs3.g34)
+bhold3_vgd xs3.vgd 0 i = v(hold)*v(xs3.vgd)
+bhold3_x xs3.x 0 i = v(hold)*v(xs3.x)
+bhold3_sn xs3.sn 0 i = v(hold)*(v(xs3.sn) - v(vdd3))
 * The powered-down copy's held nodes and enables: without them gmin and source stepping failed, and ngspice's
 * transient fallback took minutes
 .ic v(xs2.enb)={vdd} v(xs2.eni)=0 v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.sn)=0 v(xs2.vpg)={vdd}
@@ -60,9 +68,17 @@ ra4 atest4 0 10g
 * below the default, for the inner nodes of series stacks that hold a fraction of a femtofarad: without it
 * 1 of 18 runs stopped. 1e-15 C is enough, and 1e-16 C, which the deck had, took half as many steps again.
 * Away from the edges, steps of 500 ns read the same t95 within 0.07 us as steps of 20 ns (doc/failures.md).
+* Once let go, the dead copy's SN reset takes SN through SUE's threshold within about 0.2 us, while nothing else
+* moves and the steps are still doubling. A step of 33 to 100 ns across SUE's switch did not converge, nor did
+* any shorter retry. The corners of vstep, every 20 ns over the first microsecond, keep the steps there shorter.
+vstep step 0 pulse(0 1 0 20n 20n 20n 80n 12)
+rstep step 0 1meg
 .option trtol=1 chgtol=1e-15
 
 .control
+* ngspice's transient operating point runs in 10 ns steps, as in the sense and testmux decks: in its 100 ns
+* steps the dead copy's nodes went to NaN and it stopped, with the holds as without them
+optran 1 1 1 10n 300u 20u
 save i(vic1) i(vic2) i(vic3) i(vic4)
 * a failed measure keeps the value it had: every one starts at a value that the checks below refuse
 let i1_end = -1
