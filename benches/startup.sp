@@ -69,8 +69,8 @@ bhold3_sn xs3.sn 0 i = v(hold)*(v(xs3.sn) - v(vdd3))
 * 1 of 18 runs stopped. 1e-15 C is enough, and 1e-16 C, which the deck had, took half as many steps again.
 * Away from the edges, steps of 500 ns read the same t95 within 0.07 us as steps of 20 ns (doc/failures.md).
 * Once let go, the dead copy's SN reset takes SN through SUE's threshold within about 0.2 us, while nothing else
-* moves and the steps are still doubling. A step of 33 to 100 ns across SUE's switch did not converge, nor did
-* any shorter retry. The corners of vstep, every 20 ns over the first microsecond, keep the steps there shorter.
+* moves and the steps are still doubling. A step of 50 to 100 ns across SUE's switch did not converge, nor did
+* any shorter retry. vstep's corners, 20 ns apart over the first microsecond, keep the steps there below 20 ns.
 vstep step 0 pulse(0 1 0 20n 20n 20n 80n 12)
 rstep step 0 1meg
 .option trtol=1 chgtol=1e-15

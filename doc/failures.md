@@ -341,6 +341,45 @@ sense.toml runs the transient operating point for 300 us with a 20 us supply ram
 and source stepping failed and the transient operating point stopped at its 100 ns steps (trouble with node
 xs.p1a). Fix: the deck runs the transient operating point in 10 ns steps, as the sense and testmux decks do.
 
+**The startup bench stopped at the dead copy's release, or in its operating point.** The bench of 2121e28,
+whose dead copy is held by .ic, on the compact core's netlist (commit 933b20a). `signoff sim ... startup --corner slow_cold
+--samples 20 -j 3 --schematic`: 11 of the 20 samples and the 0 C run stopped with 'timestep too small' at 80
+to 102 ns (trouble with node xs3.p1a1), after source stepping had found the operating point. At fast_hot no
+run failed. On the drawn core of 2121e28, whose layout script still had the earlier sizes, sample 16 stopped in its
+operating point.
+Gmin and source stepping failed, and ngspice's transient operating point stopped ('Transient op failed,
+timestep too small') with every node of the dead copy at NaN. The causes, found by hand in the run folders:
+
+- The dead copy's SN reset runs from t = 0 and takes SN through SUE's threshold at about 0.1 us, while nothing
+  else in the deck moves. In sample 3 the steps had doubled from 0.1 ns to 51.2 ns, and the next one spanned
+  SUE's switch and did not converge. No retry converged either, down to 6e-19 s, and neither itl4 = 100, KLU,
+  trap nor the default trtol changed that. A 40 ns step limit carried the 11 samples past 1 us, while 50 ns
+  still stopped 3 of them.
+- ngspice's transient operating point does not apply .ic, because cktload.c loads .ic in the DC modes only
+  and the transient operating point runs in transient mode. The dead copy then starts up inside it. Run in
+  10 ns steps on sample 16, it finished with the dead copy running at t = 0 (VPG 0.74 V, VGD 0.73 V). In the
+  100 ns steps of signoff/tacora.toml it stopped as above, with the holds below as without them. Source
+  stepping failed in that sample without any .ic too.
+
+The holds of 7fcd9ff alone (sources in place of .ic, let go within 1 ns) only moved the step sequence. The 11
+samples then passed their first 2 us, but sample 7 and the 0 C run stopped at 132 and 103 ns. Fix: the bench
+keeps those holds, a pulse source with corners every 20 ns over the first microsecond keeps the steps there
+short, and the deck runs the transient operating point in 10 ns steps. With the holds, source stepping
+completed in sample 16. Forced into the transient operating point by hand, the same sample kept its dead copy
+dead through it and gave t95 = 28.2 us for that copy. The first microsecond adds 180 accepted steps to 4,175
+(the earlier drawn core, slow_cold sample 1, rerun by hand). The t95 figures of the runs that passed
+before moved by at most 0.02 us, except in three schematic runs whose operating point now came from gmin stepping instead of
+source stepping. There every copy ended 0.14 to 0.19 nA lower and t95 moved by up to 0.16 us. Why the way to
+the operating point still shows 100 us later is open. Runs of `signoff sim signoff/tacora.toml startup` with
+the fixed bench, the last on the compact drawn core (commit 1a4f5b0):
+
+| Options | Failed runs | startup, worst | startup_mismatch, worst |
+|---|---|---|---|
+| `--corner slow_cold --samples 20 -j 3 --schematic` | 0 of 22 | 32.9 us | 38.4 us |
+| `--corner fast_hot --samples 20 -j 3 --schematic` | 0 of 22 | 27.9 us | 29.1 us |
+| `--corner slow_cold,fast_hot,tt --samples 0 -j 2 --schematic` | 0 of 6 | 32.9 us (tt 30.7 us) | |
+| `--corner slow_cold,fast_hot --samples 20 -j 8` | 0 of 42 | 44.1 us | 44.2 us (fast_hot sample 14; 36.8 us at slow_cold) |
+
 ## tacora_mux and tacora_tmux
 
 The first five entries were seen in trial decks.
