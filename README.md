@@ -115,7 +115,10 @@ Runs: **R10** is `make test` in the development checkout on commit 116b0c1: pyte
 `signoff run signoff/sense.toml` SIGNOFF PASS (drc, lvs, pex, core_current on the extracted layout, the
 layout fault caught), then `signoff run signoff/tacora.toml`, SIGNOFF PASS with 26 of 26 rows met. It shared
 the machine with other runs, so its 53.9 min are not a CI time. **R11** is `bash .ci/run` with an empty HOME
-in a fresh clone beside the shared folder (doc/ci_time.md). "Extracted core" is tacora_sense from its layout with its wiring
+in a fresh clone of commit ba76e2a beside the shared folder, on the development machine: the same verdicts
+and the same figures as R10 within 0.01 us (start-up), with the four faults of signoff/tacora.toml caught by
+their rows (divider_length_typo 8.1 C of PTAT nonlinearity at fast_hot, tmux_ptat_gate_inverted a level of
+1.148 V). It took 35.6 min on 8 cores, over the aim of 30 min (doc/ci_time.md, signoff/pending). "Extracted core" is tacora_sense from its layout with its wiring
 capacitance (no wire resistance); the comparator, ramp and muxes are schematics. The mismatch rows run their
 samples at tt, slow_cold and fast_hot. Every whole-circuit run starts powered down and converts the first
 conversion after a wake-up through the sequencer. The readings take the host's curvature term (doc/model.md).

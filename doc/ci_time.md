@@ -1,40 +1,35 @@
 # CI time
 
-CI aims at 30 minutes on 8 cores. The table has two runs of `bash .ci/run` with an empty HOME in a fresh clone
-beside the shared folder, on the 8-core development machine: R8 on commit 3b017b1, which took 33.0 min, over
-the aim, and R9 on commit 4aae372, whose circuits, benches and settings are the same (the commits between them
-change documents only), which took 27.4 min. Both gave the same verdicts and figures.
+CI aims at 30 minutes on 8 cores. The table has three runs of `bash .ci/run` with an empty HOME in a fresh
+clone beside the shared folder, on the 8-core development machine: R8 on commit 3b017b1 (33.0 min) and R9 on
+commit 4aae372 (27.4 min), whose circuits and benches are the same, and R11 on commit ba76e2a (35.6 min), on
+the compact core with its larger mirror branches and pair, the levels_spread row and the mended startup,
+core_drawn, pd_current, loop and model_loop decks.
 
 Each figure is the sum of the runs' wall times, taken from the run folders under build/signoff/ (the time
 from a run's command file to the last write of its log). A run is one ngspice thread, except convert and
 shift, which start their temperatures or supplies and the model's block runs as parallel processes. signoff
 keeps 8 runs going, so with those extra processes the machine is oversubscribed for most of the run, and a
-run's wall time is longer than its own CPU time. Alone, a startup run at slow_cold takes about 105 s, a
-core run about 22 s and a convert temperature about 170 s.
+run's wall time is longer than its own CPU time.
 
-| Part | Runs | R8, min | R9, min | Notes |
-|---|---|---|---|---|
-| pytest, layout, sense.toml (drc, lvs, pex, core, layout fault) | | 2.8 | 1.6 | about 1.5 and 1 min of wall time |
-| startup | 18 | 56.1 | 44.6 | 4 samples a corner now at three corners; a powered-down copy woken by EN replaced the dead copy with SN low |
-| sense | 33 | 35.9 | 32.5 | at slow_cold the operating point needs ngspice's transient fallback twice a run, 100 to 350 s a run |
-| model | 120 | 36.0 | 28.2 | 40 samples at each corner |
-| convert | 6 | 34.3 | 37.2 | three temperatures and the model's block runs in parallel; each conversion waits WAKE after the wake-up |
-| core | 48 | 32.4 | 25.5 | six supply and temperature points a corner and 10 samples a corner, each with two wake-ups |
-| shift | 3 | 20.9 | 10.4 | two supplies and the model's block runs in parallel |
-| testmux | 3 | 6.0 | 3.0 | |
-| flow | 1 | 3.4 | 3.7 | |
-| loop, pd_current, rtl | 7 | 2.9 | 3.2 | |
-| faults of tacora.toml | 25 | 7.3 | 7.3 | divider_length_typo and tmux_ptat_gate_inverted rerun sense at every corner |
-| Total | | 238 | 197 | 33.0 and 27.4 min of wall time |
+| Part | Runs | R8, min | R9, min | R11, min | Notes |
+|---|---|---|---|---|---|
+| pytest, layout, sense.toml (drc, lvs, pex, core, layout fault) | | 2.8 | 1.6 | 1.5 | core_drawn now wakes the core in a 150 us transient |
+| startup | 18 | 56.1 | 44.6 | 50.7 | the transient operating point in 10 ns steps, and steps under 20 ns over the dead copy's first microsecond |
+| sense | 33, 43 in R11 | 35.9 | 32.5 | 49.6 | levels_spread adds 10 fast_hot samples of about 5 s; the slow_cold runs take the transient fallback twice |
+| model | 120 | 36.0 | 28.2 | 37.1 | 40 samples at each corner; the loop deck with trtol=1 |
+| convert | 6 | 34.3 | 37.2 | 42.1 | three temperatures and the model's block runs in parallel |
+| core | 48 | 32.4 | 25.5 | 28.4 | six supply and temperature points a corner and 10 samples a corner, each with two wake-ups |
+| shift | 3 | 20.9 | 10.4 | 12.2 | two supplies and the model's block runs in parallel |
+| testmux | 3 | 6.0 | 3.0 | 0.7 | |
+| flow | 1 | 3.4 | 3.7 | 4.6 | |
+| loop, pd_current, rtl | 7 | 2.9 | 3.2 | 8.1 | loop's transient operating point in 10 ns steps (6.5 min) |
+| faults of tacora.toml | 25 | 7.3 | 7.3 | 24.0 | divider_length_typo and tmux_ptat_gate_inverted rerun sense at every corner, with the transient fallback at slow_cold |
+| Total | | 238 | 197 | 258 | 33.0, 27.4 and 35.6 min of wall time |
 
-The same work took 41 run-minutes less in R9. A run's wall time depends on how many processes share the
-cores with it, which the order of signoff's runs and the extra processes of convert and shift decide; shift
-alone took 10.5 run-minutes less. CI's time on this machine therefore lies near the aim, on either side of
-it.
-
-In R8 signoff's spec check took 1,794 s and its faults 101 s (1,490 s and 100 s in R9). From about 1,500 s
-on in R8, only convert, the flow and the short loop, rtl and pd_current runs were left.
-
+In R11 signoff's spec check took 1,815 s and its faults 213 s. The compact core has about 40 more devices
+than the core of R9, and its operating point at slow, 0 C takes ngspice's transient fallback in the sense,
+loop and startup decks. CI's time stays on the pending list.
 
 ## What was done, and what was tried
 
