@@ -25,7 +25,7 @@ run's wall time is longer than its own CPU time.
 | flow | 1 | 3.4 | 3.7 | 4.6 | |
 | loop, pd_current, rtl | 7 | 2.9 | 3.2 | 8.1 | loop's transient operating point in 10 ns steps (6.5 min) |
 | faults of tacora.toml | 25 | 7.3 | 7.3 | 24.0 | divider_length_typo and tmux_ptat_gate_inverted rerun sense at every corner, with the transient fallback at slow_cold |
-| Total | | 238 | 197 | 258 | 33.0, 27.4 and 35.6 min of wall time |
+| Total | | 238 | 197 | 259 | 33.0, 27.4 and 35.6 min of wall time |
 
 In R11 signoff's spec check took 1,815 s and its faults 213 s. The compact core has about 40 more devices
 than the core of R9, and its operating point at slow, 0 C takes ngspice's transient fallback in the sense,
