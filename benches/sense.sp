@@ -3,23 +3,47 @@ vdda vdda 0 {vdd}
 xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
 
-* Under mismatch the plain operating point failed in 3 of 20 samples at slow_cold and fast_hot: gmin and
-* source stepping failed, then ngspice's transient operating point stopped on 'timestep too small' (node
-* xs.p1a). Its steps of at most 10 ns, against the configuration's 100 ns, with trtol=1 as in the startup
-* bench, let each of them converge.
+* The plain operating point at slow_cold (0 C and below, 1.08 V) fails: Newton's iterations on the drawn core
+* reach NaN, gmin and source stepping fail, and ngspice's transient operating point took 85 s a run. At 70 C
+* and above source stepping finds it in seconds. Every sweep therefore starts at 71 C or at 70 C and runs
+* down, each point continued from the one before. The transient operating point stays as the fallback, in
+* steps of at most 10 ns with trtol=1 (at the configuration's 100 ns it stopped on 'timestep too small').
 .option trtol=1
 
-* A sweep's first point is a plain operating point, which in this self-biased core is found by a transient
-* that can stop short of the settled state (0.56 mV on VPTAT at fast_hot). Each sweep therefore starts one
-* degree outside 0 to 70 C and reads only its continuation points; the second runs down.
 .control
 optran 1 1 1 10n 300u 20u
 save v(vptat) v(vntc) v(vdda) v(xs.vgd)
+let vdv = @vdda[dc]
+set vdv = $&vdv
 
 * PIN AT 0 V, SEL PTAT
-dc temp -1 70 1
-let vp = v(vptat)[1,71]
-let vn = v(vntc)[1,71]
+* One sweep for the levels and the supply ends: at each temperature from 71 down to -1 C, VDDA at 1.08, 1.20
+* and 1.32 V (73 x 3 points). The first point is the operating point; 0 to 70 C are read, at the corner's
+* supply for the levels and at 27 C for the supply ends.
+dc vdda 1.08 1.32 0.12 temp 71 -1 -1
+let vs3 = v(vdda)[0,2]
+let isup = -1
+let k = 0
+while k < 3
+  if abs(vs3[k] - $vdv) < 1e-6
+    let isup = k
+  end
+  let k = k + 1
+end
+if isup < 0
+  echo "the corner's supply is not 1.08, 1.20 or 1.32 V: no level figures"
+end
+* the corner's supply, 0 to 70 C in rising order
+let vpa = v(vptat)
+let vna = v(vntc)
+let vp = vector(71)
+let vn = vector(71)
+let k = 0
+while k < 71
+  let vp[k] = vpa[3*(71 - k) + isup]
+  let vn[k] = vna[3*(71 - k) + isup]
+  let k = k + 1
+end
 let idx = vector(71)
 let slope = (vp[70] - vp[0])/70
 let dev = (vp - (vp[0] + slope*idx))/slope
@@ -44,8 +68,14 @@ if vecmin(vn) < low
   let low = vecmin(vn)
 end
 set low = $&low
-let vdv = v(vdda)[0]
-set vdv = $&vdv
+
+* VPTAT AT THE SUPPLY ENDS, 27 C
+let vptat_108 = vpa[3*44]
+print vptat_108
+let vptat_132 = vpa[3*44 + 2]
+print vptat_132
+let vptat_supply_mv = abs(vptat_132 - vptat_108)*1000
+print vptat_supply_mv
 
 * HEADROOM OF THE DIVIDER GATE AT 70 C
 * VDDA is swept down at 70 C. V_SD,min is VDDA - VGD where VPTAT's slope over VDDA has doubled from its
@@ -122,17 +152,5 @@ if vecmin(vn) < level_low_v
 end
 print level_low_v
 
-* VPTAT AT THE SUPPLY ENDS, 27 C
-* One sweep over both ends: as two operating points, each took ngspice's transient fallback at slow_cold.
-alter vatest dc=0
-alter vsel dc=0
-option temp=27
-dc vdda 1.08 1.32 0.24
-let vptat_108 = v(vptat)[0]
-print vptat_108
-let vptat_132 = v(vptat)[1]
-print vptat_132
-let vptat_supply_mv = abs(vptat_132 - vptat_108)*1000
-print vptat_supply_mv
 .endc
 .end
