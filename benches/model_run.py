@@ -44,6 +44,10 @@ def main() -> str:
                 (f"td_ptat_us_t{temp}", b.ptat[k].t_d * 1e6), (f"td_ntc_us_t{temp}", b.ntc[k].t_d * 1e6),
                 (f"cramp_pf_t{temp}", b.ptat[k].c_eff * 1e12),
                 (f"leak_pa_t{temp}", float(max(abs(b.leak[k]))) * 1e12)]
+    t2, t1, remote = sensor.remote_errors()
+    worst = int(abs(remote).argmax())
+    out += [("s2_dt_err_c", float(abs(remote[worst]))), ("s2_dt_err_at_c", float(t2[worst])),
+            ("s2_dt_err_conv_c", float(t1[worst]))]
     out += [("noise_uv", sensor.noise_rms(0.0, 1e12) * 1e6),
             ("trim_err_c", float(max(abs(errors)))),
             ("trim_err_at_c", float(T_SPAN[abs(errors).argmax()])),

@@ -13,7 +13,9 @@ trims T1 = A mu + B on two points, at 0 and 70 C, and takes out the bow that is 
 curvature term:
 
     T = T1 + k (T1 - 0 C) (T1 - 70 C)
- The block figures come from block simulations at one
+
+A remote sensor at T2 converts through the ramp and comparator at the converter's temperature T1: its levels
+are taken at T2 and every other figure at T1. The block figures come from block simulations at one
 corner and mismatch sample (model/blocks.py).
 """
 
@@ -32,6 +34,7 @@ F_CLK = 4.0e6        # sequencer clock, Hz
 PERIODS = 64         # periods counted in each phase
 T_TRIM = (0.0, 70.0)  # trim temperatures, C
 T_SPAN = np.arange(0.0, 71.0, 1.0)  # temperatures of the error curve, C
+DT_REMOTE = 20.0     # the remote sensor runs up to this much warmer than the converter, C
 
 
 class ModelError(Exception):
@@ -206,59 +209,94 @@ class Sensor:
         self._i_source = CubicSpline(b.temps, b.i_source)
 
     # levels and currents
+    def _covered(self, temp, first: float, last: float, run: str):
+        """Refuse temperatures outside a block run: its fits would extrapolate silently."""
+        t = np.asarray(temp, dtype=float)
+        if np.any(t < first) or np.any(t > last):
+            raise ModelError(f"{run} run covers {first:g} to {last:g} C, not {np.min(t):g} to {np.max(t):g} C")
+
     def level(self, temp, ntc: bool):
+        self._covered(temp, self.blocks.temps[0], self.blocks.temps[-1], "sense")
         return (self._v_ntc if ntc else self._v_ptat)(temp)
 
     def loop_figure(self, name: str, temp, ntc: bool):
+        loop_temps = self.blocks.loop_temps
+        self._covered(temp, loop_temps[0], loop_temps[-1], "loop")
         points = self.blocks.ntc if ntc else self.blocks.ptat
-        return _quadratic(self.blocks.loop_temps, [getattr(p, name) for p in points], temp)
+        return _quadratic(loop_temps, [getattr(p, name) for p in points], temp)
 
     def leakage(self, temp: float, v):
         """Reset-switch leakage at the ramp node voltage v, quadratic in temperature."""
-        at_t = _quadratic(self.blocks.loop_temps, self.blocks.leak, temp)
+        loop_temps = self.blocks.loop_temps
+        self._covered(temp, loop_temps[0], loop_temps[-1], "loop")
+        at_t = _quadratic(loop_temps, self.blocks.leak, temp)
         return np.interp(v, self.blocks.leak_v, at_t)
 
     def effective_current(self, temp: float, v):
+        self._covered(temp, self.blocks.temps[0], self.blocks.temps[-1], "sense")
         return self._i_source(temp) - self.leakage(temp, v)
 
-    def swing(self, temp: float, ntc: bool) -> tuple[float, float]:
-        """(V_0, V_th + V_os): where the ramp restarts and where the comparator trips."""
-        v_0 = float(self.loop_figure("v_0", temp, ntc))
-        v_end = float(self.level(temp, ntc) + self.loop_figure("v_os", temp, ntc))
+    def swing(self, temp: float, ntc: bool, t_conv: float | None = None) -> tuple[float, float]:
+        """(V_0, V_th + V_os): where the ramp restarts and where the comparator trips.
+
+        The level is taken at the sensor's temperature temp, the rest at the converter's t_conv.
+        """
+        t_conv = temp if t_conv is None else t_conv
+        v_0 = float(self.loop_figure("v_0", t_conv, ntc))
+        v_end = float(self.level(temp, ntc) + self.loop_figure("v_os", t_conv, ntc))
         if not v_0 < v_end:
             raise ModelError(f"{temp:g} C: the ramp restarts at {v_0:g} V, above its end {v_end:g} V")
         return v_0, v_end
 
-    def effective_i(self, temp: float, ntc: bool) -> float:
+    def effective_i(self, temp: float, ntc: bool, t_conv: float | None = None) -> float:
         """I_ramp,eff: the constant current that charges the node over the same swing in the same time."""
-        v_0, v_end = self.swing(temp, ntc)
+        t_conv = temp if t_conv is None else t_conv
+        v_0, v_end = self.swing(temp, ntc, t_conv)
         v = np.linspace(v_0, v_end, 201)
-        i = self.effective_current(temp, v)
+        i = self.effective_current(t_conv, v)
         if np.any(i <= 0):
-            raise ModelError(f"{temp:g} C: the leakage exceeds the ramp current")
+            raise ModelError(f"{t_conv:g} C: the leakage exceeds the ramp current")
         return (v_end - v_0) / float(np.trapezoid(1.0 / i, v))
 
-    def period(self, temp: float, ntc: bool) -> float:
-        v_0, v_end = self.swing(temp, ntc)
-        return period(float(self.loop_figure("c_eff", temp, ntc)), float(self.level(temp, ntc)),
-                      float(self.loop_figure("v_os", temp, ntc)), v_0, self.effective_i(temp, ntc),
-                      float(self.loop_figure("t_d", temp, ntc)))
+    def period(self, temp: float, ntc: bool, t_conv: float | None = None) -> float:
+        t_conv = temp if t_conv is None else t_conv
+        v_0, v_end = self.swing(temp, ntc, t_conv)
+        return period(float(self.loop_figure("c_eff", t_conv, ntc)), float(self.level(temp, ntc)),
+                      float(self.loop_figure("v_os", t_conv, ntc)), v_0, self.effective_i(temp, ntc, t_conv),
+                      float(self.loop_figure("t_d", t_conv, ntc)))
 
-    def periods(self, temps=T_SPAN):
-        t_p = np.array([self.period(t, False) for t in temps])
-        t_n = np.array([self.period(t, True) for t in temps])
+    def periods(self, temps=T_SPAN, t_conv=None):
+        t_conv = temps if t_conv is None else t_conv
+        t_p = np.array([self.period(t, False, c) for t, c in zip(temps, t_conv)])
+        t_n = np.array([self.period(t, True, c) for t, c in zip(temps, t_conv)])
         return t_p, t_n
 
     # readings
-    def readings(self, temps=T_SPAN, quantized: bool = True):
+    def readings(self, temps=T_SPAN, quantized: bool = True, t_conv=None):
         """mu at each temperature, from counts (quantized) or from the periods themselves."""
-        t_p, t_n = self.periods(temps)
+        t_p, t_n = self.periods(temps, t_conv)
         if quantized:
             return mu(counts(t_p), counts(t_n), self.a)
         return mu(t_p, t_n, self.a)
 
     def trim_errors(self, temps=T_SPAN):
         return trim_error(temps, self.readings(temps))
+
+    def remote_errors(self, dt_max: float = DT_REMOTE, step: float = 1.0):
+        """Errors of a remote sensor's trimmed reading, C, with the converter up to dt_max cooler.
+
+        The sensor and the converter share one temperature at trim (0 and 70 C). In use the sensor is at T2
+        over T_SPAN and the converter at T1 from max(0, T2 - dt_max) to T2. Returns (T2, T1, error) arrays.
+        """
+        gain, offset = trim(*self.readings(np.array(T_TRIM)))
+        t2s, t1s = [], []
+        for t2 in T_SPAN:
+            for t1 in np.arange(t2, max(T_SPAN[0], t2 - dt_max) - step / 2, -step):
+                t2s.append(t2)
+                t1s.append(t1)
+        t2s, t1s = np.array(t2s), np.array(t1s)
+        errors = temperature(self.readings(t2s, t_conv=t1s), gain, offset) - t2s
+        return t2s, t1s, errors
 
     def noise_rms(self, f_lo: float, f_hi: float) -> float:
         """Comparator input noise over [f_lo, f_hi]: output noise referred by the low-frequency gain."""

@@ -159,6 +159,42 @@ def test_sensor_refuses_a_sense_run_short_of_70_c():
         tm.Sensor(b)
 
 
+@pytest.mark.parametrize("temp", [-10.0, 95.0])
+def test_sensor_refuses_temperatures_outside_its_block_runs(temp):
+    sensor = tm.Sensor(made_up_blocks())
+    with pytest.raises(tm.ModelError):
+        sensor.period(temp, ntc=False)
+    with pytest.raises(tm.ModelError):
+        sensor.period(35.0, ntc=True, t_conv=temp)
+
+
+def test_remote_reading_with_the_converter_at_the_sensor_temperature_is_the_local_one():
+    sensor = tm.Sensor(made_up_blocks())
+    t2, t1, errors = sensor.remote_errors(dt_max=0.0)
+    assert np.array_equal(t2, tm.T_SPAN) and np.array_equal(t1, tm.T_SPAN)
+    assert np.allclose(errors, sensor.trim_errors())
+
+
+def test_remote_reading_covers_the_stated_temperatures():
+    t2, t1, _ = tm.Sensor(made_up_blocks()).remote_errors()
+    assert t1.min() == 0.0 and t2.max() == 70.0
+    assert np.all(t2 - t1 <= tm.DT_REMOTE) and np.all(t1 <= t2)
+    assert len(t2) == sum(min(t, 20) + 1 for t in range(71))
+
+
+def test_remote_reading_moves_with_the_converter_offset():
+    # an offset that grows with the converter's temperature reads a cooler converter as a lower PTAT level
+    warm = made_up_blocks()
+    points = tuple(tm.LoopPoint(v_os=1e-3 + 1e-5 * t, t_d=0.8e-6, v_0=0.0005, c_eff=2.0e-12) for t in (0, 27, 70))
+    warm.ptat = points
+    sensor = tm.Sensor(warm)
+    t2, t1, errors = sensor.remote_errors()
+    shift = errors - sensor.trim_errors()[t2.astype(int)]
+    # 20 C cooler is 0.2 mV less offset on a 2 mV/C level: about 0.1 C low, less a count's rounding
+    assert np.all(shift <= 0) and np.all(shift[t1 == t2] == 0)
+    assert shift[t2 - t1 == 20].min() == pytest.approx(-0.1, abs=0.01)
+
+
 # ---- block-run readers ----
 
 def test_read_table_refuses_a_garbled_line(tmp_path):
