@@ -10,8 +10,9 @@ xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 iinj 0 xs.vpg dc 0 ac 1n
 cg1 xs.g1 0 1e-30
 cg34 xs.g34 0 1e-30
-* The operating point falls back on ngspice's transient at slow, 0 C. In its 100 ns steps it failed at the
-* crossing slow_passives_best and on the schematic at slow_cold; 10 ns steps, as in the sense deck, converge.
+* benches/loop.py runs this deck with a .nodeset on every node from a sweep down from 71 C: at slow, 0 C the
+* plain operating point failed, and ngspice's transient fallback returned a state that read |L| = 49.9 where
+* the swept point reads 0.75 (doc/failures.md). The transient fallback stays, in 10 ns steps.
 .control
 optran 1 1 1 10n 300u 20u
 ac dec 20 1 100meg
