@@ -5,7 +5,7 @@ Each case that a design review of the architecture or a run of the circuit showe
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
 architecture's design review, DR12 to DR16 those of its review of the power-down. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
 commit b7144ac, and M7 to M10 cases met while mending them. M11 to M13 were met in the error model's block
-runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down, and M17 to M20 while cutting the levels' spread and drawing the core compact. The figures of
+runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down, and M17 to M20 while cutting the levels' spread and drawing the core compact. M21 was met while shortening the sense bench's runs. The figures of
 DR12 to DR16 are from CI run R8 (README) unless a row names its run.
 
 .. list-table::
@@ -152,11 +152,15 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - serious
      - Gmin and source stepping and the transient fallback failed in 3 of 18 core_drawn runs, on the schematic too. No single device is the cause (doc/failures.md). core_drawn wakes the core from power-down, as the core bench does, and reads the settled current
      - core_current in signoff/sense.toml, 18 of 18 runs
-   * - M19. At ss, 1.08 V, 0 C the loop bench reads a loop of gain 49.9
+   * - M19. At ss, 1.08 V, 0 C the loop bench read a loop of gain 49.9
      - minor
-     - Not analysed. At slow_cold (R10) and the crossing slow_passives_best, Blackman's figure at the mirror gate is |L| = 49.9 at low frequency, crossing 1 at 36 kHz, 179.9 deg from +1, against 0.73 to 0.75 at every other corner and crossing, also at ss, 1.32 V, 0 C. The row is met, and the core bench's wake-ups there settle in 62 to 70 us
-     - loop bench at slow_cold; doc/crossings.md
+     - A bench fault, not the circuit's. The reading came from ngspice's transient operating point: at slow_cold (R10, R12) and the crossing slow_passives_best, Blackman's figure at the mirror gate was |L| = 49.9 at low frequency, against 0.73 to 0.75 at every other corner and crossing. benches/loop.py now reaches the operating point by a sweep down from 71 C and hands it to the AC runs as a .nodeset on every node: |L| = 0.746 at slow_cold, with tt (0.748) and fast_hot (0.728) unchanged (doc/failures.md)
+     - loop bench (row core_loop) at every corner; `signoff sim signoff/tacora.toml loop --corner tt,slow_cold,fast_hot` at the commit that made loop.py
    * - M20. The startup bench stopped under mismatch at slow_cold
      - serious
      - A bench fault, not the circuit's: the dead copy's .ic is not held through ngspice's transient operating point, and the steps had grown to 100 ns where its SN reset switches SUE. The copy is held by sources let go within 1 ns, the steps over its first microsecond are kept under 20 ns, and the transient operating point takes 10 ns steps (doc/failures.md)
      - startup bench, 20 samples at slow_cold and fast_hot (outside CI); startup_mismatch
+   * - M21. The loaded core has two operating points at 0 C, 0.6 mV apart on VPTAT
+     - serious
+     - Not fixed; the cause is not found. In slow_cold sample 10 the paths to 0 C end at VPTAT = 0.54487 V or 0.54425 V, with the comparator's bias current 36.706 or 36.571 nA; the core alone, or without any one of the comparator, the mux and the test mux, ends at one point whatever the path (trial decks, doc/failures.md). The sense bench's two sweeps both come down from 71 C, and vptat_pin_shift_uv, which compares them, reads 2.8 to 5.9 uV at the nominal corners and up to 0.89 mV in mismatch samples, where they still end on different points. 0.62 mV is 0.28 C of VPTAT's slope, and which point the running circuit takes is open. M19 was a bench fault and is not the same case
+     - sense bench (vptat_pin_shift_uv, no row); `signoff sim signoff/tacora.toml sense --corner tt,slow_cold,fast_hot --samples 10` at afcd28a

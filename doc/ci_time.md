@@ -2,9 +2,10 @@
 
 CI aims at 30 minutes on 8 cores. The table has three runs of `bash .ci/run` with an empty HOME in a fresh
 clone beside the shared folder, on the 8-core development machine: R8 on commit 3b017b1 (33.0 min) and R9 on
-commit 4aae372 (27.4 min), whose circuits and benches are the same, and R11 on commit ba76e2a (35.6 min), on
+commit 4aae372 (27.4 min), whose circuits and benches are the same, R11 on commit ba76e2a (35.6 min), on
 the compact core with its larger mirror branches and pair, the levels_spread row and the mended startup,
-core_drawn, pd_current, loop and model_loop decks.
+core_drawn, pd_current, loop and model_loop decks, and R12 on commit afcd28a (30.4 min), whose sense deck starts
+every sweep at 70 or 71 C.
 
 Each figure is the sum of the runs' wall times, taken from the run folders under build/signoff/ (the time
 from a run's command file to the last write of its log). A run is one ngspice thread, except convert and
@@ -12,22 +13,22 @@ shift, which start their temperatures or supplies and the model's block runs as 
 keeps 8 runs going, so with those extra processes the machine is oversubscribed for most of the run, and a
 run's wall time is longer than its own CPU time.
 
-| Part | Runs | R8, min | R9, min | R11, min | Notes |
-|---|---|---|---|---|---|
-| pytest, layout, sense.toml (drc, lvs, pex, core, layout fault) | | 2.8 | 1.6 | 1.5 | core_drawn now wakes the core in a 150 us transient |
-| startup | 18 | 56.1 | 44.6 | 50.7 | the transient operating point in 10 ns steps, and steps under 20 ns over the dead copy's first microsecond |
-| sense | 33, 43 in R11 | 35.9 | 32.5 | 49.6 | levels_spread adds 10 fast_hot samples of about 5 s; the slow_cold runs take the transient fallback twice |
-| model | 120 | 36.0 | 28.2 | 37.1 | 40 samples at each corner; the loop deck with trtol=1 |
-| convert | 6 | 34.3 | 37.2 | 42.1 | three temperatures and the model's block runs in parallel |
-| core | 48 | 32.4 | 25.5 | 28.4 | six supply and temperature points a corner and 10 samples a corner, each with two wake-ups |
-| shift | 3 | 20.9 | 10.4 | 12.2 | two supplies and the model's block runs in parallel |
-| testmux | 3 | 6.0 | 3.0 | 0.7 | |
-| flow | 1 | 3.4 | 3.7 | 4.6 | |
-| loop, pd_current, rtl | 7 | 2.9 | 3.2 | 8.1 | loop's transient operating point in 10 ns steps (6.5 min) |
-| faults of tacora.toml | 25 | 7.3 | 7.3 | 24.0 | divider_length_typo and tmux_ptat_gate_inverted rerun sense at every corner, with the transient fallback at slow_cold |
-| Total | | 238 | 197 | 259 | 33.0, 27.4 and 35.6 min of wall time |
+| Part | Runs | R8, min | R9, min | R11, min | R12, min | Notes |
+|---|---|---|---|---|---|---|
+| pytest, layout, sense.toml (drc, lvs, pex, core, layout fault) | | 2.8 | 1.6 | 1.5 | 1.5 | core_drawn now wakes the core in a 150 us transient |
+| startup | 18 | 56.1 | 44.6 | 50.7 | 58.0 | the transient operating point in 10 ns steps, and steps under 20 ns over the dead copy's first microsecond |
+| sense | 33, 43 from R11 | 35.9 | 32.5 | 49.6 | 5.6 | levels_spread adds 10 fast_hot samples of about 5 s; the slow_cold runs take the transient fallback twice |
+| model | 120 | 36.0 | 28.2 | 37.1 | 39.0 | 40 samples at each corner; the loop deck with trtol=1 |
+| convert | 6 | 34.3 | 37.2 | 42.1 | 49.8 | three temperatures and the model's block runs in parallel |
+| core | 48 | 32.4 | 25.5 | 28.4 | 29.3 | six supply and temperature points a corner and 10 samples a corner, each with two wake-ups |
+| shift | 3 | 20.9 | 10.4 | 12.2 | 14.2 | two supplies and the model's block runs in parallel |
+| testmux | 3 | 6.0 | 3.0 | 0.7 | 0.8 | |
+| flow | 1 | 3.4 | 3.7 | 4.6 | 5.3 | |
+| loop, pd_current, rtl | 7 | 2.9 | 3.2 | 8.1 | 10.4 | loop's transient operating point in 10 ns steps (6.5 min) |
+| faults of tacora.toml | 25, 9 in R12 | 7.3 | 7.3 | 24.0 | 1.2 | divider_length_typo and tmux_ptat_gate_inverted rerun sense at every corner, with the transient fallback at slow_cold |
+| Total | | 238 | 197 | 259 | 215 | 33.0, 27.4, 35.6 and 30.4 min of wall time |
 
-In R11 signoff's spec check took 1,815 s and its faults 213 s. The compact core has about 40 more devices
+In R11 signoff's spec check took 1,815 s and its faults 213 s, in R12 1,668 s and 40 s. The compact core has about 40 more devices
 than the core of R9, and its operating point at slow, 0 C takes ngspice's transient fallback in the sense,
 loop and startup decks. CI's time stays on the pending list.
 
@@ -46,6 +47,10 @@ loop and startup decks. CI's time stays on the pending list.
   fallback, and so did 50 gmin and source steps, or itl1 = 1000 with 20 steps, in the first runs that
   finished. The deck keeps 300 us in 10 ns steps.
 
-The cause of the failed operating points of the drawn core at slow_cold, since the power-down devices were
-added, is not found. It is the largest share that could still be cut: the 11 slow_cold sense runs take
-about 28 min of run time, where a converging operating point would take seconds.
+- The sense deck's slow_cold runs took ngspice's transient operating point because Newton's iterations reach
+  NaN at 0 C and 1.08 V, while at 70 C and above source stepping converges in seconds. Every sweep now
+  starts at 70 or 71 C and runs down (doc/failures.md): the 43 sense runs took 5.6 run-minutes in R12 against
+  49.6 in R11, and the faults that rerun sense 1.2 against 24.0.
+- The loop bench's slow_cold run still took the transient fallback twice in R12 (507 s, the longest run but
+  one). It is now a command that reaches the operating point by the same sweep and hands it to the AC runs as
+  nodesets (6 s for its three runs alone); no CI run has timed it yet.

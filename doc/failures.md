@@ -380,6 +380,37 @@ the fixed bench, the last on the compact drawn core (commit 1a4f5b0):
 | `--corner slow_cold,fast_hot,tt --samples 0 -j 2 --schematic` | 0 of 6 | 32.9 us (tt 30.7 us) | |
 | `--corner slow_cold,fast_hot --samples 20 -j 8` | 0 of 42 | 44.1 us | 44.2 us (fast_hot sample 14; 36.8 us at slow_cold) |
 
+**The sense bench's slow_cold runs spent minutes in ngspice's transient operating point.** CI run R11 (commit
+ba76e2a): 10 of the 11 slow_cold sense runs took 104 to 477 s, against 4 to 20 s for the other corners;
+the log of sample 10 shows the transient fallback twice (the sweep from -1 C and the supply ends at 27 C). Cause, found by hand
+in the run folder of slow_cold sample 10: at 0 C and below and 1.08 V, Newton's iterations from the initial
+guess reach NaN on every node, on the schematic as on the drawn core; they fail with nodesets at the running
+state too. Gmin and source stepping fail and the 300 us transient takes 85 s alone. At 71 C and 1.08 V source
+stepping finds the operating point in 4 s. Fix (commit afcd28a): every sweep of the deck starts at 70 or
+71 C and runs down, each point continued from the one before; the levels and the supply ends come from one
+nested sweep (VDDA at 1.08, 1.20 and 1.32 V at each temperature), so a run needs three operating points, all
+hot. `signoff sim signoff/tacora.toml sense --corner tt,slow_cold,fast_hot --samples 10 -j 7` took 40 s for
+its 33 runs; against R11 every level moved by less than 10 uV, and the gate's figures did not move.
+
+The same runs show that the loaded core has two operating points at 0 C (review row M21). In slow_cold
+sample 10, a sweep up from -1 C after the transient operating point and the nested sweep down from 71 C both
+read VPTAT = 0.54487 V at 0 C, while one step from 71 C straight to 0 C, the sweep with the pin at VDDA and
+SEL high, and the transient operating point without gmin and source stepping read 0.54425 V. The comparator's
+bias current ICMP is then 36.706 and 36.571 nA. Without the comparator, the mux or the test mux on the core
+(trial decks), each path reads one value. The sense bench's vptat_pin_shift_uv compares the two sweeps: with
+both now coming down from 71 C it reads 3.8, 5.9 and 2.8 uV at tt, slow_cold and fast_hot (0.77 mV at tt
+in R11), and up to 0.89 mV in some mismatch samples, where the two sweeps still land on different points.
+
+**The loop bench read a loop gain of 49.9 at slow_cold.** CI runs R10 to R12: Blackman's |L| at the mirror gate
+was 49.9 at ss, 1.08 V, 0 C (and at the crossing slow_passives_best) against 0.73 to 0.75 elsewhere, and the
+run took 507 s in R12. Cause: both AC runs took their operating point from ngspice's transient fallback, whose
+state at slow, 0 C was not the circuit's DC solution; the Newton iterations fail there as in the sense bench
+above. Fix: the loop bench is a command (benches/loop.py). It sweeps the deck's circuit down from 71 C to the
+corner's temperature, writes the last point's node voltages (ngspice's wrnodev), and runs the AC deck with a
+.nodeset on every node, so that its operating point converges in the first Newton iterations. `signoff sim
+signoff/tacora.toml loop --corner tt,slow_cold,fast_hot -j 3`: |L| = 0.748, 0.746 and 0.728, all three runs
+in 6 s; tt and fast_hot read as in R12 to five digits.
+
 ## tacora_mux and tacora_tmux
 
 The first five entries were seen in trial decks.
