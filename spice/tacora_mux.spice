@@ -1,52 +1,86 @@
-* tacora_mux: threshold mux, VPTAT (SEL = 0) or VNTC (SEL = 1) onto VTH (hand-written)
-* The level nodes are 3 to 10 Mohm sources. Every device on them must be firmly off when off (VGS < 0),
-* because one at VGS = 0 leaks ~0.2 nA at fast-hot.
-.subckt tacora_mux VDDA VSS VPTAT VNTC SEL VTH
+* tacora_mux: threshold mux, one of four levels onto VTH (hand-written)
+.subckt tacora_mux VDDA VSS VPTAT VNTC VPTAT2 VNTC2 SEL SSEL VTH
 
-* ---- SWITCHES ------------------------------------------------------------------------------
-* PMOS 0.15/0.5 um: long-channel |VT| passes the 0.5 V low end at slow, 1.08 V, 0 C. NMOS 0.15/0.13 um:
-* short, because its on gate tunnels into the selected level in proportion to its area.
-* PTAT gate: on while enp = 1 (enpb = 0)
-XNP VPTAT enp VTH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPP VPTAT enpb VTH VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* NTC gate: on while enn = 1 (ennb = 0)
-XNN VNTC enn VTH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN VNTC ennb VTH VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ---- T-SWITCHES ----------------------------------------------------------------------------------
+* Each path is two stacked PMOS with the middle node held at VSS when off, as in tacora_tmux. Off, the PMOS
+* then sit at VSG = V(level) - VDDA and V(VTH) - VDDA, both below zero, even with a powered-down level at
+* VSS beside the selected one. The hold NMOS returns to the path's enable line, so that while on it sits at
+* VGS = -V(level) and draws nothing from the level.
+* PMOS 0.15/0.3 um: 3.4 Mohm each at 0.5 V, ss, 1.08 V, 0 C (12.8 Mohm at L = 0.13 um). At fast-hot each
+* draws 0.45 to 1.8 pA of gate current from a 0.5 to 0.8 V level. Hold NMOS 0.15/0.13 um, least leakage.
+* sensor 1 PTAT, gate gp, middle mp
+XPA mp gp VPTAT VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPB VTH gp mp VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPH mp gp enp VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* sensor 1 NTC
+XNA mn gn VNTC VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNB VTH gn mn VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNH mn gn enn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* sensor 2 PTAT
+XP2A mp2 gp2 VPTAT2 VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2B VTH gp2 mp2 VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2H mp2 gp2 enp2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* sensor 2 NTC
+XN2A mn2 gn2 VNTC2 VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN2B VTH gn2 mn2 VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN2H mn2 gn2 enn2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ---- BREAK-BEFORE-MAKE DECODE ---------------------------------------------------------------
-* Minimum static CMOS; PMOS at L = 0.5 um leak about four times less at VSG = 0 than short ones.
-* selb = not SEL
-XI0N selb SEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI0P selb SEL VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* enp = NOR(SEL, onn): PTAT may turn on only once the NTC gate is confirmed off
-XR1N1 enp SEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR1N2 enp onn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR1P1 r1 SEL VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR1P2 enp onn r1 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* enpb = not enp (PTAT PMOS gate); onp = enpb inverted three times, high until enpb is near VDDA
-XI1N enpb enp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI1P enpb enp VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* dp1: high threshold (a short PMOS against two stacked NMOS)
-XD1N1 dp1 enpb dps VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD1N2 dps enpb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD1P dp1 enpb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD2N dp2 dp1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD2P dp2 dp1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI2N onp dp2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI2P onp dp2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* enn = NOR(selb, onp): NTC may turn on only once the PTAT gate is confirmed off
-XR2N1 enn selb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR2N2 enn onp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR2P1 r2 selb VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR2P2 enn onp r2 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* ennb = not enn (NTC PMOS gate); onn = ennb inverted three times (dn1, dn2), as for onp (dn1 high threshold)
-XI3N ennb enn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI3P ennb enn VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD3N1 dn1 ennb dns VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD3N2 dns ennb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD3P dn1 ennb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD4N dn2 dn1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD4P dn2 dn1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI4N onn dn2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XI4P onn dn2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ---- DECODE --------------------------------------------------------------------------------------
+* Minimum static CMOS. NMOS 0.15/0.13 um leak least (0.29 nA off at fast-hot, 3.3 nA at L = 0.5 um); PMOS
+* 0.15/0.5 um leak 0.07 nA, against 0.40 nA at L = 0.13 um. The gates of the three off paths are held high
+* against stacked pull-downs and most other nodes sit low: 2.4 to 2.9 nA in all at fast-hot.
+xisel SEL selb VDDA VSS tacora_mux_inv
+xissel SSEL sselb VDDA VSS tacora_mux_inv
+
+* ---- BREAK-BEFORE-MAKE ---------------------------------------------------------------------------
+* A switch gate falls (path on) only while its path is selected and the other three are confirmed off
+xgp offn offp2 offn2 selb sselb gp VDDA VSS tacora_mux_nand5
+xgn offp offp2 offn2 SEL sselb gn VDDA VSS tacora_mux_nand5
+xgp2 offp offn offn2 selb SSEL gp2 VDDA VSS tacora_mux_nand5
+xgn2 offp offn offp2 SEL SSEL gn2 VDDA VSS tacora_mux_nand5
+* path enables, high while the gate is below about 0.55 V; each also returns its path's hold
+xenp gp enp VDDA VSS tacora_mux_sense
+xenn gn enn VDDA VSS tacora_mux_sense
+xenp2 gp2 enp2 VDDA VSS tacora_mux_sense
+xenn2 gn2 enn2 VDDA VSS tacora_mux_sense
+* confirmations, high once the path is off
+xoffp enp offp VDDA VSS tacora_mux_confirm
+xoffn enn offn VDDA VSS tacora_mux_confirm
+xoffp2 enp2 offp2 VDDA VSS tacora_mux_confirm
+xoffn2 enn2 offn2 VDDA VSS tacora_mux_confirm
 .ends tacora_mux
+
+* ---- DECODE GATES ---------------------------------------------------------------------------------
+.subckt tacora_mux_inv A Y VDDA VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP Y A VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends tacora_mux_inv
+
+* A is nearest Y: the confirmations arrive last
+.subckt tacora_mux_nand5 A B C D E Y VDDA VSS
+XN1 Y A n1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN2 n1 B n2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN3 n2 C n3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN4 n3 D n4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN5 n4 E VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP1 Y A VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2 Y B VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP3 Y C VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP4 Y D VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP5 Y E VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends tacora_mux_nand5
+
+* Inverter with a raised threshold, 0.55 V at the three corners: two stacked NMOS against the PMOS
+.subckt tacora_mux_sense A Y VDDA VSS
+XN1 Y A ns VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN2 ns A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP Y A VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends tacora_mux_sense
+
+* Inverter with a slow rise. The long PMOS delays the confirmation, because the enable falls while the gate,
+* at 0.55 V, is still below the highest levels. From one path's gate rising past its ends' voltage to the next
+* gate falling past its own there are 1.1 to 2.1 ns, against 0.4 to 0.8 ns with L = 0.5 um.
+.subckt tacora_mux_confirm A Y VDDA VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP Y A VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends tacora_mux_confirm

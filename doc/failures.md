@@ -410,6 +410,35 @@ gmin stepping then completes at the three corners and the five crossings. A hint
 failed at slow_cold_high. Letting TEN reset the test mux's break-before-make gates gave the same operating
 point and still needed the transient fallback at slow_cold without the hint, so the cell is unchanged.
 
+## tacora_mux with four inputs (trial decks)
+
+The four-input threshold mux takes a second sensing head's VPTAT2 and VNTC2 on T-switches. Each level was a
+DC source behind 10 Mohm (PTAT) or 1 Mohm (NTC), with 30 fF on VTH and 2 pF on the second head's levels.
+
+**The first decode drew 6.9 nA at fast_hot.** It had a NOR4 enable, an inverter driver and the old
+three-stage confirmation for each path. A NOR4 whose output is high leaks through four off NMOS (1.24 nA),
+and the confirmations of the three off paths drew 0.79 nA each. Fix: each switch gate is a NAND5 of the
+selection and the other paths' confirmations, so that the off gates are held high against stacked
+pull-downs, and the confirmation is one raised-threshold inverter and one inverter. The mux draws 2.4 to
+2.9 nA at fast_hot, depending on the selection.
+
+**Break-before-make gaps of 0.4 to 0.8 ns.** Measured from the old gate rising past the higher of its path's
+two ends to the new gate falling past its own, over the twelve changes of selection at three corners. The
+raised-threshold stage switches at 0.55 V, below the highest levels. Fix: the confirmation's PMOS is 2 um
+long, which gives 1.1 to 2.1 ns.
+
+**ngspice stopped with 'timestep too small' on node xm.mp at tt.** It happened at the change from sensor 1's
+PTAT to sensor 2's NTC, with SEL and SSEL rising together, on the NAND5 decode with a 0.5 um confirmation
+PMOS, with chgtol=1e-16 alone and a 200 ns step limit. With trtol=1 as well, with a 1 us or 20 ns limit, or
+without chgtol, the same deck ran. The final cell ran at the three corners with chgtol alone and with trtol
+and chgtol, and at tt and fast_hot with neither. The cause is not found.
+
+**VTH takes up to 123 us, not 20 us, to settle onto VPTAT2 (open).** After a change onto VPTAT2, VTH is 0.20
+to 1.07 mV from the source 20 us later at each corner, and within 10 uV after 79 to 123 us. No passive mux can
+meet 10 uV at 20 us there, because VTH's 30 fF shares its charge with the 2 pF on VPTAT2, which recovers
+through 10 Mohm with a 20 us time constant. With no load on VTH the mux's own charge leaves 49 to 76 uV at 20
+us (slow_cold). Changes onto the other levels settle within 10 uV in 0.3 to 12 us.
+
 ## tacora_cmp and tacora_ramp (trial decks)
 
 **Threshold disturbed by 5 mV at each crossing.** With INN on the mirror's output side the tail followed
