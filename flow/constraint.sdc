@@ -17,21 +17,22 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks tick]
 # every other flop, and its recovery and removal are timed against clk.
 set_false_path -from [get_ports rst_n]
 
-# ten and tsel are static test pins, and en the host's power enable, each read through a synchronizer.
-set_false_path -from [get_ports {ten tsel[*] en}]
+# ten, tsel and tsel2 are static test pins, en the host's power enable and sensors its choice of sensors,
+# each read through a synchronizer.
+set_false_path -from [get_ports {ten tsel[*] tsel2 en sensors[*]}]
 
 # ---- OUTPUTS ----
-set host_outputs [get_ports {n_ptat[*] n_ntc[*] valid stall ovf}]
+set host_outputs [get_ports {n_ptat[*] n_ntc[*] sensor valid stall ovf}]
 set_output_delay -max [expr 0.2 * $clk_period] -clock clk $host_outputs
 set_output_delay -min 0.0 -clock clk $host_outputs
 
-# sel_ntc switches the analog threshold mux and has no clocked receiver. The mux settles within the
-# discarded first tick period of each phase, so the path is not timed.
-set_false_path -to [get_ports sel_ntc]
+# sel_ntc and ssel switch the analog muxes and have no clocked receiver. The muxes settle within the
+# discarded first tick period of each phase, so the paths are not timed.
+set_false_path -to [get_ports {sel_ntc ssel}]
 
-# en_a powers the analog blocks up and down and has no clocked receiver. No tick is taken for WAKE
-# clocks after it rises, so the path is not timed.
-set_false_path -to [get_ports en_a]
+# en_a and en2_a power the analog blocks and core 2 up and down and have no clocked receiver. No tick is
+# taken for WAKE or WAKE2 clocks after they rise, so the paths are not timed.
+set_false_path -to [get_ports {en_a en2_a}]
 
 # ---- DERATE ----
 set_timing_derate -early 0.95

@@ -18,8 +18,8 @@ module tacora_seq_tb;
   int fails = 0;
 
   tacora_seq #(.PERIODS(4), .SETTLE(1)) dut (
-      .clk, .rst_n, .en(1'b1), .tick, .ten(1'b0), .tsel(2'b00),
-      .en_a, .sel_ntc, .n_ptat, .n_ntc, .valid, .stall, .ovf);
+      .clk, .rst_n, .en(1'b1), .tick, .ten(1'b0), .tsel(2'b00), .tsel2(1'b0), .sensors(2'b01),
+      .en_a, .en2_a(), .sel_ntc, .ssel(), .sensor(), .n_ptat, .n_ntc, .valid, .stall, .ovf);
 
   always #(TCLK / 2) clk = ~clk;
 

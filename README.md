@@ -55,8 +55,8 @@ of the whole circuit runs on the extracted core.
 | TSEL1:0 | in | VDDA | 00 PTAT, 01 NTC, 10 test current ITST, 11 none |
 | ATEST | analog out | | test pin, for a 10 pF, 10 Gohm tester load |
 
-The sequencer `tacora_seq` (rtl/) has clk, rst_n, en, tick, ten, tsel[1:0] in and en_a, sel_ntc,
-n_ptat[15:0], n_ntc[15:0], valid, stall, ovf out. The host drives en. After en rises the sequencer waits
+The sequencer `tacora_seq` (rtl/) has clk, rst_n, en, tick, ten, tsel[1:0], tsel2, sensors[1:0] in and
+en_a, en2_a, sel_ntc, ssel, sensor, n_ptat[15:0], n_ntc[15:0], valid, stall, ovf out. The host drives en. After en rises the sequencer waits
 WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before it counts (doc/sequencer.md).
 
 ## Results

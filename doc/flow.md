@@ -36,11 +36,12 @@ routing 133 s against 46 to 49 s.
 | tick against clk | asynchronous clock groups | the toggle flop is read through the two-flop synchronizer |
 | rst_n | false path | it comes from the host with no relation to clk, and reaches only the reset synchronizer and the tick toggle flop |
 | internal reset, the reset synchronizer's output | timed against clk, recovery and removal | it resets every clk-domain flop |
-| ten, tsel | false path | static test pins, read through a synchronizer |
+| ten, tsel, tsel2 | false path | static test pins, read through a synchronizer |
 | en | false path | the host's power enable, read through a synchronizer of its own |
-| n_ptat, n_ntc, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
-| sel_ntc | false path | it switches the analog threshold mux, which settles within the discarded first tick period of a phase |
-| en_a | false path | it powers the analog blocks up and down, and no tick is taken for WAKE clocks after it rises |
+| sensors | false path | the host's choice of sensors, read through a synchronizer of its own |
+| n_ptat, n_ntc, sensor, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
+| sel_ntc, ssel | false path | they switch the analog muxes, which settle within the discarded first tick period of a phase |
+| en_a, en2_a | false path | they power the analog blocks and core 2 up and down, and no tick is taken for WAKE or WAKE2 clocks after they rise |
 
 OpenSTA reports recovery and removal in the path group asynchronous, and slack_ns takes that group in with
 the others. In the netlists of F2 and F3 rst_n passes its input buffer to the reset pins of the two
