@@ -99,6 +99,13 @@ gave the same violations, a worst hold slack of 0.114 ns (fast) and 794 cells wi
 of 190.8 x 190.8 um. F1, on the sequencer before its window and test-mode abort, had 605 cells with 108
 flip-flops on a die of 176.3 x 176.3 um. The utilization target sizes the die from the cell area.
 
+Run F4, `signoff sim signoff/tacora.toml flow -j 2 --out build/flow_run` on commit a9c230a (the sequencer
+with two sensors), took 111 s with 2 threads. It gave the same violations (0, with 15 density and coverage
+items apart), a worst setup slack of 198.867 ns (slow) and a worst hold slack of 0.112 ns (fast). Its final
+netlist holds 938 cells without fill, 156 of them flip-flops, on a die of 204.4 x 204.4 um. The second
+sensor adds 21 flip-flops: the synchronizer of sensors, the three stages of tsel2 beside ten and tsel, en2_a,
+core 2's 11-bit wait counter, ssel and sensor.
+
 ## Not covered
 
 - The flow's LVS is not run: it fails as installed on this kit.

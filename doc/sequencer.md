@@ -294,6 +294,9 @@ edge case then fails.
 | the bench of commit 434cb70 on copies of its sequencer with one change each (Icarus, seed 1): no wake-up wait; the wait loaded as WAKE, without the synchronizer's two clocks; loaded one clock longer; no TEST_WAIT on a wake-up with ten high; stall running while powered down; valid kept at power-down; the phase's tick count kept at power-down; en through one flop | failures 26, 2, 1, 3, 10, 24, 32 and 24 |
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit 5cc7df3, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
 | CI run R8 (README) on commit 3b017b1, WAKE = 560, with the analog blocks' power-down and the curvature term | logic_bench 0 failures of 530 checks, logic_reset 0 unknowns, window_low_bound caught; convert count_err_clk 0.60 to 0.80, trim_err_c 0.003 to 0.135 C, model_err_c 0.033 to 0.082 C, no step retries |
+| `signoff sim signoff/tacora.toml rtl -j 1 --out build/rtl_run` on commit a9c230a (two sensors, WAKE2 = 1600) | checks 973, failures 0, reset_samples 80,008, unknowns 0; logic_bench and logic_reset met |
+| the fault's patch applied to a copy of rtl/, benches/ and model/ of commit a9c230a, `python3 benches/rtl.py` | checks 939, failures 5, all in the window edge case |
+| the bench of commit a9c230a on copies of its sequencer with one change each (Icarus, seed 1): no WAKE2 wait; core 2 not woken before its conversion; no test-mode hold of en2_a; tsel2 left out of the test pin change; sensor not updated; en2_a not gated by en; no turn to the other sensor; an abort passing to the other sensor; core 2's wait loaded one clock shorter; loaded one clock longer | failures 4, 7, 4, 11, 13, 13, 8, 5, 2 and 1 |
 
 In CI run R4 (README, commit 99c4d03) signoff planted the fault and logic_bench failed, so the fault was
 caught, while the bench without it gave 217 checks and 0 failures.
