@@ -36,11 +36,12 @@ routing 133 s against 46 to 49 s.
 | tick against clk | asynchronous clock groups | the toggle flop is read through the two-flop synchronizer |
 | rst_n | false path | it comes from the host with no relation to clk, and reaches only the reset synchronizer and the tick toggle flop |
 | internal reset, the reset synchronizer's output | timed against clk, recovery and removal | it resets every clk-domain flop |
-| ten, tsel | false path | static test pins, read through a synchronizer |
+| ten, tsel, tsel2 | false path | static test pins, read through a synchronizer |
 | en | false path | the host's power enable, read through a synchronizer of its own |
-| n_ptat, n_ntc, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
-| sel_ntc | false path | it switches the analog threshold mux, which settles within the discarded first tick period of a phase |
-| en_a | false path | it powers the analog blocks up and down, and no tick is taken for WAKE clocks after it rises |
+| sensors | false path | the host's choice of sensors, read through a synchronizer of its own |
+| n_ptat, n_ntc, sensor, valid, stall, ovf | output delay 50 ns (max), 0 ns (min) against clk | the host reads them on the same clock |
+| sel_ntc, ssel | false path | they switch the analog muxes, which settle within the discarded first tick period of a phase |
+| en_a, en2_a | false path | they power the analog blocks and core 2 up and down, and no tick is taken for WAKE or WAKE2 clocks after they rise |
 
 OpenSTA reports recovery and removal in the path group asynchronous, and slack_ns takes that group in with
 the others. In the netlists of F2 and F3 rst_n passes its input buffer to the reset pins of the two
@@ -97,6 +98,13 @@ signoff/tacora.toml flow --out build/sim_flow` on commit 251dfe8 (the sequencer 
 gave the same violations, a worst hold slack of 0.114 ns (fast) and 794 cells with 133 flip-flops on a die
 of 190.8 x 190.8 um. F1, on the sequencer before its window and test-mode abort, had 605 cells with 108
 flip-flops on a die of 176.3 x 176.3 um. The utilization target sizes the die from the cell area.
+
+Run F4, `signoff sim signoff/tacora.toml flow -j 2 --out build/flow_run` on commit a9c230a (the sequencer
+with two sensors), took 111 s with 2 threads. It gave the same violations (0, with 15 density and coverage
+items apart), a worst setup slack of 198.867 ns (slow) and a worst hold slack of 0.112 ns (fast). Its final
+netlist holds 938 cells without fill, 156 of them flip-flops, on a die of 204.4 x 204.4 um. The second
+sensor adds 21 flip-flops: the synchronizer of sensors, the three stages of tsel2 beside ten and tsel, en2_a,
+core 2's 11-bit wait counter, ssel and sensor.
 
 ## Not covered
 
