@@ -11,6 +11,7 @@ ven en_s 0 pwl(0 0 1u 0 1.01u {vdd} 131u {vdd} 131.01u 0 141u 0 141.01u {vdd} 27
 ren en_s en 1k
 xs vdda 0 en ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
+.include remote_off.inc
 
 * STEP CONTROL
 * The edges are the sources' breakpoints, and the truncation error holds the steps short through the wake's

@@ -2,6 +2,7 @@
 vdda vdda 0 {vdd}
 xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
+.include remote_off.inc
 
 * TEST CURRENT INTO VPG
 * The core has no break point, so the loop is opened by Blackman's relation: with G1 and G34 held at AC

@@ -1,6 +1,6 @@
 * model_loop: comparator and ramp, one whole period at each level at 0, 27 and 70 C, for the error model
 vdda vdda 0 {vdd}
-xm vdda 0 vptat vptat sel vth tacora_mux
+xm vdda 0 vptat vptat 0 0 sel 0 vth tacora_mux
 xc vdda 0 vdda inp vth icmp cmpo tacora_cmp
 xr vdda 0 vdda vramp cmpo_r tick tacora_ramp
 

@@ -11,11 +11,15 @@ vtmux vdda_tmux 0 {vdd}
 * CIRCUIT
 * tacora_top (spice/tacora_top.spice) written out, so that each block has its own supply
 xsense vdda_sense 0 en_a TEN vptat vntc vramp icmp itst tacora_sense
-xmux vdda_mux 0 vptat vntc sel_a vth tacora_mux
+xmux vdda_mux 0 vptat vntc VPTAT2 VNTC2 sel_a ssel_a vth tacora_mux
 xcmp vdda_cmp 0 en_a vramp vth icmp cmpo tacora_cmp
 xramp vdda_ramp 0 en_a vramp cmpo tick_a tacora_ramp
-xtmux vdda_tmux 0 vptat vntc itst TEN TSEL0 TSEL1 ATEST tacora_tmux
+xtmux vdda_tmux 0 vptat vntc itst VPTAT2 VNTC2 ITST2 TEN TSEL0 TSEL1 TSEL2 ATEST tacora_tmux
+xfp VPTAT2 0 cap_cmim w=36.5u l=36.5u
+xfn VNTC2 0 cap_cmim w=36.5u l=36.5u
 xbsel sel_a SEL VDDD 0 sg13g2_buf_1
+xbssel ssel_a SSEL VDDD 0 sg13g2_buf_1
+xben2 EN2 EN2IN VDDD 0 sg13g2_buf_1
 xben en_a EN VDDD 0 sg13g2_buf_1
 xbtick TICK tick_a VDDD 0 sg13g2_buf_1
 xwp vptat 0 cparasitic c=30f
@@ -26,6 +30,7 @@ xwi icmp 0 cparasitic c=10f
 xwc cmpo 0 cparasitic c=10f
 xwk tick_a 0 cparasitic c=15f
 xws sel_a 0 cparasitic c=15f
+xwss ssel_a 0 cparasitic c=15f
 xwe en_a 0 cparasitic c=20f
 xwx itst 0 cparasitic c=20f
 
@@ -35,12 +40,19 @@ xwx itst 0 cparasitic c=20f
 ven en_s 0 pwl(0 {vddd} 20u {vddd} 20.002u 0)
 ren en_s EN 1k
 rsel SEL 0 10k
+rssel SSEL 0 10k
+rts2 TSEL2 0 10k
+ren2 EN2IN 0 10k
 rten TEN 0 10k
 rts0 TSEL0 0 10k
 rts1 TSEL1 0 10k
 xtickb tick_b TICK VDDD 0 sg13g2_buf_1
 cat ATEST 0 10p
 rat ATEST 0 10g
+* the remote head, powered down with Tacora: its levels near VSS, ITST2 cut
+rp2 VPTAT2 0 1g
+rn2 VNTC2 0 1g
+ri2 ITST2 0 1g
 
 * START
 * The ramp starts from 0 V, so that the comparator's first stage is not left at its balance: from a free

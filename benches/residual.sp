@@ -2,6 +2,7 @@
 vdda vdda 0 {vdd}
 xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
+.include remote_off.inc
 
 * The paths into the core are read through device probes, which only the schematic has (signoff sim ...
 * --schematic, make residual). Each path is the sum of the magnitudes of the channel, gate and junction

@@ -837,7 +837,7 @@ module tacora_seq_tb;
     check(odd_edges == odd, $sformatf("%0d other edges of en2_a", odd_edges - odd));
   endtask
 
-  // sensors turns to sensor 2 alone three ticks before an NTC phase of sensor 1 ends, with core 2 down.
+  // sensors turns to sensor 2 alone about one tick before an NTC phase of sensor 1 ends, with core 2 down.
   // en2_a rises within three clocks, sensor 2's conversion follows directly, and its PTAT span starts at
   // the first tick WAKE2 clocks after en2_a rose. Ticks of sensor 2 come before that, so the wait is
   // tested. Core 2 then stays up.
@@ -849,7 +849,7 @@ module tacora_seq_tb;
     wait_conversions(2, 40.0);
     check(ssel === 1'b0 && en2_a === 1'b0, $sformatf("ssel %b en2_a %b with sensor 1 alone", ssel, en2_a));
     wait_phase(1'b1, 20.0);
-    while (dut.nticks < settle + periods - 3) @(posedge tick);
+    while (dut.nticks < settle + periods - 2) @(posedge tick);
     #(10000.0);
 
     t_change = $realtime;

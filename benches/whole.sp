@@ -36,15 +36,26 @@ Rens en_s en_h 100
 Xenb en_b en_h VDDD 0 sg13g2_buf_1
 
 * TEST PINS
-* TEN, TSEL0, TSEL1 tied low; ATEST with the off-chip pin load
+* TEN, TSEL0, TSEL1, TSEL2 tied low; ATEST with the off-chip pin load
 Rten TEN 0 10k
 Rts0 TSEL0 0 10k
 Rts1 TSEL1 0 10k
+Rts2 TSEL2 0 10k
 Cat ATEST 0 10p
 Rat ATEST 0 10G
 
+* SENSORS
+* The host converts sensor 1 alone (sensors = 01). The remote head is powered down with EN2 low: its levels
+* sit near VSS at the mux, the off paths' worst case.
+Vsens1 sens1 0 0
+Vsens0 sens0 0 {vddd}
+Rp2 VPTAT2 0 1G
+Rn2 VNTC2 0 1G
+Ri2 ITST2 0 1G
+Cen2 EN2 0 10f
+
 * CIRCUIT
-Xtop VDDA VDDD 0 EN TEN TSEL0 TSEL1 ATEST SEL TICK tacora_top
+Xtop VDDA VDDD 0 EN TEN TSEL0 TSEL1 TSEL2 ATEST SEL SSEL TICK EN2IN EN2 VPTAT2 VNTC2 ITST2 tacora_top
 
 * TICK loaded by a kit buffer input, whose output goes to the logic
 Xtickb tick_b TICK VDDD 0 sg13g2_buf_1
@@ -52,12 +63,13 @@ Xtickb tick_b TICK VDDD 0 sg13g2_buf_1
 * LOGIC
 * Digital nodes carry a d_ prefix: SPICE names are case-blind, and a digital tick would be the analog TICK.
 * The sequencer's outputs are in the order of tacora_seq_cosim's vectors, MSB first.
-Ain [rst_b en_b tick_b TEN TSEL1 TSEL0] [d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0] tologic
+Ain [rst_b en_b tick_b TEN TSEL1 TSEL0 TSEL2 sens1 sens0] [d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0 d_tsel2
++ d_sensors1 d_sensors0] tologic
 * One threshold at vddd/2: a bridge with in_low < in_high passes 'x' while its input is between them, and
 * 0->x->1 is two rising edges to the logic (the tick toggle would flip twice).
 .model tologic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
-Aseq [d_clk d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0]
-+ [d_en_a d_sel_ntc d_valid d_stall d_ovf
+Aseq [d_clk d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0 d_tsel2 d_sensors1 d_sensors0]
++ [d_en_a d_sel_ntc d_valid d_stall d_ovf d_en2_a d_ssel d_sensor
 + d_np15 d_np14 d_np13 d_np12 d_np11 d_np10 d_np9 d_np8 d_np7 d_np6 d_np5 d_np4 d_np3 d_np2 d_np1 d_np0
 + d_nn15 d_nn14 d_nn13 d_nn12 d_nn11 d_nn10 d_nn9 d_nn8 d_nn7 d_nn6 d_nn5 d_nn4 d_nn3 d_nn2 d_nn1 d_nn0] seq
 * ngspice lower-cases the deck, quoted strings too: the image is named relative to the run folder
@@ -65,9 +77,13 @@ Aseq [d_clk d_rst_n d_en d_tick d_ten d_tsel1 d_tsel0]
 Asel [d_sel_ntc] [sel_a] tosel
 .model tosel dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 Rsel sel_a SEL 100
-* en_a with the same edges as SEL
+* en_a, ssel and en2_a with the same edges as SEL
 Aen [d_en_a] [en_o] tosel
 Ren en_o EN 100
+Assel [d_ssel] [ssel_o] tosel
+Rssel ssel_o SSEL 100
+Aen2 [d_en2_a] [en2_o] tosel
+Ren2 en2_o EN2IN 100
 * valid as a 0/1 V node, only to stop the run
 Aval [d_valid] [valid_a] toval
 .model toval dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
@@ -84,7 +100,7 @@ save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
 stop when v(valid_a) > 0.5
 tran 5e-7 2e-3 0 $&tmax
 wrdata run.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
-eprvcd d_en_a d_sel_ntc d_valid d_stall d_ovf
+eprvcd d_en_a d_sel_ntc d_valid d_stall d_ovf d_en2_a d_ssel d_sensor
 + d_np15 d_np14 d_np13 d_np12 d_np11 d_np10 d_np9 d_np8 d_np7 d_np6 d_np5 d_np4 d_np3 d_np2 d_np1 d_np0
 + d_nn15 d_nn14 d_nn13 d_nn12 d_nn11 d_nn10 d_nn9 d_nn8 d_nn7 d_nn6 d_nn5 d_nn4 d_nn3 d_nn2 d_nn1 d_nn0 > run.vcd
 quit

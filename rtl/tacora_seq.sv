@@ -13,9 +13,9 @@ module tacora_seq #(
     // A level recovers through its 10 Mohm source into the test pin's 10 pF in about 1.5 ms.
     parameter int TEST_WAIT  = 6000,  // clocks waited after a change of ten, tsel or tsel2
     parameter int WAKE       = 560,   // clocks from the rise of en_a to the first tick taken (140 us)
-    // WAKE2 covers core 2's wake-up and the charging of its 2 pF level filters. No bench has measured
-    // that yet, and the value will be set from one.
-    parameter int WAKE2      = 1600,  // clocks from the rise of en2_a to sensor 2's first tick taken (400 us)
+    // Core 2's levels reach the mux within 10 uV of their end value 97 us after en2_a at most, through the
+    // route into their 2 pF filters (wake2 bench); WAKE2 holds 1.5 times that, as WAKE does for core 1.
+    parameter int WAKE2      = 640,   // clocks from the rise of en2_a to sensor 2's first tick taken (160 us)
     parameter int STALL_LOG2 = 12     // stall after 2^STALL_LOG2 clocks with no tick, above PERIOD_MAX
 ) (
     input  logic        clk,     // 4 MHz

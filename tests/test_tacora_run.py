@@ -387,11 +387,13 @@ def card(cards, start):
 def test_deck_nodes_and_files_match_the_reader():
     cards = deck_cards(tr.DECK.read_text())
     assert cards[0] == ".include run.inc"
-    outputs = ["d_en_a", "d_sel_ntc", "d_valid", "d_stall", "d_ovf"] + tr.NP_BITS + tr.NN_BITS
+    outputs = (["d_en_a", "d_sel_ntc", "d_valid", "d_stall", "d_ovf", "d_en2_a", "d_ssel", "d_sensor"]
+               + tr.NP_BITS + tr.NN_BITS)
     aseq = card(cards, "aseq ").split("]")
     assert aseq[1].replace("[", "").split() == outputs
     assert aseq[0].replace("aseq [", "").split() == ["d_clk", "d_rst_n", "d_en", "d_tick", "d_ten",
-                                                     "d_tsel1", "d_tsel0"]
+                                                     "d_tsel1", "d_tsel0", "d_tsel2", "d_sensors1",
+                                                     "d_sensors0"]
     vcd = card(cards, "eprvcd ").split()
     assert vcd[1:-2] == outputs and vcd[-2:] == [">", "run.vcd"]
     # tools/datasheet.py reads the same five columns

@@ -50,10 +50,20 @@ of the whole circuit runs on the extracted core.
 | VSS | ground | | |
 | EN | in | VDDD | power enable from the sequencer's en_a, high = on; low powers every analog block down |
 | SEL | in | VDDD | phase select from the sequencer: 0 PTAT, 1 NTC |
+| SSEL | in | VDDD | sensor select from the sequencer: 0 sensor 1, 1 the remote head |
 | TICK | out | VDDD | one pulse (0.4..0.9 us) at the end of each ramp |
-| TEN | in | VDDA | test enable pin: puts a source on ATEST |
+| TEN | in | VDDA | test enable pin: puts a source on ATEST; also the remote head's TEN |
 | TSEL1:0 | in | VDDA | 00 PTAT, 01 NTC, 10 test current ITST, 11 none |
+| TSEL2 | in | VDDA | test mux sensor: 0 sensor 1, 1 the remote head |
 | ATEST | analog out | | test pin, for a 10 pF, 10 Gohm tester load |
+| EN2IN | in | VDDD | the remote head's enable from the sequencer's en2_a |
+| EN2 | out | VDDD | EN2IN through a kit buffer, to the remote head's EN |
+| VPTAT2, VNTC2 | analog in | | the remote head's levels over the route, each with a 2 pF cap_cmim to VSS here |
+| ITST2 | analog in | | the remote head's test current |
+
+The remote head is a second tacora_sense, the same drawn cell, placed beside the laser driver up to 1 mm
+away. Its VRAMP and ICMP outputs stay open. The route is specified in doc/datasheet.md and modelled in the
+benches by benches/route.inc.
 
 The sequencer `tacora_seq` (rtl/) has clk, rst_n, en, tick, ten, tsel[1:0], tsel2, sensors[1:0] in and
 en_a, en2_a, sel_ntc, ssel, sensor, n_ptat[15:0], n_ntc[15:0], valid, stall, ovf out. The host drives en. After en rises the sequencer waits
