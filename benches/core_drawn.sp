@@ -15,7 +15,7 @@ xs vdda 0 en ten vptat vntc vramp icmp_s itst tacora_sense
 vicmp icmp_s icmp 0
 xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
 xm vdda 0 vptat vntc 0 vth tacora_mux
-xt vdda 0 vptat vntc itst ten 0 0 atest tacora_tmux
+xt vdda 0 vptat vntc itst 0 0 0 ten 0 0 0 atest tacora_tmux
 vramp vramp 0 0.4
 ratest atest 0 10g
 catest atest 0 10p

@@ -3,7 +3,7 @@
 vicmp icmp_s icmp 0
 xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
 xm vdda 0 vptat vntc sel vth tacora_mux
-xt vdda 0 vptat vntc itst ten tsel0 tsel1 atest tacora_tmux
+xt vdda 0 vptat vntc itst 0 0 0 ten tsel0 tsel1 0 atest tacora_tmux
 
 * Ramp node at mid-ramp
 vramp vramp 0 0.4

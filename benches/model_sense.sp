@@ -3,7 +3,7 @@ vdda vdda 0 {vdd}
 xm vdda 0 vptat vntc sel vth tacora_mux
 xc vdda 0 vdda inp vth icmp cmpo tacora_cmp
 xr vdda 0 vdda vramp cmpo tick tacora_ramp
-xt vdda 0 vptat vntc itst ten tsel0 tsel1 atest tacora_tmux
+xt vdda 0 vptat vntc itst 0 0 0 ten tsel0 tsel1 0 atest tacora_tmux
 xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 
 * WIRE LOADS AS IN TACORA_TOP

@@ -14,7 +14,7 @@ xsense vdda_sense 0 en_a TEN vptat vntc vramp icmp itst tacora_sense
 xmux vdda_mux 0 vptat vntc sel_a vth tacora_mux
 xcmp vdda_cmp 0 en_a vramp vth icmp cmpo tacora_cmp
 xramp vdda_ramp 0 en_a vramp cmpo tick_a tacora_ramp
-xtmux vdda_tmux 0 vptat vntc itst TEN TSEL0 TSEL1 ATEST tacora_tmux
+xtmux vdda_tmux 0 vptat vntc itst 0 0 0 TEN TSEL0 TSEL1 0 ATEST tacora_tmux
 xbsel sel_a SEL VDDD 0 sg13g2_buf_1
 xben en_a EN VDDD 0 sg13g2_buf_1
 xbtick TICK tick_a VDDD 0 sg13g2_buf_1
@@ -48,6 +48,7 @@ rat ATEST 0 10g
 * The decoders start as in the testmux bench.
 .ic v(vramp)=0
 .nodeset v(xmux.enp)={vdd} v(xmux.enn)=0 v(xtmux.gp)={vdd} v(xtmux.gn)={vdd} v(xtmux.gi)={vdd}
+.nodeset v(xtmux.gp2)={vdd} v(xtmux.gn2)={vdd} v(xtmux.gi2)={vdd}
 .option trtol=1 chgtol=1e-16
 .csparam vsupply={vdd}
 

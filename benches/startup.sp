@@ -6,7 +6,7 @@ xs1 vdd1 0 vdd1 0 vptat1 vntc1 vramp1 icmp1_s itst1 tacora_sense
 vic1 icmp1_s icmp1 0
 xc1 vdd1 0 vdd1 vramp1 vth1 icmp1 cmpo1 tacora_cmp
 xm1 vdd1 0 vptat1 vntc1 0 vth1 tacora_mux
-xt1 vdd1 0 vptat1 vntc1 itst1 0 0 0 atest1 tacora_tmux
+xt1 vdd1 0 vptat1 vntc1 itst1 0 0 0 0 0 0 0 atest1 tacora_tmux
 cr1 vramp1 0 2p
 ra1 atest1 0 10g
 
@@ -19,7 +19,7 @@ xs2 vdd2 0 en2 0 vptat2 vntc2 vramp2 icmp2_s itst2 tacora_sense
 vic2 icmp2_s icmp2 0
 xc2 vdd2 0 en2 vramp2 vth2 icmp2 cmpo2 tacora_cmp
 xm2 vdd2 0 vptat2 vntc2 0 vth2 tacora_mux
-xt2 vdd2 0 vptat2 vntc2 itst2 0 0 0 atest2 tacora_tmux
+xt2 vdd2 0 vptat2 vntc2 itst2 0 0 0 0 0 0 0 atest2 tacora_tmux
 cr2 vramp2 0 2p
 ra2 atest2 0 10g
 
@@ -29,7 +29,7 @@ xs3 vdd3 0 vdd3 0 vptat3 vntc3 vramp3 icmp3_s itst3 tacora_sense
 vic3 icmp3_s icmp3 0
 xc3 vdd3 0 vdd3 vramp3 vth3 icmp3 cmpo3 tacora_cmp
 xm3 vdd3 0 vptat3 vntc3 0 vth3 tacora_mux
-xt3 vdd3 0 vptat3 vntc3 itst3 0 0 0 atest3 tacora_tmux
+xt3 vdd3 0 vptat3 vntc3 itst3 0 0 0 0 0 0 0 atest3 tacora_tmux
 cr3 vramp3 0 2p
 ra3 atest3 0 10g
 
@@ -40,7 +40,7 @@ xs4 vdd4 0 vdd4 0 vptat4 vntc4 vramp4 icmp4_s itst4 tacora_sense
 vic4 icmp4_s icmp4 0
 xc4 vdd4 0 vdd4 vramp4 vth4 icmp4 cmpo4 tacora_cmp
 xm4 vdd4 0 vptat4 vntc4 0 vth4 tacora_mux
-xt4 vdd4 0 vptat4 vntc4 itst4 0 0 0 atest4 tacora_tmux
+xt4 vdd4 0 vptat4 vntc4 itst4 0 0 0 0 0 0 0 atest4 tacora_tmux
 cr4 vramp4 0 2p
 ra4 atest4 0 10g
 

@@ -5,7 +5,8 @@ xsense VDDA VSS en_a TEN vptat vntc vramp icmp itst tacora_sense
 xmux VDDA VSS vptat vntc sel_a vth tacora_mux
 xcmp VDDA VSS en_a vramp vth icmp cmpo tacora_cmp
 xramp VDDA VSS en_a vramp cmpo tick_a tacora_ramp
-xtmux VDDA VSS vptat vntc itst TEN TSEL0 TSEL1 ATEST tacora_tmux
+* the test mux's sensor-2 inputs and TSEL2 at VSS: this top carries sensor 1 alone
+xtmux VDDA VSS vptat vntc itst VSS VSS VSS TEN TSEL0 TSEL1 VSS ATEST tacora_tmux
 * interface to the logic: the sequencer's sel_ntc arrives on SEL and its en_a on EN, TICK leaves through a kit buffer
 xbsel sel_a SEL VDDD VSS sg13g2_buf_1
 xben en_a EN VDDD VSS sg13g2_buf_1

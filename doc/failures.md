@@ -382,7 +382,7 @@ the fixed bench, the last on the compact drawn core (commit 1a4f5b0):
 
 ## tacora_mux and tacora_tmux
 
-The first five entries were seen in trial decks.
+The first five entries and the last were seen in trial decks.
 
 **Threshold-mux overlap margin of 20 ps.** With one feedback inverter a gate started to turn on 20 ps
 after the other was off. Fix: three inverters, the first with a high switching threshold.
@@ -409,6 +409,18 @@ bench sets a .nodeset of both decoders' states, PTAT on in the threshold mux and
 gmin stepping then completes at the three corners and the five crossings. A hint on the threshold mux alone
 failed at slow_cold_high. Letting TEN reset the test mux's break-before-make gates gave the same operating
 point and still needed the transient fallback at slow_cold without the hint, so the cell is unchanged.
+
+**With six paths for two sensors the test mux drew 11.5 nA at fast_hot with TEN low, against 5.8 nA with
+three.** This was seen in a trial deck of the test mux alone with its inputs at VSS. In R10 pd_current was
+15.5 nA at fast_hot against its 20 nA, and 5.75 nA of it was the test mux's. The idle state leaked through
+single off devices with the full supply across them. These were each switch-gate driver's NMOS (0.30 nA),
+the short PMOS of each confirmation's first stage (0.40 nA) and the NMOS of the inverters (0.29 nA). The
+gate of each driver's on 1/0.5 um PMOS added 0.22 nA. Fix: those devices stacked in pairs, with four NMOS
+against the two short PMOS to keep the first stage's threshold, and the driver PMOS 1/0.25 um. The trial
+deck then read 6.2 nA, and pd_current was 15.9 nA at fast_hot (`signoff sim signoff/tacora.toml pd_current
+--corner tt,slow_cold,fast_hot -j 2`). A second trial deck stepped TSEL2:0 through 13 changes, some with all
+three bits at once. The least gap between one gate rising above VDDA - 0.1 V and the next falling below it
+was 1.56 ns at fast_hot, 1.95 ns at tt and 3.04 ns at slow_cold (1.56, 2.19 and 3.39 ns before the fix).
 
 ## tacora_cmp and tacora_ramp (trial decks)
 
