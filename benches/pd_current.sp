@@ -60,6 +60,7 @@ ri2 ITST2 0 1g
 * The decoders start as in the testmux bench.
 .ic v(vramp)=0
 .nodeset v(xmux.enp)={vdd} v(xmux.enn)=0 v(xtmux.gp)={vdd} v(xtmux.gn)={vdd} v(xtmux.gi)={vdd}
+.nodeset v(xtmux.gp2)={vdd} v(xtmux.gn2)={vdd} v(xtmux.gi2)={vdd}
 .option trtol=1 chgtol=1e-16
 .csparam vsupply={vdd}
 
