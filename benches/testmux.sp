@@ -6,7 +6,7 @@ vdda vdda 0 {vdd}
 * in reset (its CMPO input high), as between conversions. The ramp is held because ngspice stops at random
 * ramp resets of the free-running top in long runs (doc/failures.md); convert runs the top.
 xs vdda 0 vdda ten vptat vntc vramp icmp itst tacora_sense
-xm vdda 0 vptat vntc sel vth tacora_mux
+xm vdda 0 vptat vntc vptat2 vntc2 sel ssel vth tacora_mux
 xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
 xr vdda 0 vdda vramp cmpo_h tick tacora_ramp
 xt vdda 0 vptat vntc itst vptat2 vntc2 itst2 ten tsel0 tsel1 tsel2 atest tacora_tmux
@@ -18,22 +18,19 @@ rhold cmpo_hs cmpo_h 1k
 
 * SENSOR 2
 * The remote head, enabled, on the same TEN. Its ramp and comparator-bias outputs are held at 0.4 V.
-xs2 vdda 0 vdda ten vptat2 vntc2 vramp2 icmp2 itst2 tacora_sense
+xs2 vdda 0 vdda ten vptat2_h vntc2_h vramp2 icmp2 itst2_h tacora_sense
 vramp2 vramp2 0 0.4
 vicmp2 icmp2 0 0.4
-* the route: each wire 100 fF at the head end and 100 fF at the mux end, its resistance left out, and the
-* threshold mux's 2 pF MIM at the mux end of each level wire
-xwp2h vptat2 0 cparasitic c=100f
-xwp2m vptat2 0 cparasitic c=100f
+* the route, and the top's 2 pF filters at the mux end of each level wire
+.include route.inc
+xrp vptat2_h vptat2 0 tacora_route
+xrn vntc2_h vntc2 0 tacora_route
+xri itst2_h itst2 0 tacora_route
 xcp2 vptat2 0 cap_cmim w=36.5u l=36.5u
-xwn2h vntc2 0 cparasitic c=100f
-xwn2m vntc2 0 cparasitic c=100f
 xcn2 vntc2 0 cap_cmim w=36.5u l=36.5u
-xwi2h itst2 0 cparasitic c=100f
-xwi2m itst2 0 cparasitic c=100f
 
 * PINS
-* Driven through 1 kohm, SEL held at PTAT. TEN rises at 20 us with TSEL2:0 = 000 (sensor 1, PTAT); TSEL
+* Driven through 1 kohm, SEL held at PTAT and SSEL at sensor 1. TEN rises at 20 us with TSEL2:0 = 000 (sensor 1, PTAT); TSEL
 * turns to 001 (NTC) 0.5 ms later, to 100 (sensor 2, PTAT) at 0.67 ms and to 101 (NTC) at 1.08 ms.
 vten ten_s 0 pwl(0 0 20u 0 20.01u {vdd})
 rten ten_s ten 1k
@@ -43,6 +40,7 @@ rts1 tsel1 0 1k
 vts2 ts2_s 0 pwl(0 0 0.67m 0 0.6701m {vdd})
 rts2 ts2_s tsel2 1k
 rsel sel 0 1k
+rssel ssel 0 1k
 * tester's load
 cat atest 0 10p
 rat atest 0 10g

@@ -3,7 +3,7 @@ Design review table
 
 Each case that a design review of the architecture or a run of the circuit showed failing, its severity,
 the fix or the reason for none, and the test or run that covers it. DR1 to DR11 are the findings of the
-architecture's design review, DR12 to DR16 those of its review of the power-down. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
+architecture's design review, DR12 to DR16 those of its review of the power-down, DR17 to DR21 those of its review of the second sensor. M1 to M6 are cases seen in mismatch and start-up runs of the schematic at
 commit b7144ac, and M7 to M10 cases met while mending them. M11 to M13 were met in the error model's block
 runs, and M14 and M15 are open items of earlier runs. M16 was met while adding the power-down, and M17 to M20 while cutting the levels' spread and drawing the core compact. M21 was met while shortening the sense bench's runs. The figures of
 DR12 to DR16 are from CI run R8 (README) unless a row names its run.
@@ -80,6 +80,26 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - serious
      - Where the synchronized ten is high when en_a rises, the sequencer waits the larger of WAKE and TEST_WAIT (doc/sequencer.md)
      - rtl bench (logic_bench): a wake-up with ten high takes no tick before TEST_WAIT, and one with ten dropped while powered down waits WAKE alone
+   * - DR17. The 4-input threshold mux leaks out of VPTAT1 while core 2 is powered down
+     - serious
+     - Every path of tacora_mux and tacora_tmux is a T-switch (two PMOS, the middle node held to the path's enable line), with break-before-make across all paths. The sense bench sweeps EN2 to 0 V at 70 C: VPTAT1 moves 2.3 uV (tt), 0.4 uV (slow_cold) and 12.9 uV (fast_hot) (`signoff sim ... --samples 0`, commit 6338a46 and the wiring after it; CI run in the README)
+     - vptat1_core2 (sense bench, every corner); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
+   * - DR18. A 1 fF coupling target on a 10 Mohm level is too loose, and nothing checks it
+     - serious
+     - Partly fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux and wake2 benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us. The whole-circuit run with a kit buffer toggling onto each wire through 1 fF is not made yet (signoff/pending)
+     - wake2_settle, wake2_settle_ntc; the coupling run is pending
+   * - DR19. Core 2's wake ignores test mode, and the pin's 10 pF sits on VPTAT2
+     - serious
+     - With ten and tsel2 high the sequencer holds en2_a high whatever converts; tsel2 is synchronized with ten and tsel, and a change of it aborts and waits TEST_WAIT (doc/sequencer.md). The testmux run with EN2 low for 5 ms and ATEST on VPTAT2 is not made
+     - rtl bench (logic_bench): ten and tsel2 high keep en2_a up, a tsel2 change in each phase aborts; test_mux_s2 (the remote head's levels at the pin)
+   * - DR20. A converter 20 C cooler than sensor 2 leaves the specification's temperature range
+     - serious
+     - The model reads the remote head's levels at T2 and every other block figure at the converter's T1, from max(0, T2 - 20 C) to T2, and raises an error for any temperature outside its block runs
+     - tests/test_model.py (-10 C and 95 C refused); s2_dt_err (model, 40 samples a corner)
+   * - DR21. The second sensor's rows did not fit CI's time
+     - serious
+     - s2_dt_err is computed inside each existing model run from the sample's own fits, with no new simulation. The sense and loop benches no longer take ngspice's transient fallback at slow_cold (M19, M21). Sensor 2's conversion appended to convert's runs at tt (main_typ_s2 and its supply current) is not built yet (signoff/pending)
+     - CI's time (doc/ci_time.md)
    * - M1. The core current spreads 12 % under mismatch
      - serious
      - Fixed with DR9: sigma 5.0 % at tt (make matching)

@@ -45,6 +45,11 @@ term. Between readings the host can power the analog blocks down through the seq
 | valid | out | VDDD | n_ptat and n_ntc hold one PTAT span and the NTC span directly after it |
 | stall | out | VDDD | no tick for 4,096 clocks |
 | ovf | out | VDDD | a span saturated since reset (sticky) |
+| sensors[1:0] | in | VDDD | the host's choice: 01 sensor 1, 10 the remote head, 11 the two in turn (00 as 01) |
+| sensor | out | VDDD | the sensor whose counts n_ptat and n_ntc hold: 0 sensor 1, 1 the remote head |
+| TSEL2 | in | VDDA and VDDD | test mux sensor: 0 sensor 1, 1 the remote head |
+| EN2 | out | VDDA | enable of the remote head |
+| VPTAT2, VNTC2, ITST2 | analog in | | the remote head's levels and test current, over the route below |
 
 SEL, EN and TICK run between the analog top and the sequencer inside the macro. The sequencer's behaviour on a
 test-pin change, a period outside its window, a stall and a saturated span is in doc/sequencer.md.
@@ -60,13 +65,43 @@ a is a fixed constant of the product, chosen at the typical corner so that VNTC 
 
 1. At T_1, read mu_1. At T_2, read mu_2.
 2. Store A = (T_2 - T_1) / (mu_2 - mu_1) and B = T_1 - A mu_1.
-3. Each later reading is T1 = A mu + B, then T = T1 + k (T1 - T_1) (T1 - T_2), with k = -3.1e-4 /C.
+3. Each later reading is T1 = A mu + B, then T = T1 + k (T1 - T_1) (T1 - T_2), with k = -1.8e-4 /C.
 
 The two-point line alone leaves a bow of a few tenths of a degree at mid-range, with the same sign at every
 corner. The curvature term takes it out and leaves the trim points where they are. k is a fixed constant of
 the product like a, fitted once at the typical corner for trim points at 0 and 70 C (doc/model.md).
 
 The test pin lets a tester read VPTAT and VNTC directly, in the same insertion, for screening.
+
+## Second sensor at the laser driver
+
+A second tacora_sense, the same drawn cell, can sit beside the laser driver as its own hard macro. It has its
+own core and enable; the ramp, comparator and sequencer are shared. Its EN takes Tacora's EN2, its TEN the same
+TEN, and its VPTAT, VNTC and ITST go to VPTAT2, VNTC2 and ITST2. Its VRAMP and ICMP stay open.
+
+Both phases of the remote head's conversion run on the ramp that core 1 charges, so its ratio still cancels
+the ramp's current and capacitance. Each sensor has its own two-point trim (A, B) and the same a and k, and
+both are trimmed in one insertion at the same temperatures.
+
+With sensors = 11 the sequencer converts sensor 1 and the remote head in turn and tags each result on sensor.
+Core 2 is woken at the start of the NTC phase of the sensor-1 conversion before its own, and is powered down
+after its conversion. Its first tick is taken WAKE2 = 640 clocks (160 us) after EN2 rises. With TEN high and
+TSEL2 on the remote head, core 2 stays awake, so the 10 pF pin never discharges into it; a change of TSEL2
+aborts the phase and waits TEST_WAIT, as a change of TSEL does (doc/sequencer.md).
+
+Every path of the threshold mux and of the test mux is a T-switch: two PMOS in series with the middle node held
+while off, so a powered-down head, whose levels sit near VSS, leaks nothing out of sensor 1's selected level.
+
+### The route
+
+| Item | Specification |
+|---|---|
+| Length | 1 mm at most, between the remote head's pins and Tacora's VPTAT2, VNTC2 and ITST2 |
+| Layer | Metal3, 0.4 um wide, one wire a net |
+| Shield | VSS on Metal3 on both sides at minimum space, and VSS on Metal2 under and Metal4 over the whole run |
+| Load | at most 0.25 pF to VSS and 0.5 kohm a wire (benches/route.inc models the bound as a pi) |
+| Coupling | no switching net inside the shield. The whole-circuit run with a kit buffer coupled onto each wire through 1 fF is not made yet (signoff/pending) |
+| Filters | 2 pF cap_cmim from VPTAT2 and from VNTC2 to VSS at Tacora's end, inside tacora_top |
 
 ## Power-down and wake-up
 
