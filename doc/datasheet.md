@@ -170,9 +170,10 @@ on block runs of the extracted core. The runs are listed below the table.
 | Block | Area | Source |
 |---|---|---|
 | tacora_sense | 8,360 um2 (81.2 x 103.0 um) | drawn, `signoff run signoff/sense.toml` (R10) |
-| tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux | about 4,000 um2 | estimated: the two MIM capacitors take 1,432 um2 and about 100 small devices the rest; not drawn |
+| tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux | about 4,500 um2 | estimated: the two MIM capacitors take 1,432 um2 and about 200 small devices the rest; not drawn |
+| the remote levels' filters | about 2,700 um2 | two cap_cmim of 36.5 x 36.5 um; not drawn |
 | tacora_seq | 37,543 um2 block (193.8 x 193.8 um), 14,466 um2 of cells | the kit's OpenROAD flow, run F3 (doc/flow.md) |
-| Total | about 49,900 um2 | estimated |
+| Total | about 53,100 um2 | estimated; the remote head is a second tacora_sense macro of 8,360 um2 beside the laser driver |
 
 ## Curves
 

@@ -256,7 +256,7 @@ within three clocks.
 | TICK toggling every 7 us for 2 ms while powered down | nothing counted, valid, sel_ntc and stall low, the first reading after en rises |
 | sensors 11, sensor 1 at 27 C and sensor 2 at 70 C | the tags alternate over four conversions, and each pair of counts lies within one clock (plus jitter) of its sensor's nominal counts |
 | the same four conversions | en2_a rises one clock after each NTC phase of sensor 1 begins, falls one clock after each conversion of sensor 2 ends, and has no other edge |
-| sensors from 01 to 10 three ticks before an NTC phase of sensor 1 ends | en2_a rises within 4 clocks, sensor 1's conversion ends clean, sensor 2's PTAT span starts at the first tick WAKE2 clocks after en2_a rose with ticks of sensor 2 before it, and three conversions of sensor 2 follow with en2_a high |
+| sensors from 01 to 10 about one tick before an NTC phase of sensor 1 ends | en2_a rises within 4 clocks, sensor 1's conversion ends clean, sensor 2's PTAT span starts at the first tick WAKE2 clocks after en2_a rose with ticks of sensor 2 before it, and three conversions of sensor 2 follow with en2_a high |
 | ten and tsel2 high, sensors 01 and then 11 | en2_a equal to en_a from the third clock, through conversions of sensor 1 alone and then in turn |
 | en low in an NTC phase of sensor 2 with ten and tsel2 high | en2_a low with en_a, rises with en_a, and the wake-up waits TEST_WAIT |
 | ten and tsel2 low in a PTAT phase of sensor 2, sensors 11 | the abort restarts sensor 2's conversion, and sensor 1's follows |
@@ -295,6 +295,7 @@ edge case then fails.
 | `signoff sim signoff/tacora.toml convert --corner tt --samples 0 --schematic` on commit 5cc7df3, each run woken through the sequencer (EN not yet used inside the blocks) | count_err_clk 0.675, trim_err_c 0.363 C, model_err_c 0.036 C, no shim reversal; main_typ, model_agreement and supply_current met at tt |
 | CI run R8 (README) on commit 3b017b1, WAKE = 560, with the analog blocks' power-down and the curvature term | logic_bench 0 failures of 530 checks, logic_reset 0 unknowns, window_low_bound caught; convert count_err_clk 0.60 to 0.80, trim_err_c 0.003 to 0.135 C, model_err_c 0.033 to 0.082 C, no step retries |
 | `signoff sim signoff/tacora.toml rtl -j 1 --out build/rtl_run` on commit a9c230a (two sensors, WAKE2 = 1600) | checks 973, failures 0, reset_samples 80,008, unknowns 0; logic_bench and logic_reset met |
+| `signoff sim signoff/tacora.toml rtl -j 1` with WAKE2 = 640 and the sensor-2-alone case changing sensors about one tick before sensor 1's NTC phase ends (commit 3a2bfe5) | checks 973, failures 0, reset_samples 80,008, unknowns 0; logic_bench and logic_reset met |
 | the fault's patch applied to a copy of rtl/, benches/ and model/ of commit a9c230a, `python3 benches/rtl.py` | checks 939, failures 5, all in the window edge case |
 | the bench of commit a9c230a on copies of its sequencer with one change each (Icarus, seed 1): no WAKE2 wait; core 2 not woken before its conversion; no test-mode hold of en2_a; tsel2 left out of the test pin change; sensor not updated; en2_a not gated by en; no turn to the other sensor; an abort passing to the other sensor; core 2's wait loaded one clock shorter; loaded one clock longer | failures 4, 7, 4, 11, 13, 13, 8, 5, 2 and 1 |
 
