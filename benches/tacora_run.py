@@ -115,13 +115,15 @@ def rtl_param(name: str, path: Path = RTL) -> int:
 
 # ---------------------------------------------------------------- deck
 
+RETRY_OPTIONS = ".option chgtol=1e-16\n"   # the retry after a stop on 'timestep too small'
+
 RUN_INC = """\
 * {name}: values of this run, written by benches/tacora_run.py for benches/whole.sp
 {header}
 .include {netlist}
 .include {top}
 {stdcell}
-.param tmax={t_max!r}
+{options}.param tmax={t_max!r}
 """
 
 
@@ -135,7 +137,7 @@ def stdcell_include(*texts: str) -> str:
 
 
 def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
-              t_max: float = None) -> Path:
+              t_max: float = None, options: str = "") -> Path:
     """The run folder: benches/whole.sp as run.sp, its run.inc and the sequencer image."""
     for f in (DECK, TOP, vvp):
         if not f.is_file():
@@ -147,7 +149,7 @@ def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
                               TOP.read_text(errors="replace"))
     (folder / "run.inc").write_text(RUN_INC.format(
         name=name, header=header.rstrip("\n"), netlist=netlist.resolve(), top=TOP.resolve(),
-        stdcell=stdcell, t_max=t_max or T_MAX))
+        stdcell=stdcell, options=options, t_max=t_max or T_MAX))
     shutil.copyfile(vvp, folder / IMAGE)
     deck = folder / "run.sp"
     shutil.copyfile(DECK, deck)
@@ -470,16 +472,17 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
     """Run the deck in run_dir/name, read and check one conversion.
 
     Where ngspice stops with 'timestep too small' (doc/failures.md), the same deck is run once more with
-    the largest step halved; the conversion says so in retries. Any other failure, or a second stop, fails."""
+    chgtol=1e-16, as the startup and testmux decks run; the conversion says so in retries. Any other
+    failure, or a second stop, fails. A halved step limit also passed, at twice the run time."""
     retries = 0
     folder = run_dir / name
-    for t_max in (T_MAX, T_MAX / 2):
-        deck = write_run(folder, name, header, netlist, vvp, t_max)
+    for options in ("", RETRY_OPTIONS):
+        deck = write_run(folder, name, header, netlist, vvp, T_MAX, options)
         try:
             reversals = run_ngspice(deck)
             break
         except BenchError as err:
-            if "timestep too small" not in str(err).lower() or t_max != T_MAX:
+            if "timestep too small" not in str(err).lower() or options:
                 raise
             retries += 1
     w = read_waves(folder / "run.txt", folder / "run.vcd")

@@ -5,9 +5,7 @@
 * header with its .temp or vdd line replaced, the netlist, tacora_top, the kit's standard cells and the
 * largest time step tmax. It also copies the sequencer image there as tacora_seq.vvp.
 .include run.inc
-* chgtol as in the startup and testmux decks: with the four-input mux, the tt run at 27 C stopped with
-* 'timestep too small' 1 ns after valid rose, as SEL returned to PTAT, and was repeated at half the step limit
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-4
 .csparam tmax=tmax
 
 * SUPPLIES

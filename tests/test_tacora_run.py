@@ -325,11 +325,11 @@ def test_log_counts_shim_reversals_and_keeps_other_errors():
     assert n == 0 and bad == ["Error: time reversal in something else"]
 
 
-def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, monkeypatch):
+def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypatch):
     steps, runs, folders = [], [], []
 
-    def fake_write(folder, name, header, netlist, vvp, t_max=None):
-        steps.append(t_max)
+    def fake_write(folder, name, header, netlist, vvp, t_max=None, options=""):
+        steps.append((t_max, options))
         folders.append(folder)
         return folder / "run.sp"
 
@@ -345,7 +345,7 @@ def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, mo
     monkeypatch.setattr(tr, "analyse", lambda w, vddd, wake, label: tr.Conversion(
         1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4)))
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
-    assert steps == [tr.T_MAX, tr.T_MAX / 2] and c.retries == 1 and c.reversals == 3
+    assert steps == [(tr.T_MAX, ""), (tr.T_MAX, tr.RETRY_OPTIONS)] and c.retries == 1 and c.reversals == 3
     assert folders == [tmp_path / "r", tmp_path / "r"]
 
     def always_stops(deck):
@@ -362,7 +362,7 @@ def test_convert_once_retries_a_stopped_run_once_with_half_the_step(tmp_path, mo
     monkeypatch.setattr(tr, "run_ngspice", other_error)
     with pytest.raises(tr.BenchError):
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
-    assert steps == [tr.T_MAX]
+    assert steps == [(tr.T_MAX, "")]
 
 
 # ---------------------------------------------------------------- the deck and its run folder

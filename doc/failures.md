@@ -411,6 +411,16 @@ corner's temperature, writes the last point's node voltages (ngspice's wrnodev),
 signoff/tacora.toml loop --corner tt,slow_cold,fast_hot -j 3`: |L| = 0.748, 0.746 and 0.728, all three runs
 in 6 s; tt and fast_hot read as in R12 to five digits.
 
+**The whole circuit at tt, 27 C stopped as valid rose.** `signoff sim signoff/tacora.toml convert shift
+model --corner tt --samples 0` on the four-input mux and the two-sensor test mux (commit 3a2bfe5): the run at
+27 C stopped with 'timestep too small' at 718.626 us, 1 ns after the sequencer raised valid and returned SEL to
+PTAT on the same clock, at the 20 ns step limit. The bench then repeats a run at 10 ns, which passed, so the
+row was met, but the convert run took 14.5 min against 4.8 min in R12. A slower valid edge (10 ns) and trtol=1
+stopped the same way; chgtol=1e-16, as in the startup and testmux decks, ran through at 20 ns (run folder,
+by hand). Set in whole.sp for every run, chgtol made the shift runs 2.5 times longer (CI run R13, stopped
+unfinished). Fix: the bench's one retry after a stop on 'timestep too small' keeps the 20 ns limit and adds
+chgtol=1e-16, in place of halving the limit.
+
 ## tacora_mux and tacora_tmux
 
 The first five entries and the last were seen in trial decks.
