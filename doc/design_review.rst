@@ -82,7 +82,7 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - rtl bench (logic_bench): a wake-up with ten high takes no tick before TEST_WAIT, and one with ten dropped while powered down waits WAKE alone
    * - DR17. The 4-input threshold mux leaks out of VPTAT1 while core 2 is powered down
      - serious
-     - Every path of tacora_mux and tacora_tmux is a T-switch (two PMOS, the middle node held to the path's enable line), with break-before-make across all paths. The sense bench sweeps EN2 to 0 V at 70 C: VPTAT1 moves 2.3 uV (tt), 0.4 uV (slow_cold) and 12.9 uV (fast_hot) (`signoff sim ... --samples 0`, commit 6338a46 and the wiring after it; CI run in the README)
+     - Every path of tacora_mux and tacora_tmux is a T-switch (two PMOS, the middle node held to the path's enable line), with break-before-make across all paths. The sense bench sweeps EN2 to 0 V at 70 C: VPTAT1 moves 2.3 uV (tt), 6.2 uV (slow_cold) and 12.9 uV (fast_hot) in CI run R14 (README)
      - vptat1_core2 (sense bench, every corner); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
    * - DR18. A 1 fF coupling target on a 10 Mohm level is too loose, and nothing checks it
      - serious

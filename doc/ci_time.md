@@ -54,3 +54,26 @@ loop and startup decks. CI's time stays on the pending list.
 - The loop bench's slow_cold run still took the transient fallback twice in R12 (507 s, the longest run but
   one). It is now a command that reaches the operating point by the same sweep and hands it to the AC runs as
   nodesets (6 s for its three runs alone); no CI run has timed it yet.
+
+## The second sensor
+
+The four-input threshold mux, the six-path test mux, the remote head in the sense and testmux decks and the
+route model went in after R12. R13 (commit fd89df1) also set chgtol=1e-16 on every whole-circuit run and was
+stopped unfinished after 37 min, in the spec check. Its finished runs, in run-minutes against R12:
+
+| Part | Runs | R12 | R13 | Notes |
+|---|---|---|---|---|
+| core | 48 | 29.3 | 50.9 | the loads now hold the four-input mux, the six-path test mux and the route |
+| model | 120 | 39.0 | 66.5 | the block runs load the same muxes |
+| startup | 18 | 58.0 | 67.9 | four copies, each with both muxes |
+| shift | 3 | 14.2 | 35.8 | chgtol on every run; since then only on a retry |
+| testmux | 3 | 0.8 | 4.7 | the remote head's levels at the pin, 1.26 ms instead of 0.67 ms |
+
+The sense, loop, pd_current, wake2, rtl, flow and convert runs had not finished. R14 is the run of the
+product with the retry in place of chgtol (README).
+
+R14 (commit c35211a), the same product with chgtol only on a retry, ran `bash .ci/run` in a clean clone with
+an empty HOME: signoff/sense.toml passed, and tacora.toml's spec check ended in ERROR after 4,001 s because
+3 of the 120 model runs at slow_cold did not finish in 30 minutes (doc/failures.md). CI's time and its
+verdict stay on the pending list.
+

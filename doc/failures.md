@@ -421,6 +421,12 @@ by hand). Set in whole.sp for every run, chgtol made the shift runs 2.5 times lo
 unfinished). Fix: the bench's one retry after a stop on 'timestep too small' keeps the 20 ns limit and adds
 chgtol=1e-16, in place of halving the limit.
 
+**Model block runs stalled at slow_cold with the second sensor's muxes.** CI run R14 (commit c35211a): 3 of
+the 120 model runs at slow_cold, sample 3 among them, had not finished after signoff's 30 minutes. In sample 3
+the sense block run had finished and the loop block run (benches/model_loop.sp, now with the four-input mux)
+had written its initial transient solution and nothing after it. The cause is not found; the run folders are
+in the CI clone. The trim_error, s2_dt_err and both stretch rows were therefore not judged.
+
 ## tacora_mux and tacora_tmux
 
 The first five entries and the last were seen in trial decks.

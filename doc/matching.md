@@ -120,7 +120,7 @@ The architecture's two conditions:
 |---|---|---|
 | VPTAT(0 C, fast) - 4 sigma >= 0.5 V | 0.5384 - 4 x 0.00806 = 0.506 V (4.8 sigma, 20 samples) | yes |
 | VG(slow, 1.08 V, 70 C) + 3 sigma(VG) + V_SD,min <= 1.05 V | 0.8073 + 0.0315 + 0.2097 = 1.0485 V (sigma from 40 samples) | yes, by 1.5 mV |
-| the same with the four-input mux (run R13) | 0.8064 + 0.0315 + 0.2184 = 1.0563 V | no, by 6.3 mV |
+| the same with the four-input mux (CI run R14) | 0.8064 + 0.0315 + 0.2190 = 1.0569 V | no, by 6.9 mV |
 
 VG and V_SD,min come from the sense bench on the extracted core at slow_cold (`signoff sim
 signoff/tacora.toml sense --corner slow_cold,fast_hot,tt --samples 0` at commit 11487c4). Its section on the
@@ -139,11 +139,11 @@ sense bench at slow_cold and fast_hot:
   falls at ff, 70 C from 38 mV (1.3 UT) to 21 mV.
 - A cascode bias MCB of one unit instead of two in series cut V_SD,min by 5 mV only.
 
-With the four-input threshold mux of the second sensor the same bench reads V_SD,min = 0.2184 V and VG =
-0.8064 V at slow_cold (CI run R13), and the condition is missed by 6.3 mV. The divider is unchanged. The mux's
+With the four-input threshold mux of the second sensor the same bench reads V_SD,min = 0.2190 V and VG =
+0.8064 V at slow_cold (CI run R14), and the condition is missed by 6.9 mV. The divider is unchanged. The mux's
 on switches are now PMOS with their gates at VSS, where the old NMOS gate at VDDA tunnelled into VPTAT, and
 VPTAT's slope over VDDA between 1.20 and 1.32 V at 70 C fell from 5.25 to 4.19 mV/V (the bench's run
-folders at slow_cold of R12 and of R13, rerun by hand with the slope printed). The bench's knee is where that
+folders at slow_cold of R12 and R14, rerun by hand with the slope printed). The bench's knee is where that
 slope has doubled, so it now comes at a smaller absolute slope and a higher VDDA. The criterion is kept as it
 was; the condition stays on the pending list.
 
