@@ -134,7 +134,7 @@ and the same figures as R10 within 0.01 us (start-up), with the four faults of s
 their rows (divider_length_typo 8.1 C of PTAT nonlinearity at fast_hot, tmux_ptat_gate_inverted a level of
 1.148 V). It took 35.6 min on 8 cores, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R12** is the same on commit afcd28a, whose sense
 deck starts every sweep hot: SIGNOFF PASS on both configurations in 30.4 min. **R14** is the same on commit
-c35211a, with the second sensor's muxes, top, sequencer and rows: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml's spec check ended in ERROR after 67 min: 3 of its 120 model runs at slow_cold (sample 3 among them) had not finished after 30 minutes, their loop block run stalled in its transient (doc/failures.md). Every other row was met (29 of 31 items). CI is therefore not green on c35211a, and over 30 min (doc/ci_time.md, signoff/pending).
+c35211a, with the second sensor's muxes, top, sequencer and rows: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml's spec check ended in ERROR after 67 min: 3 of its 120 model runs at slow_cold (sample 3 among them) had not finished after 30 minutes, their loop block run stalled in its transient (doc/failures.md). Every other row was met (29 of 31 items). Of its five faults four were caught, mux_ptat2_with_ptat1 among them; ramp_pullup_ungated was not judged, because its pd_current run at slow_cold found no operating point. The verdict was SIGNOFF FAIL after 71.4 min: CI is not green on c35211a (doc/ci_time.md, signoff/pending).
 The R14 rows hold the second sensor's figures. The other rows show their R10 figures; R14 met each of them
 again, and its figures are not copied into the table row by row (the error after trim, for example, is
 0.32 C at fast_hot in R14 against 0.25 C in R10). "Extracted core" is tacora_sense from its layout with its wiring
