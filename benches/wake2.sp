@@ -15,8 +15,8 @@ xfn vntc2 0 cap_cmim w=36.5u l=36.5u
 ven2 en2 0 pwl(0 0 10u 0 10.002u {vdd})
 
 * POWERED-DOWN START
-* The held nodes by .ic, as in the core bench: ngspice found no operating point of the powered-down core
-* from scratch (doc/failures.md).
+* The held nodes by .ic, as in the core bench: without them ngspice found no operating point of the
+* powered-down core (doc/failures.md).
 .ic v(xs2.enb)={vdd} v(xs2.eni)=0 v(xs2.g1)=0 v(xs2.g34)=0 v(xs2.vgd)=0 v(xs2.sn)=0 v(xs2.vpg)={vdd}
 + v(xs2.vcp)={vdd}
 .option trtol=1 chgtol=1e-16

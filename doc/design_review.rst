@@ -86,7 +86,7 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - vptat1_core2 (sense bench, every corner); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
    * - DR18. A 1 fF coupling target on a 10 Mohm level is too loose, and nothing checks it
      - serious
-     - Partly fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux and wake2 benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us. The whole-circuit run with a kit buffer toggling onto each wire through 1 fF is not made yet (signoff/pending)
+     - Partly fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux and wake2 benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us (CI run R14). The whole-circuit run with a kit buffer toggling onto each wire through 1 fF is not made yet (signoff/pending)
      - wake2_settle, wake2_settle_ntc; the coupling run is pending
    * - DR19. Core 2's wake ignores test mode, and the pin's 10 pF sits on VPTAT2
      - serious
@@ -175,7 +175,7 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
    * - M19. At ss, 1.08 V, 0 C the loop bench read a loop of gain 49.9
      - minor
      - A bench fault, not the circuit's. The reading came from ngspice's transient operating point: at slow_cold (R10, R12) and the crossing slow_passives_best, Blackman's figure at the mirror gate was |L| = 49.9 at low frequency, against 0.73 to 0.75 at every other corner and crossing. benches/loop.py now reaches the operating point by a sweep down from 71 C and hands it to the AC runs as a .nodeset on every node: |L| = 0.746 at slow_cold, with tt (0.748) and fast_hot (0.728) unchanged (doc/failures.md)
-     - loop bench (row core_loop) at every corner; `signoff sim signoff/tacora.toml loop --corner tt,slow_cold,fast_hot` at the commit that made loop.py
+     - loop bench (row core_loop) at every corner; `signoff sim signoff/tacora.toml loop --corner tt,slow_cold,fast_hot` at commit 0339c0d
    * - M20. The startup bench stopped under mismatch at slow_cold
      - serious
      - A bench fault, not the circuit's: the dead copy's .ic is not held through ngspice's transient operating point, and the steps had grown to 100 ns where its SN reset switches SUE. The copy is held by sources let go within 1 ns, the steps over its first microsecond are kept under 20 ns, and the transient operating point takes 10 ns steps (doc/failures.md)

@@ -389,7 +389,7 @@ state too. Gmin and source stepping fail and the 300 us transient takes 85 s alo
 stepping finds the operating point in 4 s. Fix (commit afcd28a): every sweep of the deck starts at 70 or
 71 C and runs down, each point continued from the one before; the levels and the supply ends come from one
 nested sweep (VDDA at 1.08, 1.20 and 1.32 V at each temperature), so a run needs three operating points, all
-hot. `signoff sim signoff/tacora.toml sense --corner tt,slow_cold,fast_hot --samples 10 -j 7` took 40 s for
+hot. `signoff sim signoff/tacora.toml sense --corner tt,slow_cold,fast_hot --samples 10 -j 7` at afcd28a took 40 s for
 its 33 runs; against R11 every level moved by less than 10 uV, and the gate's figures did not move.
 
 The same runs show that the loaded core has two operating points at 0 C (review row M21). In slow_cold
@@ -408,7 +408,7 @@ state at slow, 0 C was not the circuit's DC solution; the Newton iterations fail
 above. Fix: the loop bench is a command (benches/loop.py). It sweeps the deck's circuit down from 71 C to the
 corner's temperature, writes the last point's node voltages (ngspice's wrnodev), and runs the AC deck with a
 .nodeset on every node, so that its operating point converges in the first Newton iterations. `signoff sim
-signoff/tacora.toml loop --corner tt,slow_cold,fast_hot -j 3`: |L| = 0.748, 0.746 and 0.728, all three runs
+signoff/tacora.toml loop --corner tt,slow_cold,fast_hot -j 3` at 0339c0d: |L| = 0.748, 0.746 and 0.728, all three runs
 in 6 s; tt and fast_hot read as in R12 to five digits.
 
 **The whole circuit at tt, 27 C stopped as valid rose.** `signoff sim signoff/tacora.toml convert shift

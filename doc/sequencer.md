@@ -46,7 +46,7 @@ runs only for its own conversions, after a wake-up of its own.
 | PERIOD_MAX | 480 clocks (120 us) | about 50 % above the slowest measured period, 313 clocks (78.3 us at slow_cold), and 64 periods stay inside 16 bits |
 | TEST_WAIT | 6,000 clocks (1.5 ms) | a level's recovery through its 10 Mohm source into the test pin's 10 pF |
 | WAKE | 560 clocks (140 us) | the core's settling after EN rises: 1.5 times 93 us. The core bench's worst time for the core current to come within 0.05 % of its final value was 78.2 us (slow_cold, 70 C, 1.08 V) over six points a corner, and 71.9 us over 10 samples a corner (CI run R8, README). The rows wake_settle and wake_settle_mismatch hold it at WAKE/1.5 = 93.3 us, which leaves about 19 % for samples not run |
-| WAKE2 | 640 clocks (160 us) | core 2's wake-up and the charging of its 2 pF level filters: the wake2 bench reads its levels at the mux end within 10 uV of their end value at most 97 us after EN2 rises (tt, slow_cold, fast_hot), and WAKE2 holds 1.5 times that |
+| WAKE2 | 640 clocks (160 us) | core 2's wake-up and the charging of its 2 pF level filters: the wake2 bench reads its levels at the mux end within 10 uV of their end value at most 96.7 us after EN2 rises (tt, slow_cold, fast_hot; CI run R14, README), and WAKE2 holds 1.5 times that |
 | STALL_LOG2 | 12 | stall after 4,096 clocks, well above PERIOD_MAX |
 
 The measured periods are those of the convert bench (whole circuit, PERIODS = 4) at the three corners, in
