@@ -6,7 +6,9 @@
 * the current is read over the last 10 us of 150 us. It must agree with the 10 us before to 0.05 %.
 .include $ROOT/spice/tacora_cmp.spice
 .include $ROOT/spice/tacora_mux.spice
+.include $ROOT/spice/tacora_mux_paths.spice
 .include $ROOT/spice/tacora_tmux.spice
+.include $ROOT/spice/tacora_tmux_paths.spice
 vdda vdda 0 {vdd}
 ven en_s 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_s en 1k

@@ -2,8 +2,22 @@
 * The comparator's bias diode on ICMP, read through vicmp; xs drives icmp_s
 vicmp icmp_s icmp 0
 xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
-xm vdda 0 vptat vntc vptat2 vntc2 sel ssel vth tacora_mux
-xt vdda 0 vptat vntc itst vptat2 vntc2 itst2 ten tsel0 tsel1 tsel2 atest tacora_tmux
+
+* THE MUXES' PATHS, THEIR DECODE AT REST
+* The threshold mux and the test mux load the levels through their switch paths alone. In the benches that
+* include this file their decode does not move (SEL changes only between sweeps, test mode stays off) and
+* its outputs sit at the rails, so each gate and hold line is a source at the decode's level. The whole
+* cells, decode and all, run in the whole-circuit, testmux, pd_current and startup benches; against them the
+* paths alone moved the core bench's figures by under 0.01 % and took half the time (doc/ci_time.md).
+* Threshold mux, SSEL at sensor 1: SEL low puts the PTAT path on (gate gp low, hold line enp high), SEL high
+* the NTC path; sensor 2's paths are off (gates at VDDA, hold lines at VSS)
+xm vdda 0 vptat vntc vptat2 vntc2 vth m_gp m_gn vdda vdda m_enp m_enn 0 0 tacora_mux_paths
+bmgp m_gp 0 v = v(sel) > 0.5*v(vdda) ? v(vdda) : 0
+bmgn m_gn 0 v = v(sel) > 0.5*v(vdda) ? 0 : v(vdda)
+bmenp m_enp 0 v = v(vdda) - v(m_gp)
+bmenn m_enn 0 v = v(vdda) - v(m_gn)
+* Test mux with test mode off: every switch gate at VDDA, every hold line at VSS
+xt vdda 0 vptat vntc itst vptat2 vntc2 itst2 atest vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 tacora_tmux_paths
 
 * Ramp node at mid-ramp
 vramp vramp 0 0.4
@@ -11,10 +25,6 @@ vramp vramp 0 0.4
 * Controls, test mode off, sensor 1 selected
 vten ten 0 0
 vsel sel 0 0
-vssel ssel 0 0
-vtsel0 tsel0 0 0
-vtsel1 tsel1 0 0
-vtsel2 tsel2 0 0
 
 * Tester on the pin: forced through 1 kohm, 10 pF
 vatest atest_f 0 0

@@ -1,6 +1,8 @@
 * model_loop: comparator and ramp, one whole period at each level at 0, 27 and 70 C, for the error model
 vdda vdda 0 {vdd}
-xm vdda 0 vptat vptat 0 0 sel 0 vth tacora_mux
+* The mux's PTAT path onto VTH, its gate low and its hold line high, with the other three paths off: the run
+* never switches the mux, and its paths alone load the levels and VTH as the whole mux does (benches/loads.inc)
+xm vdda 0 vptat vptat 0 0 vth 0 vdda vdda vdda vdda 0 0 0 tacora_mux_paths
 xc vdda 0 vdda inp vth icmp cmpo tacora_cmp
 xr vdda 0 vdda vramp cmpo_r tick tacora_ramp
 
@@ -22,7 +24,6 @@ blevel lvl 0 v = v(ktemp) < 13.5 ? (v(level) < 0.5 ? {vptat_0} : {vntc_0})
 + : v(ktemp) < 48.5 ? (v(level) < 0.5 ? {vptat_27} : {vntc_27})
 + : (v(level) < 0.5 ? {vptat_70} : {vntc_70})
 rlevel lvl vptat {rlevel}
-vsel sel 0 0
 biramp 0 vramp i = v(ktemp) < 13.5 ? {iramp_0} : v(ktemp) < 48.5 ? {iramp_27} : {iramp_70}
 bicmp 0 icmp i = v(ktemp) < 13.5 ? {icmp_0} : v(ktemp) < 48.5 ? {icmp_27} : {icmp_70}
 
@@ -51,11 +52,12 @@ rcmpol cmpo_r 0 1
 vnin nin 0 0 ac 1
 rnin nin inp 1e15
 
-* The break-before-make decode of the mux starts in its PTAT state, the levels near their values. With the
-* default chgtol, ngspice cut its step to 1e-20 s at a trip at slow_cold (node vptat), as in the startup bench,
-* and with the default trtol at a trip of fast_hot sample 35 (doc/failures.md).
-.nodeset v(xm.enp)={vdd} v(xm.enn)=0 v(vptat)={vptat_27} v(vth)={vptat_27}
-.option chgtol=1e-16 trtol=1
+* The levels start near their values. With the default chgtol, ngspice cut its step to 1e-20 s at a trip at
+* slow_cold (node vptat), as in the startup bench, and with the default trtol at a trip of fast_hot sample 35.
+* With the whole four-input mux, decode included, slow_cold sample 3 ran on without end at its first trip at
+* 0 C, and with vntol=1e-7 sample 22 stopped at its own (doc/failures.md).
+.nodeset v(vptat)={vptat_27} v(vth)={vptat_27}
+.option chgtol=1e-16 trtol=1 vntol=1e-7
 .csparam tstop={tstop}
 
 .control

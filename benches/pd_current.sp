@@ -70,6 +70,10 @@ ri2 ITST2 0 1g
 * or 5 pA, or the run prints no pd_current_na. The core's held nodes settle slowest at slow_cold: read
 * 200 us earlier, its share still fell 5.5 pA in 100 us.
 .control
+* ngspice's transient operating point in 10 ns steps, as in the sense and startup decks: at slow_cold, 0 C
+* gmin and source stepping fail, and in the configuration's 100 ns steps the fallback stopped on 'timestep too
+* small' with the ramp's pull-up fault planted
+optran 1 1 1 10n 300u 20u
 save i(vsense) i(vcmp) i(vramp) i(vmux) i(vtmux) v(vramp) v(xramp.rst) v(tick_a)
 tran 0.1u 700u 0 2u
 let ok = 1

@@ -2,7 +2,7 @@
 vdda vdda 0 {vdd}
 xs vdda 0 vdda ten vptat vntc vramp icmp_s itst tacora_sense
 .include loads.inc
-.include remote_head.inc
+.include remote_off.inc
 
 * The plain operating point at slow_cold (0 C and below, 1.08 V) fails: Newton's iterations on the drawn core
 * reach NaN, gmin and source stepping fail, and ngspice's transient operating point took 85 s a run. At 70 C
@@ -120,14 +120,6 @@ else
   echo "the VDDA sweep at 70 C found no knee: no headroom figures"
 end
 
-* CORE 2 AWAKE AND ASLEEP, 70 C
-* VPTAT1 with the remote head running and then powered down (EN2 swept to 0 V), SEL at PTAT and SSEL at
-* sensor 1: the mux's off paths then face levels near VSS.
-dc ven2 $vdv 0 -0.06
-let vp = v(vptat)
-let n = length(vp)
-let vptat1_core2_mv = abs(vp[n - 1] - vp[0])*1000
-print vptat1_core2_mv
 option temp=27
 
 * PIN AT VDDA, SEL NTC, SWEPT DOWN

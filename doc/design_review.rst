@@ -83,7 +83,7 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
    * - DR17. The 4-input threshold mux leaks out of VPTAT1 while core 2 is powered down
      - serious
      - Every path of tacora_mux and tacora_tmux is a T-switch (two PMOS, the middle node held to the path's enable line), with break-before-make across all paths. The sense bench sweeps EN2 to 0 V at 70 C: VPTAT1 moves 2.3 uV (tt), 6.2 uV (slow_cold) and 12.9 uV (fast_hot) in CI run R14 (README)
-     - vptat1_core2 (sense bench, every corner); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
+     - vptat1_core2 (core2 bench, every corner at 70 C); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
    * - DR18. A 1 fF coupling target on a 10 Mohm level is too loose, and nothing checks it
      - serious
      - Partly fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux and wake2 benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us (CI run R14). The whole-circuit run with a kit buffer toggling onto each wire through 1 fF is not made yet (signoff/pending)

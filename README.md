@@ -102,7 +102,7 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | Stretch: error after trim within 1.0 C | (gates nothing) | 0.25 C, met | slow_cold sample 5 | model | R10 |
 | Stretch: resolution, rms, one conversion | (gates nothing) | 0.074 C, met (an estimate: comparator noise from .noise) | fast_hot sample 24 | model | R10 |
 | Area of tacora_sense | | 8,360 um2 (81.2 x 103.0 um) | | drawn | R10 (signoff/sense.toml) |
-| vptat1_core2: VPTAT1 at 70 C with the remote head awake and powered down (own row) | at most 0.5 mV | 12.9 uV (2.3 tt, 6.2 slow_cold) | fast_hot | two extracted cores, schematic muxes | R14 |
+| vptat1_core2: VPTAT1 at 70 C with the remote head awake and powered down (own row, core2 bench) | at most 0.5 mV | 12.9 uV (2.3 tt, 6.2 slow_cold) | fast_hot | two extracted cores, schematic muxes | R14 |
 | test_mux_s2: the remote head's levels at the pin, over the route (own row) | within 3 mV | 0.41 mV | fast_hot | two extracted cores, schematic muxes | R14 |
 | wake2_settle: the remote head's VPTAT at the mux end within 10 uV after EN2 rises (own row) | at most 106.7 us (WAKE2/1.5) | 96.7 us (VNTC 66.7 us) | slow_cold | extracted core, route, 2 pF filters | R14 |
 | s2_dt_err: the remote head's trimmed reading with the converter up to 20 C cooler, 40 samples a corner (own row) | within 2.0 C | 0.40 C (0.12 tt, 0.26 slow_cold) over the 117 runs that finished; the row was not judged | fast_hot | model on the extracted core | R14 |
@@ -172,7 +172,7 @@ writes the model's periods that the rtl bench uses; `make datasheet` draws the d
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, startup, sense, loop, testmux, pd_current, and residual, which `make residual` runs on the schematic); whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
+| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, which the command bench startup.py runs in turn; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
 | model/ | the error model (tacora_model.py), its block runs (blocks.py), and the nominal periods for the rtl bench (nominal_periods.csv, written by nominal.py) |
 | flow/ | run.sh and the settings that take tacora_seq through the kit's stock OpenROAD flow |
 | tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`); datasheet.py, the datasheet's curves |

@@ -424,8 +424,30 @@ chgtol=1e-16, in place of halving the limit.
 **Model block runs stalled at slow_cold with the second sensor's muxes.** CI run R14 (commit c35211a): 3 of
 the 120 model runs at slow_cold, sample 3 among them, had not finished after signoff's 30 minutes. In sample 3
 the sense block run had finished and the loop block run (benches/model_loop.sp, now with the four-input mux)
-had written its initial transient solution and nothing after it. The cause is not found; the run folders are
-in the CI clone. The trim_error, s2_dt_err and both stretch rows were therefore not judged.
+had written its initial transient solution and nothing after it. The trim_error, s2_dt_err and both stretch
+rows were therefore not judged. `signoff sim signoff/tacora.toml model --corner slow_cold --samples 40` at
+e675eca ran sample 3 on without end again. Its deck, cut short by hand, runs through 2.6 us of the first
+period at 0 C and does not reach 2.9 us: the comparator's trip. There ngspice neither advances nor stops with
+'timestep too small'; chgtol, trtol, abstol, gmin, itl4, trap and maxord=2 did not change it, and reltol=3e-4
+or vntol=1e-7 let it through. The cause inside ngspice is not found. With vntol=1e-7 in the deck, sample 22
+stopped instead, with 'timestep too small' on the bench's node vramp_f at its own first trip. Fix: the loop
+deck loads VTH with the mux's four paths alone, their gates at the PTAT state (spice/tacora_mux_paths.spice),
+since the run never switches the mux, and keeps vntol=1e-7. Without the decode's 64 devices sample 22 ran
+through, sample 26 still ran on at its trip with the default vntol and ran through with vntol=1e-7, and a run
+takes about 9 s instead of 20 s.
+
+**The pd_current bench found no operating point at slow_cold with the ramp fault planted.** CI run R14: the
+fault ramp_pullup_ungated went unjudged, because its run at slow_cold stopped with 'Transient op failed,
+timestep too small' after gmin and source stepping failed. The deck took the configuration's transient
+operating point in 100 ns steps, which the sense and startup decks had replaced by 10 ns steps for the same
+corner. Fix: pd_current runs its transient operating point in 10 ns steps too; the patched run at slow_cold
+then finds it, and the product's run reads as before (0.161 nA at slow_cold).
+
+**A largest step of 60 ns with trtol=1 did not hold in the whole circuit.** To halve the convert and shift runs'
+time (the whole circuit at tt, 70 C took 150 s against 297 s at 20 ns, with the same counts and spans within
+2.3 ns in 251 us), the deck ran with trtol=1 and a 60 ns limit. At slow_cold the run at 70 C stopped with
+'timestep too small' at 888.6 us, and so did its retry at 20 ns with chgtol=1e-16 and trtol=1; at fast_hot one
+run needed its retry. Left as it was: 20 ns with the default trtol, and the retry with chgtol=1e-16.
 
 ## tacora_mux and tacora_tmux
 

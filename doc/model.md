@@ -46,7 +46,7 @@ an estimate. The threshold's own noise is not included.
 | Run | Deck | Netlists | What it gives |
 |---|---|---|---|
 | sense | benches/model_sense.sp | tacora_sense (extracted in signoff/tacora.toml) with the mux, comparator, ramp cell and test mux as loads | VPTAT, VNTC, the ramp current at 0.4 V and the comparator's bias current, 74 down to -1 C in 5 C steps |
-| loop | benches/model_loop.sp | mux, comparator and ramp cell (schematics), fed by bench sources with the sense run's levels and currents | at 0, 27 and 70 C and each level: one whole ramp period, giving V_os, t_d, V_0 and C; the switch's leakage from 0.1 to 0.8 V; the comparator's .noise at 27 C |
+| loop | benches/model_loop.sp | the mux's switch paths (held at PTAT), comparator and ramp cell (schematics), fed by bench sources with the sense run's levels and currents | at 0, 27 and 70 C and each level: one whole ramp period, giving V_os, t_d, V_0 and C; the switch's leakage from 0.1 to 0.8 V; the comparator's .noise at 27 C |
 
 - The sense run sweeps from hot to cold. At slow_cold its operating point at -5 C failed in 39 of 40 samples
   and at 74 C in none (`signoff sim signoff/tacora.toml model --corner slow_cold --samples 40`,
