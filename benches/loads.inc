@@ -7,8 +7,11 @@ xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
 * The threshold mux and the test mux load the levels through their switch paths alone. In the benches that
 * include this file their decode does not move (SEL changes only between sweeps, test mode stays off) and
 * its outputs sit at the rails, so each gate and hold line is a source at the decode's level. The whole
-* cells, decode and all, run in the whole-circuit, testmux, pd_current and startup benches; against them the
-* paths alone moved the core bench's figures by under 0.01 % and took half the time (doc/ci_time.md).
+* cells, decode and all, run in the whole-circuit, testmux, en2wait, pd_current and startup benches. At tt,
+* 1.08 V, 70 C the core's operating point with the paths alone is that with the whole cells within 0.5 uV on
+* VPTAT; at 27 C the core bench's wake settled at 42.759 nA with the paths alone, its operating point, and at
+* 42.902 nA with the whole cells, whose operating point there did not converge (review row M21). The core
+* bench took 24 s a run instead of 44 s (doc/ci_time.md).
 * Threshold mux, SSEL at sensor 1: SEL low puts the PTAT path on (gate gp low, hold line enp high), SEL high
 * the NTC path; sensor 2's paths are off (gates at VDDA, hold lines at VSS)
 xm vdda 0 vptat vntc vptat2 vntc2 vth m_gp m_gn vdda vdda m_enp m_enn 0 0 tacora_mux_paths

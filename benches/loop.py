@@ -1,55 +1,29 @@
 #!/usr/bin/env python3
 """loop: the core's loop gain and phase margin at one corner, from an operating point reached by continuation."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deckrun import DeckError, absolute_includes, env_path, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "loop.sp"
 TOP_START = 71.0   # C: the operating point converges here at every corner (doc/failures.md)
 
 
-class LoopError(Exception):
-    pass
-
-
-def env_path(name: str) -> Path:
-    value = os.environ.get(name)
-    if not value:
-        raise LoopError(f"environment variable {name} is not set")
-    return Path(value)
-
-
 def corner_temp(header: str) -> float:
     found = re.findall(r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$", header, re.IGNORECASE | re.MULTILINE)
     if len(found) != 1:
-        raise LoopError(f"header: expected one .temp line, found {len(found)}")
+        raise DeckError(f"header: expected one .temp line, found {len(found)}")
     return float(found[0])
 
 
 def circuit_and_control(deck: str) -> tuple[str, str]:
     """The deck's circuit lines, with its includes made absolute, and its control section."""
     start = deck.index(".control")
-    circuit = re.sub(r"^\.include[ \t]+(\S+)", lambda m: f".include {(DECK.parent / m.group(1)).resolve()}",
-                     deck[:start], flags=re.MULTILINE)
-    return circuit, deck[start:]
-
-
-def run(run_dir: Path, name: str, text: str) -> str:
-    deck = run_dir / f"{name}.sp"
-    deck.write_text(text)
-    log = run_dir / f"{name}.log"
-    with open(log, "w") as out:
-        r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if r.returncode != 0:
-        raise LoopError(f"{name}: ngspice exit code {r.returncode}, see {log}")
-    if re.search(r"^(Error|ERROR)\b.*|doAnalyses: .*", output, re.MULTILINE):
-        raise LoopError(f"{name}: ngspice reported an error, see {log}")
-    return output
+    return absolute_includes(deck[:start]), deck[start:]
 
 
 def main() -> str:
@@ -67,20 +41,20 @@ def main() -> str:
     ic = (run_dir / "loop_op.ic").read_text(errors="replace")
     nodesets = re.findall(r"^\.ic\s+(v\(\S+\))\s*=\s*(\S+)", ic, re.MULTILINE)
     if not nodesets:
-        raise LoopError(f"{run_dir / 'loop_op.ic'}: no node voltages")
+        raise DeckError(f"{run_dir / 'loop_op.ic'}: no node voltages")
     hint = "".join(f".nodeset {node}={value}\n" for node, value in nodesets)
 
     # LOOP
     output = run(run_dir, "loop_ac", top + hint + control)
     figures = re.findall(r"^(loop_gain_dc|lmax|pm_deg) = (\S+)$", output, re.MULTILINE)
     if len(figures) != 3:
-        raise LoopError(f"loop_ac: {len(figures)} of 3 figures printed")
+        raise DeckError(f"loop_ac: {len(figures)} of 3 figures printed")
     return "\n".join(f"{name} = {value}" for name, value in figures)
 
 
 if __name__ == "__main__":
     try:
         print(main())
-    except (LoopError, OSError, ValueError) as err:
+    except (DeckError, OSError, ValueError) as err:
         print(f"loop: FAIL: {err}", file=sys.stderr)
         sys.exit(1)

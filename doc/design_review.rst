@@ -90,8 +90,8 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - wake2_settle, wake2_settle_ntc; the coupling run is pending
    * - DR19. Core 2's wake ignores test mode, and the pin's 10 pF sits on VPTAT2
      - serious
-     - With ten and tsel2 high the sequencer holds en2_a high whatever converts; tsel2 is synchronized with ten and tsel, and a change of it aborts and waits TEST_WAIT (doc/sequencer.md). The testmux run with EN2 low for 5 ms and ATEST on VPTAT2 is not made
-     - rtl bench (logic_bench): ten and tsel2 high keep en2_a up, a tsel2 change in each phase aborts; test_mux_s2 (the remote head's levels at the pin)
+     - With ten and tsel2 high the sequencer holds en2_a high whatever converts; tsel2 is synchronized with ten and tsel, and a change of it aborts and waits TEST_WAIT (doc/sequencer.md). The en2wait bench starts from the operating point with EN2 low, TEN high and ATEST on VPTAT2, the state that 5 ms of it tend to: the pin has drained to 1.3 mV at slow_cold and 95 to 143 mV at tt and fast_hot. After EN2 rises the pin comes within 10 uV of its final value in 430 us at worst (slow_cold), within TEST_WAIT over 1.5, 1 ms (run E1, doc/datasheet.md)
+     - rtl bench (logic_bench): ten and tsel2 high keep en2_a up, a tsel2 change in each phase aborts; test_mux_s2 (the remote head's levels at the pin); en2_test_settle (en2wait bench, every corner)
    * - DR20. A converter 20 C cooler than sensor 2 leaves the specification's temperature range
      - serious
      - The model reads the remote head's levels at T2 and every other block figure at the converter's T1, from max(0, T2 - 20 C) to T2, and raises an error for any temperature outside its block runs
@@ -182,5 +182,5 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - startup bench, 20 samples at slow_cold and fast_hot (outside CI); startup_mismatch
    * - M21. The loaded core has two operating points at 0 C, 0.6 mV apart on VPTAT
      - serious
-     - Not fixed; the cause is not found. In slow_cold sample 10 the paths to 0 C end at VPTAT = 0.54487 V or 0.54425 V, with the comparator's bias current 36.706 or 36.571 nA; the core alone, or without any one of the comparator, the mux and the test mux, ends at one point whatever the path (trial decks, doc/failures.md). The sense bench's two sweeps both come down from 71 C, and vptat_pin_shift_uv, which compares them, reads 2.8 to 5.9 uV at the nominal corners and up to 0.89 mV in mismatch samples, where they still end on different points. 0.62 mV is 0.28 C of VPTAT's slope, and which point the running circuit takes is open. M19 was a bench fault and is not the same case
+     - Not fixed; the cause is not found. In slow_cold sample 10 the paths to 0 C end at VPTAT = 0.54487 V or 0.54425 V, with the comparator's bias current 36.706 or 36.571 nA; the core alone, or without any one of the comparator, the mux and the test mux, ends at one point whatever the path (trial decks, doc/failures.md). The sense bench's two sweeps both come down from 71 C, and vptat_pin_shift_uv, which compares them, reads 2.8 to 5.9 uV at the nominal corners and up to 0.89 mV in mismatch samples, where they still end on different points. 0.62 mV is 0.28 C of VPTAT's slope, and which point the running circuit takes is open. M19 was a bench fault and is not the same case. At tt, 1.08 V, 27 C the core bench's wake settles at 42.902 nA with the whole muxes as loads, and at 42.759 nA (VPTAT 0.66 mV lower) with their switch paths alone, gates at the decode's levels; the latter is that deck's DC operating point, while with the whole muxes the DC operating point does not converge. At 70 C both DC points agree within 0.5 uV (trial decks on 6ce45bc). The core, sense, core2 and loop benches now load the core with the paths alone (benches/loads.inc)
      - sense bench (vptat_pin_shift_uv, no row); `signoff sim signoff/tacora.toml sense --corner tt,slow_cold,fast_hot --samples 10` at afcd28a

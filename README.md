@@ -102,10 +102,11 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | Stretch: error after trim within 1.0 C | (gates nothing) | 0.25 C, met | slow_cold sample 5 | model | R10 |
 | Stretch: resolution, rms, one conversion | (gates nothing) | 0.074 C, met (an estimate: comparator noise from .noise) | fast_hot sample 24 | model | R10 |
 | Area of tacora_sense | | 8,360 um2 (81.2 x 103.0 um) | | drawn | R10 (signoff/sense.toml) |
-| vptat1_core2: VPTAT1 at 70 C with the remote head awake and powered down (own row, core2 bench) | at most 0.5 mV | 12.9 uV (2.3 tt, 6.2 slow_cold) | fast_hot | two extracted cores, schematic muxes | R14 |
-| test_mux_s2: the remote head's levels at the pin, over the route (own row) | within 3 mV | 0.41 mV | fast_hot | two extracted cores, schematic muxes | R14 |
-| wake2_settle: the remote head's VPTAT at the mux end within 10 uV after EN2 rises (own row) | at most 106.7 us (WAKE2/1.5) | 96.7 us (VNTC 66.7 us) | slow_cold | extracted core, route, 2 pF filters | R14 |
-| s2_dt_err: the remote head's trimmed reading with the converter up to 20 C cooler, 40 samples a corner (own row) | within 2.0 C | 0.40 C (0.12 tt, 0.26 slow_cold) over the 117 runs that finished; the row was not judged | fast_hot | model on the extracted core | R14 |
+| vptat1_core2: VPTAT1 at 70 C with the remote head awake and powered down (own row, core2 bench) | at most 0.5 mV | 10.9 uV (1.3 tt, 0.15 slow_cold) | fast_hot | two extracted cores, the muxes' switch paths | R16 |
+| test_mux_s2: the remote head's levels at the pin, over the route (own row) | within 3 mV | 0.41 mV | fast_hot | two extracted cores, schematic muxes | R16 |
+| en2_test_settle: ATEST on VPTAT2 after the pin drained into the powered-down head, to 10 uV after EN2 rises (own row) | at most 1000 us (TEST_WAIT/1.5) | 430 us (354 tt, 368 fast_hot) | slow_cold | two extracted cores, schematic muxes, route, filters | E1 (datasheet) |
+| wake2_settle: the remote head's VPTAT at the mux end within 10 uV after EN2 rises (own row) | at most 106.7 us (WAKE2/1.5) | 96.7 us (VNTC 66.7 us) | slow_cold | extracted core, route, 2 pF filters | R16 |
+| s2_dt_err: the remote head's trimmed reading with the converter up to 20 C cooler, 40 samples a corner (own row) | within 2.0 C | 0.37 C (0.11 tt, 0.25 slow_cold) | fast_hot | model on the extracted core | R16 |
 
 The power-down current by block in R10, nA:
 
@@ -135,7 +136,8 @@ their rows (divider_length_typo 8.1 C of PTAT nonlinearity at fast_hot, tmux_pta
 1.148 V). It took 35.6 min on 8 cores, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R12** is the same on commit afcd28a, whose sense
 deck starts every sweep hot: SIGNOFF PASS on both configurations in 30.4 min. **R14** is the same on commit
 c35211a, with the second sensor's muxes, top, sequencer and rows: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml's spec check ended in ERROR after 67 min: 3 of its 120 model runs at slow_cold (sample 3 among them) had not finished after 30 minutes, their loop block run stalled in its transient (doc/failures.md). Every other row was met (29 of 31 items). Of its five faults four were caught, mux_ptat2_with_ptat1 among them; ramp_pullup_ungated was not judged, because its pd_current run at slow_cold found no operating point. The verdict was SIGNOFF FAIL after 71.4 min: CI is not green on c35211a (doc/ci_time.md, signoff/pending).
-The R14 rows hold the second sensor's figures. The other rows show their R10 figures; R14 met each of them
+**R16** is the same on commit 6ce45bc, with the start-up cases as four decks, the muxes' switch paths as the core's loads in the core, sense, core2 and loop decks and the model's loop run, and pd_current's operating point in 10 ns steps: SIGNOFF PASS on both configurations, 31 of 31 rows met and the five faults of signoff/tacora.toml caught by their rows (ramp_pullup_ungated among them, pd_current 129 to 262 nA), EXIT 0, in 47.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending).
+The R16 rows hold the second sensor's figures. The other rows show their R10 figures; R14 and R16 met each of them
 again, and its figures are not copied into the table row by row (the error after trim, for example, is
 0.32 C at fast_hot in R14 against 0.25 C in R10). "Extracted core" is tacora_sense from its layout with its wiring
 capacitance (no wire resistance); the comparator, ramp and muxes are schematics. The mismatch rows run their
@@ -172,7 +174,7 @@ writes the model's periods that the rtl bench uses; `make datasheet` draws the d
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, which the command bench startup.py runs in turn; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
+| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, which the command bench startup.py runs in turn; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
 | model/ | the error model (tacora_model.py), its block runs (blocks.py), and the nominal periods for the rtl bench (nominal_periods.csv, written by nominal.py) |
 | flow/ | run.sh and the settings that take tacora_seq through the kit's stock OpenROAD flow |
 | tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`); datasheet.py, the datasheet's curves |

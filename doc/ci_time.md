@@ -59,21 +59,52 @@ loop and startup decks. CI's time stays on the pending list.
 
 The four-input threshold mux, the six-path test mux, the remote head in the sense and testmux decks and the
 route model went in after R12. R13 (commit fd89df1) also set chgtol=1e-16 on every whole-circuit run and was
-stopped unfinished after 37 min, in the spec check. Its finished runs, in run-minutes against R12:
+stopped unfinished after 37 min, in the spec check. R14 (commit c35211a) ended in SIGNOFF FAIL after 71.4 min:
+3 of the 120 model runs at slow_cold did not finish in 30 minutes (doc/failures.md). R16 is `bash .ci/run` in a
+clean clone with an empty HOME on commit 6ce45bc, after the changes listed below: SIGNOFF PASS on both
+configurations, EXIT 0, in 47.8 min. Its spec check took 2,440 s and its faults 296 s. In run-minutes:
 
-| Part | Runs | R12 | R13 | Notes |
-|---|---|---|---|---|
-| core | 48 | 29.3 | 50.9 | the loads now hold the four-input mux, the six-path test mux and the route |
-| model | 120 | 39.0 | 66.5 | the block runs load the same muxes |
-| startup | 18 | 58.0 | 67.9 | four copies, each with both muxes |
-| shift | 3 | 14.2 | 35.8 | chgtol on every run; since then only on a retry |
-| testmux | 3 | 0.8 | 4.7 | the remote head's levels at the pin, 1.26 ms instead of 0.67 ms |
+| Part | Runs | R12 | R13 | R16 | Notes |
+|---|---|---|---|---|---|
+| convert | 6 | 49.8 | | 125.8 | three temperatures and the model's block runs in parallel; five of the six start last, after every other row |
+| model | 120 | 39.0 | 66.5 | 43.2 | the loop run with the mux's paths alone, about 9 s a run alone |
+| startup | 18 | 58.0 | 67.9 | 41.4 | four decks in turn, whole muxes |
+| shift | 3 | 14.2 | 35.8 | 36.3 | two supplies in parallel |
+| core | 48 | 29.3 | 50.9 | 21.4 | the muxes' paths alone as loads |
+| testmux | 3 | 0.8 | 4.7 | 6.0 | the remote head's levels at the pin, 1.26 ms instead of 0.67 ms |
+| flow | 1 | 5.3 | | 5.7 | |
+| sense, core2 | 43, 3 | 5.6 | | 3.7, 0.8 | core 2 in its own three-run bench |
+| loop, pd_current, wake2, rtl | 10 | 10.4 | | 5.7 | |
+| Total | | 215 | | 290 | 30.4 and 47.8 min of wall time |
 
-The sense, loop, pd_current, wake2, rtl, flow and convert runs had not finished. R14 is the run of the
-product with the retry in place of chgtol (README).
+The whole-circuit runs of convert and shift are 162 of R16's 290 run-minutes, each of their runs being two or
+three ngspice processes. One such run at tt, 70 C took 297 s alone at the 20 ns step limit (41,563 steps,
+trial run on 6ce45bc). The test mux's decode, 207 of its 233 devices, and the four-input mux's 64 decode
+devices are evaluated at every step although test mode stays off and SEL changes four times a run; the
+whole-circuit benches keep them, as the top is the product. Convert's runs
+start late because signoff takes the rows in the limits file's order. CI's time stays on the pending list.
 
-R14 (commit c35211a), the same product with chgtol only on a retry, ran `bash .ci/run` in a clean clone with
-an empty HOME: signoff/sense.toml passed, and tacora.toml's spec check ended in ERROR after 4,001 s because
-3 of the 120 model runs at slow_cold did not finish in 30 minutes (doc/failures.md). CI's time and its
-verdict stay on the pending list.
+### What was done for R16
 
+- Start-up: one deck held the four cases (ramp, wake, dead, dip) as four copies of the core; they now are four
+  decks that benches/startup.py runs in turn. At tt, 70 C the four alone took 45 s together against 203 s for
+  the one deck, with t95 within 0.17 us.
+- The core, sense, core2 and loop decks load the core with the muxes' switch paths (tacora_mux_paths,
+  tacora_tmux_paths), their gates and hold lines at the decode's levels, since their decode does not move
+  there (benches/loads.inc): the core bench took 24 s a run instead of 44 s. The whole cells stay in the
+  startup, testmux, en2wait, pd_current and whole-circuit benches.
+- VPTAT1 with core 2 awake and asleep moved from the sense deck into the core2 deck, so the 43 sense runs no
+  longer hold a second core.
+- The model's loop run loads VTH with the mux's paths alone, with vntol=1e-7 (doc/failures.md).
+
+After R16 the en2wait bench went in (row en2_test_settle, review DR19): three runs of the testmux circuit
+with the remote head woken, 1.6 ms each. At slow_cold its operating point takes ngspice's transient fallback,
+566 s of the 600 s that its three runs took beside a CI run (E1, doc/datasheet.md).
+
+### Tried and left
+
+- A largest step of 60 ns with trtol=1 halved a whole-circuit run (150 s against 297 s at tt, 70 C, the same
+  counts) but stopped at slow_cold, 70 C, and its retry did too (doc/failures.md).
+- A largest step of 30 ns with the default trtol: 4 of the 9 whole-circuit runs of convert at the three
+  corners stopped with 'timestep too small' and needed the retry (`signoff sim signoff/tacora.toml convert
+  --corner tt,slow_cold,fast_hot --samples 0` on 6ce45bc), so the step limit stays 20 ns.

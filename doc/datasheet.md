@@ -157,10 +157,11 @@ on block runs of the extracted core. The runs are listed below the table.
 | Period | 27 C, PTAT and NTC | 49.4, 46.1 | 57.8, 60.4 | 66.8, 78.0 | us | model | D3 |
 | Conversion time | 2 x 65 periods, 27 C | 6.2 | 7.7 | 9.4 | ms | model | D3 |
 | Energy a conversion, analog | tt, 1.2 V, 27 C, with the wake-up wait | | 5.0 | | nJ | whole circuit and model | R10, D3 |
-| VPTAT1 shift, remote head awake to powered down | 70 C, every corner | | 2.3 | 12.9 | uV | two extracted cores | R14 |
-| Remote head at the test pin against its level | TSEL2 high, over the route | | | 0.41 | mV | two extracted cores | R14 |
-| Remote head's levels at the mux end, to 10 uV after EN2 rises | every corner | | 95.6 | 96.7 | us | extracted core, route, filters | R14 |
-| Remote head's error after its trim, converter up to 20 C cooler | 40 mismatch samples a corner, 117 of the 120 runs finished | | 0.12 | 0.40 | C | model | R14 |
+| VPTAT1 shift, remote head awake to powered down | 70 C, every corner | | 1.3 | 10.9 | uV | two extracted cores | R16 |
+| Remote head at the test pin against its level | TSEL2 high, over the route | | | 0.41 | mV | two extracted cores | R16 |
+| Remote head's pin settling after a wake with the pin drained into it | TEN high, TSEL2:0 = 100, to 10 uV after EN2 rises | | 354 | 430 | us | two extracted cores, route, filters | E1 |
+| Remote head's levels at the mux end, to 10 uV after EN2 rises | every corner | | 95.6 | 96.7 | us | extracted core, route, filters | R16 |
+| Remote head's error after its trim, converter up to 20 C cooler | 40 mismatch samples a corner | | 0.11 | 0.37 | C | model | R16 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
@@ -208,3 +209,6 @@ Layout of tacora_sense (`make layout`).
   samples a corner, and the convert bench at tt.
 - **F3**: the flow bench on commit aad8b45 (doc/flow.md).
 - **R14**: `bash .ci/run` in a clean clone with an empty HOME on commit c35211a (README, Results).
+- **R16**: the same on commit 6ce45bc (README, Results).
+- **E1**: `signoff sim signoff/tacora.toml en2wait --corner tt,slow_cold,fast_hot --samples 0` on the bench's
+  commit, 6ce45bc with benches/en2wait.sp added.

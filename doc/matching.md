@@ -121,6 +121,7 @@ The architecture's two conditions:
 | VPTAT(0 C, fast) - 4 sigma >= 0.5 V | 0.5384 - 4 x 0.00806 = 0.506 V (4.8 sigma, 20 samples) | yes |
 | VG(slow, 1.08 V, 70 C) + 3 sigma(VG) + V_SD,min <= 1.05 V | 0.8073 + 0.0315 + 0.2097 = 1.0485 V (sigma from 40 samples) | yes, by 1.5 mV |
 | the same with the four-input mux (CI run R14) | 0.8064 + 0.0315 + 0.2190 = 1.0569 V | no, by 6.9 mV |
+| the same, the muxes' switch paths alone as loads and the remote head powered down (CI run R16) | 0.8064 + 0.0315 + 0.2183 = 1.0562 V | no, by 6.2 mV |
 
 VG and V_SD,min come from the sense bench on the extracted core at slow_cold (`signoff sim
 signoff/tacora.toml sense --corner slow_cold,fast_hot,tt --samples 0` at commit 11487c4). Its section on the
@@ -145,7 +146,9 @@ on switches are now PMOS with their gates at VSS, where the old NMOS gate at VDD
 VPTAT's slope over VDDA between 1.20 and 1.32 V at 70 C fell from 5.25 to 4.19 mV/V (the bench's run
 folders at slow_cold of R12 and R14, rerun by hand with the slope printed). The bench's knee is where that
 slope has doubled, so it now comes at a smaller absolute slope and a higher VDDA. The criterion is kept as it
-was; the condition stays on the pending list.
+was; the condition stays on the pending list. In R16 the sense deck loads the core with the muxes' switch
+paths alone and holds the remote head powered down (benches/loads.inc, benches/remote_off.inc): V_SD,min =
+0.2183 V, missed by 6.2 mV.
 
 A sample whose VGD sits 3 sigma high loses a fraction of a millivolt of VPTAT at the hot end at 1.08 V, which
 the sense rows under mismatch at slow_cold include (below).
