@@ -90,7 +90,7 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - wake2_settle, wake2_settle_ntc; the coupling run is pending
    * - DR19. Core 2's wake ignores test mode, and the pin's 10 pF sits on VPTAT2
      - serious
-     - With ten and tsel2 high the sequencer holds en2_a high whatever converts; tsel2 is synchronized with ten and tsel, and a change of it aborts and waits TEST_WAIT (doc/sequencer.md). The en2wait bench starts from the operating point with EN2 low, TEN high and ATEST on VPTAT2, the state that 5 ms of it tend to: the pin has drained to 1.3 mV at slow_cold and 95 to 143 mV at tt and fast_hot. After EN2 rises the pin comes within 10 uV of its final value in 430 us at worst (slow_cold), within TEST_WAIT over 1.5, 1 ms (run E1, doc/datasheet.md)
+     - With ten and tsel2 high the sequencer holds en2_a high whatever converts; tsel2 is synchronized with ten and tsel, and a change of it aborts and waits TEST_WAIT (doc/sequencer.md). The en2wait bench starts from the operating point with EN2 low, TEN high and ATEST on VPTAT2, the state that 5 ms of it tend to: the pin has drained to 1.3 mV at slow_cold and 95 to 143 mV at tt and fast_hot. After EN2 rises the pin comes within 10 uV of its final value in 430 us at worst (slow_cold), within TEST_WAIT over 1.5, 1 ms (CI run R17)
      - rtl bench (logic_bench): ten and tsel2 high keep en2_a up, a tsel2 change in each phase aborts; test_mux_s2 (the remote head's levels at the pin); en2_test_settle (en2wait bench, every corner)
    * - DR20. A converter 20 C cooler than sensor 2 leaves the specification's temperature range
      - serious

@@ -81,7 +81,9 @@ The whole-circuit runs of convert and shift are 162 of R16's 290 run-minutes, ea
 three ngspice processes. One such run at tt, 70 C took 297 s alone at the 20 ns step limit (41,563 steps,
 trial run on 6ce45bc). The test mux's decode, 207 of its 233 devices, and the four-input mux's 64 decode
 devices are evaluated at every step although test mode stays off and SEL changes four times a run; the
-whole-circuit benches keep them, as the top is the product. Convert's runs
+whole-circuit benches keep them, as the top is the product. Fewer devices at each of those steps needs a
+smaller decode in the product, for example the path enables made by the sequencer, which already synchronizes
+TEN, TSEL and TSEL2; that is not built. Convert's runs
 start late because signoff takes the rows in the limits file's order. CI's time stays on the pending list.
 
 ### What was done for R16
@@ -98,8 +100,10 @@ start late because signoff takes the rows in the limits file's order. CI's time 
 - The model's loop run loads VTH with the mux's paths alone, with vntol=1e-7 (doc/failures.md).
 
 After R16 the en2wait bench went in (row en2_test_settle, review DR19): three runs of the testmux circuit
-with the remote head woken, 1.6 ms each. At slow_cold its operating point takes ngspice's transient fallback,
-566 s of the 600 s that its three runs took beside a CI run (E1, doc/datasheet.md).
+with the remote head woken, 1.6 ms each. At slow_cold its operating point takes ngspice's transient fallback.
+R17, the same CI run on commit 31227b3 with it, gave SIGNOFF PASS on both configurations in 48.8 min (spec check
+2,476 s, faults 320 s): 307 run-minutes, of which en2wait 12.4, convert 126.3, shift 39.3, model 44.8 and startup
+42.6.
 
 ### Tried and left
 

@@ -159,7 +159,7 @@ on block runs of the extracted core. The runs are listed below the table.
 | Energy a conversion, analog | tt, 1.2 V, 27 C, with the wake-up wait | | 5.0 | | nJ | whole circuit and model | R10, D3 |
 | VPTAT1 shift, remote head awake to powered down | 70 C, every corner | | 1.3 | 10.9 | uV | two extracted cores | R16 |
 | Remote head at the test pin against its level | TSEL2 high, over the route | | | 0.41 | mV | two extracted cores | R16 |
-| Remote head's pin settling after a wake with the pin drained into it | TEN high, TSEL2:0 = 100, to 10 uV after EN2 rises | | 354 | 430 | us | two extracted cores, route, filters | E1 |
+| Remote head's pin settling after a wake with the pin drained into it | TEN high, TSEL2:0 = 100, to 10 uV after EN2 rises | | 354 | 430 | us | two extracted cores, route, filters | R17 |
 | Remote head's levels at the mux end, to 10 uV after EN2 rises | every corner | | 95.6 | 96.7 | us | extracted core, route, filters | R16 |
 | Remote head's error after its trim, converter up to 20 C cooler | 40 mismatch samples a corner | | 0.11 | 0.37 | C | model | R16 |
 
@@ -210,5 +210,4 @@ Layout of tacora_sense (`make layout`).
 - **F3**: the flow bench on commit aad8b45 (doc/flow.md).
 - **R14**: `bash .ci/run` in a clean clone with an empty HOME on commit c35211a (README, Results).
 - **R16**: the same on commit 6ce45bc (README, Results).
-- **E1**: `signoff sim signoff/tacora.toml en2wait --corner tt,slow_cold,fast_hot --samples 0` on the bench's
-  commit, 6ce45bc with benches/en2wait.sp added.
+- **R17**: the same on commit 31227b3, with the en2wait bench (README, Results).

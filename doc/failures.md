@@ -441,7 +441,7 @@ fault ramp_pullup_ungated went unjudged, because its run at slow_cold stopped wi
 timestep too small' after gmin and source stepping failed. The deck took the configuration's transient
 operating point in 100 ns steps, which the sense and startup decks had replaced by 10 ns steps for the same
 corner. Fix: pd_current runs its transient operating point in 10 ns steps too; the patched run at slow_cold
-then finds it, and the product's run reads as before (0.161 nA at slow_cold).
+then finds it, and the product's run at slow_cold reads 0.161 nA (CI run R16).
 
 **A largest step of 60 ns with trtol=1 did not hold in the whole circuit.** To halve the convert and shift runs'
 time (the whole circuit at tt, 70 C took 150 s against 297 s at 20 ns, with the same counts and spans within
