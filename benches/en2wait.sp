@@ -2,29 +2,8 @@
 vdda vdda 0 {vdd}
 
 * CIRCUIT
-* As the testmux deck: tacora_sense with its real loads, the ramp held in reset, and the remote head over its
-* route into the top's 2 pF filters. Test mode is on from the start with TSEL2:0 = 100, ATEST on VPTAT2.
-xs vdda 0 vdda ten vptat vntc vramp icmp itst tacora_sense
-xm vdda 0 vptat vntc vptat2 vntc2 sel ssel vth tacora_mux
-xc vdda 0 vdda vramp vth icmp cmpo tacora_cmp
-xr vdda 0 vdda vramp cmpo_h tick tacora_ramp
-xt vdda 0 vptat vntc itst vptat2 vntc2 itst2 ten tsel0 tsel1 tsel2 atest tacora_tmux
-xl cmpo_l cmpo vdda 0 sg13g2_buf_1
-xlt tick_l tick vdda 0 sg13g2_buf_1
-vhold cmpo_hs 0 {vdd}
-rhold cmpo_hs cmpo_h 1k
-
-* SENSOR 2
-* The remote head on its own enable EN2; its ramp and comparator-bias outputs held at 0.4 V
-xs2 vdda 0 en2 ten vptat2_h vntc2_h vramp2 icmp2 itst2_h tacora_sense
-vramp2 vramp2 0 0.4
-vicmp2 icmp2 0 0.4
-.include route.inc
-xrp vptat2_h vptat2 0 tacora_route
-xrn vntc2_h vntc2 0 tacora_route
-xri itst2_h itst2 0 tacora_route
-xcp2 vptat2 0 cap_cmim w=36.5u l=36.5u
-xcn2 vntc2 0 cap_cmim w=36.5u l=36.5u
+* The testmux deck's circuit. Test mode is on from the start with TSEL2:0 = 100, ATEST on VPTAT2.
+.include testmux_circuit.inc
 
 * PINS
 * TEN high and TSEL2:0 = 100 throughout, through 1 kohm; SEL at PTAT, SSEL at sensor 1. EN2 rises at 20 us with

@@ -2,9 +2,10 @@
 """startup: the core's start-up time t95 in four cases, each deck run alone in turn.
 
 The decks are benches/startup_ramp.sp (supply ramp from 0 V), startup_wake.sp (powered down, EN rising),
-startup_dead.sp (dead, SN high) and startup_dip.sp (a supply dip). One deck with the four copies took four
-times as long as the four decks in turn (doc/ci_time.md). Every deck's figures are printed; any deck that
-fails or prints 't95_us = failed' fails the bench.
+startup_dead.sp (dead, SN high) and startup_dip.sp (a supply dip); each drives one copy of the core with its
+loads (startup_copy.inc) and runs startup_run.inc. One deck with the four copies took four times as long as
+the four decks in turn (doc/ci_time.md). Every deck's t95_us is printed, and again under the case's own name;
+any deck that fails or prints 't95_us = failed' fails the bench.
 """
 
 import re
@@ -15,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from deckrun import BENCHES, DeckError, absolute_includes, env_path, run  # noqa: E402
 
 CASES = ("ramp", "wake", "dead", "dip")
-FIGURE = re.compile(r"^(t95_us|t95_\w+_us|i_final_na) = (\S+)$", re.MULTILINE)
+NAMES = {"ramp": "t95_ramp_us", "wake": "t95_wake_us", "dead": "t95_dead_sn_us", "dip": "t95_dip_us"}
+FIGURE = re.compile(r"^(t95_us|i_final_na) = (\S+)$", re.MULTILINE)
 
 
 def run_case(run_dir: Path, case: str, header: Path, netlist: Path) -> list[tuple[str, str]]:
@@ -25,10 +27,10 @@ def run_case(run_dir: Path, case: str, header: Path, netlist: Path) -> list[tupl
     if "t95_us = failed" in text:
         raise DeckError(f"{name}: the core did not settle to a steady current, see {run_dir / name}.log")
     figures = FIGURE.findall(text)
-    own = "t95_dead_sn_us" if case == "dead" else f"t95_{case}_us"
-    if own not in (n for n, _ in figures):
-        raise DeckError(f"{name}: no {own} printed, see {run_dir / name}.log")
-    return figures
+    t95 = [value for n, value in figures if n == "t95_us"]
+    if len(t95) != 1:
+        raise DeckError(f"{name}: {len(t95)} t95_us printed, see {run_dir / name}.log")
+    return figures + [(NAMES[case], t95[0])]
 
 
 def main() -> int:

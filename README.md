@@ -174,7 +174,7 @@ writes the model's periods that the rtl bench uses; `make datasheet` draws the d
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, which the command bench startup.py runs in turn; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
+| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, each one copy of the core (startup_copy.inc) run by startup_run.inc, which the command bench startup.py runs in turn; testmux_circuit.inc, the circuit of the testmux and en2wait decks; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
 | model/ | the error model (tacora_model.py), its block runs (blocks.py), and the nominal periods for the rtl bench (nominal_periods.csv, written by nominal.py) |
 | flow/ | run.sh and the settings that take tacora_seq through the kit's stock OpenROAD flow |
 | tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`); datasheet.py, the datasheet's curves |
