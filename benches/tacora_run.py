@@ -35,6 +35,11 @@ LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 
 EDGE_TOL = 5e-9     # the logic sees TICK through a kit buffer and a bridge, a few ns after the analog edge
 
 DECK = ROOT / "benches" / "whole.sp"
+ONE = ROOT / "benches" / "whole_one.inc"       # sensor 1 alone, the remote head powered down
+TURNS = ROOT / "benches" / "whole_turns.inc"   # both sensors in turn, the remote head over its route
+AGGR = ROOT / "benches" / "whole_aggr.inc"     # aggressors on the remote wires (review DR18)
+ROUTE = ROOT / "benches" / "route.inc"
+T_STOP = {False: 2e-3, True: 3.5e-3}           # the run's end at the latest, s: one sensor, two in turn
 TOP = ROOT / "spice" / "tacora_top.spice"
 RTL = ROOT / "rtl" / "tacora_seq.sv"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -124,7 +129,8 @@ RUN_INC = """\
 .include {top}
 {stdcell}
 {options}.param tmax={t_max!r}
-"""
+.param tstop={t_stop!r}
+{sensors}"""
 
 
 def stdcell_include(*texts: str) -> str:
@@ -137,9 +143,14 @@ def stdcell_include(*texts: str) -> str:
 
 
 def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
-              t_max: float = None, options: str = "") -> Path:
-    """The run folder: benches/whole.sp as run.sp, its run.inc and the sequencer image."""
-    for f in (DECK, TOP, vvp):
+              t_max: float = None, options: str = "", turns: bool = False, aggr: bool = False) -> Path:
+    """The run folder: benches/whole.sp as run.sp, its run.inc and the sequencer image.
+
+    turns: both sensors converted in turn, the remote head over its route; aggr: with the aggressors."""
+    if aggr and not turns:
+        raise BenchError("the aggressors act on the remote head's wires: a coupling run converts both sensors")
+    files = [TURNS, ROUTE] + ([AGGR] if aggr else []) if turns else [ONE]
+    for f in (DECK, TOP, vvp, *files):
         if not f.is_file():
             raise BenchError(f"{f}: no such file")
     folder.mkdir(parents=True, exist_ok=True)
@@ -149,7 +160,8 @@ def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
                               TOP.read_text(errors="replace"))
     (folder / "run.inc").write_text(RUN_INC.format(
         name=name, header=header.rstrip("\n"), netlist=netlist.resolve(), top=TOP.resolve(),
-        stdcell=stdcell, options=options, t_max=t_max or T_MAX))
+        stdcell=stdcell, options=options, t_max=t_max or T_MAX, t_stop=T_STOP[turns],
+        sensors="".join(f".include {f.resolve()}\n" for f in files)))
     shutil.copyfile(vvp, folder / IMAGE)
     deck = folder / "run.sp"
     shutil.copyfile(DECK, deck)
@@ -334,7 +346,8 @@ class Conversion:
     edges_n: tuple[float, float]
     t_wake: float = 0.0                # s, rise of en_a plus the wake-up wait
     reversals: int = 0                 # time reversals the Icarus shim reported in the run
-    retries: int = 0                   # runs repeated with a halved step after 'timestep too small'
+    retries: int = 0                   # runs repeated with the other chgtol after 'timestep too small'
+    s2: "Conversion | None" = None     # sensor 2's conversion, in a run of both sensors in turn
 
     @property
     def err_p(self) -> float:
@@ -360,6 +373,15 @@ def read_waves(txt: Path, vcd: Path) -> Waves:
             raise BenchError(f"{txt}: no column {key}")
     return Waves(t=d["time"], tick=d["v(tick)"], sel=d["v(sel)"], rst=d["v(rst_b)"],
                  idda=-d["i(vdda)"], vcd=read_vcd(vcd))
+
+
+def tick_before(ticks: np.ndarray, before: float, what: str, label: str) -> int:
+    """Index of the last TICK edge before a logic edge at `before` (SEL, valid or the sensor tag), which
+    must follow it within LOGIC_TOL."""
+    k = np.nonzero(ticks < before)[0]
+    if len(k) == 0 or not before - ticks[k[-1]] < LOGIC_TOL:
+        raise BenchError(f"{label}: {what} rose at {before * 1e6:.3f} us, not just after a TICK edge")
+    return int(k[-1])
 
 
 def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
@@ -395,10 +417,7 @@ def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
                          f"{len(sel_up)} SEL rises): no conversion")
 
     def last_tick(before: float, what: str) -> int:
-        k = np.nonzero(ticks < before)[0]
-        if len(k) == 0 or not before - ticks[k[-1]] < LOGIC_TOL:
-            raise BenchError(f"{label}: {what} rose at {before * 1e6:.3f} us, not just after a TICK edge")
-        return int(k[-1])
+        return tick_before(ticks, before, what, label)
 
     def span_start(last: int, phase: str) -> int:
         first = last - PERIODS
@@ -432,12 +451,19 @@ def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
     if np.any((sel_up > t_sel) & (sel_up < t_valid)):
         raise BenchError(f"{label}: SEL rose twice before valid")
 
-    t_read = t_valid  # all bus bits change on the same clock as valid
+    # all bus bits change on the same clock as valid
+    return counted(w, (p0, p1), (n0, n1), t_valid, t_wake, label)
+
+
+def counted(w: Waves, edges_p: tuple[float, float], edges_n: tuple[float, float], t_read: float,
+            t_wake: float, label: str) -> Conversion:
+    """The conversion over these spans, with the counts the logic held at t_read; a count more than
+    COUNT_TOL from its span fails."""
     n_ptat = bus_at(w.vcd, NP_BITS, t_read)
     n_ntc = bus_at(w.vcd, NN_BITS, t_read)
-    c = Conversion(span_p=p1 - p0, span_n=n1 - n0, n_ptat=n_ptat, n_ntc=n_ntc,
-                   idda=mean_over(w.t, w.idda, [(p0, p1), (n0, n1)]),
-                   edges_p=(p0, p1), edges_n=(n0, n1), t_wake=t_wake)
+    c = Conversion(span_p=edges_p[1] - edges_p[0], span_n=edges_n[1] - edges_n[0], n_ptat=n_ptat,
+                   n_ntc=n_ntc, idda=mean_over(w.t, w.idda, [edges_p, edges_n]),
+                   edges_p=edges_p, edges_n=edges_n, t_wake=t_wake)
     for phase, n, span, err in (("PTAT", n_ptat, c.span_p, c.err_p),
                                 ("NTC", n_ntc, c.span_n, c.err_n)):
         if err > COUNT_TOL:
@@ -445,6 +471,54 @@ def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
                              f"interval {span * 1e6:.4f} us x {F_CLK / 1e6:g} MHz "
                              f"= {span * F_CLK:.2f}")
     return c
+
+
+def analyse2(w: Waves, first: Conversion, vddd: float, wake2: int, label: str = "run") -> Conversion:
+    """Sensor 2's conversion, which follows sensor 1's (first) in a run of both in turn.
+
+    It ends where the result's sensor tag rises; its PTAT phase ends at the first SEL rise after sensor
+    1's result. Core 2 must have woken in sensor 1's NTC phase, and the PTAT span must start at the first
+    tick after both sensor 1's result and core 2's wake-up wait."""
+    for node in ("d_sensor", "d_en2_a", "d_valid"):
+        if node not in w.vcd:
+            raise BenchError(f"{label}: no {node} in the logic's record")
+    half = 0.5 * vddd
+    ticks = crossings(w.t, w.tick, half, rising=True)
+    sel_up = crossings(w.t, w.sel, half, rising=True)
+    t_valid = first_rise(w.vcd["d_valid"])
+    if bit_at(w.vcd["d_sensor"], t_valid) != "0":
+        raise BenchError(f"{label}: the first result is not tagged sensor 1")
+    t_tag = next((t for t, v in w.vcd["d_sensor"] if v == "1" and t > t_valid), None)
+    if t_tag is None:
+        raise BenchError(f"{label}: no result tagged sensor 2")
+    if bit_at(w.vcd["d_valid"], t_tag) != "1":
+        raise BenchError(f"{label}: valid low at sensor 2's result")
+    t_en2 = first_rise(w.vcd["d_en2_a"])
+    if t_en2 is None or not first.edges_p[1] < t_en2 < t_valid:
+        raise BenchError(f"{label}: en2_a did not rise in sensor 1's NTC phase")
+    if any(v != "1" for t, v in w.vcd["d_en2_a"] if t_en2 < t <= t_tag):
+        raise BenchError(f"{label}: en2_a fell before sensor 2's result")
+    t_wait = max(t_en2 + wake2 / F_CLK, t_valid)
+
+    def last_tick(before: float, what: str) -> int:
+        return tick_before(ticks, before, what, label)
+
+    sel_after = sel_up[sel_up > t_valid]
+    if len(sel_after) == 0 or sel_after[0] > t_tag:
+        raise BenchError(f"{label}: SEL did not rise in sensor 2's conversion")
+    if np.any((sel_up > sel_after[0]) & (sel_up < t_tag)):
+        raise BenchError(f"{label}: SEL rose twice in sensor 2's conversion")
+    ip1 = last_tick(float(sel_after[0]), "SEL")
+    ip0 = ip1 - PERIODS
+    in1 = last_tick(t_tag, "the sensor tag")
+    in0 = in1 - PERIODS
+    if ip0 < 1 or in0 != ip1 + SETTLE:
+        raise BenchError(f"{label}: sensor 2's spans are not {PERIODS} periods each, {SETTLE} apart")
+    p0, p1, n0, n1 = (float(ticks[k]) for k in (ip0, ip1, in0, in1))
+    if p0 < t_wait - EDGE_TOL or ticks[ip0 - 1] > t_wait + EDGE_TOL:
+        raise BenchError(f"{label}: sensor 2's PTAT span starts at {p0 * 1e6:.3f} us, not at the first "
+                         f"tick after the wait ends at {t_wait * 1e6:.3f} us")
+    return counted(w, (p0, p1), (n0, n1), t_tag, t_wait, f"{label}, sensor 2")
 
 
 def reading(span_p: float, span_n: float) -> float:
@@ -468,27 +542,38 @@ def temperature(mu_value: float, gain: float, offset: float) -> float:
     return float(tm.temperature(mu_value, gain, offset))
 
 
-def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path) -> Conversion:
-    """Run the deck in run_dir/name, read and check one conversion.
+def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path,
+                 turns: bool = False, aggr: bool = False) -> Conversion:
+    """Run the deck in run_dir/name, read and check one conversion, or with turns sensor 1's and then
+    sensor 2's (in s2); aggr adds the aggressors on the remote wires.
 
     Where ngspice stops with 'timestep too small' (doc/failures.md), the same deck is run once more with
-    chgtol=1e-16, as the startup and testmux decks run; the conversion says so in retries. Any other
+    chgtol=1e-16, as the startup and testmux decks run; the conversion says so in retries, and the first
+    run's log is kept as run_stopped.log. A run of both sensors starts with chgtol=1e-16 and is repeated
+    with the default: without it, the run at tt, 27 C stops at sensor 2's SEL edge every time. Any other
     failure, or a second stop, fails. A halved step limit also passed, at twice the run time."""
     retries = 0
     folder = run_dir / name
-    for options in ("", RETRY_OPTIONS):
-        deck = write_run(folder, name, header, netlist, vvp, T_MAX, options)
+    stopped = folder / "run_stopped.log"    # the first run's log, where it stopped and was repeated
+    stopped.unlink(missing_ok=True)
+    tries = (RETRY_OPTIONS, "") if turns else ("", RETRY_OPTIONS)
+    for k, options in enumerate(tries):
+        deck = write_run(folder, name, header, netlist, vvp, T_MAX, options, turns, aggr)
         try:
             reversals = run_ngspice(deck)
             break
         except BenchError as err:
-            if "timestep too small" not in str(err).lower() or options:
+            if "timestep too small" not in str(err).lower() or k == len(tries) - 1:
                 raise
             retries += 1
+            if deck.with_suffix(".log").is_file():
+                deck.with_suffix(".log").replace(stopped)
     w = read_waves(folder / "run.txt", folder / "run.vcd")
     conv = analyse(w, header_param(header, "vddd"), rtl_param("WAKE"), label=name)
     conv.reversals = reversals
     conv.retries = retries
+    if turns:
+        conv.s2 = analyse2(w, conv, header_param(header, "vddd"), rtl_param("WAKE2"), label=name)
     return conv
 
 
@@ -539,10 +624,10 @@ def run_parallel(jobs: dict) -> dict:
 
 
 def run_health(convs) -> list[tuple[str, float]]:
-    """Figures on the runs themselves, for convert and shift: the worst count error, the shim's time
-    reversals and the runs repeated with half the step."""
+    """Figures on the runs themselves, for convert and shift: the worst count error (sensor 2's too in a
+    run of both), the shim's time reversals and the runs repeated after 'timestep too small'."""
     convs = list(convs)
-    return [("count_err_clk", max(c.count_err for c in convs)),
+    return [("count_err_clk", max(max(c.count_err, c.s2.count_err if c.s2 else 0.0) for c in convs)),
             ("shim_reversals", sum(c.reversals for c in convs)),
             ("step_retries", sum(c.retries for c in convs))]
 

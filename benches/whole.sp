@@ -3,10 +3,13 @@
 * RUN VALUES
 * benches/tacora_run.py copies this deck into each run's folder with run.inc beside it: the corner's
 * header with its .temp or vdd line replaced, the netlist, tacora_top, the kit's standard cells and the
-* largest time step tmax. It also copies the sequencer image there as tacora_seq.vvp.
+* largest time step tmax, the run's end tstop, and the sensors' file: benches/whole_one.inc or
+* benches/whole_turns.inc, with benches/whole_aggr.inc after it in the coupling run. It also copies the
+* sequencer image there as tacora_seq.vvp.
 .include run.inc
 .option method=gear reltol=1e-4
 .csparam tmax=tmax
+.csparam tstop=tstop
 
 * SUPPLIES
 * through small series resistances; VDDA ramps up in 10 us
@@ -44,16 +47,6 @@ Rts2 TSEL2 0 10k
 Cat ATEST 0 10p
 Rat ATEST 0 10G
 
-* SENSORS
-* The host converts sensor 1 alone (sensors = 01). The remote head is powered down with EN2 low: its levels
-* sit near VSS at the mux, the off paths' worst case.
-Vsens1 sens1 0 0
-Vsens0 sens0 0 {vddd}
-Rp2 VPTAT2 0 1G
-Rn2 VNTC2 0 1G
-Ri2 ITST2 0 1G
-Cen2 EN2 0 10f
-
 * CIRCUIT
 Xtop VDDA VDDD 0 EN TEN TSEL0 TSEL1 TSEL2 ATEST SEL SSEL TICK EN2IN EN2 VPTAT2 VNTC2 ITST2 tacora_top
 
@@ -84,21 +77,20 @@ Assel [d_ssel] [ssel_o] tosel
 Rssel ssel_o SSEL 100
 Aen2 [d_en2_a] [en2_o] tosel
 Ren2 en2_o EN2IN 100
-* valid as a 0/1 V node, only to stop the run
-Aval [d_valid] [valid_a] toval
+* The sensors' file makes done_a, a 0/1 V node that stops the run, from valid or the sensor tag
 .model toval dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-Rval valid_a 0 1Meg
 
 * RUN
-* The run stops when valid rises after the first conversion. Printed every 0.5 us up to 2 ms at most:
-* reset, the wake-up wait of 200 us and 10 periods of up to about 150 us.
+* The run stops at the end of its last conversion, when done_a rises. Printed every 0.5 us up to tstop:
+* for one sensor 2 ms (reset, the wake-up wait of 140 us and 10 periods of up to about 150 us), for two
+* sensors 3.5 ms.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(TICK) v(SEL) v(rst_b) i(Vdda) v(valid_a)
-stop when v(valid_a) > 0.5
-tran 5e-7 2e-3 0 $&tmax
+save v(TICK) v(SEL) v(rst_b) i(Vdda) v(done_a)
+stop when v(done_a) > 0.5
+tran 5e-7 $&tstop 0 $&tmax
 wrdata run.txt v(TICK) v(SEL) v(rst_b) i(Vdda)
 eprvcd d_en_a d_sel_ntc d_valid d_stall d_ovf d_en2_a d_ssel d_sensor
 + d_np15 d_np14 d_np13 d_np12 d_np11 d_np10 d_np9 d_np8 d_np7 d_np6 d_np5 d_np4 d_np3 d_np2 d_np1 d_np0

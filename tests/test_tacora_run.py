@@ -204,6 +204,102 @@ def test_idda_is_the_mean_over_the_counted_phases():
     assert c.idda == pytest.approx((1e-6 * sp + 3e-6 * sn) / (sp + sn), rel=1e-6)
 
 
+# ---------------------------------------------------------------- sensor 2 after sensor 1
+
+WAKE2 = tr.rtl_param("WAKE2")
+TP2, TN2 = 45.1e-6, 54.3e-6      # sensor 2's periods
+
+
+def synthetic2(en2_at=None, first2_gap=10e-6, extra2=0, count2_off=(0, 0), tag=True):
+    """Both sensors in turn: sensor 1's run of synthetic(), then sensor 2's. en2_a rises en2_at after
+    sensor 1's PTAT span ends (in its NTC phase by default); SEL falls at valid and sensor 2's first
+    counted tick comes first2_gap after valid, with extra2 uncounted ticks before it. The result's tag and
+    sensor 2's counts change together, just after its last tick."""
+    p_ticks = [FIRST + k * TP for k in range(tr.PERIODS + 1)]
+    p1 = p_ticks[-1]
+    n_ticks = [p1 + k * TN for k in range(1, tr.PERIODS + 2)]
+    n1 = n_ticks[-1]
+    t_sel, t_valid = p1 + 0.8e-6, n1 + 0.9e-6
+    first2 = t_valid + first2_gap
+    pre2 = [first2 - (extra2 - k) * 2e-6 for k in range(extra2)]
+    p2 = [first2 + k * TP2 for k in range(tr.PERIODS + 1)]
+    n2 = [p2[-1] + k * TN2 for k in range(1, tr.PERIODS + 2)]
+    t_sel2, t_tag = p2[-1] + 0.8e-6, n2[-1] + 0.9e-6
+    t_end = t_tag + 0.1e-6
+    ticks = [12e-6] + p_ticks + n_ticks + pre2 + p2 + n2
+    tick_pts = pulse_points(ticks)
+    sel_pts = [(0.0, 0.0), (t_sel - EDGE, 0.0), (t_sel + EDGE, VDDD), (t_valid + 0.1e-6, VDDD),
+               (t_valid + 0.1e-6 + 2 * EDGE, 0.0), (t_sel2 - EDGE, 0.0), (t_sel2 + EDGE, VDDD)]
+    rst_pts = step_points(T_RST)
+    grid = np.linspace(0.0, t_end, 8001)
+    t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts])
+                                           for pts in (tick_pts, sel_pts, rst_pts)]))
+    t = t[t <= t_end]
+
+    def wave(pts):
+        return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+
+    span_p2, span_n2 = p2[-1] - p2[0], n2[-1] - n2[0]
+    counts1 = (round((p1 - p_ticks[0]) * tr.F_CLK), round((n1 - n_ticks[0]) * tr.F_CLK))
+    counts2 = (round(span_p2 * tr.F_CLK) + count2_off[0], round(span_n2 * tr.F_CLK) + count2_off[1])
+    vcd = {"d_en_a": [(0.0, "0"), (T_EN, "1")],
+           "d_valid": [(0.0, "0"), (t_valid, "1")],
+           "d_sensor": [(0.0, "0")] + ([(t_tag, "1")] if tag else []),
+           "d_en2_a": [(0.0, "0"), (p1 + (0.9e-6 if en2_at is None else en2_at), "1")]}
+    for names, k in ((tr.NP_BITS, 0), (tr.NN_BITS, 1)):
+        for n, b1, b2 in zip(names, format(counts1[k], "016b"), format(counts2[k], "016b")):
+            vcd[n] = [(0.0, "0"), (t_valid, b1)] + ([(t_tag, b2)] if tag else [])
+    cur = np.where(t < t_valid, 0.5e-6, 0.9e-6)
+    w = tr.Waves(t=t, tick=wave(tick_pts), sel=wave(sel_pts), rst=wave(rst_pts), idda=cur, vcd=vcd)
+    return w, span_p2, span_n2
+
+
+def analyse_both(w):
+    first = tr.analyse(w, VDDD, WAKE)
+    return first, tr.analyse2(w, first, VDDD, WAKE2)
+
+
+def test_sensor_2s_spans_counts_and_current():
+    w, sp2, sn2 = synthetic2()
+    first, c = analyse_both(w)
+    assert first.span_p == pytest.approx(tr.PERIODS * TP, abs=1e-12)
+    assert c.span_p == pytest.approx(sp2, abs=1e-12) and c.span_n == pytest.approx(sn2, abs=1e-12)
+    assert c.span_p == pytest.approx(tr.PERIODS * TP2, abs=1e-12)
+    assert c.n_ptat == round(sp2 * tr.F_CLK) and c.n_ntc == round(sn2 * tr.F_CLK)
+    assert c.idda == pytest.approx(0.9e-6) and first.idda == pytest.approx(0.5e-6)
+
+
+def test_sensor_2_count_off_by_two_fails():
+    w, _, _ = synthetic2(count2_off=(0, 2))
+    with pytest.raises(tr.BenchError, match="sensor 2: NTC count"):
+        analyse_both(w)
+
+
+def test_sensor_2_without_its_tag_fails():
+    w, _, _ = synthetic2(tag=False)
+    with pytest.raises(tr.BenchError, match="no result tagged sensor 2"):
+        analyse_both(w)
+
+
+def test_core_2_woken_before_sensor_1s_ntc_phase_fails():
+    w, _, _ = synthetic2(en2_at=-20e-6)
+    with pytest.raises(tr.BenchError, match="en2_a did not rise in sensor 1's NTC phase"):
+        analyse_both(w)
+
+
+def test_sensor_2_span_must_start_at_the_first_tick_after_its_wait():
+    w, _, _ = synthetic2(extra2=1)         # a tick after valid that the sequencer did not count
+    with pytest.raises(tr.BenchError, match="not at the first tick after the wait"):
+        analyse_both(w)
+    # core 2 woken late in sensor 1's NTC phase: its wait of WAKE2 clocks ends after valid
+    late = tr.PERIODS * TN - 20e-6
+    w, _, _ = synthetic2(en2_at=late)
+    with pytest.raises(tr.BenchError, match="not at the first tick after the wait"):
+        analyse_both(w)
+    w, _, _ = synthetic2(en2_at=late, first2_gap=WAKE2 / tr.F_CLK)
+    analyse_both(w)
+
+
 # ---------------------------------------------------------------- reading and trim
 
 def test_reading_and_trim_are_the_models():
@@ -328,7 +424,7 @@ def test_log_counts_shim_reversals_and_keeps_other_errors():
 def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypatch):
     steps, runs, folders = [], [], []
 
-    def fake_write(folder, name, header, netlist, vvp, t_max=None, options=""):
+    def fake_write(folder, name, header, netlist, vvp, t_max=None, options="", turns=False, aggr=False):
         steps.append((t_max, options))
         folders.append(folder)
         return folder / "run.sp"
@@ -347,6 +443,13 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [(tr.T_MAX, ""), (tr.T_MAX, tr.RETRY_OPTIONS)] and c.retries == 1 and c.reversals == 3
     assert folders == [tmp_path / "r", tmp_path / "r"]
+
+    # a run of both sensors starts with chgtol and repeats with the default
+    steps.clear()
+    runs.clear()
+    monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label: first)
+    c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
+    assert steps == [(tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX, "")] and c.retries == 1 and c.s2 is not None
 
     def always_stops(deck):
         raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
@@ -432,13 +535,37 @@ def test_write_run_fills_the_folder(tmp_path):
     inc = (folder / "run.inc").read_text().splitlines()
     assert inc[0].startswith("* convert_t70:")
     assert ".temp 70" in inc and ".temp 27" not in inc and ".param vddd=1.2" in inc
-    assert inc[-4:-1] == [f".include {netlist.resolve()}", f".include {tr.TOP.resolve()}",
+    assert inc[-6:-3] == [f".include {netlist.resolve()}", f".include {tr.TOP.resolve()}",
                           f".include {tr.STDCELL}"]
-    assert inc[-1] == ".param tmax=1.234567891e-08"
+    assert inc[-3:] == [".param tmax=1.234567891e-08", f".param tstop={tr.T_STOP[False]!r}",
+                        f".include {tr.ONE.resolve()}"]
     tr.write_run(folder, "convert_t70", HEADER, netlist, vvp)
-    assert (folder / "run.inc").read_text().splitlines()[-1] == f".param tmax={tr.T_MAX!r}"
+    assert (folder / "run.inc").read_text().splitlines()[-3] == f".param tmax={tr.T_MAX!r}"
+    tr.write_run(folder, "convert_aggr_t27", HEADER, netlist, vvp, turns=True, aggr=True)
+    inc = (folder / "run.inc").read_text().splitlines()
+    assert inc[-4:] == [f".param tstop={tr.T_STOP[True]!r}", f".include {tr.TURNS.resolve()}",
+                        f".include {tr.ROUTE.resolve()}", f".include {tr.AGGR.resolve()}"]
+    with pytest.raises(tr.BenchError, match="coupling run converts both"):
+        tr.write_run(folder, "convert_aggr_t27", HEADER, netlist, vvp, aggr=True)
     with pytest.raises(tr.BenchError, match="no such file"):
         tr.write_run(folder, "convert_t70", HEADER, netlist, tmp_path / "missing.vvp")
+
+
+def test_each_sensors_file_stops_the_run_on_its_last_result():
+    # whole.sp stops on done_a; sensor 1 alone ends at valid, both in turn at the sensor tag
+    for path, node in ((tr.ONE, "d_valid"), (tr.TURNS, "d_sensor")):
+        cards = deck_cards(path.read_text())
+        bridge = card(cards, "adone ").split("]")
+        assert bridge[0].replace("adone [", "").split() == [node]
+        assert bridge[1].replace("[", "").split() + bridge[2].split() == ["done_a", "toval"]
+    assert "stop when v(done_a) > 0.5" in deck_cards(tr.DECK.read_text())
+    assert not [c for c in deck_cards(tr.AGGR.read_text()) if "done_a" in c]
+
+
+def test_run_health_counts_sensor_2s_error():
+    c = tr.Conversion(1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4))
+    c.s2 = tr.Conversion(1e-4, 2e-4, 402, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4))
+    assert dict(tr.run_health([c]))["count_err_clk"] == pytest.approx(2.0)
 
 
 def test_run_health_takes_the_worst_count_error_in_either_order():
@@ -487,3 +614,15 @@ def test_rtl_param_reads_one_default(tmp_path):
         tr.rtl_param("WAKE", rtl)
     with pytest.raises(tr.BenchError, match="no such file"):
         tr.rtl_param("WAKE", tmp_path / "missing.sv")
+
+
+def test_only_the_typical_nominal_run_converts_both_sensors(monkeypatch):
+    import convert
+    for corner, seed, both in (("tt", "", True), ("tt", "2", False), ("slow_cold", "", False),
+                               ("fast_hot", "1", False)):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+        assert convert.both_sensors() is both
+    monkeypatch.delenv("SIGNOFF_SEED")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert convert.both_sensors() is True

@@ -63,7 +63,9 @@ of the whole circuit runs on the extracted core.
 
 The remote head is a second tacora_sense, the same drawn cell, placed beside the laser driver up to 1 mm
 away. Its VRAMP and ICMP outputs stay open. The route is specified in doc/datasheet.md and modelled in the
-benches by benches/route.inc.
+benches by benches/route.inc. Convert's runs at the typical corner with no mismatch convert both sensors in
+turn, the remote head at the end of the route; every other whole-circuit run converts sensor 1 alone with the
+remote head powered down.
 
 The sequencer `tacora_seq` (rtl/) has clk, rst_n, en, tick, ten, tsel[1:0], tsel2, sensors[1:0] in and
 en_a, en2_a, sel_ntc, ssel, sensor, n_ptat[15:0], n_ntc[15:0], valid, stall, ovf out. The host drives en. After en rises the sequencer waits
@@ -80,7 +82,7 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | fast_hot | whole circuit, extracted core; the trim that turns it into C is the model's | R10 |
 | Test mux, pin against node | within 3 mV | 0.47 mV | fast_hot | extracted core, schematic muxes | R10 |
 | Error after trim and curvature term, 40 samples at each corner | within 2.0 C | 0.25 C (0.04 to 0.25 over 120 samples) | slow_cold sample 5 | model on the extracted core | R10 |
-| Supply current while converting | at most 1.2 uA | 0.532 uA | tt (1.2 V, 27 C) | whole circuit, extracted core | R10 |
+| Supply current while converting | at most 1.2 uA | 0.713 uA over sensor 1's conversion, core 2 awake through its NTC phase (0.532 uA with sensor 1 alone in R10) | tt (1.2 V, 27 C) | whole circuit, extracted core | R20 |
 | main_typ: reading at 27 C after trim, first conversion after a wake-up | within 2.0 C | 0.042 C | tt | whole circuit with its sequencer | R10 |
 | main_corners: the same at every corner | within 2.0 C | 0.18 C | slow_cold | whole circuit with its sequencer | R10 |
 | Model agreement at 0, 27 and 70 C | within 0.5 C | 0.18 C (0.10 tt, 0.09 fast_hot) | slow_cold | model against whole circuit | R10 |
@@ -107,6 +109,9 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | en2_test_settle: ATEST on VPTAT2 after the pin drained into the powered-down head, to 10 uV after EN2 rises (own row) | at most 1000 us (TEST_WAIT/1.5) | 430 us (354 tt, 368 fast_hot) | slow_cold | two extracted cores, schematic muxes, route, filters | R17 |
 | wake2_settle: the remote head's VPTAT at the mux end within 10 uV after EN2 rises (own row) | at most 106.7 us (WAKE2/1.5) | 96.7 us (VNTC 66.7 us) | slow_cold | extracted core, route, 2 pF filters | R16 |
 | s2_dt_err: the remote head's trimmed reading with the converter up to 20 C cooler, 40 samples a corner (own row) | within 2.0 C | 0.37 C (0.11 tt, 0.25 slow_cold) | fast_hot | model on the extracted core | R16 |
+| main_typ_s2: the remote head's reading at 27 C after its own trim, both sensors in turn (own row) | within 2.0 C | 0.040 C (sensor 1 in the same runs 0.041 C) | tt | whole circuit with its sequencer, two extracted cores, route | R20 |
+| supply_current_s2: VDDA current while the remote head converts (own row) | at most 1.2 uA | 0.886 uA | tt (1.2 V, 27 C) | whole circuit, two extracted cores | R20 |
+| coupling_s2: the remote head's reading with two full-swing nets at 0.5 and 1 MHz on its wires through 1 fF each (own row) | within 0.1 C of the quiet run | 0.089 C | tt, 27 C | whole circuit, two extracted cores, route | R20 |
 
 The power-down current by block in R10, nA:
 
@@ -174,7 +179,7 @@ writes the model's periods that the rtl bench uses; `make datasheet` draws the d
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, each one copy of the core (startup_copy.inc) run by startup_run.inc, which the command bench startup.py runs in turn; testmux_circuit.inc, the circuit of the testmux and en2wait decks; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply; model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
+| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, each one copy of the core (startup_copy.inc) run by startup_run.inc, which the command bench startup.py runs in turn; testmux_circuit.inc, the circuit of the testmux and en2wait decks; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply, with sensor 1 alone (whole_one.inc) or, in convert's nominal runs at tt, both sensors in turn with the remote head over its route (whole_turns.inc) and the coupling run's aggressors (whole_aggr.inc); model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
 | model/ | the error model (tacora_model.py), its block runs (blocks.py), and the nominal periods for the rtl bench (nominal_periods.csv, written by nominal.py) |
 | flow/ | run.sh and the settings that take tacora_seq through the kit's stock OpenROAD flow |
 | tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`); datasheet.py, the datasheet's curves |

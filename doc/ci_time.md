@@ -112,3 +112,19 @@ R17, the same CI run on commit 31227b3 with it, gave SIGNOFF PASS on both config
 - A largest step of 30 ns with the default trtol: 4 of the 9 whole-circuit runs of convert at the three
   corners stopped with 'timestep too small' and needed the retry (`signoff sim signoff/tacora.toml convert
   --corner tt,slow_cold,fast_hot --samples 0` on 6ce45bc), so the step limit stays 20 ns.
+
+### Both sensors in convert's runs
+
+After R17, convert's three runs at the typical corner with no mismatch convert both sensors in turn (sensors =
+11, the remote head over the route), and a fourth run at 27 C adds the coupling run's aggressors (rows
+main_typ_s2, supply_current_s2, coupling_s2). Each such run simulates about 1.35 ms against about 0.75 ms for
+sensor 1 alone. Every other corner and sample converts sensor 1 alone as before. `signoff sim
+signoff/tacora.toml convert --corner tt --samples 0 -j 8` on this change before its commit (the working tree
+on 2af7442), beside a three-process shift run and nothing else, took 31 min: the 27 and 70 C runs 17 min
+each, the 0 C run 6.5 min to a stop at sensor 1's SEL edge and 14 min when repeated (doc/failures.md), and
+the coupling run 31 min. The bench's time-out is 60 minutes.
+
+The aggressors were first two sg13g2_buf_1 driven by pulse sources. Over the run's first 0.25 ms (trial decks
+in the coupling run's folder, run side by side) the two buffers took 11.4 min, with 100 fF on each net 12.9
+min, and two pulse sources with 2 ns edges in their place 4.2 min. Each aggressor is now a pulse source: the
+charge that an edge puts through 1 fF, 1 fF x VDDD, is the same.

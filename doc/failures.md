@@ -202,6 +202,17 @@ chgtol=1e-16, which lowers the floor of the charge truncation error. The test mu
 three corners and five crossings with 10 ns, 100 ns and 1 us edges, and the bench passed at the same eight
 corners with a 1 us step limit. A 100 ns limit changed err_mv by 0.2 uV or less (slow_cold, fast_hot).
 
+**The run of both sensors in turn stopped at sensor 2's SEL edge.** convert at tt with sensors = 11 (`signoff
+sim signoff/tacora.toml convert --corner tt --samples 0`, the working tree on commit 2af7442): the 27 C run
+stopped with 'timestep too small' at 1.00838 ms, the rise of SEL that ends sensor 2's PTAT phase, the step at
+2.5e-20 s. Three runs of the same deck by hand stopped at the same point. The coupling run, with two kit buffers
+toggling onto the remote wires, stopped the same way at sensor 1's SEL edge (0.41588 ms). The 0 and 70 C runs
+went through. Fix: a run of both sensors starts with chgtol=1e-16, as the startup and testmux decks do, and is
+repeated once with the default. In the next run of the same command the 27 C, 70 C and coupling runs went
+through with chgtol=1e-16, and the 0 C run stopped with it at sensor 1's SEL edge (0.45213 ms, trouble with
+node vptat2_h, the powered-down head's PTAT wire, which only leakage ties down) and went through when
+repeated with the default. The cause stays open, as for the stops above.
+
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
 0.28 s per microsecond without it (trial decks). The clock enters the logic only, so it is now an XSPICE
