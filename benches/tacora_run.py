@@ -31,6 +31,7 @@ SETTLE = 1          # tick periods discarded after each SEL change and after res
 COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
 T_MAX = 20e-9       # largest time step: with longer steps ngspice stops with 'timestep too small' at
                     # the comparator's trip and the ramp's reset on this top (doc/failures.md)
+T_MAX_RETRY = 10e-9  # the third try's largest step, after two stops (doc/failures.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 EDGE_TOL = 5e-9     # the logic sees TICK through a kit buffer and a bridge, a few ns after the analog edge
 
@@ -548,17 +549,19 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
     sensor 2's (in s2); aggr adds the aggressors on the remote wires.
 
     Where ngspice stops with 'timestep too small' (doc/failures.md), the same deck is run once more with
-    chgtol=1e-16, as the startup and testmux decks run; the conversion says so in retries, and the first
-    run's log is kept as run_stopped.log. A run of both sensors starts with chgtol=1e-16 and is repeated
-    with the default: without it, the run at tt, 27 C stops at sensor 2's SEL edge every time. Any other
-    failure, or a second stop, fails. A halved step limit also passed, at twice the run time."""
+    chgtol=1e-16, as the startup and testmux decks run, and after a second stop a third time with the
+    default chgtol and half the step limit (T_MAX_RETRY), at about twice the run time. A run of both
+    sensors takes the first two in the other order: without chgtol, the run at tt, 27 C stops at sensor 2's
+    SEL edge every time. The conversion says how many runs were repeated in retries, and the log of the
+    last run that stopped is kept as run_stopped.log. Any other failure, or a third stop, fails."""
     retries = 0
     folder = run_dir / name
-    stopped = folder / "run_stopped.log"    # the first run's log, where it stopped and was repeated
+    stopped = folder / "run_stopped.log"    # the log of the last run that stopped and was repeated
     stopped.unlink(missing_ok=True)
-    tries = (RETRY_OPTIONS, "") if turns else ("", RETRY_OPTIONS)
-    for k, options in enumerate(tries):
-        deck = write_run(folder, name, header, netlist, vvp, T_MAX, options, turns, aggr)
+    first = [("", T_MAX), (RETRY_OPTIONS, T_MAX)]
+    tries = (first[::-1] if turns else first) + [("", T_MAX_RETRY)]
+    for k, (options, t_max) in enumerate(tries):
+        deck = write_run(folder, name, header, netlist, vvp, t_max, options, turns, aggr)
         try:
             reversals = run_ngspice(deck)
             break

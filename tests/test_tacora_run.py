@@ -452,11 +452,27 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     assert steps == [(tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX, "")] and c.retries == 1 and c.s2 is not None
 
     def always_stops(deck):
+        runs.append(deck)
         raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
 
+    # after two stops a third run with half the step limit; a third stop fails
+    steps.clear()
     monkeypatch.setattr(tr, "run_ngspice", always_stops)
     with pytest.raises(tr.BenchError):
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
+    assert steps == [(tr.T_MAX, ""), (tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX_RETRY, "")]
+
+    def stops_twice(deck):
+        runs.append(deck)
+        if len(runs) < 3:
+            raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        return 0
+
+    steps.clear()
+    runs.clear()
+    monkeypatch.setattr(tr, "run_ngspice", stops_twice)
+    c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
+    assert steps[-1] == (tr.T_MAX_RETRY, "") and c.retries == 2
 
     def other_error(deck):
         raise tr.BenchError("x/run.sp: ngspice exit code 1")

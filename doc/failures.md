@@ -213,6 +213,16 @@ through with chgtol=1e-16, and the 0 C run stopped with it at sensor 1's SEL edg
 node vptat2_h, the powered-down head's PTAT wire, which only leakage ties down) and went through when
 repeated with the default. The cause stays open, as for the stops above.
 
+**A whole-circuit run stopped twice and failed CI run R20.** `bash .ci/run` on commit 7f06ab7: 6 of the 19
+convert runs stopped once with 'timestep too small' and went through when repeated; tt sample 1 at 27 C stopped
+twice, without chgtol at 0.73188 ms and with it at 0.41988 ms, and main_mismatch had no figure. Four of the six
+first stops fell on the rise of valid, where SEL falls at the end of the conversion, and the others on SEL's
+rise. Rerun by hand in copies of the run folders: the deck of commit 2af7442, whose devices come in another
+order, stopped in three of the four runs that had stopped in CI; SEL and the enables with 10 ns edges instead
+of 2 ns still stopped at SEL's rise in tt sample 1 (two others went through); in tt sample 1 a 10 ns step
+limit without chgtol went through in 8.7 min, and the deck of 2af7442 with chgtol in 6.7 min, side by side. Fix: a run that stops twice is run a third time with a 10 ns step limit; convert's time-out
+is 90 minutes. The cause stays open.
+
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
 0.28 s per microsecond without it (trial decks). The clock enters the logic only, so it is now an XSPICE
