@@ -82,7 +82,7 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | fast_hot | whole circuit, extracted core; the trim that turns it into C is the model's | R10 |
 | Test mux, pin against node | within 3 mV | 0.47 mV | fast_hot | extracted core, schematic muxes | R10 |
 | Error after trim and curvature term, 40 samples at each corner | within 2.0 C | 0.25 C (0.04 to 0.25 over 120 samples) | slow_cold sample 5 | model on the extracted core | R10 |
-| Supply current while converting | at most 1.2 uA | 0.713 uA over sensor 1's conversion, core 2 awake through its NTC phase (0.532 uA with sensor 1 alone in R10) | tt (1.2 V, 27 C) | whole circuit, extracted core | R20 |
+| Supply current while converting | at most 1.2 uA | 0.713 uA over sensor 1's conversion, core 2 awake through its NTC phase (0.532 uA with sensor 1 alone in R10) | tt (1.2 V, 27 C) | whole circuit, extracted core | R21 |
 | main_typ: reading at 27 C after trim, first conversion after a wake-up | within 2.0 C | 0.042 C | tt | whole circuit with its sequencer | R10 |
 | main_corners: the same at every corner | within 2.0 C | 0.18 C | slow_cold | whole circuit with its sequencer | R10 |
 | Model agreement at 0, 27 and 70 C | within 0.5 C | 0.18 C (0.10 tt, 0.09 fast_hot) | slow_cold | model against whole circuit | R10 |
@@ -109,9 +109,9 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | en2_test_settle: ATEST on VPTAT2 after the pin drained into the powered-down head, to 10 uV after EN2 rises (own row) | at most 1000 us (TEST_WAIT/1.5) | 430 us (354 tt, 368 fast_hot) | slow_cold | two extracted cores, schematic muxes, route, filters | R17 |
 | wake2_settle: the remote head's VPTAT at the mux end within 10 uV after EN2 rises (own row) | at most 106.7 us (WAKE2/1.5) | 96.7 us (VNTC 66.7 us) | slow_cold | extracted core, route, 2 pF filters | R16 |
 | s2_dt_err: the remote head's trimmed reading with the converter up to 20 C cooler, 40 samples a corner (own row) | within 2.0 C | 0.37 C (0.11 tt, 0.25 slow_cold) | fast_hot | model on the extracted core | R16 |
-| main_typ_s2: the remote head's reading at 27 C after its own trim, both sensors in turn (own row) | within 2.0 C | 0.040 C (sensor 1 in the same runs 0.041 C) | tt | whole circuit with its sequencer, two extracted cores, route | R20 |
-| supply_current_s2: VDDA current while the remote head converts (own row) | at most 1.2 uA | 0.886 uA | tt (1.2 V, 27 C) | whole circuit, two extracted cores | R20 |
-| coupling_s2: the remote head's reading with two full-swing nets at 0.5 and 1 MHz on its wires through 1 fF each (own row) | within 0.1 C of the quiet run | 0.089 C | tt, 27 C | whole circuit, two extracted cores, route | R20 |
+| main_typ_s2: the remote head's reading at 27 C after its own trim, both sensors in turn (own row) | within 2.0 C | 0.040 C (sensor 1 in the same runs 0.041 C) | tt | whole circuit with its sequencer, two extracted cores, route | R21 |
+| supply_current_s2: VDDA current while the remote head converts (own row) | at most 1.2 uA | 0.886 uA | tt (1.2 V, 27 C) | whole circuit, two extracted cores | R21 |
+| coupling_s2: the remote head's reading with two full-swing nets at 0.5 and 1 MHz on its wires through 1 fF each (own row) | within 0.1 C of the quiet run | 0.089 C | tt, 27 C | whole circuit, two extracted cores, route | R21 |
 
 The power-down current by block in R10, nA:
 
@@ -142,7 +142,8 @@ their rows (divider_length_typo 8.1 C of PTAT nonlinearity at fast_hot, tmux_pta
 deck starts every sweep hot: SIGNOFF PASS on both configurations in 30.4 min. **R14** is the same on commit
 c35211a, with the second sensor's muxes, top, sequencer and rows: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml's spec check ended in ERROR after 67 min: 3 of its 120 model runs at slow_cold (sample 3 among them) had not finished after 30 minutes, their loop block run stalled in its transient (doc/failures.md). Every other row was met (29 of 31 items). Of its five faults four were caught, mux_ptat2_with_ptat1 among them; ramp_pullup_ungated was not judged, because its pd_current run at slow_cold found no operating point. The verdict was SIGNOFF FAIL after 71.4 min: CI is not green on c35211a (doc/ci_time.md, signoff/pending).
 **R16** is the same on commit 6ce45bc, with the start-up cases as four decks, the muxes' switch paths as the core's loads in the core, sense, core2 and loop decks and the model's loop run, and pd_current's operating point in 10 ns steps: SIGNOFF PASS on both configurations, 31 of 31 rows met and the five faults of signoff/tacora.toml caught by their rows (ramp_pullup_ungated among them, pd_current 129 to 262 nA), EXIT 0, in 47.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R17** is the same on commit 31227b3, with the en2wait bench and its row en2_test_settle: SIGNOFF PASS on both configurations, 32 of 32 rows met, the five faults caught, EXIT 0, in 48.8 min.
-The R16 rows hold the second sensor's figures. The other rows show their R10 figures; R14 and R16 met each of them
+**R20** is the same on commit 7f06ab7, with both sensors in convert's runs at tt and the rows main_typ_s2, supply_current_s2 and coupling_s2: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items, but one run of main_mismatch stopped twice with 'timestep too small' and gave no figure: SIGNOFF FAIL after 66 min (doc/failures.md). **R21** is the same on commit 6a3c895, where such a run is tried a third time with a 10 ns step limit: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 66.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending).
+The R16, R17 and R21 rows hold the second sensor's figures. The other rows show their R10 figures; R14 and R16 met each of them
 again, and its figures are not copied into the table row by row (the error after trim, for example, is
 0.32 C at fast_hot in R14 against 0.25 C in R10). "Extracted core" is tacora_sense from its layout with its wiring
 capacitance (no wire resistance); the comparator, ramp and muxes are schematics. The mismatch rows run their

@@ -122,7 +122,15 @@ sensor 1 alone. Every other corner and sample converts sensor 1 alone as before.
 signoff/tacora.toml convert --corner tt --samples 0 -j 8` on this change before its commit (the working tree
 on 2af7442), beside a three-process shift run and nothing else, took 31 min: the 27 and 70 C runs 17 min
 each, the 0 C run 6.5 min to a stop at sensor 1's SEL edge and 14 min when repeated (doc/failures.md), and
-the coupling run 31 min. The bench's time-out is 60 minutes.
+the coupling run 31 min.
+
+R20, `bash .ci/run` with an empty HOME in a clean clone of commit 7f06ab7, failed after 66 min: one run of
+main_mismatch stopped twice (doc/failures.md). R21, the same on commit 6a3c895, where a run that stops twice
+is tried a third time with a 10 ns step limit, gave SIGNOFF PASS on both configurations, EXIT 0, in 66.8 min
+(spec check 3,574 s, faults 316 s). convert's command at tt started 13 min into the run and took 48 min, most
+of it the coupling run; every other run had ended before it, so it set the run's end. 6 of the 19 convert
+runs and 2 of the 6 shift runs were repeated after a stop, and one convert run (tt sample 1, 27 C) needed its
+third try. The bench's time-out is 90 minutes.
 
 The aggressors were first two sg13g2_buf_1 driven by pulse sources. Over the run's first 0.25 ms (trial decks
 in the coupling run's folder, run side by side) the two buffers took 11.4 min, with 100 fF on each net 12.9

@@ -100,7 +100,7 @@ while off, so a powered-down head, whose levels sit near VSS, leaks nothing out 
 | Layer | Metal3, 0.4 um wide, one wire a net |
 | Shield | VSS on Metal3 on both sides at minimum space, and VSS on Metal2 under and Metal4 over the whole run |
 | Load | at most 0.25 pF to VSS and 0.5 kohm a wire (benches/route.inc models the bound as a pi) |
-| Coupling | no switching net inside the shield; at most 1 fF from any full-swing net onto each wire. With 2 fF a wire (nets at 0.5 and 1 MHz) the remote head's reading moved 0.089 C (run R20) |
+| Coupling | no switching net inside the shield; at most 1 fF from any full-swing net onto each wire. With 2 fF a wire (nets at 0.5 and 1 MHz) the remote head's reading moved 0.089 C (run R21) |
 | Filters | 2 pF cap_cmim from VPTAT2 and from VNTC2 to VSS at Tacora's end, inside tacora_top |
 
 ## Power-down and wake-up
@@ -162,10 +162,10 @@ on block runs of the extracted core. The runs are listed below the table.
 | Remote head's pin settling after a wake with the pin drained into it | TEN high, TSEL2:0 = 100, to 10 uV after EN2 rises | | 354 | 430 | us | two extracted cores, route, filters | R17 |
 | Remote head's levels at the mux end, to 10 uV after EN2 rises | every corner | | 95.6 | 96.7 | us | extracted core, route, filters | R16 |
 | Remote head's error after its trim, converter up to 20 C cooler | 40 mismatch samples a corner | | 0.11 | 0.37 | C | model | R16 |
-| Remote head's error after its trim | 27 C, trimmed at 0 and 70 C, both sensors in turn | | 0.040 | | C | whole circuit | R20 |
-| Supply current, analog, while the remote head converts | tt, 1.2 V, 27 C | | 0.886 | | uA | whole circuit | R20 |
-| Supply current, analog, sensor 1's conversion with the remote head next | tt, 1.2 V, 27 C, core 2 awake in the NTC phase | | 0.713 | | uA | whole circuit | R20 |
-| Remote head's reading, aggressors against quiet | 27 C, nets at 0.5 and 1 MHz, 1 fF each onto both wires | | 0.089 | | C | whole circuit | R20 |
+| Remote head's error after its trim | 27 C, trimmed at 0 and 70 C, both sensors in turn | | 0.040 | | C | whole circuit | R21 |
+| Supply current, analog, while the remote head converts | tt, 1.2 V, 27 C | | 0.886 | | uA | whole circuit | R21 |
+| Supply current, analog, sensor 1's conversion with the remote head next | tt, 1.2 V, 27 C, core 2 awake in the NTC phase | | 0.713 | | uA | whole circuit | R21 |
+| Remote head's reading, aggressors against quiet | 27 C, nets at 0.5 and 1 MHz, 1 fF each onto both wires | | 0.089 | | C | whole circuit | R21 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
@@ -215,4 +215,4 @@ Layout of tacora_sense (`make layout`).
 - **R14**: `bash .ci/run` in a clean clone with an empty HOME on commit c35211a (README, Results).
 - **R16**: the same on commit 6ce45bc (README, Results).
 - **R17**: the same on commit 31227b3, with the en2wait bench (README, Results).
-- **R20**: the same on commit RUNCOMMIT, with both sensors in convert's runs at tt (README, Results).
+- **R21**: the same on commit 6a3c895, with both sensors in convert's runs at tt (README, Results).
