@@ -347,7 +347,7 @@ class Conversion:
     edges_n: tuple[float, float]
     t_wake: float = 0.0                # s, rise of en_a plus the wake-up wait
     reversals: int = 0                 # time reversals the Icarus shim reported in the run
-    retries: int = 0                   # runs repeated with the other chgtol after 'timestep too small'
+    retries: int = 0                   # runs repeated after 'timestep too small' (convert_once)
     s2: "Conversion | None" = None     # sensor 2's conversion, in a run of both sensors in turn
 
     @property
