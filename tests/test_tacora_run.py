@@ -32,6 +32,17 @@ def step_points(t_up, high=VDDD):
     return [(0.0, 0.0), (t_up - EDGE, 0.0), (t_up + EDGE, high)]
 
 
+def sampled(grid, t_end, *breakpoints):
+    """Time points of a synthetic run (the grid and every breakpoint, up to t_end) and a function that
+    samples a breakpoint list on them."""
+    t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts]) for pts in breakpoints]))
+    t = t[t <= t_end]
+
+    def wave(pts):
+        return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+    return t, wave
+
+
 def bus_changes(names, value, t):
     bits = format(value, f"0{len(names)}b")
     return {n: [(0.0, "0"), (t, b)] for n, b in zip(names, bits)}
@@ -56,12 +67,7 @@ def synthetic(n_ptat=None, n_ntc=None, count_off=(0, 0), sel_after=None, valid=T
     tick_pts = pulse_points(ticks)
     sel_pts = step_points(t_sel)
     rst_pts = step_points(T_RST)
-    t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts]) for pts in
-                                           (tick_pts, sel_pts, rst_pts)]))
-    t = t[t <= t_end]
-
-    def wave(pts):
-        return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+    t, wave = sampled(grid, t_end, tick_pts, sel_pts, rst_pts)
 
     span_p, span_n = p1 - p_ticks[0], n1 - n0
     cur = np.where(t < t_sel, idda[0], idda[1])
@@ -231,13 +237,7 @@ def synthetic2(en2_at=None, first2_gap=10e-6, extra2=0, count2_off=(0, 0), tag=T
     sel_pts = [(0.0, 0.0), (t_sel - EDGE, 0.0), (t_sel + EDGE, VDDD), (t_valid + 0.1e-6, VDDD),
                (t_valid + 0.1e-6 + 2 * EDGE, 0.0), (t_sel2 - EDGE, 0.0), (t_sel2 + EDGE, VDDD)]
     rst_pts = step_points(T_RST)
-    grid = np.linspace(0.0, t_end, 8001)
-    t = np.unique(np.concatenate([grid] + [np.array([p[0] for p in pts])
-                                           for pts in (tick_pts, sel_pts, rst_pts)]))
-    t = t[t <= t_end]
-
-    def wave(pts):
-        return np.interp(t, [p[0] for p in pts], [p[1] for p in pts])
+    t, wave = sampled(np.linspace(0.0, t_end, 8001), t_end, tick_pts, sel_pts, rst_pts)
 
     span_p2, span_n2 = p2[-1] - p2[0], n2[-1] - n2[0]
     counts1 = (round((p1 - p_ticks[0]) * tr.F_CLK), round((n1 - n_ticks[0]) * tr.F_CLK))
