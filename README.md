@@ -81,7 +81,7 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | Levels, PTAT and NTC | 0.5 to 0.8 V | 0.542 to 0.719 V | fast_hot / slow_cold | extracted core | R10 |
 | Supply sensitivity, 1.08 to 1.32 V at 27 C | under 1.0 C | 0.18 C | fast_hot | whole circuit, extracted core; the trim that turns it into C is the model's | R10 |
 | Test mux, pin against node | within 3 mV | 0.47 mV | fast_hot | extracted core, schematic muxes | R10 |
-| Error after trim and curvature term, 40 samples at each corner | within 2.0 C | 0.25 C (0.04 to 0.25 over 120 samples) | slow_cold sample 5 | model on the extracted core | R10 |
+| Error after trim and curvature term, 40 samples at each corner | within 2.0 C | 0.30 C (0.05 to 0.30 over 120 samples) | fast_hot sample 4 | model on the extracted core | R23 |
 | Supply current while converting | at most 1.2 uA | 0.713 uA over sensor 1's conversion, core 2 awake through its NTC phase (0.532 uA with sensor 1 alone in R10) | tt (1.2 V, 27 C) | whole circuit, extracted core | R21 |
 | main_typ: reading at 27 C after trim, first conversion after a wake-up | within 2.0 C | 0.042 C | tt | whole circuit with its sequencer | R10 |
 | main_corners: the same at every corner | within 2.0 C | 0.18 C | slow_cold | whole circuit with its sequencer | R10 |
@@ -92,8 +92,8 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | PTAT linearity under mismatch, 10 samples a corner | within 0.5 C | 0.29 C | fast_hot sample 2 | extracted core | R10 |
 | Levels under mismatch, 10 samples a corner | 0.5 to 0.8 V | 0.520 to 0.738 V | fast_hot sample 2 / slow_cold sample 5 | extracted core | R10 |
 | Whole circuit under mismatch, 3 samples | within 2.0 C | 0.075 C | tt sample 2 | whole circuit with its sequencer | R10 |
-| pd_current: VDDA current in power-down (own row) | at most 20 nA | 15.5 nA (0.12 slow_cold) | fast_hot | extracted core, schematic blocks | R10 |
-| pd_current_typ (own row) | at most 2 nA | 0.83 nA | tt | extracted core, schematic blocks | R10 |
+| pd_current: VDDA current in power-down (own row) | at most 20 nA | 16.2 nA (0.16 slow_cold) | fast_hot | extracted core, schematic blocks | R23 |
+| pd_current_typ (own row) | at most 2 nA | 1.06 nA | tt | extracted core, schematic blocks | R23 |
 | wake_settle: core within 0.05 % after EN rises (own row) | at most 93.3 us (WAKE/1.5) | 69.8 us | slow_cold 70 C 1.08 V | extracted core | R10 |
 | wake_settle under mismatch, 10 samples a corner (own row) | at most 93.3 us | 73.2 us | slow_cold sample 2 | extracted core | R10 |
 | levels_spread: lowest level, 3 sigma below its mean over 20 samples (own row) | at least 0.508 V | 0.515 V (mean 0.541 V, sigma 8.8 mV: 4.7 sigma above 0.5 V) | fast_hot | extracted core | R10 |
@@ -101,7 +101,7 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | Reset test | 0 unknowns | 0 | | RTL, Icarus | R10 |
 | Flow: routing and DRC violations | 0 | 0 (15 density and coverage items of the KLayout deck printed apart, doc/flow.md) | | routed block | R10 |
 | Flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.117 ns (hold, fast) | | routed block | R10 |
-| Stretch: error after trim within 1.0 C | (gates nothing) | 0.25 C, met | slow_cold sample 5 | model | R10 |
+| Stretch: error after trim within 1.0 C | (gates nothing) | 0.30 C, met | fast_hot sample 4 | model | R23 |
 | Stretch: resolution, rms, one conversion | (gates nothing) | 0.074 C, met (an estimate: comparator noise from .noise) | fast_hot sample 24 | model | R10 |
 | Area of tacora_sense | | 8,360 um2 (81.2 x 103.0 um) | | drawn | R10 (signoff/sense.toml) |
 | vptat1_core2: VPTAT1 at 70 C with the remote head awake and powered down (own row, core2 bench) | at most 0.5 mV | 10.9 uV (1.3 tt, 0.15 slow_cold) | fast_hot | two extracted cores, the muxes' switch paths | R16 |
@@ -113,13 +113,13 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | supply_current_s2: VDDA current while the remote head converts (own row) | at most 1.2 uA | 0.886 uA | tt (1.2 V, 27 C) | whole circuit, two extracted cores | R21 |
 | coupling_s2: the remote head's reading with two full-swing nets at 0.5 and 1 MHz on its wires through 1 fF each (own row) | within 0.1 C of the quiet run | 0.089 C | tt, 27 C | whole circuit, two extracted cores, route | R21 |
 
-The power-down current by block in R10, nA:
+The power-down current by block in R23, nA:
 
 | Corner | tacora_sense | tacora_cmp | tacora_ramp | tacora_mux | tacora_tmux | Sum |
 |---|---|---|---|---|---|---|
-| tt | 0.109 | 0.105 | 0.279 | 0.062 | 0.274 | 0.83 |
-| slow_cold | 0.020 | 0.013 | 0.039 | 0.006 | 0.041 | 0.12 |
-| fast_hot | 3.02 | 1.50 | 2.54 | 2.68 | 5.75 | 15.5 |
+| tt | 0.109 | 0.103 | 0.279 | 0.148 | 0.418 | 1.06 |
+| slow_cold | 0.020 | 0.013 | 0.039 | 0.023 | 0.065 | 0.16 |
+| fast_hot | 3.02 | 1.51 | 2.54 | 2.95 | 6.19 | 16.2 |
 
 Every stray current into the core together, with EN high, is 36.1 pA at fast_hot (benches/residual.sp, `make
 residual` on the schematic of commit 67c8239, outside CI), within the 50 pA that the error budget allows.
@@ -142,10 +142,10 @@ their rows (divider_length_typo 8.1 C of PTAT nonlinearity at fast_hot, tmux_pta
 deck starts every sweep hot: SIGNOFF PASS on both configurations in 30.4 min. **R14** is the same on commit
 c35211a, with the second sensor's muxes, top, sequencer and rows: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml's spec check ended in ERROR after 67 min: 3 of its 120 model runs at slow_cold (sample 3 among them) had not finished after 30 minutes, their loop block run stalled in its transient (doc/failures.md). Every other row was met (29 of 31 items). Of its five faults four were caught, mux_ptat2_with_ptat1 among them; ramp_pullup_ungated was not judged, because its pd_current run at slow_cold found no operating point. The verdict was SIGNOFF FAIL after 71.4 min: CI is not green on c35211a (doc/ci_time.md, signoff/pending).
 **R16** is the same on commit 6ce45bc, with the start-up cases as four decks, the muxes' switch paths as the core's loads in the core, sense, core2 and loop decks and the model's loop run, and pd_current's operating point in 10 ns steps: SIGNOFF PASS on both configurations, 31 of 31 rows met and the five faults of signoff/tacora.toml caught by their rows (ramp_pullup_ungated among them, pd_current 129 to 262 nA), EXIT 0, in 47.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R17** is the same on commit 31227b3, with the en2wait bench and its row en2_test_settle: SIGNOFF PASS on both configurations, 32 of 32 rows met, the five faults caught, EXIT 0, in 48.8 min.
-**R20** is the same on commit 7f06ab7, with both sensors in convert's runs at tt and the rows main_typ_s2, supply_current_s2 and coupling_s2: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items, but one run of main_mismatch stopped twice with 'timestep too small' and gave no figure: SIGNOFF FAIL after 66 min (doc/failures.md). **R21** is the same on commit 6a3c895, where such a run is tried a third time with a 10 ns step limit: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 66.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending).
-The R16, R17 and R21 rows hold the second sensor's figures. The other rows show their R10 figures; R14 and R16 met each of them
-again, and its figures are not copied into the table row by row (the error after trim, for example, is
-0.32 C at fast_hot in R14 against 0.25 C in R10). "Extracted core" is tacora_sense from its layout with its wiring
+**R20** is the same on commit 7f06ab7, with both sensors in convert's runs at tt and the rows main_typ_s2, supply_current_s2 and coupling_s2: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items, but one run of main_mismatch stopped twice with 'timestep too small' and gave no figure: SIGNOFF FAIL after 66 min (doc/failures.md). **R21** is the same on commit 6a3c895, where such a run is tried a third time with a 10 ns step limit: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 66.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R23** is the same on commit 8d9b1e5, the circuit of R21: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items and caught its five faults, but supply_shift had no figure at slow_cold, whose 1.08 V run stopped once and did not end its repeat inside the bench's 30-minute time-out: SIGNOFF FAIL after 126 min, every run two to three times as long as in R21 (doc/failures.md, doc/ci_time.md).
+The R16, R17 and R21 rows hold the second sensor's figures, and the R23 rows the power-down current and the
+error after trim of the current circuit. The other rows show their R10 figures; R14, R16 and R21 met each of them
+again, and their figures are not copied into the table row by row. "Extracted core" is tacora_sense from its layout with its wiring
 capacitance (no wire resistance); the comparator, ramp and muxes are schematics. The mismatch rows run their
 samples at tt, slow_cold and fast_hot. Every whole-circuit run starts powered down and converts the first
 conversion after a wake-up through the sequencer. The readings take the host's curvature term (doc/model.md).

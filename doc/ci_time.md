@@ -132,6 +132,13 @@ of it the coupling run; every other run had ended before it, so it set the run's
 runs and 2 of the 6 shift runs were repeated after a stop, and one convert run (tt sample 1, 27 C) needed its
 third try. The bench's time-out is 90 minutes.
 
+R23, the same on commit 8d9b1e5 (the circuit of R21), failed after 126 min (spec check 6,585 s, faults 659 s):
+signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items and caught its five faults,
+but supply_shift had no figure at slow_cold. Its 1.08 V run stopped after 15 min and the repeat did not end
+inside shift's 30 minutes (doc/failures.md). Each run took two to three times as long as in R21: a shift
+run 13 to 15 min, convert's 27 and 70 C runs at tt 60 min against 17 in the trial above, and the coupling run
+89 min, one minute inside convert's time-out. The time-outs are now 60 minutes for shift and 150 for convert.
+
 The aggressors were first two sg13g2_buf_1 driven by pulse sources. Over the run's first 0.25 ms (trial decks
 in the coupling run's folder, run side by side) the two buffers took 11.4 min, with 100 fF on each net 12.9
 min, and two pulse sources with 2 ns edges in their place 4.2 min. Each aggressor is now a pulse source: the

@@ -118,12 +118,12 @@ to 7.83 ms after en_a rises at 27 C (rtl bench with the model's periods, R10).
 
 The energy of one reading with power-down between readings, at tt, 1.2 V, 27 C, is the converting current
 over the wait and the conversion, 0.532 uA x 1.2 V x 7.83 ms = 5.0 nJ, and the power-down current the rest
-of the time (0.83 nA, 1.0 nW). This counts the core's start-up at the converting current, and leaves out the
+of the time (1.06 nA, 1.27 nW, run R23). This counts the core's start-up at the converting current, and leaves out the
 sequencer's energy.
 
 | Readings a second | Analog power, average | Duty |
 |---|---|---|
-| 1 | 6.0 nW | 0.78 % |
+| 1 | 6.3 nW | 0.78 % |
 | 10 | 51 nW | 7.8 % |
 | 100 | 0.50 uW | 78 % |
 | continuous, about 130 | 0.64 uW | 100 % |
@@ -138,7 +138,7 @@ on block runs of the extracted core. The runs are listed below the table.
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Supply current, analog | converting, sensor 1 alone, tt, 1.2 V, 27 C | | 0.532 | | uA | whole circuit | R10 |
-| Supply current, analog, power-down | en low | | 0.83 | 15.5 | nA | extracted core, schematic blocks | R10 |
+| Supply current, analog, power-down | en low | | 1.06 | 16.2 | nA | extracted core, schematic blocks | R23 |
 | Core current | every corner, 0 to 70 C, both supply ends | 38.1 | | 47.9 | nA | extracted | R10 |
 | Core start-up, t95 | after a 10 us supply ramp, a wake-up, a dead core, a supply dip | | | 44.1 | us | extracted | R10 |
 | Core settling after a wake-up, to 0.05 % | every corner, 0 to 70 C, both supply ends | | 65 | 69.8 | us | extracted | R10 |
@@ -149,7 +149,7 @@ on block runs of the extracted core. The runs are listed below the table.
 | Low end of the levels | VPTAT at fast, 0 C, 20 mismatch samples: mean, sigma, distance to 0.5 V | 4.7 sigma | 0.541, 8.8 mV | | V | extracted | R10 |
 | PTAT linearity | 0 to 70 C, from the line through 0 and 70 C | | | 0.25 | C | extracted | R10 |
 | Reading shift, 1.08 to 1.32 V | 27 C | | 0.17 | 0.18 | C | whole circuit, the model's trim | R10 |
-| Error after trim and curvature term | 0 to 70 C, 40 mismatch samples a corner | | | 0.25 | C | model | R10 |
+| Error after trim and curvature term | 0 to 70 C, 40 mismatch samples a corner | | | 0.30 | C | model | R23 |
 | Error after trim and curvature term | 27 C, trimmed at 0 and 70 C | | 0.042 | 0.18 | C | whole circuit | R10 |
 | Model against transistors | 0, 27 and 70 C | | 0.10 | 0.18 | C | model, whole circuit | R10 |
 | Resolution, one conversion, rms | 40 mismatch samples a corner (estimate) | | 0.07 | 0.074 | C | model | R10 |
@@ -216,3 +216,4 @@ Layout of tacora_sense (`make layout`).
 - **R16**: the same on commit 6ce45bc (README, Results).
 - **R17**: the same on commit 31227b3, with the en2wait bench (README, Results).
 - **R21**: the same on commit 6a3c895, with both sensors in convert's runs at tt (README, Results).
+- **R23**: the same on commit 8d9b1e5, the circuit of R21 (README, Results).

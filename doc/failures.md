@@ -223,6 +223,13 @@ of 2 ns still stopped at SEL's rise in tt sample 1 (two others went through); in
 limit without chgtol went through in 8.7 min, and the deck of 2af7442 with chgtol in 6.7 min, side by side. Fix: a run that stops twice is run a third time with a 10 ns step limit; convert's time-out
 is 90 minutes. The cause stays open.
 
+**The shift bench ran out of time in CI run R23.** `bash .ci/run` on commit 8d9b1e5, the circuit of the
+green run R21: the 1.08 V run at slow_cold stopped with 'timestep too small' at 0.87588 ms after 15 min, and its
+repeat with chgtol had not ended when signoff's default 30 minutes ran out, so supply_shift had no figure at
+slow_cold. Every run took two to three times as long as in R21 on this machine (the coupling run 89 min against
+31). Fix: the shift bench's time-out is 60 minutes and convert's 150 minutes. The stop itself stays open, as
+above.
+
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
 0.28 s per microsecond without it (trial decks). The clock enters the logic only, so it is now an XSPICE
