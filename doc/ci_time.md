@@ -138,6 +138,9 @@ but supply_shift had no figure at slow_cold. Its 1.08 V run stopped after 15 min
 inside shift's 30 minutes (doc/failures.md). Each run took two to three times as long as in R21: a shift
 run 13 to 15 min, convert's 27 and 70 C runs at tt 60 min against 17 in the trial above, and the coupling run
 89 min, one minute inside convert's time-out. The time-outs are now 60 minutes for shift and 150 for convert.
+R24, the same on commit 20067a6 with those time-outs, gave SIGNOFF PASS on both configurations, 35 of 35 rows,
+the five faults caught, EXIT 0, in 119 min (spec check 6,271 s, faults 607 s). The same shift run stopped and
+its repeat ended 42 min into the bench; the coupling run took 80 min.
 
 The aggressors were first two sg13g2_buf_1 driven by pulse sources. Over the run's first 0.25 ms (trial decks
 in the coupling run's folder, run side by side) the two buffers took 11.4 min, with 100 fF on each net 12.9
