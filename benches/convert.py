@@ -8,8 +8,9 @@ DR7), trimmed at two points on this corner's own 0 and 70 C readings. The runs a
 block runs go as parallel ngspice processes, one thread and one folder each. Prints `name = number` lines:
   span_p_us_tT, span_n_us_tT, n_ptat_tT, n_ntc_tT, mu_tT   per temperature T (informational)
   count_err_clk  largest |count - span x 4 MHz| over phases and temperatures
-  shim_reversals, step_retries   time reversals of the Icarus shim, and runs repeated after ngspice
-                 stopped with 'timestep too small' (tacora_run.convert_once; informational)
+  shim_reversals, step_retries, end_stops   time reversals of the Icarus shim, runs repeated after ngspice
+                 stopped with 'timestep too small', and runs kept that it stopped at their last result
+                 (tacora_run.convert_once; informational)
   trim_err_c     |T(27) - 27|, T the host's reading after the trim and its curvature term
   idda_ua        mean VDDA current over the counted phases of the 27 C run (sensor 1's; with both
                  sensors core 2 is awake through its NTC phase)

@@ -9,7 +9,7 @@ convert (shared code: tacora_run.py). The trim that turns the shift into C is th
 through its 0 and 70 C readings (model/blocks.py), with the host's curvature term. Against the slope of two
 more whole-circuit conversions at 0 and 70 C, the model's slope differed by 0.08 to 0.21 % at the three
 corners (CI run R5). Prints
-  mu_v1p08, mu_v1p32, dmu_dt_per_c, count_err_clk, shim_reversals, step_retries   (informational)
+  mu_v1p08, mu_v1p32, dmu_dt_per_c, count_err_clk, shim_reversals, step_retries, end_stops   (informational)
   shift_c = |T(mu(1.32)) - T(mu(1.08))|, T the host's reading of the model's trim
 Exits 1 with no figures when any run fails (as convert).
 """

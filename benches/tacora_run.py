@@ -29,9 +29,10 @@ F_CLK = tm.F_CLK    # sequencer clock, Hz
 PERIODS = 4         # tick periods counted per phase (the vvp is built with this value)
 SETTLE = 1          # tick periods discarded after each SEL change and after reset
 COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
-T_MAX = 20e-9       # largest time step: with longer steps ngspice stops with 'timestep too small' at
-                    # the comparator's trip and the ramp's reset on this top (doc/failures.md)
-T_MAX_RETRY = 10e-9  # the third try's largest step, after two stops (doc/failures.md)
+T_MAX = 40e-9       # largest time step. ngspice stops with 'timestep too small' at some of the
+                    # sequencer's SEL and valid edges at 20 ns as at 40 ns; a stop at the run's last result
+                    # keeps the run, and a run that stops earlier is repeated (convert_once, doc/failures.md)
+T_MAX_RETRY = 20e-9  # the third try's largest step, after two stops (doc/failures.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 EDGE_TOL = 5e-9     # the logic sees TICK through a kit buffer and a bridge, a few ns after the analog edge
 
@@ -41,6 +42,9 @@ TURNS = ROOT / "benches" / "whole_turns.inc"   # both sensors in turn, the remot
 AGGR = ROOT / "benches" / "whole_aggr.inc"     # aggressors on the remote wires (review DR18)
 ROUTE = ROOT / "benches" / "route.inc"
 T_STOP = {False: 2e-3, True: 3.5e-3}           # the run's end at the latest, s: one sensor, two in turn
+AGGR_START = 350.1e-6  # the aggressors' first edge, s: before core 2 wakes (416.1 us at tt, 27 C in CI run
+                       # R24), so that they act through its wake-up and sensor 2's conversion, and on the
+                       # grid of edges they had from 0.1 us; convert_once fails a run in which core 2 woke first
 TOP = ROOT / "spice" / "tacora_top.spice"
 RTL = ROOT / "rtl" / "tacora_seq.sv"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -131,7 +135,7 @@ RUN_INC = """\
 {stdcell}
 {options}.param tmax={t_max!r}
 .param tstop={t_stop!r}
-{sensors}"""
+{aggr}{sensors}"""
 
 
 def stdcell_include(*texts: str) -> str:
@@ -162,6 +166,7 @@ def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
     (folder / "run.inc").write_text(RUN_INC.format(
         name=name, header=header.rstrip("\n"), netlist=netlist.resolve(), top=TOP.resolve(),
         stdcell=stdcell, options=options, t_max=t_max or T_MAX, t_stop=T_STOP[turns],
+        aggr=f".param aggr_start={AGGR_START!r}\n" if aggr else "",
         sensors="".join(f".include {f.resolve()}\n" for f in files)))
     shutil.copyfile(vvp, folder / IMAGE)
     deck = folder / "run.sp"
@@ -345,9 +350,13 @@ class Conversion:
     idda: float                        # A, mean over the counted phases
     edges_p: tuple[float, float]
     edges_n: tuple[float, float]
+    t_en: float = 0.0                  # s, rise of this sensor's core enable (en_a, or en2_a for sensor 2)
     t_wake: float = 0.0                # s, rise of en_a plus the wake-up wait
+    t_read: float = 0.0                # s, the edge at which the counts were read (valid or the sensor tag)
+    t_data: float = 0.0                # s, the last time point of the run's data (convert_once)
     reversals: int = 0                 # time reversals the Icarus shim reported in the run
     retries: int = 0                   # runs repeated after 'timestep too small' (convert_once)
+    end_stops: int = 0                 # runs kept that stopped at their last result (convert_once)
     s2: "Conversion | None" = None     # sensor 2's conversion, in a run of both sensors in turn
 
     @property
@@ -453,7 +462,9 @@ def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
         raise BenchError(f"{label}: SEL rose twice before valid")
 
     # all bus bits change on the same clock as valid
-    return counted(w, (p0, p1), (n0, n1), t_valid, t_wake, label)
+    c = counted(w, (p0, p1), (n0, n1), t_valid, t_wake, label)
+    c.t_en = t_en
+    return c
 
 
 def counted(w: Waves, edges_p: tuple[float, float], edges_n: tuple[float, float], t_read: float,
@@ -464,7 +475,7 @@ def counted(w: Waves, edges_p: tuple[float, float], edges_n: tuple[float, float]
     n_ntc = bus_at(w.vcd, NN_BITS, t_read)
     c = Conversion(span_p=edges_p[1] - edges_p[0], span_n=edges_n[1] - edges_n[0], n_ptat=n_ptat,
                    n_ntc=n_ntc, idda=mean_over(w.t, w.idda, [edges_p, edges_n]),
-                   edges_p=edges_p, edges_n=edges_n, t_wake=t_wake)
+                   edges_p=edges_p, edges_n=edges_n, t_wake=t_wake, t_read=t_read)
     for phase, n, span, err in (("PTAT", n_ptat, c.span_p, c.err_p),
                                 ("NTC", n_ntc, c.span_n, c.err_n)):
         if err > COUNT_TOL:
@@ -519,7 +530,9 @@ def analyse2(w: Waves, first: Conversion, vddd: float, wake2: int, label: str = 
     if p0 < t_wait - EDGE_TOL or ticks[ip0 - 1] > t_wait + EDGE_TOL:
         raise BenchError(f"{label}: sensor 2's PTAT span starts at {p0 * 1e6:.3f} us, not at the first "
                          f"tick after the wait ends at {t_wait * 1e6:.3f} us")
-    return counted(w, (p0, p1), (n0, n1), t_tag, t_wait, f"{label}, sensor 2")
+    c = counted(w, (p0, p1), (n0, n1), t_tag, t_wait, f"{label}, sensor 2")
+    c.t_en = t_en2
+    return c
 
 
 def reading(span_p: float, span_n: float) -> float:
@@ -543,40 +556,90 @@ def temperature(mu_value: float, gain: float, offset: float) -> float:
     return float(tm.temperature(mu_value, gain, offset))
 
 
+_STOP_TIME = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.IGNORECASE)
+
+
+def stopped_at_end(log: Path, read_run) -> "tuple[Conversion, int] | None":
+    """(conversion, shim reversals) of a run that ngspice stopped with 'timestep too small' at or after the
+    edge that ends it (valid for sensor 1 alone, the sensor tag for both in turn), or None.
+
+    Such a run holds every TICK edge and count it is read from: the counts change on the clock of that edge,
+    and the spans end a tick before it. The stop must be the log's only error besides the shim's reversals,
+    its time must be the end of the data, and the data must reach the ending edge."""
+    if not log.is_file():
+        return None
+    reversals, bad = log_problems(log.read_text(errors="replace"))
+    times = [float(m.group(1)) for m in (_STOP_TIME.search(ln) for ln in bad) if m]
+    if len(times) != 1 or any(not re.search(r"timestep too small|simulation\(s\) aborted", ln, re.IGNORECASE)
+                              for ln in bad):
+        return None
+    try:
+        conv = read_run()
+    except BenchError:
+        return None                      # the run stopped before its last result, or its data are short
+    last = conv.s2 if conv.s2 is not None else conv
+    if not last.t_read <= conv.t_data + EDGE_TOL or abs(times[0] - conv.t_data) > EDGE_TOL:
+        return None
+    return conv, reversals
+
+
 def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path,
                  turns: bool = False, aggr: bool = False) -> Conversion:
     """Run the deck in run_dir/name, read and check one conversion, or with turns sensor 1's and then
-    sensor 2's (in s2); aggr adds the aggressors on the remote wires.
+    sensor 2's (in s2); aggr adds the aggressors on the remote wires, and the run fails unless core 2 woke
+    after they started (AGGR_START).
 
-    Where ngspice stops with 'timestep too small' (doc/failures.md), the same deck is run once more with
-    chgtol=1e-16, as the startup and testmux decks run, and after a second stop a third time with the
-    default chgtol and half the step limit (T_MAX_RETRY), at about twice the run time. A run of both
-    sensors takes the first two in the other order: without chgtol, the run at tt, 27 C stops at sensor 2's
-    SEL edge every time. The conversion says how many runs were repeated in retries, and the log of the
-    last run that stopped is kept as run_stopped.log. Any other failure, or a third stop, fails."""
+    Where ngspice stops with 'timestep too small' (doc/failures.md) at the run's last result, the edge of
+    valid (sensor 1 alone) or of the sensor tag (both in turn) that ends the run, the run holds its whole
+    conversion up to that edge and is kept; end_stops counts such runs. Where it stops earlier, the same
+    deck is run once more with chgtol=1e-16, as the startup and testmux decks run, and after a second stop
+    a third time as the first but with half the step limit (T_MAX_RETRY), at about twice the run time. A
+    run of both sensors starts with chgtol and repeats without it: without chgtol, the run at tt, 27 C
+    stopped at sensor 2's SEL edge every time at a 20 ns step limit. The conversion says how many runs
+    were repeated in retries, and the log of the last run that stopped and was repeated is kept as
+    run_stopped.log. Any other failure, or a third stop before the last result, fails."""
     retries = 0
     folder = run_dir / name
     stopped = folder / "run_stopped.log"    # the log of the last run that stopped and was repeated
     stopped.unlink(missing_ok=True)
     first = [("", T_MAX), (RETRY_OPTIONS, T_MAX)]
-    tries = (first[::-1] if turns else first) + [("", T_MAX_RETRY)]
+    if turns:
+        first.reverse()
+    tries = first + [(first[0][0], T_MAX_RETRY)]
+    vddd = header_param(header, "vddd")
+
+    def read_run() -> Conversion:
+        w = read_waves(folder / "run.txt", folder / "run.vcd")
+        c = analyse(w, vddd, rtl_param("WAKE"), label=name)
+        if turns:
+            c.s2 = analyse2(w, c, vddd, rtl_param("WAKE2"), label=name)
+        c.t_data = float(w.t[-1])
+        return c
+
     for k, (options, t_max) in enumerate(tries):
         deck = write_run(folder, name, header, netlist, vvp, t_max, options, turns, aggr)
         try:
             reversals = run_ngspice(deck)
+            conv = read_run()
             break
         except BenchError as err:
-            if "timestep too small" not in str(err).lower() or k == len(tries) - 1:
+            if "timestep too small" not in str(err).lower():
+                raise
+            kept = stopped_at_end(deck.with_suffix(".log"), read_run)
+            if kept is not None:
+                conv, reversals = kept
+                conv.end_stops = 1
+                break
+            if k == len(tries) - 1:
                 raise
             retries += 1
             if deck.with_suffix(".log").is_file():
                 deck.with_suffix(".log").replace(stopped)
-    w = read_waves(folder / "run.txt", folder / "run.vcd")
-    conv = analyse(w, header_param(header, "vddd"), rtl_param("WAKE"), label=name)
     conv.reversals = reversals
     conv.retries = retries
-    if turns:
-        conv.s2 = analyse2(w, conv, header_param(header, "vddd"), rtl_param("WAKE2"), label=name)
+    if aggr and not conv.s2.t_en > AGGR_START:
+        raise BenchError(f"{name}: core 2 woke at {conv.s2.t_en * 1e6:.3f} us, before the aggressors "
+                         f"started at {AGGR_START * 1e6:.1f} us")
     return conv
 
 
@@ -628,11 +691,13 @@ def run_parallel(jobs: dict) -> dict:
 
 def run_health(convs) -> list[tuple[str, float]]:
     """Figures on the runs themselves, for convert and shift: the worst count error (sensor 2's too in a
-    run of both), the shim's time reversals and the runs repeated after 'timestep too small'."""
+    run of both), the shim's time reversals, the runs repeated after 'timestep too small' and the runs kept
+    that stopped at their last result."""
     convs = list(convs)
     return [("count_err_clk", max(max(c.count_err, c.s2.count_err if c.s2 else 0.0) for c in convs)),
             ("shim_reversals", sum(c.reversals for c in convs)),
-            ("step_retries", sum(c.retries for c in convs))]
+            ("step_retries", sum(c.retries for c in convs)),
+            ("end_stops", sum(c.end_stops for c in convs))]
 
 
 def figures(items: list[tuple[str, float]]) -> str:

@@ -7,7 +7,9 @@
 * benches/whole_turns.inc, with benches/whole_aggr.inc after it in the coupling run. It also copies the
 * sequencer image there as tacora_seq.vvp.
 .include run.inc
-.option method=gear reltol=1e-4
+* KLU: on this top a run took 13 % less time than with ngspice's default sparse solver, to the same counts
+* and spans within 0.1 ns (trial runs, doc/ci_time.md)
+.option method=gear reltol=1e-4 klu
 .csparam tmax=tmax
 .csparam tstop=tstop
 

@@ -142,7 +142,7 @@ def test_wake_is_the_rtl_default_and_the_span_starts_after_it():
     assert WAKE == 560
     w, _, _ = synthetic()
     c = analyse(w)
-    assert c.t_wake == pytest.approx(T_EN + 140e-6)
+    assert c.t_wake == pytest.approx(T_EN + 140e-6) and c.t_en == T_EN
     assert c.edges_p[0] == pytest.approx(FIRST, abs=1e-12)
 
 
@@ -267,6 +267,7 @@ def test_sensor_2s_spans_counts_and_current():
     assert c.span_p == pytest.approx(tr.PERIODS * TP2, abs=1e-12)
     assert c.n_ptat == round(sp2 * tr.F_CLK) and c.n_ntc == round(sn2 * tr.F_CLK)
     assert c.idda == pytest.approx(0.9e-6) and first.idda == pytest.approx(0.5e-6)
+    assert c.t_en == w.vcd["d_en2_a"][1][0] and first.t_en == T_EN
 
 
 def test_sensor_2_count_off_by_two_fails():
@@ -437,7 +438,7 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
 
     monkeypatch.setattr(tr, "write_run", fake_write)
     monkeypatch.setattr(tr, "run_ngspice", fake_run)
-    monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: (txt, vcd))
+    monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: tr.Waves(*(np.array([0.0, 1e-3]),) * 5))
     monkeypatch.setattr(tr, "analyse", lambda w, vddd, wake, label: tr.Conversion(
         1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4)))
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
@@ -450,6 +451,20 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label: first)
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
     assert steps == [(tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX, "")] and c.retries == 1 and c.s2 is not None
+
+    # after two stops a run of both sensors is tried with chgtol again at half the step limit
+    steps.clear()
+    runs.clear()
+    def stops_twice_then_runs(deck):
+        runs.append(deck)
+        if len(runs) < 3:
+            raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+        return 0
+
+    monkeypatch.setattr(tr, "run_ngspice", stops_twice_then_runs)
+    c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
+    assert steps == [(tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX, ""), (tr.T_MAX_RETRY, tr.RETRY_OPTIONS)]
+    assert c.retries == 2
 
     def always_stops(deck):
         runs.append(deck)
@@ -474,6 +489,20 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps[-1] == (tr.T_MAX_RETRY, "") and c.retries == 2
 
+    # a coupling run holds only if core 2 woke after the aggressors started
+    monkeypatch.setattr(tr, "run_ngspice", lambda deck: 0)
+    for t_en2, ok in ((tr.AGGR_START + 66e-6, True), (tr.AGGR_START - 1e-6, False)):
+        monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label, t=t_en2: tr.Conversion(
+            1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4), t_en=t))
+        if ok:
+            c = tr.convert_once(tmp_path, "a", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
+                                turns=True, aggr=True)
+            assert c.s2.t_en == t_en2
+        else:
+            with pytest.raises(tr.BenchError, match="before the aggressors started"):
+                tr.convert_once(tmp_path, "a", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
+                                turns=True, aggr=True)
+
     def other_error(deck):
         raise tr.BenchError("x/run.sp: ngspice exit code 1")
 
@@ -482,6 +511,59 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     with pytest.raises(tr.BenchError):
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [(tr.T_MAX, "")]
+
+
+def test_a_run_stopped_at_its_last_result_is_kept_and_an_earlier_stop_repeated(tmp_path, monkeypatch):
+    # ngspice stopped at the valid edge: the run is read as it is; stopped before valid: it is repeated
+    whole, _, _ = synthetic()
+    t_valid = whole.vcd["d_valid"][1][0]
+    t_cut = np.append(whole.t[whole.t < t_valid], t_valid)     # the data end at the valid edge
+
+    def cut(x):
+        return np.interp(t_cut, whole.t, x)
+    at_valid = tr.Waves(t=t_cut, tick=cut(whole.tick), sel=cut(whole.sel), rst=cut(whole.rst),
+                        idda=cut(whole.idda), vcd=whole.vcd)
+    short, _, _ = synthetic(valid=False, t_end=t_valid - 2e-6)
+    runs, steps = [], []
+
+    def fake_write(folder, name, header, netlist, vvp, t_max=None, options="", turns=False, aggr=False):
+        steps.append((t_max, options))
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder / "run.sp"
+
+    def stops(deck):
+        w = waves[len(runs)]
+        runs.append(w)
+        deck.with_suffix(".log").write_text(
+            "Error: time reversal (0.000385125->0.0003851141893) in Icarus Shim VPI!\n"
+            f"doAnalyses: TRAN:  Timestep too small; time = {w.t[-1]:.9g}, timestep = 2.5e-20: cause "
+            "unrecorded.\ntran simulation(s) aborted\n")
+        raise tr.BenchError(f"{deck}: ngspice reported: doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(tr, "write_run", fake_write)
+    monkeypatch.setattr(tr, "run_ngspice", stops)
+    monkeypatch.setattr(tr, "read_waves", lambda txt, vcd: runs[-1])
+    header = f".param vddd={VDDD}\n"
+    waves = [at_valid]
+    c = tr.convert_once(tmp_path, "r", header, tmp_path / "n", tmp_path / "v")
+    assert c.end_stops == 1 and c.retries == 0 and c.reversals == 1 and steps == [(tr.T_MAX, "")]
+    assert c.mu == pytest.approx(analyse(whole).mu)
+
+    runs.clear()
+    steps.clear()
+    waves = [short, at_valid]
+    c = tr.convert_once(tmp_path, "r", header, tmp_path / "n", tmp_path / "v")
+    assert c.end_stops == 1 and c.retries == 1 and steps == [(tr.T_MAX, ""), (tr.T_MAX, tr.RETRY_OPTIONS)]
+    assert (tmp_path / "r" / "run_stopped.log").is_file()
+
+    # a log whose stop time is not the end of the data, or with another error, is no end stop
+    log = tmp_path / "x.log"
+    log.write_text(f"doAnalyses: TRAN:  Timestep too small; time = {t_valid - 1e-6:.9g}, timestep = 1e-20\n")
+    assert tr.stopped_at_end(log, lambda: analyse(at_valid)) is None
+    log.write_text(f"doAnalyses: TRAN:  Timestep too small; time = {t_valid:.9g}, timestep = 1e-20\n"
+                   "Error: unable to open run.txt\n")
+    assert tr.stopped_at_end(log, lambda: analyse(at_valid)) is None
+    assert tr.stopped_at_end(tmp_path / "missing.log", lambda: analyse(at_valid)) is None
 
 
 # ---------------------------------------------------------------- the deck and its run folder
@@ -559,8 +641,14 @@ def test_write_run_fills_the_folder(tmp_path):
     assert (folder / "run.inc").read_text().splitlines()[-3] == f".param tmax={tr.T_MAX!r}"
     tr.write_run(folder, "convert_aggr_t27", HEADER, netlist, vvp, turns=True, aggr=True)
     inc = (folder / "run.inc").read_text().splitlines()
-    assert inc[-4:] == [f".param tstop={tr.T_STOP[True]!r}", f".include {tr.TURNS.resolve()}",
-                        f".include {tr.ROUTE.resolve()}", f".include {tr.AGGR.resolve()}"]
+    assert inc[-5:] == [f".param tstop={tr.T_STOP[True]!r}", f".param aggr_start={tr.AGGR_START!r}",
+                        f".include {tr.TURNS.resolve()}", f".include {tr.ROUTE.resolve()}",
+                        f".include {tr.AGGR.resolve()}"]
+    # the aggressors' sources start at the parameter that only the coupling run's values define
+    for src in ("vag1 ", "vag2 "):
+        assert card(deck_cards(tr.AGGR.read_text()), src).split("(")[1].split()[2] == "{aggr_start}"
+    tr.write_run(folder, "convert_t27", HEADER, netlist, vvp, turns=True)
+    assert not [ln for ln in (folder / "run.inc").read_text().splitlines() if "aggr_start" in ln]
     with pytest.raises(tr.BenchError, match="coupling run converts both"):
         tr.write_run(folder, "convert_aggr_t27", HEADER, netlist, vvp, aggr=True)
     with pytest.raises(tr.BenchError, match="no such file"):
@@ -585,12 +673,15 @@ def test_run_health_counts_sensor_2s_error():
 
 
 def test_run_health_takes_the_worst_count_error_in_either_order():
-    def conv(err, rev, ret):
+    def conv(err, rev, ret, end):
         c = tr.Conversion(1e-4, 2e-4, round(1e-4 * tr.F_CLK + err), 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4))
-        c.reversals, c.retries = rev, ret
+        c.reversals, c.retries, c.end_stops = rev, ret, end
         return c
-    for pair in ((conv(0.0, 1, 0), conv(1.0, 2, 1)), (conv(1.0, 2, 1), conv(0.0, 1, 0))):
-        assert dict(tr.run_health(pair)) == {"count_err_clk": 1.0, "shim_reversals": 3, "step_retries": 1}
+    for pair in ((conv(0.0, 1, 0, 1), conv(1.0, 2, 1, 0)), (conv(1.0, 2, 1, 1), conv(0.0, 1, 0, 1))):
+        health = dict(tr.run_health(pair))
+        assert health == {"count_err_clk": 1.0, "shim_reversals": 3, "step_retries": 1,
+                          "end_stops": health["end_stops"]}
+        assert health["end_stops"] == sum(c.end_stops for c in pair)
 
 
 # ---------------------------------------------------------------- parallel runs and the sequencer's WAKE

@@ -146,3 +146,54 @@ The aggressors were first two sg13g2_buf_1 driven by pulse sources. Over the run
 in the coupling run's folder, run side by side) the two buffers took 11.4 min, with 100 fF on each net 12.9
 min, and two pulse sources with 2 ns edges in their place 4.2 min. Each aggressor is now a pulse source: the
 charge that an edge puts through 1 fF, 1 fF x VDDD, is the same.
+
+## The whole-circuit runs after R24
+
+The CI host stopped the CI of commit 5d434f8 (R24's circuit and benches) at its 7200 s, inside
+signoff/tacora.toml's spec check. R24's spec check had been bound by the eight cores: its whole-circuit runs
+hold 1.44 million time points in the runs kept, and about 0.2 million more in runs that stopped with
+'timestep too small' and were repeated, at 20 to 27 ms a point for one process alone. Nine runs stopped;
+four of them at the edge of valid that ends the run.
+
+Trial runs, each a copy of an R24 run folder with one change, two to six side by side on this machine (the
+wall time of each, to its end or its stop):
+
+| Run (R24 folder) | Deck | Time | Time points | Result |
+|---|---|---|---|---|
+| tt, 27 C, both sensors, to 300 us | as R24: sparse solver, 20 ns | 612 s | 22,290 | |
+| | KLU | 530 s | 22,287 | |
+| | KLU, 30 ns | 484 s | 17,409 | |
+| | KLU, 40 ns | 436 s | 15,030 | |
+| | KLU, 60 ns | 388 s | 12,638 | |
+| fast_hot, 0 C, first try | as R24 | 434 s | 22,904 | stop at SEL's rise, 385.126 us, as in R24 |
+| | KLU | 614 s | 37,217 | spans 188.9134 and 196.5313 us, counts 756 and 786, as R24 |
+| | KLU, 40 ns | 386 s | 21,666 | stop at valid, 630.876 us; spans within 0.4 ns, mu to seven digits |
+| | KLU, 60 ns | 315 s | 16,537 | spans within 0.2 ns |
+| slow_cold, 70 C, first try | KLU, 40 ns | 441 s | 27,259 (R24: 49,280) | stop at valid, 888.626 us; spans within 0.3 ns, counts as R24 |
+| | KLU, 60 ns | 221 s | 11,893 | stop at SEL's rise, 525.126 us |
+
+KLU at 20 ns on the first tries of six other R24 runs that had stopped: two went through, fast_hot 70 C stopped
+at valid as in R24 (643.126 us), slow_cold 27 C and tt sample 3 at 27 C stopped at an earlier SEL edge (483.876
+and 404.376 us), and tt 0 C was left unfinished. Tried and left, each on the fast_hot or slow_cold runs above:
+the sequencer's outputs 100 ns after its clock (d_cosim's delay, 1 ns by default), which stopped at the same
+SEL edges 100 ns later; the bridges driving SEL and the enables without their 100 ohm, which stopped at the
+same edge; 1 fF on each node of the ramp's PMOS stack (P1 to P3, which swing to 2.2 V and -7.6 V at each trip,
+where the run takes hundreds of steps under a nanosecond), which gave the same number of points and a stop at
+SEL's rise at 40 ns. Two counted periods a phase instead of four were ruled out on R24's data: sensor 2's
+reading in the coupling run moves 0.162 C from the quiet run's over the first two periods and 0.016 C over the
+last two, against 0.089 C over four, because it depends on where the aggressors' edges fall against the trips.
+
+What changed: a run that stops at its last result is kept (the counts change on the clock of that edge, and
+the spans end a tick before it); the step limit is 40 ns and the third try's 20 ns; whole.sp uses KLU; the
+coupling run's aggressors start at 350.1 us, before core 2 wakes at 416 us, on the grid of edges they had
+from 0.1 us: in R24 the run held 60,283 points before 350.1 us against the quiet run's 24,796.
+
+`signoff sim signoff/tacora.toml convert --corner slow_cold --samples 0` and `--corner fast_hot` on this
+change before its commit (the working tree on 5d434f8), beside the typical corner's run below: slow_cold took
+8.7 min, one run kept at its stop on valid, trim_err_c 0.177 C, idda_ua 0.492 and model_err_c 0.030 C
+(R24: 0.177, 0.492, 0.030); fast_hot one run repeated after a stop at 116 us and one kept at valid,
+trim_err_c 0.162 C and model_err_c 0.171 C (R24: 0.162, 0.171), count_err_clk 0.88. At the typical corner
+the runs of both sensors at 0 and 70 C ended in 27 and 29 min with 64,361 and 60,187 points (R24: 78,647 and
+92,598), and the 27 C run stopped at sensor 2's SEL edge (1.00838 ms) with chgtol at 40 ns and was repeated
+without it; a third try is now the first's with half the step limit, chgtol at 20 ns for both sensors, as
+these runs went through in R21 and R24.
