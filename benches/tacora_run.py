@@ -29,10 +29,16 @@ F_CLK = tm.F_CLK    # sequencer clock, Hz
 PERIODS = 4         # tick periods counted per phase (the vvp is built with this value)
 SETTLE = 1          # tick periods discarded after each SEL change and after reset
 COUNT_TOL = 1.0     # largest |count - span * F_CLK| accepted, clocks
-T_MAX = 40e-9       # largest time step. ngspice stops with 'timestep too small' at some of the
-                    # sequencer's SEL and valid edges at 20 ns as at 40 ns; a stop at the run's last result
-                    # keeps the run, and a run that stops earlier is repeated (convert_once, doc/failures.md)
+T_MAX = 40e-9       # largest time step of sensor 1 alone. ngspice stops with 'timestep too small' at some
+                    # of the sequencer's SEL and valid edges at 20 ns as at 40 ns; a stop at the run's last
+                    # result keeps the run, and a run that stops earlier is repeated (convert_once)
 T_MAX_RETRY = 20e-9  # the third try's largest step, after two stops (doc/failures.md)
+# Both sensors in turn keep the 20 ns of CI run R24 and the default solver: at 40 ns with KLU the run at tt,
+# 27 C stopped at sensor 2's SEL edge with chgtol and without it (doc/ci_time.md)
+T_MAX_TURNS = 20e-9
+T_MAX_TURNS_RETRY = 10e-9
+KLU = ".option klu\n"  # sensor 1 alone: 13 % faster than ngspice's default sparse solver on this top, to
+                        # the same counts and spans within 0.1 ns (doc/ci_time.md)
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 EDGE_TOL = 5e-9     # the logic sees TICK through a kit buffer and a bridge, a few ns after the analog edge
 
@@ -42,9 +48,10 @@ TURNS = ROOT / "benches" / "whole_turns.inc"   # both sensors in turn, the remot
 AGGR = ROOT / "benches" / "whole_aggr.inc"     # aggressors on the remote wires (review DR18)
 ROUTE = ROOT / "benches" / "route.inc"
 T_STOP = {False: 2e-3, True: 3.5e-3}           # the run's end at the latest, s: one sensor, two in turn
-AGGR_START = 350.1e-6  # the aggressors' first edge, s: before core 2 wakes (416.1 us at tt, 27 C in CI run
-                       # R24), so that they act through its wake-up and sensor 2's conversion, and on the
-                       # grid of edges they had from 0.1 us; convert_once fails a run in which core 2 woke first
+# The aggressors' first edge, s: before core 2 wakes (416.1 us at tt, 27 C in CI run R24), so that they act
+# through its wake-up and sensor 2's conversion, and on the grid of edges they had from 0.1 us;
+# convert_once fails a run in which core 2 woke first
+AGGR_START = 350.1e-6
 TOP = ROOT / "spice" / "tacora_top.spice"
 RTL = ROOT / "rtl" / "tacora_seq.sv"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -130,7 +137,7 @@ RETRY_OPTIONS = ".option chgtol=1e-16\n"   # the retry after a stop on 'timestep
 RUN_INC = """\
 * {name}: values of this run, written by benches/tacora_run.py for benches/whole.sp
 {header}
-.include {netlist}
+{solver}.include {netlist}
 .include {top}
 {stdcell}
 {options}.param tmax={t_max!r}
@@ -165,7 +172,8 @@ def write_run(folder: Path, name: str, header: str, netlist: Path, vvp: Path,
                               TOP.read_text(errors="replace"))
     (folder / "run.inc").write_text(RUN_INC.format(
         name=name, header=header.rstrip("\n"), netlist=netlist.resolve(), top=TOP.resolve(),
-        stdcell=stdcell, options=options, t_max=t_max or T_MAX, t_stop=T_STOP[turns],
+        stdcell=stdcell, options=options, t_max=t_max or (T_MAX_TURNS if turns else T_MAX),
+        t_stop=T_STOP[turns], solver="" if turns else KLU,
         aggr=f".param aggr_start={AGGR_START!r}\n" if aggr else "",
         sensors="".join(f".include {f.resolve()}\n" for f in files)))
     shutil.copyfile(vvp, folder / IMAGE)
@@ -594,18 +602,18 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
     conversion up to that edge and is kept; end_stops counts such runs. Where it stops earlier, the same
     deck is run once more with chgtol=1e-16, as the startup and testmux decks run, and after a second stop
     a third time as the first but with half the step limit (T_MAX_RETRY), at about twice the run time. A
-    run of both sensors starts with chgtol and repeats without it: without chgtol, the run at tt, 27 C
-    stopped at sensor 2's SEL edge every time at a 20 ns step limit. The conversion says how many runs
-    were repeated in retries, and the log of the last run that stopped and was repeated is kept as
-    run_stopped.log. Any other failure, or a third stop before the last result, fails."""
+    run of both sensors, at T_MAX_TURNS with the default solver, starts with chgtol and repeats without
+    it: without chgtol, the run at tt, 27 C stopped at sensor 2's SEL edge every time. The conversion says
+    how many runs were repeated in retries, and the log of the last run that stopped and was repeated is
+    kept as run_stopped.log. Any other failure, or a third stop before the last result, fails."""
     retries = 0
     folder = run_dir / name
     stopped = folder / "run_stopped.log"    # the log of the last run that stopped and was repeated
     stopped.unlink(missing_ok=True)
-    first = [("", T_MAX), (RETRY_OPTIONS, T_MAX)]
     if turns:
-        first.reverse()
-    tries = first + [(first[0][0], T_MAX_RETRY)]
+        tries = [(RETRY_OPTIONS, T_MAX_TURNS), ("", T_MAX_TURNS), (RETRY_OPTIONS, T_MAX_TURNS_RETRY)]
+    else:
+        tries = [("", T_MAX), (RETRY_OPTIONS, T_MAX), ("", T_MAX_RETRY)]
     vddd = header_param(header, "vddd")
 
     def read_run() -> Conversion:

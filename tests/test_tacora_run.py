@@ -450,9 +450,10 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     runs.clear()
     monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label: first)
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
-    assert steps == [(tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX, "")] and c.retries == 1 and c.s2 is not None
+    assert steps == [(tr.T_MAX_TURNS, tr.RETRY_OPTIONS), (tr.T_MAX_TURNS, "")] and c.retries == 1
+    assert c.s2 is not None
 
-    # after two stops a run of both sensors is tried with chgtol again at half the step limit
+    # after two stops a run of both sensors is tried with chgtol again at half its step limit
     steps.clear()
     runs.clear()
     def stops_twice_then_runs(deck):
@@ -463,7 +464,8 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
 
     monkeypatch.setattr(tr, "run_ngspice", stops_twice_then_runs)
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
-    assert steps == [(tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX, ""), (tr.T_MAX_RETRY, tr.RETRY_OPTIONS)]
+    assert steps == [(tr.T_MAX_TURNS, tr.RETRY_OPTIONS), (tr.T_MAX_TURNS, ""),
+                     (tr.T_MAX_TURNS_RETRY, tr.RETRY_OPTIONS)]
     assert c.retries == 2
 
     def always_stops(deck):
@@ -638,7 +640,11 @@ def test_write_run_fills_the_folder(tmp_path):
     assert inc[-3:] == [".param tmax=1.234567891e-08", f".param tstop={tr.T_STOP[False]!r}",
                         f".include {tr.ONE.resolve()}"]
     tr.write_run(folder, "convert_t70", HEADER, netlist, vvp)
-    assert (folder / "run.inc").read_text().splitlines()[-3] == f".param tmax={tr.T_MAX!r}"
+    inc = (folder / "run.inc").read_text().splitlines()
+    assert inc[-3] == f".param tmax={tr.T_MAX!r}" and inc.count(tr.KLU.strip()) == 1
+    tr.write_run(folder, "convert_t27", HEADER, netlist, vvp, turns=True)
+    inc = (folder / "run.inc").read_text().splitlines()
+    assert f".param tmax={tr.T_MAX_TURNS!r}" in inc and tr.KLU.strip() not in inc
     tr.write_run(folder, "convert_aggr_t27", HEADER, netlist, vvp, turns=True, aggr=True)
     inc = (folder / "run.inc").read_text().splitlines()
     assert inc[-5:] == [f".param tstop={tr.T_STOP[True]!r}", f".param aggr_start={tr.AGGR_START!r}",

@@ -183,17 +183,19 @@ SEL's rise at 40 ns. Two counted periods a phase instead of four were ruled out 
 reading in the coupling run moves 0.162 C from the quiet run's over the first two periods and 0.016 C over the
 last two, against 0.089 C over four, because it depends on where the aggressors' edges fall against the trips.
 
-What changed: a run that stops at its last result is kept (the counts change on the clock of that edge, and
-the spans end a tick before it); the step limit is 40 ns and the third try's 20 ns; whole.sp uses KLU; the
-coupling run's aggressors start at 350.1 us, before core 2 wakes at 416 us, on the grid of edges they had
-from 0.1 us: in R24 the run held 60,283 points before 350.1 us against the quiet run's 24,796.
+`signoff sim signoff/tacora.toml convert --corner slow_cold --samples 0` and `--corner fast_hot` with
+these runs at 40 ns with KLU (the working tree on 5d434f8), beside the typical corner's run below: slow_cold
+took 8.7 min, one run kept at its stop on valid, trim_err_c 0.177 C, idda_ua 0.492 and model_err_c 0.030 C
+(R24: 0.177, 0.492, 0.030); at fast_hot one run was repeated after a stop at 116 us and one kept at valid,
+trim_err_c 0.162 C and model_err_c 0.171 C (R24: 0.162, 0.171), count_err_clk 0.88. At the typical corner,
+with both sensors at 40 ns with KLU and chgtol, the runs at 0 and 70 C ended in 27 and 29 min with 64,361 and
+60,187 points (R24: 78,647 and 92,598 at 20 ns), while the 27 C run stopped at sensor 2's SEL edge (1.00838 ms)
+after 22 min, and again without chgtol; that run was stopped unfinished in its third try, with the coupling
+run.
 
-`signoff sim signoff/tacora.toml convert --corner slow_cold --samples 0` and `--corner fast_hot` on this
-change before its commit (the working tree on 5d434f8), beside the typical corner's run below: slow_cold took
-8.7 min, one run kept at its stop on valid, trim_err_c 0.177 C, idda_ua 0.492 and model_err_c 0.030 C
-(R24: 0.177, 0.492, 0.030); fast_hot one run repeated after a stop at 116 us and one kept at valid,
-trim_err_c 0.162 C and model_err_c 0.171 C (R24: 0.162, 0.171), count_err_clk 0.88. At the typical corner
-the runs of both sensors at 0 and 70 C ended in 27 and 29 min with 64,361 and 60,187 points (R24: 78,647 and
-92,598), and the 27 C run stopped at sensor 2's SEL edge (1.00838 ms) with chgtol at 40 ns and was repeated
-without it; a third try is now the first's with half the step limit, chgtol at 20 ns for both sensors, as
-these runs went through in R21 and R24.
+What changed: a run that stops at its last result is kept (the counts change on the clock of that edge, and
+the spans end a tick before it), in every run. Runs of sensor 1 alone, 21 of the 25, take a 40 ns step limit
+(20 ns in the third try) and KLU. Runs of both sensors keep R24's 20 ns limit and solver, which took the run
+at 27 C past sensor 2's SEL edge in R21 and R24. The coupling run's aggressors start at 350.1 us, before core
+2 wakes at 416 us, on the grid of edges they had from 0.1 us: in R24 the run held 60,283 points before
+350.1 us against the quiet run's 24,796.
