@@ -4,9 +4,8 @@
 * benches/tacora_run.py copies this deck into each run's folder with run.inc beside it: the corner's
 * header with its .temp or vdd line replaced, the KLU solver for sensor 1 alone, the netlist, tacora_top,
 * the kit's standard cells and the largest time step tmax, the run's end tstop, and the sensors' file:
-* benches/whole_one.inc or
-* benches/whole_turns.inc, with benches/whole_aggr.inc after it in the coupling run. It also copies the
-* sequencer image there as tacora_seq.vvp.
+* benches/whole_one.inc or benches/whole_turns.inc, with benches/whole_aggr.inc after it in the coupling
+* run. It also copies the sequencer image there as tacora_seq.vvp.
 .include run.inc
 .option method=gear reltol=1e-4
 .csparam tmax=tmax

@@ -86,7 +86,7 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - vptat1_core2 (core2 bench, every corner at 70 C); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
    * - DR18. A 1 fF coupling target on a 10 Mohm level is too loose, and nothing checks it
      - serious
-     - Fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux, wake2 and whole-circuit benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us (CI run R14). The coupling run converts both sensors in turn at tt, 27 C with two full-swing nets, at 0.5 and 1 MHz with 2 ns edges, each through 1 fF onto both remote wires at the head's end (2 fF a wire, twice the review's case), from 350.1 us, before core 2 wakes, through its wake-up and sensor 2's conversion: sensor 2's reading moves 0.089 C from the quiet run's, within 0.1 C (CI run R21). The nets are pulse sources, not kit buffers, which made the run 2.7 times as long (doc/ci_time.md); the charge through 1 fF an edge is the same
+     - Fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux, wake2 and whole-circuit benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us (CI run R14). The coupling run converts both sensors in turn at tt, 27 C with two full-swing nets, at 0.5 and 1 MHz with 2 ns edges, each through 1 fF onto both remote wires at the head's end (2 fF a wire, twice the review's case), from 350.1 us, before core 2 wakes, through its wake-up and sensor 2's conversion: sensor 2's reading moves 0.089 C from the quiet run's, within 0.1 C (CI run R27; 0.089 C in R21, with the nets from 0.1 us). The nets are pulse sources, not kit buffers, which made the run 2.7 times as long (doc/ci_time.md); the charge through 1 fF an edge is the same
      - coupling_s2 (convert at tt); wake2_settle, wake2_settle_ntc
    * - DR19. Core 2's wake ignores test mode, and the pin's 10 pF sits on VPTAT2
      - serious

@@ -199,3 +199,22 @@ the spans end a tick before it), in every run. Runs of sensor 1 alone, 21 of the
 at 27 C past sensor 2's SEL edge in R21 and R24. The coupling run's aggressors start at 350.1 us, before core
 2 wakes at 416 us, on the grid of edges they had from 0.1 us: in R24 the run held 60,283 points before
 350.1 us against the quiet run's 24,796.
+
+R26 was `bash .ci/run` with an empty HOME in a clean clone of commit 1d4922a, where the runs of both sensors
+took 40 ns and KLU too; it was stopped after 8 min, when the trial above showed that setting's stops at sensor
+2's SEL edge. R27 is the same on commit 1d6cecf: SIGNOFF PASS on both configurations, 35 of 35 rows, the
+five faults caught, EXIT 0, in 122.5 min; its spec check took 6,377 s against R24's 6,271 s, and its faults
+696 s against 607. The runs of sensor 1 alone were cheaper: the five convert commands at tt's
+samples, slow_cold and fast_hot took 22 to 29 min each against 25 to 50 min in R24, shift's three 10 to 18 min
+against 15 to 38, convert 216 run-minutes against 272 and shift 42 against 79; start-up took 106 against 79,
+its slow_cold sample 4 29.2 min against the bench's 30-minute time-out, now 60. In all, 570 run-minutes against
+620. Three runs were kept at a stop on their last result, among them the coupling run, and six were
+repeated.
+But the spec check's end was set, as in R24, by convert's command at tt, which signoff starts behind the 120
+model runs, 21.9 min into the check: its coupling run, 149,174 points against R24's 184,594, took 84 min beside
+the other commands' runs, which now ran at the same time as it, and its 0 C run stopped at sensor 1's SEL edge
+(452.126 us, as in R24) after 33 min and took 37 min more when repeated. Sensor 2's reading moved 0.0891 C
+from the quiet run's (R24: 0.0891). The runs of both sensors are now CI's critical path: about 65 CPU-minutes
+for the coupling run, started a quarter of the way in. Shorter ones need the coupling run, or the runs of
+both sensors, made shorter: for example a coupling run of sensor 2 alone (sensors = 10, about 0.8 ms against
+1.3 ms) against a quiet run of sensor 2 alone, whose figure would first have to be compared with this one.

@@ -165,7 +165,7 @@ on block runs of the extracted core. The runs are listed below the table.
 | Remote head's error after its trim | 27 C, trimmed at 0 and 70 C, both sensors in turn | | 0.040 | | C | whole circuit | R21 |
 | Supply current, analog, while the remote head converts | tt, 1.2 V, 27 C | | 0.886 | | uA | whole circuit | R21 |
 | Supply current, analog, sensor 1's conversion with the remote head next | tt, 1.2 V, 27 C, core 2 awake in the NTC phase | | 0.713 | | uA | whole circuit | R21 |
-| Remote head's reading, aggressors against quiet | 27 C, nets at 0.5 and 1 MHz, 1 fF each onto both wires | | 0.089 | | C | whole circuit | R21 |
+| Remote head's reading, aggressors against quiet | 27 C, nets at 0.5 and 1 MHz from 350.1 us, 1 fF each onto both wires | | 0.089 | | C | whole circuit | R27 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
@@ -217,3 +217,5 @@ Layout of tacora_sense (`make layout`).
 - **R17**: the same on commit 31227b3, with the en2wait bench (README, Results).
 - **R21**: the same on commit 6a3c895, with both sensors in convert's runs at tt (README, Results).
 - **R23**: the same on commit 8d9b1e5, the circuit of R21 (README, Results).
+- **R27**: the same on commit 1d6cecf, the circuit of R21, with the coupling run's nets from 350.1 us (README,
+  Results).

@@ -230,18 +230,20 @@ slow_cold. Every run took two to three times as long as in R21 on this machine (
 31). Fix: the shift bench's time-out is 60 minutes and convert's 150 minutes. The stop itself stays open, as
 above.
 
-**CI did not finish within its 7200 s on commit 5d434f8.** The same CI on commit 20067a6 took 119 min here
-(R24), and the CI host stopped it inside signoff/tacora.toml's spec check. Cause: on this machine every run
-took about twice as long as in R21, and the spec check was bound by the machine's eight cores, most of their
-time in the whole-circuit runs of convert and shift. Nearly a quarter of those runs' time went on runs that
-stopped with 'timestep too small' and were repeated, and four of R24's nine stops fell on the edge of valid
-that ends the run, where the conversion was already whole, as in R20. Fix: a run that stops at its last
-result (valid, or the sensor tag with both sensors) is read and kept, and convert and shift print end_stops.
-Runs of sensor 1 alone use KLU, 13 % faster, and a 40 ns step limit, where trial runs at fast_hot, 0 C and
-slow_cold, 70 C stopped only at that edge and read the same counts and the same spans within 0.4 ns as at
-20 ns. Runs of both sensors keep R24's 20 ns and solver: at 40 ns with KLU the one at tt, 27 C stopped at
-sensor 2's SEL edge with chgtol and without it. The coupling run's aggressors start at 350.1 us, before core
-2 wakes, on their former grid of edges (doc/ci_time.md). The stop itself stays open.
+**CI did not finish within its 7200 s on commit 5d434f8.** The CI host stopped it inside signoff/tacora.toml's
+spec check; the same CI on commit 20067a6, with the same circuit and benches, took 119 min here (R24). Cause:
+on this machine every run took about twice as long as in R21, and the spec check was bound by the machine's
+eight cores, most of their time in the whole-circuit runs of convert and shift. Nearly a quarter of those
+runs' time went on runs that stopped with 'timestep too small' and were repeated, and four of R24's nine stops
+fell on the edge of valid that ends the run, where the conversion was already whole, as in R20. Fix: a run
+that stops at its last result (valid, or the sensor tag with both sensors) is read and kept, and convert and
+shift print end_stops. Runs of sensor 1 alone use KLU, 13 % faster, and a 40 ns step limit, where trial runs
+at fast_hot, 0 C and slow_cold, 70 C stopped only at that edge and read the same counts and the same spans
+within 0.4 ns as at 20 ns. Runs of both sensors keep R24's 20 ns and solver: at 40 ns with KLU the one at tt,
+27 C stopped at sensor 2's SEL edge with chgtol and without it. The coupling run's aggressors start at
+350.1 us, before core 2 wakes, on their former grid of edges (doc/ci_time.md). The stop itself stays open.
+CI run R27 on these changes still took 6,377 s in its spec check, set by the runs of both sensors at 20 ns,
+so CI's time stays on the pending list.
 
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
