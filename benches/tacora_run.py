@@ -196,7 +196,8 @@ def build_vvp(run_dir: Path) -> Path:
     return vvp
 
 
-_LOG_ERRORS = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+_STOP_LINES = r"timestep too small|simulation\(s\) aborted"    # what ngspice prints when it stops a run
+_LOG_ERRORS = re.compile(r"(^|\s)(error|fatal)\b|" + _STOP_LINES +
                          r"|unable to open|mismatched xspice/co-simulator|can't find",
                          re.IGNORECASE)
 # ngspice's Icarus shim prints this when the analog solver rejects a step after the logic has run ahead
@@ -470,20 +471,18 @@ def analyse(w: Waves, vddd: float, wake: int, label: str = "run") -> Conversion:
         raise BenchError(f"{label}: SEL rose twice before valid")
 
     # all bus bits change on the same clock as valid
-    c = counted(w, (p0, p1), (n0, n1), t_valid, t_wake, label)
-    c.t_en = t_en
-    return c
+    return counted(w, (p0, p1), (n0, n1), t_valid, t_en, t_wake, label)
 
 
 def counted(w: Waves, edges_p: tuple[float, float], edges_n: tuple[float, float], t_read: float,
-            t_wake: float, label: str) -> Conversion:
+            t_en: float, t_wake: float, label: str) -> Conversion:
     """The conversion over these spans, with the counts the logic held at t_read; a count more than
     COUNT_TOL from its span fails."""
     n_ptat = bus_at(w.vcd, NP_BITS, t_read)
     n_ntc = bus_at(w.vcd, NN_BITS, t_read)
     c = Conversion(span_p=edges_p[1] - edges_p[0], span_n=edges_n[1] - edges_n[0], n_ptat=n_ptat,
                    n_ntc=n_ntc, idda=mean_over(w.t, w.idda, [edges_p, edges_n]),
-                   edges_p=edges_p, edges_n=edges_n, t_wake=t_wake, t_read=t_read)
+                   edges_p=edges_p, edges_n=edges_n, t_en=t_en, t_wake=t_wake, t_read=t_read)
     for phase, n, span, err in (("PTAT", n_ptat, c.span_p, c.err_p),
                                 ("NTC", n_ntc, c.span_n, c.err_n)):
         if err > COUNT_TOL:
@@ -538,9 +537,7 @@ def analyse2(w: Waves, first: Conversion, vddd: float, wake2: int, label: str = 
     if p0 < t_wait - EDGE_TOL or ticks[ip0 - 1] > t_wait + EDGE_TOL:
         raise BenchError(f"{label}: sensor 2's PTAT span starts at {p0 * 1e6:.3f} us, not at the first "
                          f"tick after the wait ends at {t_wait * 1e6:.3f} us")
-    c = counted(w, (p0, p1), (n0, n1), t_tag, t_wait, f"{label}, sensor 2")
-    c.t_en = t_en2
-    return c
+    return counted(w, (p0, p1), (n0, n1), t_tag, t_en2, t_wait, f"{label}, sensor 2")
 
 
 def reading(span_p: float, span_n: float) -> float:
@@ -578,8 +575,7 @@ def stopped_at_end(log: Path, read_run) -> "tuple[Conversion, int] | None":
         return None
     reversals, bad = log_problems(log.read_text(errors="replace"))
     times = [float(m.group(1)) for m in (_STOP_TIME.search(ln) for ln in bad) if m]
-    if len(times) != 1 or any(not re.search(r"timestep too small|simulation\(s\) aborted", ln, re.IGNORECASE)
-                              for ln in bad):
+    if len(times) != 1 or any(not re.search(_STOP_LINES, ln, re.IGNORECASE) for ln in bad):
         return None
     try:
         conv = read_run()
