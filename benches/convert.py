@@ -18,19 +18,16 @@ block runs go as parallel ngspice processes, one thread and one folder each. Pri
   mu_model_tT    the model's reading from its block runs at this corner (model/blocks.py)
   model_err_c    largest |T(mu_model) - T(mu)| at 0, 27 and 70 C, T the host's reading of this trim
 At the typical corner's nominal run (no mismatch seed) every run converts both sensors in turn, the remote
-head over its route (benches/whole_turns.inc), and a fourth run at 27 C adds aggressors on its wires
-(benches/whole_aggr.inc, review DR18). These runs also print:
+head over its route (benches/whole_turns.inc). These runs also print:
   mu2_tT         sensor 2's reading per temperature T (informational)
   trim_err2_c    sensor 2's |T(27) - 27| after its own trim on its 0 and 70 C readings
   idda2_ua       mean VDDA current over sensor 2's counted phases at 27 C, core 2 included
-  coupling2_c    |T2 with aggressors - T2 quiet| at 27 C, on sensor 2's trim
-  mu2_aggr_t27   sensor 2's reading in the aggressors' run (informational)
+The run with aggressors on sensor 2's wires (review DR18) is the shift bench's, at the same corner.
 Every other corner and sample converts sensor 1 alone, the remote head powered down.
 Exits 1 with no figures when a run fails, a count is more than one clock from its edge
 interval, or valid is low after the conversion, or, with both sensors, sensor 2's tagged result is missing.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -40,21 +37,13 @@ import tacora_run as tr  # noqa: E402
 TEMPS = (0, 27, 70)
 
 
-def both_sensors() -> bool:
-    """The typical corner's nominal run converts both sensors; every other run sensor 1 alone."""
-    return os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
-
-
 def main() -> str:
     s = tr.setup()
-    turns = both_sensors()
+    turns = tr.both_sensors()
     jobs = {temp: (lambda temp=temp: tr.convert_once(s.run_dir, f"convert_t{temp}",
                                                      tr.set_temp(s.header, temp), s.netlist, s.vvp,
                                                      turns=turns))
             for temp in TEMPS}
-    if turns:
-        jobs["aggr"] = lambda: tr.convert_once(s.run_dir, "convert_aggr_t27", tr.set_temp(s.header, 27),
-                                               s.netlist, s.vvp, turns=True, aggr=True)
     jobs["model"] = lambda: tr.model_readings(s, TEMPS)
     done = tr.run_parallel(jobs)
     conv = {temp: done[temp] for temp in TEMPS}
@@ -65,7 +54,7 @@ def main() -> str:
         out += [(f"span_p_us_t{temp}", c.span_p * 1e6), (f"span_n_us_t{temp}", c.span_n * 1e6),
                 (f"n_ptat_t{temp}", c.n_ptat), (f"n_ntc_t{temp}", c.n_ntc),
                 (f"mu_t{temp}", c.mu)]
-    out += tr.run_health(list(conv.values()) + ([done["aggr"]] if turns else []))
+    out += tr.run_health(conv.values())
     out += [("trim_err_c", abs(tr.temperature(conv[27].mu, a, b) - 27.0)),
             ("idda_ua", conv[27].idda * 1e6),
             ("period_p_us", conv[27].span_p / tr.PERIODS * 1e6),
@@ -78,13 +67,9 @@ def main() -> str:
     if turns:
         s2 = {temp: conv[temp].s2 for temp in TEMPS}
         a2, b2 = tr.trim(s2[0].mu, s2[70].mu)
-        t2_quiet = tr.temperature(s2[27].mu, a2, b2)
-        t2_aggr = tr.temperature(done["aggr"].s2.mu, a2, b2)
         out += [(f"mu2_t{temp}", s2[temp].mu) for temp in TEMPS]
-        out += [("trim_err2_c", abs(t2_quiet - 27.0)),
-                ("idda2_ua", s2[27].idda * 1e6),
-                ("coupling2_c", abs(t2_aggr - t2_quiet)),
-                ("mu2_aggr_t27", done["aggr"].s2.mu)]
+        out += [("trim_err2_c", abs(tr.temperature(s2[27].mu, a2, b2) - 27.0)),
+                ("idda2_ua", s2[27].idda * 1e6)]
     return tr.figures(out)
 
 

@@ -39,6 +39,9 @@ T_MAX_TURNS = 20e-9
 T_MAX_TURNS_RETRY = 10e-9
 KLU = ".option klu\n"  # sensor 1 alone: 13 % faster than ngspice's default sparse solver on this top, to
                         # the same counts and spans within 0.1 ns (doc/ci_time.md)
+# Runs of sensor 1 alone run at this niceness, so that on a busy machine they yield the CPU to the runs of
+# both sensors, the longest of CI (doc/ci_time.md); the figures do not depend on it
+NICE_ONE = 10
 LOGIC_TOL = 2.5e-6  # SEL or valid must follow its counted tick within this (10 clocks), s
 EDGE_TOL = 5e-9     # the logic sees TICK through a kit buffer and a bridge, a few ns after the analog edge
 
@@ -214,15 +217,17 @@ def log_problems(text: str) -> tuple[int, list[str]]:
     return reversals, bad
 
 
-def run_ngspice(deck: Path) -> int:
-    """ngspice -b in the deck's folder, one thread; log to NAME.log. Fails on rc or an error line.
+def run_ngspice(deck: Path, nice: int = 0) -> int:
+    """ngspice -b in the deck's folder, one thread, raised by nice in niceness; log to NAME.log. Fails on
+    rc or an error line.
 
     Returns how many times the Icarus shim reported a time reversal."""
     log = deck.with_suffix(".log")
     label = f"{deck.parent.name}/{deck.name}"
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                           stdout=f, stderr=subprocess.STDOUT)
+                           stdout=f, stderr=subprocess.STDOUT,
+                           preexec_fn=(lambda: os.nice(nice)) if nice else None)
     reversals, bad = log_problems(log.read_text(errors="replace"))
     if r.returncode != 0:
         raise BenchError(f"{label}: ngspice exit code {r.returncode}, see {log}")
@@ -623,7 +628,7 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
     for k, (options, t_max) in enumerate(tries):
         deck = write_run(folder, name, header, netlist, vvp, t_max, options, turns, aggr)
         try:
-            reversals = run_ngspice(deck)
+            reversals = run_ngspice(deck, 0 if turns else NICE_ONE)
             conv = read_run()
             break
         except BenchError as err:
@@ -645,6 +650,11 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
         raise BenchError(f"{name}: core 2 woke at {conv.s2.t_en * 1e6:.3f} us, before the aggressors "
                          f"started at {AGGR_START * 1e6:.1f} us")
     return conv
+
+
+def both_sensors() -> bool:
+    """The typical corner's nominal run converts both sensors in turn; every other run sensor 1 alone."""
+    return os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
 
 
 @dataclass

@@ -1,5 +1,6 @@
 """Tests of benches/tacora_run.py on signals with known answers (no ngspice)."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -423,15 +424,16 @@ def test_log_counts_shim_reversals_and_keeps_other_errors():
 
 
 def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypatch):
-    steps, runs, folders = [], [], []
+    steps, runs, folders, nices = [], [], [], []
 
     def fake_write(folder, name, header, netlist, vvp, t_max=None, options="", turns=False, aggr=False):
         steps.append((t_max, options))
         folders.append(folder)
         return folder / "run.sp"
 
-    def fake_run(deck):
+    def fake_run(deck, nice=0):
         runs.append(deck)
+        nices.append(nice)
         if len(runs) == 1:
             raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
         return 3
@@ -444,19 +446,21 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [(tr.T_MAX, ""), (tr.T_MAX, tr.RETRY_OPTIONS)] and c.retries == 1 and c.reversals == 3
     assert folders == [tmp_path / "r", tmp_path / "r"]
+    assert nices == [tr.NICE_ONE] * 2     # sensor 1 alone yields the CPU to the runs of both sensors
 
     # a run of both sensors starts with chgtol and repeats with the default
     steps.clear()
     runs.clear()
     monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label: first)
+    nices.clear()
     c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
     assert steps == [(tr.T_MAX_TURNS, tr.RETRY_OPTIONS), (tr.T_MAX_TURNS, "")] and c.retries == 1
-    assert c.s2 is not None
+    assert c.s2 is not None and nices == [0, 0]
 
     # after two stops a run of both sensors is tried with chgtol again at half its step limit
     steps.clear()
     runs.clear()
-    def stops_twice_then_runs(deck):
+    def stops_twice_then_runs(deck, nice=0):
         runs.append(deck)
         if len(runs) < 3:
             raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
@@ -468,7 +472,7 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
                      (tr.T_MAX_TURNS_RETRY, tr.RETRY_OPTIONS)]
     assert c.retries == 2
 
-    def always_stops(deck):
+    def always_stops(deck, nice=0):
         runs.append(deck)
         raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
 
@@ -479,7 +483,7 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
         tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v")
     assert steps == [(tr.T_MAX, ""), (tr.T_MAX, tr.RETRY_OPTIONS), (tr.T_MAX_RETRY, "")]
 
-    def stops_twice(deck):
+    def stops_twice(deck, nice=0):
         runs.append(deck)
         if len(runs) < 3:
             raise tr.BenchError("x/run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small")
@@ -492,7 +496,7 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     assert steps[-1] == (tr.T_MAX_RETRY, "") and c.retries == 2
 
     # a coupling run holds only if core 2 woke after the aggressors started
-    monkeypatch.setattr(tr, "run_ngspice", lambda deck: 0)
+    monkeypatch.setattr(tr, "run_ngspice", lambda deck, nice=0: 0)
     for t_en2, ok in ((tr.AGGR_START + 66e-6, True), (tr.AGGR_START - 1e-6, False)):
         monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label, t=t_en2: tr.Conversion(
             1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4), t_en=t))
@@ -505,7 +509,7 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
                 tr.convert_once(tmp_path, "a", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
                                 turns=True, aggr=True)
 
-    def other_error(deck):
+    def other_error(deck, nice=0):
         raise tr.BenchError("x/run.sp: ngspice exit code 1")
 
     steps.clear()
@@ -533,7 +537,7 @@ def test_a_run_stopped_at_its_last_result_is_kept_and_an_earlier_stop_repeated(t
         folder.mkdir(parents=True, exist_ok=True)
         return folder / "run.sp"
 
-    def stops(deck):
+    def stops(deck, nice=0):
         w = waves[len(runs)]
         runs.append(w)
         deck.with_suffix(".log").write_text(
@@ -730,12 +734,75 @@ def test_rtl_param_reads_one_default(tmp_path):
 
 
 def test_only_the_typical_nominal_run_converts_both_sensors(monkeypatch):
-    import convert
     for corner, seed, both in (("tt", "", True), ("tt", "2", False), ("slow_cold", "", False),
                                ("fast_hot", "1", False)):
         monkeypatch.setenv("SIGNOFF_CORNER", corner)
         monkeypatch.setenv("SIGNOFF_SEED", seed)
-        assert convert.both_sensors() is both
+        assert tr.both_sensors() is both
     monkeypatch.delenv("SIGNOFF_SEED")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert convert.both_sensors() is True
+    assert tr.both_sensors() is True
+
+
+def fake_bench_runs(monkeypatch, tmp_path, corner, seed=""):
+    """Sets up shift's and convert's mains over faked runs; returns {run name: (turns, aggr)}, filled as they run.
+
+    A run's sensor-1 reading is 0.100 + temp / 2000 (the model's 0 and 70 C readings the same), and in a run of
+    both sensors sensor 2 reads 20e-6 less, 40e-6 less with the aggressors."""
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(tr, "setup", lambda: tr.Setup(HEADER, tmp_path / "n", tmp_path, tmp_path / "v"))
+    made = {}
+
+    def conv(mu, t_en=0.0):
+        # spans with the reading mu = a span_p / (span_n + a span_p), counted at one count a clock
+        span_n = 4e-4
+        span_p = mu * span_n / (tm.A_MU * (1 - mu))
+        c = tr.Conversion(span_p, span_n, round(span_p * tr.F_CLK), round(span_n * tr.F_CLK),
+                          5e-7, (0.0, 1.0), (1.0, 2.0), t_en=t_en)
+        assert abs(c.mu - mu) < 1e-12
+        return c
+
+    def fake_once(run_dir, name, header, netlist, vvp, turns=False, aggr=False):
+        made[name] = (turns, aggr)
+        temp = float(re.search(r"\.temp (\S+)", header).group(1))
+        c = conv(0.100 + temp / 2000)
+        if turns:
+            c.s2 = conv(c.mu - (40e-6 if aggr else 20e-6), t_en=tr.AGGR_START + 1e-6)
+        return c
+
+    monkeypatch.setattr(tr, "convert_once", fake_once)
+    monkeypatch.setattr(tr, "model_readings", lambda s, temps: np.array([0.100 + t / 2000 for t in temps]))
+    return made
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_shift_holds_the_coupling_run_at_the_typical_nominal_corner_only(monkeypatch, tmp_path):
+    import shift
+    made = fake_bench_runs(monkeypatch, tmp_path, "tt")
+    out = figures_of(shift.main())
+    assert made == {"shift_v1p08": (False, False), "shift_v1p32": (False, False),
+                    "shift_quiet_t27": (True, False), "shift_aggr_t27": (True, True)}
+    gain, offset = tr.trim(0.100, 0.135)
+    assert out["coupling2_c"] == pytest.approx(abs(tr.temperature(out["mu2_aggr_t27"], gain, offset)
+                                                   - tr.temperature(out["mu2_quiet_t27"], gain, offset)), rel=1e-5)
+    assert out["mu2_quiet_t27"] - out["mu2_aggr_t27"] == pytest.approx(20e-6, rel=1e-3)
+    assert out["coupling2_c"] == pytest.approx(20e-6 * 2000, rel=0.05)    # the trim's slope, with curvature
+    for corner, seed in (("tt", "3"), ("slow_cold", "")):
+        made = fake_bench_runs(monkeypatch, tmp_path, corner, seed)
+        out = figures_of(shift.main())
+        assert set(made) == {"shift_v1p08", "shift_v1p32"} and "coupling2_c" not in out
+
+
+def test_convert_at_the_typical_nominal_corner_converts_both_sensors_without_aggressors(monkeypatch, tmp_path):
+    import convert
+    made = fake_bench_runs(monkeypatch, tmp_path, "tt")
+    out = figures_of(convert.main())
+    assert made == {f"convert_t{t}": (True, False) for t in (0, 27, 70)}
+    assert "trim_err2_c" in out and "coupling2_c" not in out
+    made = fake_bench_runs(monkeypatch, tmp_path, "fast_hot")
+    out = figures_of(convert.main())
+    assert made == {f"convert_t{t}": (False, False) for t in (0, 27, 70)} and "trim_err2_c" not in out
