@@ -37,6 +37,12 @@ T_MAX_RETRY = 20e-9  # the third try's largest step, after two stops (doc/failur
 # 27 C stopped at sensor 2's SEL edge with chgtol and without it (doc/ci_time.md)
 T_MAX_TURNS = 20e-9
 T_MAX_TURNS_RETRY = 10e-9
+# A run of both sensors at these temperatures, C, starts without chgtol and repeats with it: at 0 C chgtol
+# stopped ngspice at sensor 1's SEL edge (452.126 us, at the powered-down remote head's PTAT wire) in CI runs
+# R24, R27 and R29, and the repeat without it went through; at 70 C the run without it went through with
+# 75,582 time points against 92,598, to the same readings in six digits (trial runs, doc/ci_time.md). At 27 C
+# it stopped at sensor 2's SEL edge without chgtol
+TURNS_PLAIN_FIRST = (0, 70)
 KLU = ".option klu\n"  # sensor 1 alone: 13 % faster than ngspice's default sparse solver on this top, to
                         # the same counts and spans within 0.1 ns (doc/ci_time.md)
 # Runs of sensor 1 alone run at this niceness, so that on a busy machine they yield the CPU to the runs of
@@ -109,6 +115,17 @@ def _replace_one(text: str, pattern: re.Pattern, line: str, what: str) -> str:
 def set_temp(header: str, temp_c: float) -> str:
     """The header with its .temp line replaced."""
     return _replace_one(header, _TEMP_RE, f".temp {temp_c:g}", ".temp")
+
+
+def header_temp(header: str) -> float:
+    """The temperature of the header's one .temp line, C."""
+    found = _TEMP_RE.findall(header)
+    if len(found) != 1:
+        raise BenchError(f"header: expected one .temp line, found {len(found)}")
+    try:
+        return float(found[0].split()[1])
+    except (IndexError, ValueError):
+        raise BenchError(f"header: no temperature in '{found[0].strip()}'") from None
 
 
 def set_vdd(header: str, vdd: float) -> str:
@@ -604,7 +621,8 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
     deck is run once more with chgtol=1e-16, as the startup and testmux decks run, and after a second stop
     a third time as the first but with half the step limit (T_MAX_RETRY), at about twice the run time. A
     run of both sensors, at T_MAX_TURNS with the default solver, starts with chgtol and repeats without
-    it: without chgtol, the run at tt, 27 C stopped at sensor 2's SEL edge every time. The conversion says
+    it: without chgtol, the run at tt, 27 C stopped at sensor 2's SEL edge every time. At the temperatures of
+    TURNS_PLAIN_FIRST it starts without chgtol and repeats with it. The conversion says
     how many runs were repeated in retries, and the log of the last run that stopped and was repeated is
     kept as run_stopped.log. Any other failure, or a third stop before the last result, fails."""
     retries = 0
@@ -613,6 +631,8 @@ def convert_once(run_dir: Path, name: str, header: str, netlist: Path, vvp: Path
     stopped.unlink(missing_ok=True)
     if turns:
         tries = [(RETRY_OPTIONS, T_MAX_TURNS), ("", T_MAX_TURNS), (RETRY_OPTIONS, T_MAX_TURNS_RETRY)]
+        if header_temp(header) in TURNS_PLAIN_FIRST:
+            tries[:2] = [("", T_MAX_TURNS), (RETRY_OPTIONS, T_MAX_TURNS)]
     else:
         tries = [("", T_MAX), (RETRY_OPTIONS, T_MAX), ("", T_MAX_RETRY)]
     vddd = header_param(header, "vddd")

@@ -390,6 +390,11 @@ def test_header_edits():
         tr.set_temp(HEADER.replace(".temp 27\n", ""), 0)
     with pytest.raises(tr.BenchError, match="param vdd"):
         tr.set_vdd(HEADER + ".param vdd=1.3\n", 1.08)
+    assert tr.header_temp(HEADER) == 27 and tr.header_temp(tr.set_temp(HEADER, 0)) == 0
+    with pytest.raises(tr.BenchError, match="one .temp line, found 0"):
+        tr.header_temp(HEADER.replace(".temp 27\n", ""))
+    with pytest.raises(tr.BenchError, match="no temperature"):
+        tr.header_temp(HEADER.replace(".temp 27", ".temp"))
 
 
 def test_stdcell_included_once():
@@ -453,7 +458,7 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
     runs.clear()
     monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label: first)
     nices.clear()
-    c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
+    c = tr.convert_once(tmp_path, "r", ".temp 27\n.param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
     assert steps == [(tr.T_MAX_TURNS, tr.RETRY_OPTIONS), (tr.T_MAX_TURNS, "")] and c.retries == 1
     assert c.s2 is not None and nices == [0, 0]
 
@@ -467,10 +472,19 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
         return 0
 
     monkeypatch.setattr(tr, "run_ngspice", stops_twice_then_runs)
-    c = tr.convert_once(tmp_path, "r", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
+    c = tr.convert_once(tmp_path, "r", ".temp 27\n.param vddd=1.2\n", tmp_path / "n", tmp_path / "v", turns=True)
     assert steps == [(tr.T_MAX_TURNS, tr.RETRY_OPTIONS), (tr.T_MAX_TURNS, ""),
                      (tr.T_MAX_TURNS_RETRY, tr.RETRY_OPTIONS)]
     assert c.retries == 2
+
+    # at 0 and 70 C a run of both sensors starts without chgtol and repeats with it
+    for temp in (0, 70):
+        steps.clear()
+        runs.clear()
+        tr.convert_once(tmp_path, "r", f".temp {temp}\n.param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
+                        turns=True)
+        assert steps == [(tr.T_MAX_TURNS, ""), (tr.T_MAX_TURNS, tr.RETRY_OPTIONS),
+                         (tr.T_MAX_TURNS_RETRY, tr.RETRY_OPTIONS)]
 
     def always_stops(deck, nice=0):
         runs.append(deck)
@@ -501,12 +515,12 @@ def test_convert_once_retries_a_stopped_run_once_with_chgtol(tmp_path, monkeypat
         monkeypatch.setattr(tr, "analyse2", lambda w, first, vddd, wake2, label, t=t_en2: tr.Conversion(
             1e-4, 2e-4, 400, 800, 5e-7, (0.0, 1e-4), (2e-4, 4e-4), t_en=t))
         if ok:
-            c = tr.convert_once(tmp_path, "a", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
+            c = tr.convert_once(tmp_path, "a", ".temp 27\n.param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
                                 turns=True, aggr=True)
             assert c.s2.t_en == t_en2
         else:
             with pytest.raises(tr.BenchError, match="before the aggressors started"):
-                tr.convert_once(tmp_path, "a", ".param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
+                tr.convert_once(tmp_path, "a", ".temp 27\n.param vddd=1.2\n", tmp_path / "n", tmp_path / "v",
                                 turns=True, aggr=True)
 
     def other_error(deck, nice=0):
