@@ -86,8 +86,8 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - vptat1_core2 (core2 bench, every corner at 70 C); planted fault mux_ptat2_with_ptat1 (sensor 2's PTAT path on the nets of sensor 1's)
    * - DR18. A 1 fF coupling target on a 10 Mohm level is too loose, and nothing checks it
      - serious
-     - Fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux, wake2 and whole-circuit benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us (CI run R14). The coupling run converts both sensors in turn at tt, 27 C with two full-swing nets, at 0.5 and 1 MHz with 2 ns edges, each through 1 fF onto both remote wires at the head's end (2 fF a wire, twice the review's case), from 350.1 us, before core 2 wakes, through its wake-up and sensor 2's conversion: sensor 2's reading moves 0.089 C from the quiet run's, within 0.1 C (CI run R27; 0.089 C in R21, with the nets from 0.1 us). The nets are pulse sources, not kit buffers, which made the run 2.7 times as long (doc/ci_time.md); the charge through 1 fF an edge is the same
-     - coupling_s2 (convert at tt); wake2_settle, wake2_settle_ntc
+     - Fixed. The route is specified in doc/datasheet.md (Metal3 between VSS, closed on Metal2 and Metal4), tacora_top has 2 pF cap_cmim on VPTAT2 and VNTC2, and benches/route.inc models the route at its bound in the sense, testmux, wake2 and whole-circuit benches. WAKE2 = 640 clocks is 1.5 times the wake2 bench's worst settling to 10 uV, 96.7 us (CI run R14). The coupling run converts both sensors in turn at tt, 27 C with two full-swing nets, at 0.5 and 1 MHz with 2 ns edges, each through 1 fF onto both remote wires at the head's end (2 fF a wire, twice the review's case), from 350.1 us, before core 2 wakes, through its wake-up and sensor 2's conversion: sensor 2's reading moves 0.089 C from the quiet run's of both sensors at the same conditions, on the model's trim, within 0.1 C (CI run R29; 0.089 C on sensor 2's own trim in R27, and in R21 with the nets from 0.1 us). The nets are pulse sources, not kit buffers, which made the run 2.7 times as long (doc/ci_time.md); the charge through 1 fF an edge is the same
+     - coupling_s2 (shift at tt); wake2_settle, wake2_settle_ntc
    * - DR19. Core 2's wake ignores test mode, and the pin's 10 pF sits on VPTAT2
      - serious
      - With ten and tsel2 high the sequencer holds en2_a high whatever converts; tsel2 is synchronized with ten and tsel, and a change of it aborts and waits TEST_WAIT (doc/sequencer.md). The en2wait bench starts from the operating point with EN2 low, TEN high and ATEST on VPTAT2, the state that 5 ms of it tend to: the pin has drained to 1.3 mV at slow_cold and 95 to 143 mV at tt and fast_hot. After EN2 rises the pin comes within 10 uV of its final value in 430 us at worst (slow_cold), within TEST_WAIT over 1.5, 1 ms (CI run R17)
@@ -98,8 +98,8 @@ DR12 to DR16 are from CI run R8 (README) unless a row names its run.
      - tests/test_model.py (-10 C and 95 C refused); s2_dt_err (model, 40 samples a corner)
    * - DR21. The second sensor's rows did not fit CI's time
      - serious
-     - Not fixed. s2_dt_err is computed inside each existing model run from the sample's own fits, with no new simulation. The sense and loop benches no longer take ngspice's transient fallback at slow_cold (M19, M21). Convert's nominal runs at tt convert both sensors in turn, core 2 woken in sensor 1's NTC phase, and a fourth run adds the coupling run's aggressors: these four runs of about 1.35 ms replace three of about 0.75 ms, and the coupling run is the longest (about 31 min beside the other three). Every other corner and sample converts sensor 1 alone. CI run R21 took 66.8 min, over its 30 minutes (signoff/pending)
-     - main_typ_s2, supply_current_s2, coupling_s2 (convert at tt); CI's time (doc/ci_time.md)
+     - Not fixed. s2_dt_err is computed inside each existing model run from the sample's own fits, with no new simulation. The sense and loop benches no longer take ngspice's transient fallback at slow_cold (M19, M21). Convert's nominal runs at tt convert both sensors in turn, core 2 woken in sensor 1's NTC phase: three runs of about 1.3 ms in place of three of about 0.75 ms. The coupling run, the longest, and a quiet run of both sensors as its reference are the shift bench's at tt, which signoff starts at the start of the spec check, and the runs of sensor 1 alone run at lower priority beside the runs of both. Every other corner and sample converts sensor 1 alone. CI run R21 took 66.8 min and R29 100.4 min, over the aim of 30 minutes and within the CI host's 7200 s (signoff/pending)
+     - main_typ_s2, supply_current_s2 (convert at tt), coupling_s2 (shift at tt); CI's time (doc/ci_time.md)
    * - M1. The core current spreads 12 % under mismatch
      - serious
      - Fixed with DR9: sigma 5.0 % at tt (make matching)

@@ -111,7 +111,7 @@ WAKE = 560 clocks (140 us), or TEST_WAIT where the test pin is enabled, before i
 | s2_dt_err: the remote head's trimmed reading with the converter up to 20 C cooler, 40 samples a corner (own row) | within 2.0 C | 0.37 C (0.11 tt, 0.25 slow_cold) | fast_hot | model on the extracted core | R16 |
 | main_typ_s2: the remote head's reading at 27 C after its own trim, both sensors in turn (own row) | within 2.0 C | 0.040 C (sensor 1 in the same runs 0.041 C) | tt | whole circuit with its sequencer, two extracted cores, route | R21 |
 | supply_current_s2: VDDA current while the remote head converts (own row) | at most 1.2 uA | 0.886 uA | tt (1.2 V, 27 C) | whole circuit, two extracted cores | R21 |
-| coupling_s2: the remote head's reading with two full-swing nets at 0.5 and 1 MHz on its wires through 1 fF each (own row) | within 0.1 C of the quiet run | 0.089 C | tt, 27 C | whole circuit, two extracted cores, route | R27 |
+| coupling_s2: the remote head's reading with two full-swing nets at 0.5 and 1 MHz on its wires through 1 fF each (own row) | within 0.1 C of the quiet run | 0.089 C | tt, 27 C | whole circuit, two extracted cores, route | R29 |
 
 The power-down current by block in R23, nA:
 
@@ -142,7 +142,7 @@ their rows (divider_length_typo 8.1 C of PTAT nonlinearity at fast_hot, tmux_pta
 deck starts every sweep hot: SIGNOFF PASS on both configurations in 30.4 min. **R14** is the same on commit
 c35211a, with the second sensor's muxes, top, sequencer and rows: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml's spec check ended in ERROR after 67 min: 3 of its 120 model runs at slow_cold (sample 3 among them) had not finished after 30 minutes, their loop block run stalled in its transient (doc/failures.md). Every other row was met (29 of 31 items). Of its five faults four were caught, mux_ptat2_with_ptat1 among them; ramp_pullup_ungated was not judged, because its pd_current run at slow_cold found no operating point. The verdict was SIGNOFF FAIL after 71.4 min: CI is not green on c35211a (doc/ci_time.md, signoff/pending).
 **R16** is the same on commit 6ce45bc, with the start-up cases as four decks, the muxes' switch paths as the core's loads in the core, sense, core2 and loop decks and the model's loop run, and pd_current's operating point in 10 ns steps: SIGNOFF PASS on both configurations, 31 of 31 rows met and the five faults of signoff/tacora.toml caught by their rows (ramp_pullup_ungated among them, pd_current 129 to 262 nA), EXIT 0, in 47.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R17** is the same on commit 31227b3, with the en2wait bench and its row en2_test_settle: SIGNOFF PASS on both configurations, 32 of 32 rows met, the five faults caught, EXIT 0, in 48.8 min.
-**R20** is the same on commit 7f06ab7, with both sensors in convert's runs at tt and the rows main_typ_s2, supply_current_s2 and coupling_s2: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items, but one run of main_mismatch stopped twice with 'timestep too small' and gave no figure: SIGNOFF FAIL after 66 min (doc/failures.md). **R21** is the same on commit 6a3c895, where such a run is tried a third time with a 10 ns step limit: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 66.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R23** is the same on commit 8d9b1e5, the circuit of R21: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items and caught its five faults, but supply_shift had no figure at slow_cold, whose 1.08 V run stopped once and did not end its repeat inside the bench's 30-minute time-out: SIGNOFF FAIL after 126 min, every run two to three times as long as in R21 (doc/failures.md, doc/ci_time.md). **R24** is the same on commit 20067a6, where shift's time-out is 60 minutes and convert's 150: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 119 min, with the same power-down and error-after-trim figures as R23. The CI host stopped the same CI on commit 5d434f8 at its 7200 s. **R25**, the same here on 5d434f8, was stopped unfinished, and **R26**, on commit 1d4922a, was stopped after 8 min (doc/ci_time.md). **R27** is the same on commit 1d6cecf, where a run that stops at its last result is kept and the runs of sensor 1 alone take a 40 ns step limit and KLU: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 122.5 min, more than the CI host's 7200 s: the spec check's 6,377 s are still set by convert's runs of both sensors at 20 ns (doc/ci_time.md, signoff/pending).
+**R20** is the same on commit 7f06ab7, with both sensors in convert's runs at tt and the rows main_typ_s2, supply_current_s2 and coupling_s2: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items, but one run of main_mismatch stopped twice with 'timestep too small' and gave no figure: SIGNOFF FAIL after 66 min (doc/failures.md). **R21** is the same on commit 6a3c895, where such a run is tried a third time with a 10 ns step limit: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 66.8 min, over the aim of 30 min (doc/ci_time.md, signoff/pending). **R23** is the same on commit 8d9b1e5, the circuit of R21: signoff/sense.toml gave SIGNOFF PASS, and signoff/tacora.toml met 34 of 35 items and caught its five faults, but supply_shift had no figure at slow_cold, whose 1.08 V run stopped once and did not end its repeat inside the bench's 30-minute time-out: SIGNOFF FAIL after 126 min, every run two to three times as long as in R21 (doc/failures.md, doc/ci_time.md). **R24** is the same on commit 20067a6, where shift's time-out is 60 minutes and convert's 150: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 119 min, with the same power-down and error-after-trim figures as R23. The CI host stopped the same CI on commit 5d434f8 at its 7200 s. **R25**, the same here on 5d434f8, was stopped unfinished, and **R26**, on commit 1d4922a, was stopped after 8 min (doc/ci_time.md). **R27** is the same on commit 1d6cecf, where a run that stops at its last result is kept and the runs of sensor 1 alone take a 40 ns step limit and KLU: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 122.5 min, more than the CI host's 7200 s: the spec check's 6,377 s are still set by convert's runs of both sensors at 20 ns (doc/ci_time.md, signoff/pending). **R28**, the same on commit bc3ebcb, was stopped unfinished, and the CI host stopped the CI of commit d7ea0dc at its 7200 s. **R29** is the same on commit 772c4d2, where the coupling run and its quiet run are shift's at tt, which signoff starts first, and the runs of sensor 1 alone run at lower priority: SIGNOFF PASS on both configurations, 35 of 35 rows met, the five faults caught, EXIT 0, in 100.4 min, the spec check 5,103 s (doc/ci_time.md). **R30** is the same on commit 0d66356, where the runs of both sensors at 0 and 70 C start without chgtol: the same verdicts, the same figures in the table's digits, EXIT 0, in 105.7 min.
 The R16, R17 and R21 rows hold the second sensor's figures, and the R23 rows the power-down current and the
 error after trim of the current circuit. The other rows show their R10 figures; R14, R16 and R21 met each of them
 again, and their figures are not copied into the table row by row. "Extracted core" is tacora_sense from its layout with its wiring
@@ -180,7 +180,7 @@ writes the model's periods that the rtl bench uses; `make datasheet` draws the d
 |---|---|
 | spice/ | one hand-written subcircuit a block: tacora_sense, tacora_cmp, tacora_ramp, tacora_mux, tacora_tmux, and tacora_top (the analog top, included by the decks) |
 | rtl/ | tacora_seq.sv, the sequencer, and tacora_seq_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, each one copy of the core (startup_copy.inc) run by startup_run.inc, which the command bench startup.py runs in turn; testmux_circuit.inc, the circuit of the testmux and en2wait decks; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply, with sensor 1 alone (whole_one.inc) or, in convert's nominal runs at tt, both sensors in turn with the remote head over its route (whole_turns.inc) and the coupling run's aggressors (whole_aggr.inc); model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
+| benches/ | plain ngspice decks (core, sense, core2, loop, testmux, en2wait, pd_current, wake2, and residual, which `make residual` runs on the schematic); the four start-up decks startup_ramp, startup_wake, startup_dead and startup_dip, each one copy of the core (startup_copy.inc) run by startup_run.inc, which the command bench startup.py runs in turn; testmux_circuit.inc, the circuit of the testmux and en2wait decks; loads.inc, the loads around the core in the core, sense, core2 and loop decks: the comparator and the two muxes' switch paths with their gates at the decode's levels; whole.sp, the whole circuit with its sequencer, which the command benches convert and shift (Python) run at each temperature and supply, with sensor 1 alone (whole_one.inc) or, in convert's nominal runs at tt and shift's two runs at tt, 27 C, both sensors in turn with the remote head over its route (whole_turns.inc) and, in shift's coupling run, the aggressors (whole_aggr.inc); model_sense.sp and model_loop.sp, the model's block runs (command bench model_run.py); the sequencer's self-checking bench and reset test (rtl.py); the flow bench (flow.py) |
 | model/ | the error model (tacora_model.py), its block runs (blocks.py), and the nominal periods for the rtl bench (nominal_periods.csv, written by nominal.py) |
 | flow/ | run.sh and the settings that take tacora_seq through the kit's stock OpenROAD flow |
 | tools/ | gmid.py, the gm/ID sweeps; matching.py, each device group's share of the mismatch spread (`make matching`); datasheet.py, the datasheet's curves |

@@ -218,3 +218,54 @@ from the quiet run's (R24: 0.0891). The runs of both sensors are now CI's critic
 for the coupling run, started a quarter of the way in. Shorter ones need the coupling run, or the runs of
 both sensors, made shorter: for example a coupling run of sensor 2 alone (sensors = 10, about 0.8 ms against
 1.3 ms) against a quiet run of sensor 2 alone, whose figure would first have to be compared with this one.
+
+## The coupling run in shift, and the runs of sensor 1 alone at lower priority (R29, R30)
+
+The CI host stopped the CI of commit d7ea0dc (R27's circuit and benches) at its 7200 s as well. A coupling
+run of sensor 2 alone was not taken up: the present run's first 350 us, before the aggressors start, are its
+cheap part (R24's quiet run held 24,796 time points up to 350.1 us, against the coupling run's 149,174 in all
+in R27), so it would save less than a fifth of the run, and its figure would move with the phase of the
+aggressors' edges against the trips. What changed:
+
+- The coupling run, and a quiet run of both sensors at the same conditions as its reference, are shift's at
+  the typical corner's nominal point (tt, 27 C), which signoff starts about 3 min into the spec check, and no
+  longer convert's at tt, which it starts behind the model's 120 runs, about 22 min in. coupling2_c is read on
+  the model's trim there: sensor 2's slope from convert's runs of both sensors was 0.05 % from the model's in
+  R24. The quiet run is the same deck as convert's 27 C run at tt.
+- Runs of sensor 1 alone (benches/tacora_run.py, NICE_ONE) run at niceness 10, so that on the busy machine
+  the five runs of both sensors, the longest, keep about a core each. The figures do not depend on it.
+
+**R29** is `bash .ci/run` with an empty HOME in a clean clone of commit 772c4d2: SIGNOFF PASS on both
+configurations, 35 of 35 rows, the five faults caught, EXIT 0, in 100.4 min; the spec check took 5,103 s
+against R27's 6,377, and the faults 644 s. coupling2_c was 0.0892 C (R27: 0.0891 C on sensor 2's own trim),
+sensor 2's readings in the quiet and coupling runs 0.110558 and 0.110524 as in R24. The coupling run held the
+same 149,174 points as in R27 and ended 70 min into the spec check; the runs of both sensors took 80 to 98 % of
+a core and those of sensor 1 alone 10 to 33 % (ps, a few times during the check) until the former ended. Convert's command at tt ended at 72.6 min,
+set by its 0 C run, which stopped with chgtol at sensor 1's SEL edge (452.126 us) as in R24 and R27 and was
+repeated without it. Six runs were repeated in all. The spec check's last 11 min were en2wait at slow_cold
+(ngspice's transient operating point), which signoff started at 74 min, once a thread was free.
+
+Trial runs after R29, each a copy of an R29 run folder of convert or shift at tt with one change, side by side
+on this machine at niceness 19 beside R29's faults, then alone:
+
+| Run | Change | Result |
+|---|---|---|
+| 0 C, both sensors | 30 ns, without chgtol | stop at 35.75 us (EN's rise) after 60 s of CPU |
+| 0 C, both sensors | 30 ns, KLU, without chgtol | stop at 452.126 us after 357 s |
+| 27 C, both sensors | 20 ns, without chgtol | stop at sensor 2's SEL edge, 1008.38 us, after 1,312 s |
+| 70 C, both sensors | 20 ns, without chgtol | through in 1,833 s, 75,582 points (R29 with chgtol: 92,598); readings 0.127132 and 0.127116 as in R29 |
+
+The runs at 30 ns of 27 C, 70 C and the coupling run, with chgtol, with and without KLU, were stopped
+unfinished to free the machine for these. So a run of both sensors at 0 and 70 C now starts without chgtol
+(TURNS_PLAIN_FIRST) and is repeated with it after a stop; at 27 C, the quiet run and the coupling run, it
+starts with chgtol as before.
+
+**R30** is the same on commit 0d66356, with that change: SIGNOFF PASS on both configurations, 35 of 35 rows, the
+five faults caught, EXIT 0, in 105.7 min; the spec check took 5,371 s and the faults 672 s. The runs of both
+sensors at 0 and 70 C went through at their first try, and five runs of sensor 1 alone were repeated.
+coupling2_c was 0.0892 C as in R29 (the coupling run's 149,174 points again), and sensor 2's readings were
+R29's to six digits; trim_err2_c was 0.0400 C against R29's 0.0397. It was not shorter than R29:
+signoff started convert's command at tt 24.3 min in (R29: 21.9), its 27 C run, with chgtol, ended at 73 min
+and the coupling run at 75, and the spec check's last 13 min were again en2wait at slow_cold, started at 76.2
+min. The next cuts: en2wait's slow_cold run, whose transient operating point is its time, or its start, which
+its row's place among the project's rows sets; and the runs of both sensors at 27 C, which need chgtol.

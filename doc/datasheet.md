@@ -165,7 +165,7 @@ on block runs of the extracted core. The runs are listed below the table.
 | Remote head's error after its trim | 27 C, trimmed at 0 and 70 C, both sensors in turn | | 0.040 | | C | whole circuit | R21 |
 | Supply current, analog, while the remote head converts | tt, 1.2 V, 27 C | | 0.886 | | uA | whole circuit | R21 |
 | Supply current, analog, sensor 1's conversion with the remote head next | tt, 1.2 V, 27 C, core 2 awake in the NTC phase | | 0.713 | | uA | whole circuit | R21 |
-| Remote head's reading, aggressors against quiet | 27 C, nets at 0.5 and 1 MHz from 350.1 us, 1 fF each onto both wires | | 0.089 | | C | whole circuit | R27 |
+| Remote head's reading, aggressors against quiet | 27 C, nets at 0.5 and 1 MHz from 350.1 us, 1 fF each onto both wires | | 0.089 | | C | whole circuit | R29 |
 
 - The resolution is an estimate: ngspice's transient is noiseless, and the comparator's noise comes from
   .noise at 27 C (doc/model.md). The threshold's own noise is not included.
@@ -219,3 +219,7 @@ Layout of tacora_sense (`make layout`).
 - **R23**: the same on commit 8d9b1e5, the circuit of R21 (README, Results).
 - **R27**: the same on commit 1d6cecf, the circuit of R21, with the coupling run's nets from 350.1 us (README,
   Results).
+- **R29**: the same on commit 772c4d2, the circuit of R21, with the coupling run in the shift bench and read on
+  the model's trim (README, Results).
+- **R30**: the same on commit 0d66356, the benches of R29 with the runs of both sensors at 0 and 70 C started
+  without chgtol: the same figures in the datasheet's digits (README, Results).

@@ -245,6 +245,17 @@ within 0.4 ns as at 20 ns. Runs of both sensors keep R24's 20 ns and solver: at 
 CI run R27 on these changes still took 6,377 s in its spec check, set by the runs of both sensors at 20 ns,
 so CI's time stays on the pending list.
 
+**CI did not finish within its 7200 s on commit d7ea0dc either.** The CI host stopped it after
+signoff/tacora.toml's spec check had printed its rows; R27, the same circuit and benches here, took 122.5 min.
+Cause: the spec check's end was set by convert's command at tt, which signoff starts behind the model's 120
+runs, about 22 min in: its coupling run of both sensors at 20 ns took 84 min beside every other run, and its
+0 C run stopped with chgtol at sensor 1's SEL edge and took its repeat's time on top. Fix: the coupling run
+and a quiet run of both sensors at the same conditions moved to the shift bench at tt, which signoff starts
+about 3 min in, and coupling2_c is read there on the model's trim (0.0892 C in R29 against 0.0891 C on
+sensor 2's own trim in R27); the runs of sensor 1 alone run at niceness 10, so that the runs of both
+sensors, the longest, keep a core each; the runs of both sensors at 0 and 70 C start without chgtol. CI
+runs R29 on commit 772c4d2 and R30 on commit 0d66356 took 100.4 and 105.7 min (doc/ci_time.md).
+
 **A conversion took about 40 minutes a run with the clock as an analog pulse through a kit buffer.** The
 4 MHz clock's 2 ns edges forced small steps on the whole top: 2 s of simulation per microsecond, against
 0.28 s per microsecond without it (trial decks). The clock enters the logic only, so it is now an XSPICE
