@@ -1,6 +1,5 @@
 """Tests of benches/tacora_run.py on signals with known answers (no ngspice)."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -779,8 +778,7 @@ def fake_bench_runs(monkeypatch, tmp_path, corner, seed=""):
 
     def fake_once(run_dir, name, header, netlist, vvp, turns=False, aggr=False):
         made[name] = (turns, aggr)
-        temp = float(re.search(r"\.temp (\S+)", header).group(1))
-        c = conv(0.100 + temp / 2000)
+        c = conv(0.100 + tr.header_temp(header) / 2000)
         if turns:
             c.s2 = conv(c.mu - (40e-6 if aggr else 20e-6), t_en=tr.AGGR_START + 1e-6)
         return c
